@@ -1,0 +1,332 @@
+"""Sizing by hand calculation, from the kit's own figures.
+
+For now: the Pelgrom offset of a common-centroid pair, read from the kit's
+mismatch parameters, and the comparison of a measured sigma with it.
+
+    pair_offset_sigma_mv(kit_path, device, w_um, l_um, units_per_side, gm_over_id)
+    pair_offset_terms(...)            the same, term by term
+    compare(measured, hand, tol=0.25) -> (ok, ratio)
+
+and on the command line (tests/run_all.sh, after `signoff run` and `signoff sim`):
+
+    python -m escra.sizing hand CELL_TOML [--gm-over-id G]
+    python -m escra.sizing compare-values VALUES_CSV CELL_TOML [--row R] [--gm-over-id G] [--tol T]
+
+compare-values reads the sigma of every corner of one row from signoff's
+spec/values.csv (written by `signoff run` and by `signoff sim ... --samples N`)
+and compares each with the hand figure: make test uses it on a 300-sample run
+at tt, whose sigma has a standard error of about 4 %, with a tolerance of 0.12,
+which fails a factor of sqrt(2) (a per-device sigma taken for the pair's) as
+well as a factor of 2. It prints both figures and the ratio of each corner, and exits 0 when all
+agree within the tolerance, 1 when one does not, 2 when it cannot run: a
+missing or garbled file, no row, a row measured on the schematic, a row
+without 'sigma of N samples', a value that is not a positive number.
+
+Pure Python, standard library only.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+from .errors import EscraError
+
+KIT_NAME = "ihp-sg13g2"
+MISMATCH_LIB = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
+
+# device -> prefix of its parameters in the mismatch library
+DEVICE_PREFIX = {
+    "sg13_hv_pmos": "sg13g2_hv_pmos",
+    "sg13_hv_nmos": "sg13g2_hv_nmos",
+}
+# the parameters the hand calculation reads, per device
+PARAMS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
+
+# compare(): a per-device sigma taken for the pair's is off by sqrt(2) either
+# way (ratio 1.414 or 0.707); a tolerance must keep both outside.
+TOL_MAX = 1.0 - 1.0 / math.sqrt(2.0) - 1e-3
+
+_PARAM_LINE = re.compile(r"\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*\Z", re.I)
+
+
+def _fail(param, message):
+    raise EscraError("-", param, message)
+
+
+def mismatch_lib_path(kit_path):
+    if not kit_path:
+        _fail("kit", "no kit path given")
+    norm = os.path.normpath(kit_path)
+    if os.path.basename(norm) != KIT_NAME:
+        _fail("kit", f"kit path {kit_path!r} is not an {KIT_NAME} kit")
+    return os.path.join(norm, MISMATCH_LIB)
+
+
+def read_mismatch_params(kit_path):
+    """Every '.param NAME = NUMBER' of the kit's HV MOS mismatch library, as a dict.
+
+    A .param line that does not have that form, a value that is not a plain
+    number, a name given twice, or a missing or unreadable file stops with an
+    EscraError.
+    """
+    path = mismatch_lib_path(kit_path)
+    if not os.path.isfile(path):
+        _fail("kit", f"the mismatch library {path} is missing")
+    try:
+        with open(path, encoding="utf-8") as fh:
+            lines = fh.read().splitlines()
+    except (OSError, UnicodeDecodeError) as exc:
+        _fail("kit", f"the mismatch library {path} is not readable: {exc}")
+    params = {}
+    for num, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if not text.lower().startswith(".param"):
+            _fail("kit", f"{path}:{num}: line {text!r} is not a .param line")
+        m = _PARAM_LINE.match(text)
+        if not m:
+            _fail("kit", f"{path}:{num}: .param line {text!r} does not parse")
+        name, value = m.group(1).lower(), m.group(2)
+        try:
+            number = float(value)
+        except ValueError:
+            _fail("kit", f"{path}:{num}: {name} = {value!r} is not a number")
+        if not math.isfinite(number):
+            _fail("kit", f"{path}:{num}: {name} = {value!r} is not a finite number")
+        if name in params:
+            _fail("kit", f"{path}:{num}: {name} is given twice")
+        params[name] = number
+    return params
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(name, f"{name} = {value!r} is not a number")
+    if value <= 0:
+        _fail(name, f"{name} = {value!r} is not positive")
+    return float(value)
+
+
+def pair_offset_terms(kit_path, device, w_um, l_um, units_per_side, gm_over_id):
+    """The pair's offset sigma (mV) and its terms; see pair_offset_sigma_mv."""
+    if device not in DEVICE_PREFIX:
+        _fail("device", f"unknown device {device!r} (known: {', '.join(DEVICE_PREFIX)})")
+    w = _positive("w_um", w_um)
+    l = _positive("l_um", l_um)
+    gmid = _positive("gm_over_id", gm_over_id)
+    if isinstance(units_per_side, bool) or not isinstance(units_per_side, int) or units_per_side < 1:
+        _fail("units_per_side", f"units_per_side = {units_per_side!r} is not a positive whole number")
+    n = units_per_side
+    params = read_mismatch_params(kit_path)
+    prefix = DEVICE_PREFIX[device]
+    got = {}
+    for p in PARAMS:
+        key = f"{prefix}_{p}"
+        if key not in params:
+            _fail("kit", f"{key} is missing from the kit's mismatch library")
+        got[p] = params[key]
+        if got[p] < 0:
+            _fail("kit", f"{key} = {got[p]!r} is negative")
+    area = w * l                                              # um^2, one unit
+    svt_unit = got["delvto_mm"] / math.sqrt(area)            # V, one unit
+    sbeta_factuo_unit = got["factuo_mm"] / math.sqrt(area)   # relative, one unit
+    sbeta_w_unit = got["dw_mm"] / (w * 1e-6)                 # relative, one unit
+    sbeta_l_unit = got["dl_mm"] / (l * 1e-6)                 # relative, one unit
+    sbeta_unit = math.sqrt(sbeta_factuo_unit ** 2 + sbeta_w_unit ** 2 + sbeta_l_unit ** 2)
+    side = 1.0 / math.sqrt(n)        # n independent units in parallel
+    pair = math.sqrt(2.0)            # difference of two independent sides
+    vt_mv = 1e3 * svt_unit * side * pair
+    beta_mv = 1e3 * sbeta_unit * side * pair / gmid
+    factuo_mv = 1e3 * sbeta_factuo_unit * side * pair / gmid
+    geometry_mv = 1e3 * math.sqrt(sbeta_w_unit ** 2 + sbeta_l_unit ** 2) * side * pair / gmid
+    return {
+        "sigma_mv": math.hypot(vt_mv, beta_mv),
+        "vt_mv": vt_mv,                    # threshold term
+        "beta_mv": beta_mv,                # current-factor term (factuo, W and L together)
+        "factuo_mv": factuo_mv,            # of which: factuo alone
+        "geometry_mv": geometry_mv,        # of which: W and L alone
+        "unit_vt_mv": 1e3 * svt_unit,      # one device's threshold sigma
+        "params": {f"{prefix}_{p}": got[p] for p in PARAMS},
+    }
+
+
+def pair_offset_sigma_mv(kit_path, device, w_um, l_um, units_per_side, gm_over_id):
+    """Sigma (mV) of a common-centroid pair's input offset, by Pelgrom's law,
+    from the kit's own mismatch parameters.
+
+    The offset is the pair's Delta V_GS at equal drain currents: side A's gate
+    minus side B's gate when both carry the same current.
+
+    How the kit applies mismatch (sg13g2_moshv_mod_mismatch.lib, the
+    sg13_hv_pmos / sg13_hv_nmos subcircuits, parameters from
+    sg13g2_moshv_mismatch.lib), per device instance:
+
+        delvto = agauss(0, delvto_mm / sqrt(m*l*w*1e12), 1)     [V]
+        factuo = agauss(1, factuo_mm / sqrt(m*l*w*1e12), 1)     [current factor]
+        w      = agauss(w, dw_mm, 1),  l = agauss(l, dl_mm, 1)   [m, not area-scaled]
+
+    with w and l in metres, so m*l*w*1e12 is the gate area in um^2, and
+    agauss(nominal, a, 1) drawing a Gaussian of sigma a.
+
+    Derivation, for one unit of area A = W*L (um^2), m = 1:
+        sigma_VT,unit   = delvto_mm / sqrt(A)
+        sigma_beta,unit = sqrt((factuo_mm/sqrt(A))^2 + (dw_mm/W)^2 + (dl_mm/L)^2)
+                          (relative; beta ~ factuo * W / L)
+    One side is n such units in parallel carrying equal currents, so its
+    effective threshold and current factor are the units' means:
+        sigma_side = sigma_unit / sqrt(n)
+    The offset is the difference of two independent sides:
+        sigma_pair = sqrt(2) * sigma_side
+    A current-factor error d(beta)/beta moves V_GS at a fixed current by
+    (d(beta)/beta) / (gm/Id), so
+        sigma_offset = sqrt(2/n) * sqrt(sigma_VT,unit^2 + (sigma_beta,unit / (gm/Id))^2)
+
+    Assumptions, each stated:
+    - every unit draws its own, independent delvto, factuo, W and L (the
+      kit's agauss calls are per instance); no correlation between them;
+    - each unit is one instance with m = 1 (a unit written with m > 1 gets
+      the smaller sigma of its total area in the kit, which this does not model);
+    - first order: small deviations, all units of a side at the same bias and
+      the same gm/Id, so a side's figures are its units' plain means;
+    - W and L errors act on the current factor only (W/L); the threshold's
+      dependence on L (roll-off) is neglected, which holds for L = 1 um;
+    - the dummies carry no current and add nothing;
+    - gm/Id is the units' at the pair's operating point and corner, given by
+      the caller (23.7 /V at tt for ota_inpair at 0.3 uA a side);
+    - layout gradients are taken as cancelled by the common centroid; only
+      random mismatch is counted.
+
+    For ota_inpair (sg13_hv_pmos, W = 8u, L = 1u, 4 units a side, gm/Id 23.7):
+    sqrt(2) * 4.5 mV / sqrt(32) = 1.125 mV from the threshold, 0.10 mV from the
+    current factor (0.04 of it factuo), 1.13 mV in all.
+
+    Fails with an EscraError on an unknown device, a non-positive or
+    non-numeric size, units_per_side or gm/Id, a kit path that is not
+    ihp-sg13g2, and a missing or garbled library or parameter.
+    """
+    return pair_offset_terms(kit_path, device, w_um, l_um, units_per_side, gm_over_id)["sigma_mv"]
+
+
+def compare(measured, hand, tol=0.25):
+    """(ok, ratio): ratio = measured / hand; ok when |ratio - 1| <= tol.
+
+    The default 0.25 fails a factor of 2 either way and a factor of sqrt(2)
+    either way (a per-device sigma taken for the pair's, or the reverse: ratio
+    0.707 or 1.414). A tolerance of TOL_MAX (0.29) or more could pass 0.707 and
+    is refused. A measured or hand figure that is zero, negative or not a
+    finite number raises ValueError.
+    """
+    for name, value in (("measured", measured), ("hand", hand), ("tol", tol)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"compare: {name} = {value!r} is not a finite number")
+    if measured <= 0:
+        raise ValueError(f"compare: measured sigma {measured!r} is not positive")
+    if hand <= 0:
+        raise ValueError(f"compare: hand sigma {hand!r} is not positive")
+    if not 0 < tol <= TOL_MAX:
+        raise ValueError(f"compare: tol = {tol!r} must lie in (0, {TOL_MAX:.3f}] to fail a factor of sqrt(2)")
+    ratio = measured / hand
+    return abs(ratio - 1.0) <= tol, ratio
+
+
+# ---- command line ----------------------------------------------------------
+
+# gm/Id of the ota_inpair units at 0.3 uA each, sg13_hv_pmos W/L = 8u/1u, tt
+# (ngspice op of benches/tb_pair.sch, inn moved by 0.1 mV: 23.75 /V; the
+# description's comment gives 23.7, and 17.3 at ss_hot).
+GM_OVER_ID_TT = 23.7
+
+
+def _cell_sizes(toml_path):
+    """(cell, device, w_um, l_um, units_per_side) from a pair's cells/<cell>.toml."""
+    import tomllib
+
+    from .kit import parse_um
+    cell = os.path.splitext(os.path.basename(toml_path))[0]
+    if not os.path.isfile(toml_path):
+        raise EscraError(cell, "description", f"no description at {toml_path}")
+    try:
+        with open(toml_path, "rb") as fh:
+            d = tomllib.load(fh)
+    except tomllib.TOMLDecodeError as exc:
+        raise EscraError(cell, "description", f"{toml_path} does not parse: {exc}")
+    if d.get("primitive") != "pair":
+        raise EscraError(cell, "primitive", f"primitive {d.get('primitive')!r} is not a pair")
+    dev = d.get("device", {})
+    pattern = d.get("array", {}).get("pattern")
+    if not isinstance(pattern, str) or not pattern.count("A") or pattern.count("A") != pattern.count("B"):
+        raise EscraError(cell, "pattern", f"pattern {pattern!r} has no balanced A and B units")
+    return (cell, dev.get("type"), parse_um(dev.get("w"), cell, "device.w"),
+            parse_um(dev.get("l"), cell, "device.l"), pattern.count("A"))
+
+
+def _measured_values(csv_path, row):
+    """[(where, samples, sigma)] of one row in signoff's spec/values.csv."""
+    import csv
+    if not os.path.isfile(csv_path):
+        raise EscraError("-", "values", f"no values file at {csv_path}")
+    out = []
+    try:
+        with open(csv_path, newline="") as fh:
+            reader = csv.DictReader(fh)
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise EscraError("-", "values", f"{csv_path} lacks the columns row, where, value, netlist")
+            for rec in reader:
+                if rec["row"] != row:
+                    continue
+                m = re.search(r"sigma of (\d+) samples", rec["where"] or "")
+                if not m:
+                    raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} is not a sigma of samples")
+                if rec["netlist"] != "layout":
+                    raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} was measured on "
+                                     f"the {rec['netlist']!r} netlist, not the layout's")
+                try:
+                    value = float(rec["value"])
+                except (TypeError, ValueError):
+                    raise EscraError("-", "values", f"{csv_path}: {row} value {rec['value']!r} is not a number")
+                out.append((rec["where"], int(m.group(1)), value))
+    except (OSError, UnicodeDecodeError, csv.Error) as exc:
+        raise EscraError("-", "values", f"{csv_path} is not readable: {exc}")
+    if not out:
+        raise EscraError("-", "values", f"{csv_path} holds no row {row}")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m escra.sizing")
+    sub = ap.add_subparsers(dest="command", required=True)
+    h = sub.add_parser("hand", help="the Pelgrom hand figure of a pair")
+    h.add_argument("cell_toml")
+    v = sub.add_parser("compare-values", help="sigmas from signoff's spec/values.csv against the hand figure")
+    v.add_argument("values")
+    v.add_argument("cell_toml")
+    v.add_argument("--row", default="pair_offset_sigma")
+    v.add_argument("--tol", type=float, default=0.25)
+    for p in (h, v):
+        p.add_argument("--gm-over-id", type=float, default=GM_OVER_ID_TT)
+        p.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), KIT_NAME))
+    args = ap.parse_args(argv)
+    try:
+        cell, device, w, l, n = _cell_sizes(args.cell_toml)
+        terms = pair_offset_terms(args.kit, device, w, l, n, args.gm_over_id)
+        hand = terms["sigma_mv"]
+        print(f"pelgrom: {cell}: hand sigma {hand:.4f} mV ({device} W={w:g}u L={l:g}u, {n} units a side, "
+              f"gm/Id {args.gm_over_id:g}: threshold {terms['vt_mv']:.4f} mV, current factor {terms['beta_mv']:.4f} mV)")
+        if args.command == "hand":
+            return 0
+        results = [(where, n_s, sigma) + compare(sigma, hand, args.tol)
+                   for where, n_s, sigma in _measured_values(args.values, args.row)]
+    except (EscraError, ValueError) as exc:
+        print(exc if isinstance(exc, EscraError) else f"escra: error: pelgrom: {exc}", file=sys.stderr)
+        return 2
+    for where, n_s, sigma, ok, ratio in results:
+        print(f"pelgrom: {cell}: {args.row} at {where}: {sigma:.4f} mV, ratio {ratio:.3f}, "
+              f"tolerance {args.tol:g}: {'PASS' if ok else 'FAIL'}")
+    return 0 if all(r[3] for r in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""ESCRA's views of a cell: the xschem schematic and symbol (xschem.py)."""

@@ -1,0 +1,26 @@
+# Description for the geometry-check tests (tests/test_checks.py): the layout is
+# drawn at test time by tests/cases/pairdraw.py; this file says what was meant.
+name = "cc_ntap"
+primitive = "pair"
+
+[device]
+type = "sg13_hv_pmos"
+w = "2u"
+l = "0.5u"
+
+[array]
+pattern = "ABBA"
+dummies = 1
+
+[ring]
+type = "ntap"
+ntap = "cs"
+
+[nets]
+a_gate = "inp"
+a_drain = "dp"
+b_gate = "inn"
+b_drain = "dn"
+source = "cs"
+bulk = "cs"
+dummy = "cs"

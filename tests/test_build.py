@@ -1,0 +1,79 @@
+"""escra build: the real cell builds; bad input stops with one line naming the
+cell and the parameter, exit code 2, and no GDS left behind."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "build")
+
+
+def build(cell, tmp_path, *extra):
+    gds = tmp_path / f"{cell}.gds"
+    gds.write_bytes(b"stale output of an earlier build")
+    proc = subprocess.run([sys.executable, "-m", "escra", "build", cell, "--cells", CASES,
+                           "--gds", str(tmp_path / "{cell}.gds"), "--views", str(tmp_path / "views"),
+                           *extra], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    return proc, gds
+
+
+@pytest.mark.parametrize("cell,param", [
+    ("bad_primitive", "primitive"),
+    ("bad_pattern_abb", "pattern"),
+    ("bad_pattern_abbc", "pattern"),
+    ("bad_w_negative", "device.w"),
+    ("bad_w_zero", "device.w"),
+    ("bad_w_offgrid", "device.w"),
+    ("bad_l_below_min", "device.l"),
+    ("bad_dummies_zero", "dummies"),
+    ("bad_ring_type", "ring.type"),
+])
+def test_bad_description_stops(cell, param, tmp_path):
+    proc, gds = build(cell, tmp_path)
+    lines = proc.stderr.strip().splitlines()
+    assert proc.returncode == 2, proc.stderr
+    assert len(lines) == 1, proc.stderr
+    assert f"cell {cell}: {param}:" in lines[0]
+    assert not gds.exists()
+    assert not (tmp_path / "views" / f"{cell}.sch").exists()
+
+
+def test_wrong_kit_stops(tmp_path):
+    nokit = tmp_path / "nokit"
+    nokit.mkdir()
+    proc, gds = build("good", tmp_path, "--kit", str(nokit))
+    lines = proc.stderr.strip().splitlines()
+    assert proc.returncode == 2, proc.stderr
+    assert len(lines) == 1 and "cell good: kit:" in lines[0] and "nokit" in lines[0]
+    assert not gds.exists()
+
+
+def test_missing_description_stops(tmp_path):
+    proc, gds = build("no_such_cell", tmp_path)
+    assert proc.returncode == 2
+    assert "cell no_such_cell: description:" in proc.stderr
+    assert not gds.exists()
+
+
+@pytest.mark.parametrize("cell", ["good", "good_l_min"])
+def test_good_description_builds(cell, tmp_path):
+    """good_l_min sits exactly at the PCell's minimum length (0.4u): it builds."""
+    proc, gds = build(cell, tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert gds.read_bytes()[:4] == b"\x00\x06\x00\x02"   # a GDS HEADER record
+    assert (tmp_path / "views" / f"{cell}.sch").exists()
+    assert (tmp_path / "views" / f"{cell}.sym").exists()
+
+
+def test_pcell_faults_stop():
+    env = dict(os.environ, ESCRA_ROOT=ROOT,
+               KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    proc = subprocess.run(["klayout", "-zz", "-r", os.path.join(CASES, "pcell_empty.py")],
+                          env=env, capture_output=True, text=True, timeout=300)
+    out = dict(line.split(": ", 1) for line in proc.stdout.strip().splitlines())
+    assert "cell emptycell: device: PCell nosuchdevice not found" in out["unknown"]
+    assert "came back empty" in out["empty"] and "cell emptycell: device:" in out["empty"]
+    assert "cell emptycell: w:" in out["nonstring"]
+    assert out["fine"] == "no error"

@@ -1,0 +1,59 @@
+# ESCRA
+
+ESCRA is a Python layout-primitive library for the 3.3 V devices of IHP
+SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `cap_cmim`, `rppd`). A cell is a TOML
+description (`cells/<cell>.toml`: primitive, device sizes, unit pattern such
+as `ABBA/BAAB`, dummies, guard ring, nets); ESCRA draws it from the kit's own
+`SG13_dev` PCells under `klayout -zz`, adds gate contacts, wiring, rings and
+pins with `klayout.db`, and writes the GDS and the cell's xschem schematic and
+symbol. The library proves itself on one block: a buffered-direct-injection
+readout channel for a linear infrared photodiode array, with a per-channel
+5-bit trim of the detector bias.
+
+Built so far: the common-centroid pair primitive with its guard rings, and the
+channel OTA's PMOS input pair `ota_inpair` (`docs/ota_inpair.md`). What is not
+built or not met yet stands in `signoff/pending`.
+
+## Tools it needs
+
+- KLayout (with the kit's PCells: `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`),
+  ngspice, xschem, Magic and Netgen, on PATH;
+- the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`);
+- a Python 3.11 or newer with the `klayout` module (`$PYTHON_EXE`); `make`
+  makes a venv from it (`build/venv`) and installs pytest there;
+- `signoff`, the project's sign-off command (`signoff help`). It runs the kit's
+  DRC deck, LVS and extraction with Magic and Netgen, every specification row
+  at every corner and over mismatch, the rebuilt views and the planted faults.
+  Only a last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that
+  everything that failed is on the pending list `signoff/pending`.
+
+## Two commands
+
+    make          # builds every cell's views: build/gds, build/xschem, build/spice, build/benches
+    make test     # pytest, the geometry checks (make check), then signoff run signoff/escra.toml, whole
+
+Both do their own set-up on a fresh machine (the venv, `$HOME/.xschem`).
+`make test` ends with `N passed, N failed`; `.ci/run` is what CI runs: it
+checks the tools, runs `make` and `make test`, and prints `signoff/pending`.
+
+Other targets: `make check` (the project's own geometry checks: centroid,
+dummies, rings, reading the built GDS), `make update-views` (copies freshly
+written schematics and symbols into `xschem/`, which are committed and held
+equal to a fresh build by signoff's `rebuilt` check).
+
+`python -m escra build CELL` builds one cell; bad input (an unknown primitive,
+an unbalanced pattern, a size that is not positive, off the 5 nm grid or
+below the PCell minimum, `dummies < 1`, an unknown ring, a kit path that is not
+ihp-sg13g2, a PCell that comes back empty) stops with one line naming the cell
+and the parameter, exit code 2, and leaves no GDS.
+
+## Layout of the repository
+
+    escra/        the library (runs inside klayout -zz and under $PYTHON_EXE)
+    cells/        one TOML per cell
+    xschem/       generated schematics and symbols (committed; first line says so)
+    benches/      xschem testbenches; their .control scripts print "name = value"
+    signoff/      escra.toml, escra.limits.toml and pending (copies of the lock)
+    tests/        pytest; tests/cases (inputs written here), tests/fixtures
+                  (taken from elsewhere), tests/faults (deliberate test bugs)
+    docs/         datasheets and studies; docs/review.md: each design-review finding and what covers it
