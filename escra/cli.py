@@ -18,14 +18,6 @@ from .errors import EscraError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def _inside_klayout():
-    try:
-        import klayout.db as db
-        return db.Library.library_by_name("SG13_dev") is not None or "pya" in sys.modules
-    except ImportError:
-        return False
-
-
 def _paths(args, cell):
     return {
         "desc": (args.desc or os.path.join(args.cells, "{cell}.toml")).format(cell=cell),
@@ -44,7 +36,7 @@ def _remove(path):
 def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
     """Build one cell inside KLayout: GDS, and its xschem schematic and symbol."""
     import klayout.db as db
-    from .kit import Kit
+    from .kit import Kit, um_str
     from . import celldesc
     from .primitives import pair
 
@@ -71,7 +63,7 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
                 "name": dv["name"],
                 "symbol": f"sg13g2_pr/{dv['model']}.sym",
                 "pins": dv["pins"],
-                "params": {"model": dv["model"], "w": _um(dv["w"]), "l": _um(dv["l"]), "ng": "1", "m": "1"},
+                "params": {"model": dv["model"], "w": um_str(dv["w"]), "l": um_str(dv["l"]), "ng": "1", "m": "1"},
             } for dv in intent["devices"]]
             for ext, write in ((".sch", lambda p: xschem.write_schematic(p, cell, intent["ports"], devices, source)),
                                (".sym", lambda p: xschem.write_symbol(p, cell, intent["ports"], source))):
@@ -86,11 +78,6 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
             _remove(p)
             _remove(p + ".tmp")
         raise
-
-
-def _um(value):
-    from .kit import um_str
-    return um_str(value)
 
 
 def run_build_inside(argv):

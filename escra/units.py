@@ -6,6 +6,7 @@ is the lower-left corner of the device's Activ.
 """
 
 from . import pcell as pcells
+from .errors import EscraError
 from .kit import RULES, um_str
 
 CONT = int(round(RULES["Cnt_a"] * 1000))          # 160
@@ -44,7 +45,6 @@ def mos_unit(layout, kit, cell_name, pcell_name, w_um, l_um, cell):
     act = activ.bbox()
     gates = [p.bbox() for p in (poly & activ).each()]
     if len(gates) != 1 or len(metal) != 2:
-        from .errors import EscraError
         raise EscraError(cell, "device", f"PCell {pcell_name} {params} gave {len(gates)} gates and "
                          f"{len(metal)} Metal1 terminals; a unit needs 1 and 2")
     gate = gates[0]

@@ -77,3 +77,17 @@ def test_pcell_faults_stop():
     assert "came back empty" in out["empty"] and "cell emptycell: device:" in out["empty"]
     assert "cell emptycell: w:" in out["nonstring"]
     assert out["fine"] == "no error"
+
+
+@pytest.mark.parametrize("cell,rings", [("good", "PASS rings"), ("good_ring_ntap", "PASS rings"),
+                                        ("good_ring_ptap", "PASS rings"), ("good_ring_none", "N/A rings")])
+def test_every_ring_type_builds_and_checks(cell, rings, tmp_path):
+    """The generator's output for each ring type, through the project's own geometry checks."""
+    proc, gds = build(cell, tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    chk = subprocess.run([sys.executable, "-m", "escra", "check", cell, "--gds", str(gds),
+                          "--desc", os.path.join(CASES, "{cell}.toml")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert chk.returncode == 0, chk.stdout + chk.stderr
+    assert f"PASS centroid {cell}" in chk.stdout and f"PASS dummies {cell}" in chk.stdout
+    assert f"{rings} {cell}" in chk.stdout

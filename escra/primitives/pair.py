@@ -5,7 +5,8 @@ horizontal Metal2 tracks, one per net, reached from the units' Metal1 by Via1.
 A Metal3 strap per net, left of the array, joins that net's tracks of every
 row and carries the net's pin at the cell's top edge. A net that is also a
 ring's net runs its tracks onto the ring's Metal1. Rings: ntap on the well
-(PMOS), ptap on the substrate; 'double' draws both.
+(PMOS), ptap on the substrate; 'double' draws both. A PMOS array with ring
+'ptap' or 'none' gets its NWell but no tap on it: the level above ties it.
 
 Returns the layout (in the given cell) and the netlist intent that the
 schematic writer draws: ports and devices, named in pattern order.

@@ -1,0 +1,25 @@
+name = "good_ring_none"
+primitive = "pair"
+
+[device]
+type = "sg13_hv_pmos"
+w = "8u"
+l = "1u"
+
+[array]
+pattern = "ABBA/BAAB"
+dummies = 1
+
+[ring]
+type = "none"
+ntap = "cs"
+ptap = "vss"
+
+[nets]
+a_gate = "inp"       # A units: gate and drain
+a_drain = "dp"
+b_gate = "inn"       # B units
+b_drain = "dn"
+source = "cs"        # common source of both sides (the tail)
+bulk = "cs"          # the pair's well, tied to the common source
+dummy = "cs"         # dummies: gate, source and drain on this rail (off)

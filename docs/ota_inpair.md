@@ -137,17 +137,33 @@ common centroid). With gm/Id = 17.3 (ss_hot) the figure is 1.133 mV.
 
 ## Measured sigma
 
-Measured offset sigma (signoff, 30 mismatch samples, extracted netlist):
-**to be filled from the signoff run.**
+From `.ci/run` on a clean clone of the commit that added this page (8 cores,
+`signoff run signoff/escra.toml`, row `pair_offset_sigma`, extracted netlist,
+seeds 1 to 30 at every corner), and from the `signoff sim ... --samples 300`
+step of `make test` (seeds 1 to 300, tt):
 
-`python -m escra.sizing compare-report build/signoff/escra/report.json cells/ota_inpair.toml`
-holds signoff's `spec.pair_offset_sigma` against the hand figure. It passes
-when |measured/hand - 1| <= 0.25. That bound fails a factor of 2 and a factor
-of sqrt(2) either way; a factor of sqrt(2) is what taking a per-device sigma
-for the pair's gives. A sigma from 30 samples scatters by about
-1/sqrt(2·29) = 13 % (one sigma) about the true value, so the ±25 % window holds
-a right hand figure's ratio with about 94 % odds. Against a sqrt(2) error it is
-weak at 30 samples: a true ratio of 1.41 sits 0.9 of that scatter above the
-window's edge (about 19 % odds of passing), and 0.71 only 0.5 below its lower
-edge (about 32 %). The seeds are fixed, so a given build always gives the same
-verdict; the comparison becomes sharp only with more samples (300: 4 %).
+| corner | samples | sigma | ratio to the hand figure 1.129 mV | tolerance | result |
+|---|---|---|---|---|---|
+| tt | 30 | 0.930 mV | 0.823 | 0.25 | pass |
+| ss_hot | 30 | 0.926 mV | 0.820 | 0.25 | pass |
+| ff_cold | 30 | 0.931 mV | 0.825 | 0.25 | pass |
+| sf | 30 | 0.930 mV | 0.823 | 0.25 | pass |
+| fs | 30 | 0.930 mV | 0.823 | 0.25 | pass |
+| tt | 300 | 1.111 mV | 0.984 | 0.12 | pass |
+
+The row's limit is 1.5 mV (the pair's share of the 2.5 mV budget); the worst
+corner's 30-sample sigma, 0.931 mV, meets it. The corners give nearly the same
+sigma because each corner draws the same seeds and the threshold term, which
+does not depend on the corner, carries nearly all of it.
+
+`python -m escra.sizing compare-values VALUES_CSV cells/ota_inpair.toml --tol T`
+holds each corner's sigma against the hand figure (tests/run_all.sh runs it on
+both files). The 30-sample comparison passes when |measured/hand - 1| <= 0.25:
+that fails a factor of 2 either way. A sigma from 30 samples scatters by about
+1/sqrt(2*29) = 13 % (one sigma), so the 30-sample window holds a right hand
+figure's ratio with about 94 % odds but is weak against a factor of sqrt(2),
+the error of taking a per-device sigma for the pair's: a true ratio of 1.41
+sits 0.9 of that scatter above the window's edge (about 19 % odds of passing),
+0.71 only 0.5 below its lower edge (about 32 %). This run's 30 samples fell
+18 % low. The 300-sample comparison (scatter about 4 %, tolerance 0.12) fails
+a factor of sqrt(2) too; it read 1.6 % under the hand figure.

@@ -10,8 +10,8 @@ second review's cases are in `doc/design_review.rst`.
 |---|---|---|---|
 | O1, L1, B2 | Trim DAC corrects one sign only | trim bench with forced offsets of +10 and -10 mV; pair-halved fault with each device halved | open: no DAC, trim bench or channel (`todo:primitive:current_dac`, `escra:spec:bias_error*`) |
 | O2, L2, B2 | The search leaves up to a whole LSB | case with an offset of (k + 0.9) LSB; trim bench at ss_hot printing err(c) and err(c+1) | open: no trim search (`todo:study:trim_calibration`) |
-| B2 | LSB planned from a gm the kit's HV PMOS does not reach; offset sigma 2.5 mV | the input pair is sized for the pair's share of the 2.5 mV with the kit's A_VT (4.5 mV um, per device): `pair_offset_sigma` row in `signoff/escra.toml` (30 samples, every corner, sigma 1.5 mV max) and the Pelgrom comparison in `make test` (`docs/ota_inpair.md`); the 32-code LSB sweep waits for the DAC | open in part: the pair's share is covered; the LSB sweep is not built (`todo:primitive:current_dac`) |
-| O3 | Sign of vbias | one bench figure against a hand calculation with a known forced offset, both signs | open: no channel bench; the pair bench's own sign is held by `tests/test_pair_bench.py` (forced +5 and -5 mV) |
+| B2 | LSB planned from a gm the kit's HV PMOS does not reach; offset sigma 2.5 mV | the input pair is sized for the pair's share of the 2.5 mV with the kit's A_VT (4.5 mV um, per device): `pair_offset_sigma` row in `signoff/escra.toml` (30 samples, every corner, sigma 1.5 mV max; 0.931 mV worst) and the Pelgrom comparisons in `make test` (30 samples a corner, and 300 at tt: 1.111 mV against 1.129 mV; `docs/ota_inpair.md`); the 32-code LSB sweep waits for the DAC | open in part: the pair's share is covered; the LSB sweep is not built (`todo:primitive:current_dac`) |
+| O3 | Sign of vbias | one bench figure against a hand calculation with a known forced offset, both signs | open: no channel bench; the pair bench's own sign is held by `tests/test_views.py::test_bench_reads_forced_offset` (forced +5 and -5 mV) |
 | O4, L4, B1 | Bus and reset charge missing from the current budget | power bench at 5 corners, bus preset to the far end, mean current per phase | open: no channel (`escra:spec:channel_current*`) |
 | O5 | Injection loop uncompensated | `loop` bench (Tian probe) at 5 corners; iph step transient | open: no channel |
 | L3, O-minor | Injection bench reads about 1 for any design | figure against g_in rd/(1 + g_in rd), plain-DI case reading about 0.72 | open: no channel (`escra:spec:injection_efficiency*`) |
