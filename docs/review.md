@@ -16,7 +16,7 @@ second review's cases are in `doc/design_review.rst`.
 | O5 | Injection loop uncompensated | `loop` bench (Tian probe) at 5 corners; iph step transient | open: no channel |
 | L3, O-minor | Injection bench reads about 1 for any design | figure against g_in rd/(1 + g_in rd), plain-DI case reading about 0.72 | open: no channel (`escra:spec:injection_efficiency*`) |
 | L5 | Sample switch shares charge with the last frame | `hold` bench: two frames, high then low | open: no channel |
-| B3 | CI time | `.ci/run` prints its time; the CI time of each landing is in the closing note of its issue | open in part: timed for the pair only; the trim searches are not built |
+| B3 | CI time | `.ci/run` prints its time: on a clean clone of e738bd3 with an empty HOME, 87 s on 8 cores and 134 s under `taskset -c 0,1` (in the 8-core run's build/signoff/escra/report.json: drc 5.5 s, spec 7.3 s for 150 samples, faults 3.9 s; a development run of the 300-sample `signoff sim` took 10.6 s on 8 cores) | open in part: timed for the pair only; the trim searches, which carry the budget, are not built |
 | B4 | Detector resistor noise exceeds the noise row | noise bench at tt and ss_hot with rd noisy and noiseless | open: no channel (`todo:stretch:output_noise`) |
 | B5 | Dark spread target needs a finer trim | dark bench, 16 samples, sigma and MAD/sigma | open: no channel (`todo:stretch:dark_spread`) |
 | L-minor | A/B swap patch could stay centred | `tests/faults/centroid_ab_swap.patch` swaps one adjacent pair (ABBA to BABA in the first row); signoff's faults check runs it and `make check` fails with `FAIL centroid ota_inpair`; `tests/test_checks.py` also fails ABBA to BABA and passes BAAB | covered |
