@@ -128,16 +128,6 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     args = _parser().parse_args(argv)
     if args.command == "build":
-        if args.kit is not None:
-            # the kit path is checked before KLayout starts, so a wrong kit stops here
-            from .kit import Kit
-            try:
-                Kit(args.kit, args.cells_[0])
-            except EscraError as exc:
-                print(exc.line(), file=sys.stderr)
-                for cell in args.cells_:
-                    _remove(_paths(args, cell)["gds"])
-                return exc.exit_code
         return _build_outside(argv, args)
     from .checks.__main__ import main as check_main
     rest = list(args.cells_)

@@ -20,24 +20,11 @@ DBU_UM = 0.001           # database unit of every layout ESCRA writes
 # Rules ESCRA spaces by (um), from the kit's SG13G2 layout rules; the kit's
 # KLayout DRC deck stays the judge. Names follow the rule names of the kit.
 RULES = {
-    "Act_b": 0.21,      # Activ space
     "Cnt_a": 0.16,      # Cont size
-    "Cnt_b": 0.18,      # Cont space
-    "Cnt_c": 0.07,      # Activ enclosure of Cont
     "Cnt_d": 0.07,      # GatPoly enclosure of Cont
     "Cnt_f": 0.11,      # Cont on GatPoly to Activ space
-    "Gat_b": 0.18,      # GatPoly space
-    "M1_a": 0.16,       # Metal1 width
-    "M1_b": 0.18,       # Metal1 space
-    "Mx_a": 0.20,       # Metal2..5 width
-    "Mx_b": 0.21,       # Metal2..5 space
     "V1_a": 0.19,       # Via1..Via4 size
-    "V1_b": 0.22,       # Via space
     "V1_c1": 0.05,      # metal end enclosure of a via
-    "NW_c1": 0.62,      # NWell enclosure of thick-oxide p+ Activ
-    "NW_e1": 0.62,      # NWell space to thick-oxide n+ Activ outside it
-    "pSD_c": 0.18,      # pSD enclosure of p+ Activ
-    "TGO_a": 0.27,      # ThickGateOx enclosure of Activ
 }
 
 # Front-end layers taken from the .lyp by name (purpose "drawing").

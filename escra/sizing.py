@@ -240,27 +240,14 @@ def compare(measured, hand, tol=0.25):
 GM_OVER_ID_TT = 23.7
 
 
-def _cell_sizes(toml_path):
-    """(cell, device, w_um, l_um, units_per_side) from a pair's cells/<cell>.toml."""
-    import tomllib
-
-    from .kit import parse_um
+def _cell_sizes(toml_path, kit_path):
+    """(cell, device, w_um, l_um, units_per_side) from a pair's cells/<cell>.toml,
+    read and checked by escra.celldesc as the build reads it."""
+    from . import celldesc
+    from .kit import Kit
     cell = os.path.splitext(os.path.basename(toml_path))[0]
-    if not os.path.isfile(toml_path):
-        raise EscraError(cell, "description", f"no description at {toml_path}")
-    try:
-        with open(toml_path, "rb") as fh:
-            d = tomllib.load(fh)
-    except tomllib.TOMLDecodeError as exc:
-        raise EscraError(cell, "description", f"{toml_path} does not parse: {exc}")
-    if d.get("primitive") != "pair":
-        raise EscraError(cell, "primitive", f"primitive {d.get('primitive')!r} is not a pair")
-    dev = d.get("device", {})
-    pattern = d.get("array", {}).get("pattern")
-    if not isinstance(pattern, str) or not pattern.count("A") or pattern.count("A") != pattern.count("B"):
-        raise EscraError(cell, "pattern", f"pattern {pattern!r} has no balanced A and B units")
-    return (cell, dev.get("type"), parse_um(dev.get("w"), cell, "device.w"),
-            parse_um(dev.get("l"), cell, "device.l"), pattern.count("A"))
+    desc = celldesc.load(toml_path, Kit(kit_path, cell), cell)
+    return cell, desc["device"], desc["w"], desc["l"], sum(r.count("A") for r in desc["rows"])
 
 
 def _measured_values(csv_path, row):
@@ -310,7 +297,7 @@ def main(argv=None):
         p.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), KIT_NAME))
     args = ap.parse_args(argv)
     try:
-        cell, device, w, l, n = _cell_sizes(args.cell_toml)
+        cell, device, w, l, n = _cell_sizes(args.cell_toml, args.kit)
         terms = pair_offset_terms(args.kit, device, w, l, n, args.gm_over_id)
         hand = terms["sigma_mv"]
         print(f"pelgrom: {cell}: hand sigma {hand:.4f} mV ({device} W={w:g}u L={l:g}u, {n} units a side, "

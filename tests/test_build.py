@@ -79,10 +79,11 @@ def test_pcell_faults_stop():
     assert out["fine"] == "no error"
 
 
-@pytest.mark.parametrize("cell,rings", [("good", "PASS rings"), ("good_ring_ntap", "PASS rings"),
-                                        ("good_ring_ptap", "PASS rings"), ("good_ring_none", "N/A rings")])
+@pytest.mark.parametrize("cell,rings", [("good_ring_ntap", "PASS rings"), ("good_ring_ptap", "PASS rings"),
+                                        ("good_ring_none", "N/A rings")])
 def test_every_ring_type_builds_and_checks(cell, rings, tmp_path):
-    """The generator's output for each ring type, through the project's own geometry checks."""
+    """The generator's output for the ring types other than ota_inpair's 'double'
+    (which make check judges on the real cell), through the project's own geometry checks."""
     proc, gds = build(cell, tmp_path)
     assert proc.returncode == 0, proc.stderr
     chk = subprocess.run([sys.executable, "-m", "escra", "check", cell, "--gds", str(gds),
