@@ -11,24 +11,30 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 # xschem acts on its last --tcl only: every setting goes in one
 XSCHEM := xschem -n -s -q -x --pipe --rcfile xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 BENCHES := $(sort $(patsubst benches/tb_%.sch,%,$(wildcard benches/tb_*.sch)))
 ESCRA_SRC := $(wildcard escra/*.py escra/primitives/*.py escra/views/*.py)
+$(if $(filter escra,$(CELLS)),$(error cells/escra.toml: escra is the library GDS, build/gds/escra.gds, and no cell))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 VIEWS := $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 SPICE := $(CELLS:%=build/spice/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
+LEF := $(CELLS:%=build/lef/%.lef)
+LIBRARY := build/gds/escra.gds
 
-.PHONY: all gds views spice decks check test venv update-views clean xschem-home
+.PHONY: all gds views spice decks lef library check test venv update-views clean xschem-home
 
-all: gds views spice decks
+all: gds views spice decks lef library
 
 gds: $(GDS)
 views: $(VIEWS)
 spice: $(SPICE)
 decks: $(DECKS)
+lef: $(LEF)
+library: $(LIBRARY)
 
 # one KLayout run a cell: GDS and the generated xschem views of the cell
 build/gds/%.gds build/xschem/%.sch build/xschem/%.sym &: cells/%.toml $(ESCRA_SRC)
@@ -36,8 +42,24 @@ build/gds/%.gds build/xschem/%.sch build/xschem/%.sym &: cells/%.toml $(ESCRA_SR
 
 # the committed views are the design's: copy fresh ones in after a change
 # ([[rebuilt]] in signoff/escra.toml holds the two equal)
-update-views: $(VIEWS)
+update-views: $(VIEWS) $(LEF)
 	cp $(VIEWS) xschem/
+	@mkdir -p lef
+	cp $(LEF) lef/
+
+# Magic writes into its working folder, so each cell runs in a scratch folder
+# of its own. A GDS that Magic cannot read is only reported in its log.
+build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl
+	@rm -rf $(@D)/$*.run && mkdir -p $(@D)/$*.run
+	cd $(@D)/$*.run && CELL=$* GDS=$(abspath $<) SOURCE=$< \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath scripts/write_lef.tcl) </dev/null >magic.log 2>&1 \
+	  || { tail -3 magic.log; echo "Magic wrote no LEF for $*: see $(@D)/$*.run/magic.log"; exit 1; }
+	@! grep -n '^Error\|^Cannot open' $(@D)/$*.run/magic.log || { echo "Magic could not read $<"; exit 1; }
+	mv $(@D)/$*.run/$*.lef $@
+
+# every cell stays a top cell; a sub-cell whose name is taken is renamed
+$(LIBRARY): $(GDS) scripts/merge_gds.py
+	$(PYTHON_EXE) scripts/merge_gds.py $@ $(GDS)
 
 xschem-home:
 	@mkdir -p "$$HOME/.xschem"

@@ -1,48 +1,300 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Cases from a second reading of the plan and the specification (issue 4).
-Each was held against the plan with the shortest run or calculation that
-shows it; the channel is not built yet, so no case was run on the channel
-itself. Each rule below stands in the channel's description
-(``docs/bdi_channel.md``) and on the pending list (row
-``todo:cell:bdi_channel``) until the channel's benches carry it. The first
-review's findings and what covers each are in ``docs/review.md``.
+This table holds every finding of the plan's design review
+(``../shared/design-review.md``) and of the second review of the plan
+(issue 4, ids R2.1 and R2.2), and the findings of the OTA's mirrors
+(issue 6, ids M1 to M5), each with the test or run that shows the fault
+absent. A finding is covered when that test or run exists in this project and
+passes in CI, and open while its part is not built, in which case the status
+names the row of ``signoff/pending`` that holds it. The rules the channel
+must keep beyond the plan are given in ``doc/bdi_channel.md``.
 
-1. Integration node collapses after hold opens
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 7 22 9 22 28 12
 
-*Held, by hand calculation.* Once hold opens, ``C_int`` (1 pF, ``C_hold``
-now apart) still feeds ``M_inj`` with iph plus the 62.5 nA that the bias
-drives through ``rd``: 162.5 nA. From 1.72 V it reaches ``in`` (about
-0.525 V) after 1.195 V x 1 pF / 162.5 nA = 7.4 us, well inside a 20 us
-select slot (the plan allows any slot of 3 us or more). The loop then loses
-control, the OTA output winds up, and the next reset starts from a detector
-node far from its bias. No single-frame bench and not ``hold`` sees it.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - status
+   * - O1, L1, B2
+     - Trim DAC corrects one sign only. It adds current to one side, so the
+       samples with the other sign keep their whole offset and the LSB grows
+       at high codes.
+     - serious
+     - Bipolar trim: a fixed mid-scale counter-current from the same unit
+       array, or each unit steered left or right. The net imbalance stays
+       within half of full scale.
+     - Trim bench with forced offsets of +10 and -10 mV. Pair-halved fault
+       with each device halved.
+     - open: no DAC, trim bench or channel (``todo:primitive:current_dac``,
+       ``escra:spec:bias_error*``)
+   * - O2, L2, B2
+     - The search leaves up to a whole LSB. A sign-decided successive
+       approximation ends anywhere in [0, 1 LSB).
+     - serious
+     - After five steps the code is compared with its neighbour and the
+       smaller error is kept. The LSB is reduced to 6.5 nA.
+     - Case with an offset of (k + 0.9) LSB. Trim bench at ss_hot printing
+       err(c) and err(c+1).
+     - open: no trim search (``todo:study:trim_calibration``)
+   * - B2
+     - LSB planned from a gm/Id that the kit's HV PMOS does not reach at
+       0.3 uA, so the planned 11 nA step is too coarse.
+     - serious
+     - LSB 6.5 nA and offset sigma at most 2.5 mV (A_VT about 4.5 mV um for
+       PMOS, 7 mV um for NMOS). The stretch row is tightened to 2.5 mV.
+     - The input pair is sized for its share of the 2.5 mV with the kit's
+       A_VT (4.5 mV um, per device). Row ``pair_offset_sigma`` in
+       ``signoff/escra.toml`` runs 30 samples at every corner against a
+       1.5 mV limit (0.931 mV worst). The Pelgrom comparisons in
+       ``make test`` run 30 samples a corner and 300 at tt (1.111 mV against
+       the hand figure 1.129 mV, ``doc/ota_inpair.md``). The folding sinks
+       and the load have their shares as rows too (finding M1). The 32-code
+       LSB sweep waits for the DAC.
+     - open in part: the shares of the pair, the sinks and the load are
+       covered, the LSB sweep is not built (``todo:primitive:current_dac``)
+   * - O3
+     - Sign of vbias. The lock's comment contradicted the plan's anode minus
+       cathode, and a bench following the lock forward-biases the diode and
+       rails the OTA.
+     - serious
+     - The lock comment now reads anode minus cathode, negative for reverse
+       bias. The plan states ``V(vdet) - V(in)``.
+     - One bench figure against a hand calculation with a known forced
+       offset, both signs. The pair bench's own sign is held by
+       ``tests/test_views.py::test_bench_reads_forced_offset`` (forced +5 and
+       -5 mV).
+     - open: no channel bench
+   * - O4, L4, B1
+     - Bus and reset charge missing from the current budget. Lifting the
+       2 pF bus each select and refilling ``C_int`` draws charge from vdd
+       that no row counted.
+     - serious
+     - The plan fixes the frame (select slot at least 3 us, bus precharged to
+       vss, reset at least 1.5 us). Every phase is budgeted as static current
+       plus C·ΔV/T, and the row text says the charge is counted.
+     - Power bench at 5 corners, bus preset to the far end, mean current per
+       phase.
+     - open: no channel (``escra:spec:channel_current*``)
+   * - O5
+     - Injection loop uncompensated. The OTA drives about 20 fF while ``in``
+       carries the 1 pF detector capacitance, and the ringing reads as bias
+       error.
+     - serious
+     - C_comp of about 1 pF (cmim) at the OTA output, with at least 60° of
+       phase margin at every corner for iph from 0 to the largest sweep.
+     - ``loop`` bench (Tian probe) at 5 corners. Transient with an iph step.
+     - open: no channel
+   * - L3, O-minor
+     - Injection bench reads about 1 for any design. With constant iph the
+       rd and cd currents do not change over θ, so 1 − Δ/iph reads 1 even
+       for plain DI.
+     - serious (L3)
+     - Efficiency is the injected charge lit minus dark over iph·θ, and the
+       lock text says so.
+     - Figure against g_in·rd/(1 + g_in·rd). Plain-DI case reading about
+       0.72.
+     - open: no channel (``escra:spec:injection_efficiency*``)
+   * - L5
+     - Sample switch shares charge with the last frame. ``C_hold`` meets
+       ``C_int`` still holding the old value, and no binding row sees the
+       error.
+     - serious
+     - Track-and-hold through reset and integration (``C_hold`` adds to
+       ``C_int``), or ``C_hold`` reset each frame.
+     - ``hold`` bench: two frames, high then low.
+     - open: no channel
+   * - B3
+     - CI time. The 466 trim searches (clean, pair-halved fault, MSB fault,
+       dark) run far beyond the CI budget.
+     - serious
+     - Search on the operating point (``alter`` on the code sources, no
+       reset). The MSB fault fails the DAC step row only. The budget is
+       15 min on 8 cores.
+     - ``.ci/run`` prints its time. On a clean clone of e738bd3 with an empty
+       HOME it took 87 s on 8 cores and 134 s under ``taskset -c 0,1``. The
+       8-core run's ``build/signoff/escra/report.json`` gives drc 5.5 s,
+       spec 7.3 s for 150 samples and faults 3.9 s. A development run of the
+       300-sample ``signoff sim`` took 10.6 s on 8 cores.
+     - open in part: timed for the pair only, the trim searches that carry
+       the budget are not built
+   * - B4
+     - Detector resistor noise exceeds the noise row. The 400 kΩ rd alone is
+       above the row at every corner, and the OTA's noise through rd adds to
+       it.
+     - serious
+     - The noise row measures the channel alone (rd noiseless, its share
+       printed). The OTA's noise is held to at most 45 nV/√Hz.
+     - Noise bench at tt and ss_hot with rd noisy and noiseless.
+     - open: no channel (``todo:stretch:output_noise``)
+   * - B5
+     - Dark spread target needs a finer trim. The trim residual and the
+       follower mismatch, both amplified to the dark level, leave the spread
+       above the target.
+     - serious
+     - None in the circuit, because the row is a stretch goal. The plan
+       states the need (residual sigma of 0.2 to 0.3 mV, follower W·L of at
+       least 12 um²) as a study.
+     - Dark bench, 16 samples, sigma and MAD/sigma.
+     - open: no channel (``todo:stretch:dark_spread``)
+   * - L-minor
+     - A/B swap patch could stay centred. Swapping every letter (ABBA to
+       BAAB) keeps the centroid, and the check passes.
+     - minor
+     - The patch swaps one adjacent pair (ABBA to BABA).
+     - ``tests/faults/centroid_ab_swap.patch`` swaps one adjacent pair (ABBA
+       to BABA in the first row). Signoff's faults check runs it, and
+       ``make check`` fails with ``FAIL centroid ota_inpair``.
+       ``tests/test_checks.py`` also fails ABBA to BABA and passes BAAB.
+       The centroid check compares the centroids exactly, so one unit moved
+       by one 5 nm step fails too.
+     - covered
+   * - L-minor
+     - MSB deletion passes a monotonicity test. With one of 16 MSB units
+       gone, code 16 equals code 15 and the codes still never decrease.
+     - minor
+     - A DAC row that requires every step to be at least half an LSB.
+     - The DAC step row (every step at least half an LSB) against the
+       MSB-deleted fault.
+     - open: no DAC (``todo:fault:dac_msb_deleted``)
+   * - O-minor
+     - xschem writes no ``.subckt`` for a cell. With the kit's xschemrc,
+       ``xschem -n`` comments out ``.subckt`` and ``.ends``.
+     - minor
+     - ``--tcl 'set top_is_subckt 1'`` for cell netlists. Decks stay top
+       level.
+     - ``make`` netlists every cell with ``--tcl 'set top_is_subckt 1'`` and
+       stops when the netlist has no ``.subckt CELL`` line. Signoff's lvs
+       matches ``ota_inpair`` against that netlist.
+     - covered
+   * - R2.1
+     - Integration node collapses after hold opens. ``C_int`` keeps feeding
+       ``M_inj`` and reaches ``in`` after about 7.4 us, inside a 20 us select
+       slot, and the OTA winds up into the next frame.
+     - serious: it corrupts every frame after a long select slot
+     - From the end of integration until the next integration starts, reset
+       holds ``C_int`` at ``vrst``. The reset current in that phase counts
+       in ``power`` (rule 1 of ``doc/bdi_channel.md``).
+     - Held by hand calculation (below). Row to add with the channel: the
+       second frame after a 20 us select slot against a first frame, same
+       iph, at every corner.
+     - open: no channel (``todo:cell:bdi_channel``)
+   * - R2.2
+     - Follower cut-off at the low end of the integrator swing. The follower's
+       sink leaves saturation and its gain falls, and the bus stops following
+       ``int``.
+     - serious: it clips the brightest part of the swing
+     - The lowest usable ``int`` level is set by the follower and its sink.
+       Both are sized so that the 1.5 V sweep from the dark level stays above
+       it at every corner (rule 2 of ``doc/bdi_channel.md``).
+     - Held in part by a one-block run (``doc/studies/follower_low_end.sp``,
+       below), which CI does not run. Row to add with the channel: bus
+       voltage against injected charge over the 1.5 V swing, end-point
+       nonlinearity, at every corner.
+     - open: no channel follower is sized (``todo:cell:bdi_channel``)
+   * - M1
+     - The folding sinks' mismatch swamps the offset budget. Each sink's
+       current error divided by the pair's gm is input offset, and the sinks
+       carry 0.5 uA against the pair's 0.3 uA, so short units would take
+       more than the whole budget.
+     - serious
+     - Long-channel sink units (4u/8u, 4 a side, ``ota_nsink``) and a budget
+       split at tt: pair 1.13, sinks 1.6, load 0.9, DAC 0.9 mV, 2.36 mV in
+       quadrature (``doc/ota_mirrors.md``).
+     - Rows ``nsink_match_sigma`` (at most 2.2 %, 1.558 % worst at ff_cold),
+       ``nsink_ratio_b_sigma``, ``nsink_ratio_c_sigma`` and
+       ``pload_ratio_b_sigma`` at every corner, and the Pelgrom comparisons
+       of ``make test`` at tt (30 and 300 samples).
+     - covered
+   * - M2
+     - Sink sigma grows with gm/Id at cold. At ff_cold the units reach
+       gm/Id 19.4 against 16.7 at tt, and sink C's ratio sigma reads
+       2.341 % against its 2.5 % row.
+     - minor
+     - None: the row holds at every corner and at the crossings (2.25 % at
+       ss and -40 °C), and a longer unit would cost width the channel does
+       not have.
+     - Row ``nsink_ratio_c_sigma``, 30 samples at every corner; the crossing
+       runs in ``doc/ota_mirrors.md``.
+     - covered, with 6 % of margin
+   * - M3
+     - Fixed cascode bias leaves the load little headroom. With ``pcas`` at
+       vdd - 1.0 V the load units keep 0.128 V of V_SD at ss and -40 °C.
+     - serious
+     - A cascode bias branch that tracks the thresholds, built with the OTA.
+     - Crossing runs of the mirror benches (``doc/ota_mirrors.md``); the
+       OTA's own benches once it is built.
+     - open: no bias cell (``todo:cell:bdi_channel``)
+   * - M4
+     - The OTA's mirrors outgrow the plan's area. ``ota_nsink`` takes
+       3013.5 um², ``ota_pload`` 1251.6 um² and ``ota_inpair`` 743.6 um²:
+       5009 um² against the 1500 um² the plan gave the whole OTA.
+     - serious
+     - None yet: the 8 um channel length is what the offset budget needs.
+       The straps and the wiring around them take about a third of each
+       cell and can be tightened when the channel is floorplanned.
+     - The channel rows ``channel_width`` and ``channel_height`` once the
+       channel layout exists.
+     - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
+   * - M5
+     - Sink B's output resistance falls at high V_DS. With ``pd`` 1.0 V
+       under a 3.6 V supply, B's cascode sees 2.2 V and reads 1.9 Gohm at
+       ff_cold against 18 Gohm at ``out``.
+     - minor
+     - None: ``pd`` is the load's diode node, so B's resistance does not
+       set the OTA's gain.
+     - Row ``nsink_rout_b`` (at least 0.4 Gohm) at every corner.
+     - covered
 
-Rule for the channel: from the end of integration until the next
-integration starts, ``C_int`` is held at ``vrst`` (reset on), so ``M_inj``
-never runs out of headroom; the reset current in that phase counts in
-``power``. Row to add with the channel: the second frame after a long
-select slot (20 us) against a first frame, same iph, at every corner.
+Second review, case R2.1
+------------------------
 
-2. Follower cut-off at the low end of the integrator swing
-----------------------------------------------------------
+The case was held by hand calculation only, because the channel is not built.
+Once hold opens, ``C_int`` (1 pF, with ``C_hold`` now apart) still feeds
+``M_inj`` with iph plus the 62.5 nA that the bias drives through ``rd``, which
+is 162.5 nA in total. From 1.72 V it reaches ``in`` (about 0.525 V) after
+1.195 V × 1 pF / 162.5 nA = 7.4 us. That is well inside a 20 us select slot,
+and the plan allows any slot of 3 us or more. The loop then loses control,
+the OTA output winds up, and the next reset starts from a detector node far
+from its bias. No single-frame bench sees this, and neither does ``hold``.
 
-*Held in part, by a one-block run* (``docs/studies/follower_low_end.sp``,
-ngspice-45, kit HV models, an NMOS follower W/L = 4u/1u with a 1 uA sink of
-W/L = 2u/4u; no channel follower is sized yet). At int = 0.70 V the bus sits
-at 74 mV (tt), 103 mV (ss_hot, 3.0 V) and 73 mV (ff_cold, 3.6 V), and the sink
-has fallen to 0.64, 0.70 and 0.69 uA of its 1 uA. Readings at 0.70 V and
-0.75 V still differ (by about 30 mV), so they are not alike, but the
-follower's gain has dropped from about 0.9 to about 0.6 there. At 0.88 V (the
-end of a 1.5 V sweep from the 2.38 V dark level) the bus is at 0.20-0.22 V and
-the sink at 0.95-0.98 uA: at the edge. ``integ`` measures only the
-integration node and ``bus`` only settling, so neither sees this.
+Second review, case R2.2
+------------------------
 
-Rule for the channel: the lowest usable int level is set by the follower and
-its sink (sink saturated, follower gain within its straight part), not by
-``M_inj``; the follower and sink are sized so that the whole 1.5 V sweep from
-the dark level stays above it at every corner. Row to add with the channel:
-bus voltage against injected charge over the full 1.5 V swing, end-point
-nonlinearity, at every corner.
+The case was held in part by runs of ``doc/studies/follower_low_end.sp`` at
+three corners (ngspice-45, kit HV models). The deck uses an NMOS follower of W/L = 4u/1u with a
+1 uA sink of W/L = 2u/4u, because no channel follower is sized yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - int
+     - corner
+     - bus
+     - sink current
+   * - 0.70 V
+     - tt
+     - 74 mV
+     - 0.64 uA
+   * - 0.70 V
+     - ss_hot, 3.0 V
+     - 103 mV
+     - 0.70 uA
+   * - 0.70 V
+     - ff_cold, 3.6 V
+     - 73 mV
+     - 0.69 uA
+   * - 0.88 V
+     - all three
+     - 0.20 to 0.22 V
+     - 0.95 to 0.98 uA
+
+Readings at 0.70 V and 0.75 V still differ by about 30 mV, but the
+follower's gain has dropped from about 0.9 to about 0.6 there. At 0.88 V,
+the end of a 1.5 V sweep from the 2.38 V dark level, the sink has nearly its
+whole current back, so the end of the sweep sits at the edge. ``integ`` measures only the integration node and ``bus`` only
+settling, so neither bench sees this.

@@ -1,8 +1,4 @@
-"""A cell's description, cells/<cell>.toml: read, checked, and handed to its primitive.
-
-Every fault in a description stops with an EscraError naming the cell and the
-parameter (the command line prints it on one line and exits 2).
-"""
+"""Cell descriptions: cells/<cell>.toml, read and checked"""
 
 import json
 import os
@@ -16,7 +12,7 @@ except ImportError:  # pragma: no cover - every Python here is 3.11 or newer
 from .errors import EscraError
 from .kit import on_grid, parse_um
 
-PRIMITIVES = ("pair",)
+PRIMITIVES = ("pair", "mirror")
 RING_TYPES = ("ptap", "ntap", "double", "none")
 
 # device type -> (SG13_dev PCell, kit's tech-parameter prefix)
@@ -26,6 +22,11 @@ DEVICES = {
 }
 
 PAIR_NETS = ("a_gate", "a_drain", "b_gate", "b_drain", "source", "bulk", "dummy")
+MIRROR_NETS = ("gate", "cascode_gate", "rail", "bulk", "dummy")
+LETTER_NETS = ("mid", "out")
+# D marks a dummy in every row as built, so a mirror's sides take the other capitals
+MIRROR_LETTERS = "ABCEFGHJK"
+_NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def read_toml(path, cell):
@@ -50,23 +51,38 @@ def pcell_minimum(kit, device, cell):
         raise EscraError(cell, "kit", f"minimum sizes of {pcell} not readable from the kit: {exc}")
 
 
-def parse_pattern(text, cell):
-    """'ABBA/BAAB' -> ['ABBA', 'BAAB']; the letters must be A and B, in equal numbers."""
+def parse_rows(text, cell, letters):
+    """'ABBA/BAAB' -> ['ABBA', 'BAAB']: rows of equal length, only the given letters."""
     if not isinstance(text, str) or not text:
         raise EscraError(cell, "pattern", f"pattern {text!r} is empty or not a string")
     rows = text.split("/")
     for row in rows:
         if not row:
             raise EscraError(cell, "pattern", f"pattern {text!r} has an empty row")
-        bad = sorted(set(row) - set("AB"))
+        bad = sorted(set(row) - set(letters))
         if bad:
-            raise EscraError(cell, "pattern", f"pattern {text!r} holds {''.join(bad)!r}; a pair uses A and B only")
+            raise EscraError(cell, "pattern", f"pattern {text!r} holds {''.join(bad)!r}; "
+                             f"letters allowed here: {letters}")
     if len({len(r) for r in rows}) != 1:
         raise EscraError(cell, "pattern", f"pattern {text!r} has rows of unequal length")
+    return rows
+
+
+def parse_pattern(text, cell):
+    """A pair's pattern: A and B only, in equal numbers."""
+    rows = parse_rows(text, cell, "AB")
     na, nb = text.count("A"), text.count("B")
     if na != nb:
         raise EscraError(cell, "pattern", f"pattern {text!r} does not balance: {na} A against {nb} B")
     return rows
+
+
+def centroid(rows, letter):
+    """Centroid (column, row) of a letter's units in pattern coordinates, exact."""
+    from fractions import Fraction
+    cols = [c for row in rows for c, x in enumerate(row) if x == letter]
+    ys = [r for r, row in enumerate(rows) for x in row if x == letter]
+    return Fraction(sum(cols), len(cols)), Fraction(sum(ys), len(ys))
 
 
 def size(value, cell, param, minimum):
@@ -78,6 +94,18 @@ def size(value, cell, param, minimum):
     if um < minimum - 1e-9:
         raise EscraError(cell, param, f"size {value!r} is below the PCell minimum {minimum:g}u")
     return um
+
+
+def net_name(value, cell, param):
+    if not isinstance(value, str) or not _NET.fullmatch(value):
+        raise EscraError(cell, param, f"net {value!r} missing or not a plain name")
+    return value
+
+
+def device_size(table, cell, prefix, wmin, lmin):
+    if "w" not in table or "l" not in table:
+        raise EscraError(cell, f"{prefix}.w" if "w" not in table else f"{prefix}.l", "size missing")
+    return size(table["w"], cell, f"{prefix}.w", wmin), size(table["l"], cell, f"{prefix}.l", lmin)
 
 
 def load(path, kit, cell=None):
@@ -95,12 +123,12 @@ def load(path, kit, cell=None):
     if dtype not in DEVICES:
         raise EscraError(cell, "device.type", f"unknown device {dtype!r} (known: {', '.join(DEVICES)})")
     wmin, lmin = pcell_minimum(kit, dtype, cell)
-    if "w" not in dev or "l" not in dev:
-        raise EscraError(cell, "device.w" if "w" not in dev else "device.l", "size missing")
-    w = size(dev["w"], cell, "device.w", wmin)
-    l = size(dev["l"], cell, "device.l", lmin)
+    w, l = device_size(dev, cell, "device", wmin, lmin)
     arr = d.get("array", {})
-    rows = parse_pattern(arr.get("pattern"), cell)
+    if prim == "pair":
+        rows = parse_pattern(arr.get("pattern"), cell)
+    else:
+        rows = parse_rows(arr.get("pattern"), cell, MIRROR_LETTERS)
     dummies = arr.get("dummies")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
         raise EscraError(cell, "dummies", f"dummies = {dummies!r}; every row end needs at least 1")
@@ -110,17 +138,68 @@ def load(path, kit, cell=None):
         raise EscraError(cell, "ring.type", f"unknown ring type {rtype!r} (known: {', '.join(RING_TYPES)})")
     ring_nets = {}
     for kind in {"ptap": ("ptap",), "ntap": ("ntap",), "double": ("ntap", "ptap"), "none": ()}[rtype]:
-        net = ring.get(kind)
-        if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
-            raise EscraError(cell, f"ring.{kind}", f"ring net {net!r} missing or not a plain name")
-        ring_nets[kind] = net
+        ring_nets[kind] = net_name(ring.get(kind), cell, f"ring.{kind}")
     nets = d.get("nets", {})
-    for key in PAIR_NETS:
-        net = nets.get(key)
-        if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
-            raise EscraError(cell, f"nets.{key}", f"net {net!r} missing or not a plain name")
-    return {
+    desc = {
         "name": cell, "primitive": prim, "device": dtype, "pcell": DEVICES[dtype][0],
         "w": w, "l": l, "rows": rows, "dummies": dummies,
-        "ring": rtype, "ring_nets": ring_nets, "nets": {k: nets[k] for k in PAIR_NETS},
+        "ring": rtype, "ring_nets": ring_nets,
     }
+    if prim == "pair":
+        desc["nets"] = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in PAIR_NETS}
+        n = desc["nets"]
+        desc["device_rows"] = [{"kind": "unit", "letters": r} for r in rows]
+        desc["roles"] = {"unit": {
+            "A": {"g": n["a_gate"], "sd": frozenset((n["a_drain"], n["source"]))},
+            "B": {"g": n["b_gate"], "sd": frozenset((n["b_drain"], n["source"]))},
+        }}
+    else:
+        desc.update(_mirror(d, nets, rows, cell, wmin, lmin))
+    desc["dummy_net"] = desc["nets"]["dummy"]
+    return desc
+
+
+def _mirror(d, nets, rows, cell, wmin, lmin):
+    """The mirror's own keys: cascode size, nets per side, rows as built, roles."""
+    casc = d.get("cascode")
+    if not isinstance(casc, dict):
+        raise EscraError(cell, "cascode", "the [cascode] table with w and l is missing")
+    cw, cl = device_size(casc, cell, "cascode", wmin, lmin)
+    common = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in MIRROR_NETS}
+    used = sorted(set("".join(rows)))
+    declared = sorted(k for k in nets if isinstance(nets[k], dict))
+    if "A" not in used:
+        raise EscraError(cell, "pattern", f"pattern {'/'.join(rows)!r} has no A: the reference side is missing")
+    if len(used) < 2:
+        raise EscraError(cell, "pattern", f"pattern {'/'.join(rows)!r} has no output side beside A")
+    for letter in declared:
+        if letter not in used:
+            raise EscraError(cell, f"nets.{letter}", f"side {letter} has no units in pattern {'/'.join(rows)!r}")
+    sides = {}
+    for letter in used:
+        table = nets.get(letter)
+        if not isinstance(table, dict):
+            raise EscraError(cell, f"nets.{letter}", f"side {letter} of the pattern has no [nets.{letter}] table")
+        sides[letter] = {k: net_name(table.get(k), cell, f"nets.{letter}.{k}") for k in LETTER_NETS}
+    mids = [s["mid"] for s in sides.values()]
+    if len(set(mids)) != len(mids) or common["rail"] in mids:
+        raise EscraError(cell, "nets", f"every side needs a mid net of its own, apart from the rail: {mids}")
+    ref = centroid(rows, "A")
+    for letter in used:
+        here = centroid(rows, letter)
+        if here != ref:
+            raise EscraError(cell, "pattern", f"side {letter} of pattern {'/'.join(rows)!r} is centred at "
+                             f"column {float(here[0]):g}, row {float(here[1]):g}; A at "
+                             f"column {float(ref[0]):g}, row {float(ref[1]):g}")
+    device_rows = []
+    for r in rows:
+        device_rows.append({"kind": "unit", "letters": r})
+        device_rows.append({"kind": "cascode", "letters": r})
+    roles = {
+        "unit": {x: {"g": common["gate"], "sd": frozenset((common["rail"], s["mid"]))} for x, s in sides.items()},
+        "cascode": {x: {"g": common["cascode_gate"], "sd": frozenset((s["mid"], s["out"]))}
+                    for x, s in sides.items()},
+    }
+    nets_out = dict(common)
+    nets_out["sides"] = sides
+    return {"cascode_w": cw, "cascode_l": cl, "nets": nets_out, "device_rows": device_rows, "roles": roles}

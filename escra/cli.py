@@ -38,7 +38,7 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
     import klayout.db as db
     from .kit import Kit, um_str
     from . import celldesc
-    from .primitives import pair
+    from .primitives import mirror, pair
 
     tmp = gds_path + ".tmp"
     written = [gds_path, tmp]
@@ -49,7 +49,7 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         top = layout.create_cell(cell)
-        intent = {"pair": pair.build}[desc["primitive"]](layout, top, kit, desc)
+        intent = {"pair": pair.build, "mirror": mirror.build}[desc["primitive"]](layout, top, kit, desc)
         os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
         opts = db.SaveLayoutOptions()
         opts.format = "GDS2"

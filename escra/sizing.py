@@ -1,29 +1,4 @@
-"""Sizing by hand calculation, from the kit's own figures.
-
-For now: the Pelgrom offset of a common-centroid pair, read from the kit's
-mismatch parameters, and the comparison of a measured sigma with it.
-
-    pair_offset_sigma_mv(kit_path, device, w_um, l_um, units_per_side, gm_over_id)
-    pair_offset_terms(...)            the same, term by term
-    compare(measured, hand, tol=0.25) -> (ok, ratio)
-
-and on the command line (tests/run_all.sh, after `signoff run` and `signoff sim`):
-
-    python -m escra.sizing hand CELL_TOML [--gm-over-id G]
-    python -m escra.sizing compare-values VALUES_CSV CELL_TOML [--row R] [--gm-over-id G] [--tol T]
-
-compare-values reads the sigma of every corner of one row from signoff's
-spec/values.csv (written by `signoff run` and by `signoff sim ... --samples N`)
-and compares each with the hand figure: make test uses it on a 300-sample run
-at tt, whose sigma has a standard error of about 4 %, with a tolerance of 0.12,
-which fails a factor of sqrt(2) (a per-device sigma taken for the pair's) as
-well as a factor of 2. It prints both figures and the ratio of each corner, and exits 0 when all
-agree within the tolerance, 1 when one does not, 2 when it cannot run: a
-missing or garbled file, no row, a row measured on the schematic, a row
-without 'sigma of N samples', a value that is not a positive number.
-
-Pure Python, standard library only.
-"""
+"""Hand sizing figures from the kit's mismatch parameters"""
 
 import argparse
 import math
@@ -149,6 +124,7 @@ def pair_offset_terms(kit_path, device, w_um, l_um, units_per_side, gm_over_id):
         "factuo_mv": factuo_mv,            # of which: factuo alone
         "geometry_mv": geometry_mv,        # of which: W and L alone
         "unit_vt_mv": 1e3 * svt_unit,      # one device's threshold sigma
+        "unit_beta": sbeta_unit,           # one device's relative current-factor sigma
         "params": {f"{prefix}_{p}": got[p] for p in PARAMS},
     }
 
@@ -210,6 +186,48 @@ def pair_offset_sigma_mv(kit_path, device, w_um, l_um, units_per_side, gm_over_i
     return pair_offset_terms(kit_path, device, w_um, l_um, units_per_side, gm_over_id)["sigma_mv"]
 
 
+def mirror_ratio_terms(kit_path, device, w_um, l_um, n_ref, n_out, gm_over_id):
+    """Sigma (%) of a mirror's current ratio between two sides of n_ref and n_out units.
+
+    Each unit's current error is gm/Id times its threshold error plus its
+    current-factor error, from the same kit parameters as the pair:
+        sigma_unit = sqrt((gm/Id * sigma_VT,unit)^2 + sigma_beta,unit^2)
+    A side of n units in parallel averages n such errors, and the ratio is
+    the difference of two independent sides:
+        sigma_ratio = sqrt(1/n_ref + 1/n_out) * sigma_unit
+    gm/Id is the units' at the bench's operating point. The cascodes are
+    taken as adding nothing: they carry the unit's current whatever their
+    own threshold.
+    """
+    for name, n in (("n_ref", n_ref), ("n_out", n_out)):
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+            _fail(name, f"{name} = {n!r} is not a positive whole number")
+    unit = pair_offset_terms(kit_path, device, w_um, l_um, 1, gm_over_id)
+    side = math.sqrt(1.0 / n_ref + 1.0 / n_out)
+    vt = unit["unit_vt_mv"] * 1e-3 * _positive("gm_over_id", gm_over_id)
+    beta = unit["unit_beta"]
+    return {
+        "sigma_pct": 100.0 * side * math.hypot(vt, beta),
+        "vt_pct": 100.0 * side * vt,
+        "beta_pct": 100.0 * side * beta,
+        "params": unit["params"],
+    }
+
+
+def cascode_rout(gm_cascode, gmb_cascode, gds_cascode, gds_unit):
+    """Output resistance (ohm) of a cascoded side from its devices' small-signal figures.
+
+    Every figure is the side's total (its units in parallel):
+        R_out = r_c + r_u + (gm_c + gmb_c) * r_c * r_u,   r = 1/gds
+    """
+    for name, value in (("gm_cascode", gm_cascode), ("gds_cascode", gds_cascode), ("gds_unit", gds_unit)):
+        _positive(name, value)
+    if isinstance(gmb_cascode, bool) or not isinstance(gmb_cascode, (int, float)) or gmb_cascode < 0:
+        _fail("gmb_cascode", f"gmb_cascode = {gmb_cascode!r} is not a number of 0 or more")
+    r_c, r_u = 1.0 / gds_cascode, 1.0 / gds_unit
+    return r_c + r_u + (gm_cascode + gmb_cascode) * r_c * r_u
+
+
 def compare(measured, hand, tol=0.25):
     """(ok, ratio): ratio = measured / hand; ok when |ratio - 1| <= tol.
 
@@ -240,14 +258,38 @@ def compare(measured, hand, tol=0.25):
 GM_OVER_ID_TT = 23.7
 
 
-def _cell_sizes(toml_path, kit_path):
-    """(cell, device, w_um, l_um, units_per_side) from a pair's cells/<cell>.toml,
-    read and checked by escra.celldesc as the build reads it."""
+def _cell(toml_path, kit_path):
+    """A cell's description, read and checked by escra.celldesc as the build reads it."""
     from . import celldesc
     from .kit import Kit
     cell = os.path.splitext(os.path.basename(toml_path))[0]
-    desc = celldesc.load(toml_path, Kit(kit_path, cell), cell)
-    return cell, desc["device"], desc["w"], desc["l"], sum(r.count("A") for r in desc["rows"])
+    return celldesc.load(toml_path, Kit(kit_path, cell), cell)
+
+
+def _hand(desc, args):
+    """(text, figure) of the hand sigma that a row of this cell is held against."""
+    kit, gmid = args.kit, args.gm_over_id
+    if gmid is None:
+        if desc["primitive"] != "pair":
+            raise EscraError(desc["name"], "gm_over_id", "a mirror's hand figure needs --gm-over-id of its units")
+        gmid = GM_OVER_ID_TT
+    count = {x: sum(r.count(x) for r in desc["rows"]) for x in set("".join(desc["rows"]))}
+    size = f"{desc['device']} W={desc['w']:g}u L={desc['l']:g}u"
+    if desc["primitive"] == "pair":
+        if args.between:
+            raise EscraError(desc["name"], "between", "a pair's offset is always A against B")
+        t = pair_offset_terms(kit, desc["device"], desc["w"], desc["l"], count["A"], gmid)
+        return (f"hand sigma {t['sigma_mv']:.4f} mV ({size}, {count['A']} units a side, gm/Id {gmid:g}: "
+                f"threshold {t['vt_mv']:.4f} mV, current factor {t['beta_mv']:.4f} mV)", t["sigma_mv"], "mV")
+    sides = (args.between or "B/A").split("/")
+    if len(sides) != 2 or any(x not in count for x in sides):
+        raise EscraError(desc["name"], "between", f"--between {args.between!r} does not name two sides of "
+                         f"pattern {'/'.join(desc['rows'])!r}")
+    n_out, n_ref = (count[x] for x in sides)
+    t = mirror_ratio_terms(kit, desc["device"], desc["w"], desc["l"], n_ref, n_out, gmid)
+    return (f"hand sigma {t['sigma_pct']:.4f} % ({size}, {sides[0]} {n_out} units against {sides[1]} {n_ref}, "
+            f"gm/Id {gmid:g}: threshold {t['vt_pct']:.4f} %, current factor {t['beta_pct']:.4f} %)",
+            t["sigma_pct"], "%")
 
 
 def _measured_values(csv_path, row):
@@ -285,32 +327,36 @@ def _measured_values(csv_path, row):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m escra.sizing")
     sub = ap.add_subparsers(dest="command", required=True)
-    h = sub.add_parser("hand", help="the Pelgrom hand figure of a pair")
+    h = sub.add_parser("hand", help="the Pelgrom hand figure of a pair or of a mirror's ratio")
     h.add_argument("cell_toml")
     v = sub.add_parser("compare-values", help="sigmas from signoff's spec/values.csv against the hand figure")
     v.add_argument("values")
     v.add_argument("cell_toml")
     v.add_argument("--row", default="pair_offset_sigma")
     v.add_argument("--tol", type=float, default=0.25)
+    v.add_argument("--corner", help="compare this corner's sigma only (gm/Id is that corner's)")
     for p in (h, v):
-        p.add_argument("--gm-over-id", type=float, default=GM_OVER_ID_TT)
+        p.add_argument("--gm-over-id", type=float, help=f"the units' gm/Id (a pair's default: {GM_OVER_ID_TT})")
+        p.add_argument("--between", help="a mirror's two sides, output/reference (default B/A)")
         p.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), KIT_NAME))
     args = ap.parse_args(argv)
     try:
-        cell, device, w, l, n = _cell_sizes(args.cell_toml, args.kit)
-        terms = pair_offset_terms(args.kit, device, w, l, n, args.gm_over_id)
-        hand = terms["sigma_mv"]
-        print(f"pelgrom: {cell}: hand sigma {hand:.4f} mV ({device} W={w:g}u L={l:g}u, {n} units a side, "
-              f"gm/Id {args.gm_over_id:g}: threshold {terms['vt_mv']:.4f} mV, current factor {terms['beta_mv']:.4f} mV)")
+        desc = _cell(args.cell_toml, args.kit)
+        text, hand, unit = _hand(desc, args)
+        print(f"pelgrom: {desc['name']}: {text}")
         if args.command == "hand":
             return 0
-        results = [(where, n_s, sigma) + compare(sigma, hand, args.tol)
-                   for where, n_s, sigma in _measured_values(args.values, args.row)]
+        measured = _measured_values(args.values, args.row)
+        if args.corner:
+            measured = [m for m in measured if m[0].split(",")[0].strip() == args.corner]
+            if not measured:
+                raise EscraError("-", "values", f"{args.values} holds no {args.row} at corner {args.corner}")
+        results = [(where, n_s, sigma) + compare(sigma, hand, args.tol) for where, n_s, sigma in measured]
     except (EscraError, ValueError) as exc:
         print(exc if isinstance(exc, EscraError) else f"escra: error: pelgrom: {exc}", file=sys.stderr)
         return 2
     for where, n_s, sigma, ok, ratio in results:
-        print(f"pelgrom: {cell}: {args.row} at {where}: {sigma:.4f} mV, ratio {ratio:.3f}, "
+        print(f"pelgrom: {desc['name']}: {args.row} at {where}: {sigma:.4f} {unit}, ratio {ratio:.3f}, "
               f"tolerance {args.tol:g}: {'PASS' if ok else 'FAIL'}")
     return 0 if all(r[3] for r in results) else 1
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# make test: the pytest cases, the project's geometry checks (make check), then
-# `signoff run signoff/escra.toml` whole, then the pair's offset sigma against
-# the Pelgrom hand figure: each corner's 30-sample sigma of the signoff run
-# (tolerance 0.25: fails a factor of 2), and the sigma of 300 samples at tt
-# from `signoff sim` (standard error about 4 %; tolerance 0.12: fails a factor
-# of sqrt(2) as well). Every step runs; the last line counts them:
-# pytest's cases one by one, each other step as one.
+# make test: every step
 set -u
 cd "$(dirname "$0")/.."
 PY=build/venv/bin/python
@@ -22,10 +16,30 @@ step() {  # step NAME COMMAND...
   echo "=== $name: exit $rc"
 }
 
+# The Pelgrom comparisons read the sigma rows that signoff just measured. The
+# 30-sample ones pass within 0.25 of the hand figure, so a factor of 2 fails.
+# The 300-sample ones (scatter about 4 %) pass within 0.12, so a factor of
+# sqrt(2) fails too. A mirror's hand figure is taken at tt with its units'
+# gm/Id there (nsink 16.66 and pload 10.05 /V, from the benches' 1 % step of
+# the reference current), because its sigma grows with gm/Id from corner to corner.
+VALUES=build/signoff/escra/spec/values.csv
+NSINK="cells/ota_nsink.toml --corner tt --gm-over-id 16.66"
+PLOAD="cells/ota_pload.toml --corner tt --gm-over-id 10.05"
+
+# run the tests, the checks and the sign-off
 step pytest "$PY" -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml tests
 step check make --no-print-directory check
 step signoff signoff run signoff/escra.toml
-step pelgrom30 "$PY" -m escra.sizing compare-values build/signoff/escra/spec/values.csv cells/ota_inpair.toml --tol 0.25
+
+# hold the measured sigmas against the hand figures
+step pelgrom30 "$PY" -m escra.sizing compare-values $VALUES cells/ota_inpair.toml --tol 0.25
+step nsink_ratio30 "$PY" -m escra.sizing compare-values $VALUES $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.25
+step nsink_match30 "$PY" -m escra.sizing compare-values $VALUES $NSINK --row nsink_match_sigma --between B/C --tol 0.25
+step pload_ratio30 "$PY" -m escra.sizing compare-values $VALUES $PLOAD --row pload_ratio_b_sigma --between B/A --tol 0.25
 step sim300 signoff sim signoff/escra.toml pair --corner tt --samples 300
 step pelgrom300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.pair/spec/values.csv cells/ota_inpair.toml --tol 0.12
+step nsink_sim300 signoff sim signoff/escra.toml nsink --corner tt --samples 300
+step nsink_ratio300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.12
+step nsink_match300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_match_sigma --between B/C --tol 0.12
+
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -29,6 +29,12 @@ def build(cell, tmp_path, *extra):
     ("bad_l_below_min", "device.l"),
     ("bad_dummies_zero", "dummies"),
     ("bad_ring_type", "ring.type"),
+    ("bad_mirror_side_unused", "nets.E"),
+    ("bad_mirror_pattern_abbab", "pattern"),
+    ("bad_mirror_pattern_aab", "pattern"),
+    ("bad_mirror_cascode_l", "cascode.l"),
+    ("bad_mirror_no_cascode", "cascode"),
+    ("bad_mirror_letter_d", "pattern"),
 ])
 def test_bad_description_stops(cell, param, tmp_path):
     proc, gds = build(cell, tmp_path)
@@ -92,3 +98,20 @@ def test_every_ring_type_builds_and_checks(cell, rings, tmp_path):
     assert chk.returncode == 0, chk.stdout + chk.stderr
     assert f"PASS centroid {cell}" in chk.stdout and f"PASS dummies {cell}" in chk.stdout
     assert f"{rings} {cell}" in chk.stdout
+
+
+@pytest.mark.parametrize("cell", ["good_mirror_nmos", "good_mirror_pmos"])
+def test_good_mirror_builds_and_checks(cell, tmp_path):
+    """An NMOS mirror of three sides (A 2, B 2, C 3 units) in a ptap ring, and a PMOS
+    one (A 2, B 1) in a double ring: both build, and every geometry check passes."""
+    proc, gds = build(cell, tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert gds.read_bytes()[:4] == b"\x00\x06\x00\x02"
+    assert (tmp_path / "views" / f"{cell}.sch").exists()
+    chk = subprocess.run([sys.executable, "-m", "escra", "check", cell, "--gds", str(gds),
+                          "--desc", os.path.join(CASES, "{cell}.toml")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(chk.stdout)
+    assert chk.returncode == 0, chk.stdout + chk.stderr
+    for name in ("centroid", "dummies", "rings"):
+        assert f"PASS {name} {cell}: " in chk.stdout, chk.stdout

@@ -1,9 +1,4 @@
-"""Tests of ESCRA's own geometry checks (escra.checks): centroid, dummies, rings, CLI.
-
-Every layout is drawn at run time by tests/cases/pairdraw.py into pytest's
-tmp_path from a description in tests/cases/*.toml (what was meant); the drawer's
-keywords say what was built instead.
-"""
+"""Tests of ESCRA's geometry checks"""
 
 import os
 import random
@@ -35,16 +30,21 @@ def desc_path(cell):
 
 
 def build(tmp_path, cell, rows=None, **kw):
-    """Draw the layout of description `cell` (rows as built default to its pattern)."""
+    """Draw the layout of description `cell`; `rows` are pattern rows as built
+    (default the description's own), the drawer's keywords say what else differs."""
     with open(desc_path(cell), "rb") as fh:
         d = tomllib.load(fh)
-    nets = {k: d["nets"][k] for k in pairdraw.NET_KEYS}
     ring = d["ring"]
     ring_nets = {k: ring[k] for k in ("ntap", "ptap") if k in ring}
-    args = dict(dummies=d["array"]["dummies"], device="pmos" if "pmos" in d["device"]["type"] else "nmos",
-                ring=ring["type"], nets=nets, ring_nets=ring_nets)
-    args.update(kw)
     rows = rows or d["array"]["pattern"].split("/")
+    args = dict(dummies=d["array"]["dummies"], device="pmos" if "pmos" in d["device"]["type"] else "nmos",
+                ring=ring["type"], ring_nets=ring_nets)
+    if d["primitive"] == "mirror":
+        rows, kinds, roles = pairdraw.mirror_layout(rows, d["nets"])
+        args.update(nets={"dummy": d["nets"]["dummy"]}, kinds=kinds, roles=roles)
+    else:
+        args.update(nets={k: d["nets"][k] for k in pairdraw.NET_KEYS})
+    args.update(kw)
     gds = tmp_path / f"{cell}.gds"
     pairdraw.draw(gds, cell, rows, **args)
     return gds
@@ -69,7 +69,8 @@ def pitch_cols(row):
 
 # ---------------------------------------------------------------- clean cases
 
-@pytest.mark.parametrize("cell", ["cc_pair", "cc_abba", "cc_dum2", "cc_ntap", "cc_nmos"])
+@pytest.mark.parametrize("cell", ["cc_pair", "cc_abba", "cc_dum2", "cc_ntap", "cc_nmos",
+                                  "mm_bab", "mm_aba", "mm_ccbabcc", "mm_pabba"])
 def test_clean_layout_passes_all(tmp_path, kit, cell):
     res = check(tmp_path, kit, cell)
     for name in ("centroid", "dummies", "rings"):
@@ -95,13 +96,20 @@ def test_centroid_all_b_one_grid_step_off_fails(tmp_path, kit, dx, want):
     assert want in res["centroid"][1]
 
 
-@pytest.mark.parametrize("dx, want", [(4, "dx = -4 nm"), (-4, "dx = 4 nm")])
-def test_centroid_just_under_one_step_passes(tmp_path, kit, dx, want):
-    """Every B unit 4 nm off (off the grid, drawn at 1 nm dbu): offset 4 nm passes."""
-    shift = {(0, c): (dx, 0) for c in pitch_cols("ABBA")}
+@pytest.mark.parametrize("dx, dy, status, want", [
+    (0, 0, "PASS", "unit A-B dx = 0 nm, dy = 0 nm"),
+    (1, 0, "FAIL", "unit A-B dx = -1 nm, dy = 0 nm"),
+    (-1, 0, "FAIL", "unit A-B dx = 1 nm, dy = 0 nm"),
+    (0, 1, "FAIL", "unit A-B dx = 0 nm, dy = -1 nm"),
+    (0, -1, "FAIL", "unit A-B dx = 0 nm, dy = 1 nm"),
+])
+def test_centroid_every_b_one_database_unit_off(tmp_path, kit, dx, dy, status, want):
+    """Every B unit 1 nm off (one database unit, off the grid): just past the limit, so it
+    fails in both directions; the exact layout passes."""
+    shift = {(0, c): (dx, dy) for c in pitch_cols("ABBA")}
     res = check(tmp_path, kit, "cc_abba", shift=shift)
-    assert res["centroid"][0] == "PASS", res["centroid"]
-    assert want in res["centroid"][1]
+    assert res["centroid"][0] == status, res["centroid"]
+    assert want in res["centroid"][1], res["centroid"]
 
 
 @pytest.mark.parametrize("dy, want", [(5, "dy = -5 nm"), (-5, "dy = 5 nm")])
@@ -119,20 +127,32 @@ def test_centroid_one_b_unit_two_steps_off_fails(tmp_path, kit):
     assert "dx = -5 nm" in res["centroid"][1]
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "one B unit one grid step (5 nm) off moves the B centroid by 5/N nm (2.5 nm with the two B "
-    "units of ABBA), under the 5 nm limit the check applies to the centroid offset; the check "
-    "cannot see a single unit one step off"))
 def test_centroid_one_b_unit_one_step_off_fails(tmp_path, kit):
+    """One of the two B units of ABBA 5 nm off: the B centroid moves 2.5 nm."""
     res = check(tmp_path, kit, "cc_abba", shift={(0, 2): (5, 0)})
     assert res["centroid"][0] == "FAIL", res["centroid"]
+    assert "unit A-B dx = -2.50 nm, dy = 0 nm" in res["centroid"][1]
+    assert "unit B centroid apart from A's" in res["centroid"][1]
 
 
-@pytest.mark.parametrize("cell, rows", [("cc_abba", ["BABA"]), ("cc_pair", ["BABA", "BAAB"])])
-def test_centroid_ab_swap_fails(tmp_path, kit, cell, rows):
-    """The planted A/B swap: one adjacent pair swapped (ABBA -> BABA), as built."""
+@pytest.mark.parametrize("cell, rows, row_y", [("cc_abba", ["BABA"], "1.000"),
+                                               ("cc_pair", ["BABA", "BAAB"], "-2.000")])
+def test_centroid_ab_swap_against_the_pattern_fails(tmp_path, kit, cell, rows, row_y):
+    """One adjacent pair swapped in the layout only (ABBA built as BABA): the centroids
+    move apart, and the row no longer reads as the pattern."""
     res = check(tmp_path, kit, cell, rows=rows)
     assert res["centroid"][0] == "FAIL", res["centroid"]
+    assert res["dummies"][0] == "FAIL", res["dummies"]
+    assert f"row 1 (gate y = {row_y} um) reads DBABAD, pattern and dummies give DABBAD" in res["dummies"][1]
+
+
+@pytest.mark.parametrize("cell", ["cc_baba", "cc_baba_baab"])
+def test_centroid_ab_swap_in_the_description_fails(tmp_path, kit, cell):
+    """The planted fault as signoff applies it: the description swapped too, and the
+    layout built from it. Only the centroid check can see it."""
+    res = check(tmp_path, kit, cell)
+    assert res["centroid"][0] == "FAIL", res["centroid"]
+    assert "unit B centroid apart from A's" in res["centroid"][1]
     assert res["dummies"][0] == "PASS", res["dummies"]
 
 
@@ -141,8 +161,8 @@ def test_centroid_ab_swap_fails(tmp_path, kit, cell, rows):
     ("cc_baab", "PASS", "dx = 0 nm, dy = 0 nm"),
     ("cc_aabb", "FAIL", "dx = -4000 nm, dy = 0 nm"),     # A left of B
     ("cc_bbaa", "FAIL", "dx = 4000 nm, dy = 0 nm"),      # B left of A
-    ("cc_aa_bb", "FAIL", "dx = 0 nm, dy = 3000 nm"),     # A row above B row
-    ("cc_bb_aa", "FAIL", "dx = 0 nm, dy = -3000 nm"),    # B row above A row
+    ("cc_aa_bb", "FAIL", "dx = 0 nm, dy = -3000 nm"),    # A row below B row
+    ("cc_bb_aa", "FAIL", "dx = 0 nm, dy = 3000 nm"),     # B row below A row
 ])
 def test_centroid_both_orders(tmp_path, kit, cell, status, want):
     res = check(tmp_path, kit, cell)
@@ -153,7 +173,117 @@ def test_centroid_both_orders(tmp_path, kit, cell, status, want):
 def test_centroid_unit_with_unlabelled_gate_fails_on_count(tmp_path, kit):
     res = check(tmp_path, kit, "cc_abba", unit_nets={(0, 1): {"g": "floating"}})
     assert res["centroid"][0] == "FAIL", res["centroid"]
-    assert "1 A units (gate inp) and 2 B units (gate inn) found, pattern ABBA has 2 and 2" in res["centroid"][1]
+    assert "unit A: 1 found, pattern ABBA has 2" in res["centroid"][1]
+    assert "1 device(s) fit no role: PMOS gate floating" in res["centroid"][1]
+
+
+@pytest.fixture(scope="module")
+def inpair_gds(tmp_path_factory):
+    """ota_inpair as the generator builds it, into a folder of the test's own."""
+    out = tmp_path_factory.mktemp("inpair")
+    gds = out / "ota_inpair.gds"
+    print(f"building ota_inpair into {gds}")
+    run = subprocess.run([sys.executable, "-m", "escra", "build", "ota_inpair", "--gds", str(gds), "--no-views"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return gds
+
+
+def moved_unit(src, dst, cell, dx):
+    """Copy a built GDS with the first B unit of the bottom row (ABBA, an inner unit)
+    moved dx nm along x; the wiring stays where it was drawn."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(src))
+    top = layout.cell(cell)
+    units = sorted(top.each_inst(), key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+    inner = units[2]
+    inner.transform(db.Trans(dx, 0))
+    layout.write(str(dst))
+
+
+@pytest.mark.parametrize("dx, want", [(0, "unit A-B dx = 0 nm, dy = 0 nm"),
+                                      (5, "unit A-B dx = -1.25 nm, dy = 0 nm"),
+                                      (10, "unit A-B dx = -2.50 nm, dy = 0 nm")])
+def test_centroid_ota_inpair_one_inner_unit_moved(tmp_path, kit, inpair_gds, dx, want):
+    """The survivors of a random geometry draw on ota_inpair (ABBA/BAAB, 4 units a side):
+    one inner unit moved 5 nm or 10 nm in x moves the B centroid 1.25 nm or 2.5 nm."""
+    gds = tmp_path / "ota_inpair.gds"
+    moved_unit(inpair_gds, gds, "ota_inpair", dx)
+    desc = os.path.join(ROOT, "cells", "ota_inpair.toml")
+    res = {c: (st, m) for st, c, _, m in run_cell("ota_inpair", str(gds), desc, only=("centroid",), kit=kit)}
+    assert res["centroid"][0] == ("PASS" if dx == 0 else "FAIL"), res["centroid"]
+    assert want in res["centroid"][1], res["centroid"]
+
+
+@pytest.mark.parametrize("cell, move, status, want", [
+    ("mm_bab", None, "PASS", "unit A-B dx = 0 nm, dy = 0 nm, cascode A-B dx = 0 nm, dy = 0 nm"),
+    ("mm_bab", (0, 2), "FAIL", "unit A-B dx = 5 nm, dy = 0 nm"),          # the one A
+    ("mm_bab", (0, 1), "FAIL", "unit A-B dx = -2.50 nm, dy = 0 nm"),      # one of two B
+    ("mm_aba", None, "PASS", "unit A-B dx = 0 nm, dy = 0 nm, cascode A-B dx = 0 nm, dy = 0 nm"),
+    ("mm_aba", (1, 1), "FAIL", "cascode A-B dx = 2.50 nm, dy = 0 nm"),    # one of two A
+    ("mm_aba", (1, 2), "FAIL", "cascode A-B dx = -5 nm, dy = 0 nm"),      # the one B
+])
+def test_centroid_unequal_counts_both_orders(tmp_path, kit, cell, move, status, want):
+    """A 1 unit against B 2 units, and A 2 against B 1: exact passes, one unit moved one
+    5 nm step fails, whichever side has more units."""
+    shift = {move: (5, 0)} if move else None
+    res = check(tmp_path, kit, cell, shift=shift)
+    assert res["centroid"][0] == status, res["centroid"]
+    assert want in res["centroid"][1], res["centroid"]
+    assert res["dummies"][0] == "PASS", res["dummies"]
+
+
+def test_centroid_three_sides_only_c_off_fails(tmp_path, kit):
+    """CCBABCC (A 1, B 2, C 4): the outermost cascode C moved 5 nm; C alone is apart."""
+    res = check(tmp_path, kit, "mm_ccbabcc", shift={(1, 7): (5, 0)})
+    status, msg = res["centroid"]
+    assert status == "FAIL", msg
+    assert ("unit A-B dx = 0 nm, dy = 0 nm, unit A-C dx = 0 nm, dy = 0 nm, "
+            "cascode A-B dx = 0 nm, dy = 0 nm, cascode A-C dx = -1.25 nm, dy = 0 nm") in msg
+    assert msg.endswith("; cascode C centroid apart from A's"), msg
+
+
+def test_centroid_three_sides_exact_passes(tmp_path, kit):
+    res = check(tmp_path, kit, "mm_ccbabcc")
+    assert res["centroid"][0] == "PASS", res["centroid"]
+    assert "units 1 A, 2 B, 4 C; cascodes 1 A, 2 B, 4 C" in res["centroid"][1]
+
+
+def test_centroid_letter_missing_fails(tmp_path, kit):
+    """The A of CCBABCC built as a C: no A left to compare with, and C one too many."""
+    res = check(tmp_path, kit, "mm_ccbabcc", rows=["CCBCBCC"])
+    status, msg = res["centroid"]
+    assert status == "FAIL", msg
+    assert "unit A: 0 found, pattern CCBABCC has 1" in msg
+    assert "unit C: 5 found, pattern CCBABCC has 4" in msg
+    assert "no unit A found: no centroid to compare the other sides with" in msg
+    assert "no cascode A found" in msg
+
+
+def test_centroid_side_missing_fails(tmp_path, kit):
+    """Both B units of ABBA on no role's nets: B is missing, not merely off centre."""
+    res = check(tmp_path, kit, "cc_abba", unit_nets={(0, 2): {"g": "floating"}, (0, 3): {"g": "floating"}})
+    status, msg = res["centroid"]
+    assert status == "FAIL", msg
+    assert "unit B: 0 found, pattern ABBA has 2" in msg
+    assert "none measured" in msg
+
+
+@pytest.mark.parametrize("cell, where, nets, want", [
+    ("cc_abba", (0, 1), {"d": "dn"}, "unit A: 1 found"),         # A unit on B's drain
+    ("mm_bab", (0, 1), {"d": "outb"}, "unit B: 1 found"),        # B unit on its cascode's drain
+    ("mm_bab", (1, 2), {"s": "nb"}, "cascode A: 0 found"),       # A cascode on B's mid
+])
+def test_role_mismatch_is_unknown_and_fails(tmp_path, kit, cell, where, nets, want):
+    """A device whose gate is its side's but whose source/drain nets are not: '?'."""
+    res = check(tmp_path, kit, cell, unit_nets={where: nets})
+    assert res["centroid"][0] == "FAIL", res["centroid"]
+    assert want in res["centroid"][1], res["centroid"]
+    assert "1 device(s) fit no role" in res["centroid"][1]
+    assert res["dummies"][0] == "FAIL", res["dummies"]
+    row = res["dummies"][1].split("rows as built, bottom first: ")[1].split(" (D off")[0]
+    assert row.split(" / ")[where[0]].count("?") == 1, res["dummies"]
 
 
 # ---------------------------------------------------------------- dummies
@@ -168,11 +298,38 @@ def test_dummies_missing_at_one_end_fails(tmp_path, kit, col):
 
 @pytest.mark.parametrize("col", [0, 5], ids=["left", "right"])
 def test_dummies_missing_in_second_row_fails(tmp_path, kit, col):
-    """The drawer's second row lies below the first: it is row 1, bottom first."""
+    """The pattern's second row is the upper one, as ESCRA builds it: row 2, bottom first."""
     res = check(tmp_path, kit, "cc_pair", omit={(1, col)})
     assert res["dummies"][0] == "FAIL", res["dummies"]
-    assert "row 1 (gate y = -2.000 um)" in res["dummies"][1]
-    assert "row 2" not in res["dummies"][1]
+    assert "row 2 (gate y = 1.000 um)" in res["dummies"][1]
+    assert "row 1" not in res["dummies"][1]
+
+
+@pytest.mark.parametrize("col", [0, 4], ids=["left", "right"])
+def test_dummies_missing_at_one_end_of_the_cascode_row_fails(tmp_path, kit, col):
+    """A mirror's unit row with its cascode row above: the cascode row lacks one dummy."""
+    res = check(tmp_path, kit, "mm_bab", omit={(1, col)})
+    status, msg = res["dummies"]
+    assert status == "FAIL", msg
+    end = "left" if col == 0 else "right"
+    assert "row 2 (gate y = 1.000 um) reads cascode " in msg, msg
+    assert f"row 2 (gate y = 1.000 um) {end} end" in msg, msg
+    assert "row 1" not in msg, msg
+
+
+def test_dummies_mirror_rows_as_built_pass(tmp_path, kit):
+    res = check(tmp_path, kit, "mm_ccbabcc")
+    assert res["dummies"] == ("PASS", "rows as built, bottom first: unit DCCBABCCD / cascode DCCBABCCD "
+                                      "(D off, letters by role, ? other): 1 off device(s) on vss at each end "
+                                      "of 2 row(s)"), res["dummies"]
+
+
+def test_dummies_cascode_and_unit_rows_swapped_fails(tmp_path, kit):
+    """The unit row drawn above its cascode row: the rows read in the wrong order."""
+    res = check(tmp_path, kit, "mm_bab", kinds=["cascode", "unit"])
+    status, msg = res["dummies"]
+    assert status == "FAIL", msg
+    assert "row 1 (gate y = -2.000 um) reads cascode DBABD, pattern and dummies give unit DBABD" in msg, msg
 
 
 def test_dummy_gate_on_signal_net_fails(tmp_path, kit):
@@ -335,7 +492,8 @@ def _truncated(path):
 
 
 @pytest.mark.parametrize("case", ["missing_gds", "garbled_gds", "truncated_gds", "other_top", "not_top",
-                                  "unknown_cell", "garbled_desc", "refused_desc", "unknown_check"])
+                                  "unknown_cell", "garbled_desc", "refused_desc", "refused_mirror_desc",
+                                  "unknown_check"])
 def test_cli_cannot_run_fails_with_exit_1(tmp_path, capsys, case):
     cell = "cc_pair"
     gds = tmp_path / "cc_pair.gds"
@@ -359,8 +517,8 @@ def test_cli_cannot_run_fails_with_exit_1(tmp_path, capsys, case):
     elif case == "unknown_cell":
         cell = "cc_nosuchcell"
         pairdraw.draw(tmp_path / "cc_nosuchcell.gds", cell, ["ABBA", "BAAB"])
-    elif case in ("garbled_desc", "refused_desc"):
-        cell = "cc_garbled" if case == "garbled_desc" else "cc_refused"
+    elif case in ("garbled_desc", "refused_desc", "refused_mirror_desc"):
+        cell = {"garbled_desc": "cc_garbled", "refused_desc": "cc_refused", "refused_mirror_desc": "mm_refused"}[case]
         pairdraw.draw(tmp_path / f"{cell}.gds", cell, ["ABBA", "BAAB"])
     elif case == "unknown_check":
         pairdraw.draw(gds, cell, ["ABBA", "BAAB"])

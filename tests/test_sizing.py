@@ -227,3 +227,61 @@ def test_compare_values_bad_description(tmp_path):
     bad.write_text('primitive = "pair"\n[device]\ntype = "sg13_hv_pmos"\nw = "8u"\nl = "1u"\n[array]\npattern = "ABB"\n')
     proc = cli("compare-values", values(tmp_path, [row(1.1)]), str(bad))
     assert proc.returncode == 2 and "pattern" in proc.stderr
+
+
+# ---- compare-values on a mirror ----------------------------------------------------
+
+NSINK = os.path.join(ROOT, "cells", "ota_nsink.toml")
+NSINK_GMID = "16.66"
+
+
+def hand_nsink(n_ref=2):
+    return sizing.mirror_ratio_terms(KIT, "sg13_hv_nmos", 4.0, 8.0, n_ref, 4, 16.66)["sigma_pct"]
+
+
+def mirror_row(value, where="tt, sigma of 30 samples", name="nsink_ratio_b_sigma"):
+    return f'{name},"{where}",{value},%,layout\n'
+
+
+@pytest.mark.parametrize("ratio,rc", [(1.24, 0), (0.76, 0), (1.26, 1), (0.74, 1)])
+def test_compare_values_mirror(tmp_path, ratio, rc):
+    proc = cli("compare-values", values(tmp_path, [mirror_row(hand_nsink() * ratio)]), NSINK,
+               "--row", "nsink_ratio_b_sigma", "--between", "B/A", "--gm-over-id", NSINK_GMID)
+    assert proc.returncode == rc, proc.stdout + proc.stderr
+    assert "B 4 units against A 2" in proc.stdout
+
+
+def test_compare_values_mirror_between_two_outputs(tmp_path):
+    h = sizing.mirror_ratio_terms(KIT, "sg13_hv_nmos", 4.0, 8.0, 4, 4, 16.66)["sigma_pct"]
+    proc = cli("compare-values", values(tmp_path, [mirror_row(h, name="nsink_match_sigma")]), NSINK,
+               "--row", "nsink_match_sigma", "--between", "B/C", "--gm-over-id", NSINK_GMID)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "ratio 1.000" in proc.stdout
+
+
+@pytest.mark.parametrize("first,second,rc", [(1.0, 2.0, 0), (2.0, 1.0, 1)])
+def test_compare_values_corner_picks_one(tmp_path, first, second, rc):
+    """Only tt is compared; the other corner's sigma, at its own gm/Id, is left out."""
+    rows = [mirror_row(hand_nsink() * first), mirror_row(hand_nsink() * second, "ff_cold, sigma of 30 samples")]
+    proc = cli("compare-values", values(tmp_path, rows), NSINK, "--row", "nsink_ratio_b_sigma",
+               "--corner", "tt", "--gm-over-id", NSINK_GMID)
+    assert proc.returncode == rc, proc.stdout + proc.stderr
+    assert proc.stdout.count("at tt") == 1 and "ff_cold" not in proc.stdout
+
+
+@pytest.mark.parametrize("extra,says", [
+    ([], "needs --gm-over-id"),
+    (["--gm-over-id", NSINK_GMID, "--between", "B/E"], "does not name two sides"),
+    (["--gm-over-id", NSINK_GMID, "--between", "B"], "does not name two sides"),
+    (["--gm-over-id", NSINK_GMID, "--corner", "ss_hot"], "no nsink_ratio_b_sigma at corner ss_hot"),
+])
+def test_compare_values_mirror_cannot_run(tmp_path, extra, says):
+    proc = cli("compare-values", values(tmp_path, [mirror_row(hand_nsink())]), NSINK,
+               "--row", "nsink_ratio_b_sigma", "--corner", "tt", *extra)
+    assert proc.returncode == 2, proc.stdout + proc.stderr
+    assert says in proc.stderr
+
+
+def test_compare_values_pair_refuses_between(tmp_path):
+    proc = cli("compare-values", values(tmp_path, [row(hand_ota())]), TOML, "--between", "B/A")
+    assert proc.returncode == 2 and "always A against B" in proc.stderr

@@ -1,50 +1,83 @@
-"""centroid: the gate-area centroids of the A and of the B units coincide.
-
-A units are the devices whose gate net carries the label nets.a_gate only, B
-units those whose gate net carries nets.b_gate only, as extracted from the
-built GDS. Each side's centroid is the gate-area weighted mean of its gates'
-centroids (GatPoly & Activ), exact in database units. Passes when the A-B
-offset is under one 5 nm grid step in x and in y; one step apart fails. Also
-fails when the A or B count differs from the pattern's, or is zero.
-"""
+"""centroid: every side shares A's gate-area centroid"""
 
 from fractions import Fraction
 
 from .extract import fmt_nm
 
 NAME = "centroid"
-LIMIT_NM = 5        # one step of the kit's 5 nm grid
 
 
-def side_centroid(devices):
-    area = sum((d.area for d in devices), Fraction(0))
-    cx = sum((d.area * d.cx for d in devices), Fraction(0)) / area
-    cy = sum((d.area * d.cy for d in devices), Fraction(0)) / area
-    return cx, cy
+def kinds_of(desc):
+    """Device kinds in the order of the rows as built (unit before cascode)."""
+    kinds = []
+    for row in desc["device_rows"]:
+        if row["kind"] not in kinds:
+            kinds.append(row["kind"])
+    return kinds
+
+
+def wanted(desc, kind):
+    """{letter: count} of one kind over the pattern, A first."""
+    counts = {}
+    for row in desc["device_rows"]:
+        if row["kind"] == kind:
+            for letter in row["letters"]:
+                counts[letter] = counts.get(letter, 0) + 1
+    return dict(sorted(counts.items(), key=lambda item: (item[0] != "A", item[0])))
+
+
+def moments(devices):
+    """(twice the gate area, x moment, y moment) summed, integers as extract.Mos keeps them."""
+    return sum(d.a2 for d in devices), sum(d.sx for d in devices), sum(d.sy for d in devices)
+
+
+def offset_text(ext, value_dbu):
+    if value_dbu == 0:
+        return "0"
+    text = fmt_nm(ext.nm(value_dbu))
+    # an offset under 0.005 nm still fails, so it must not print as zero
+    if text.lstrip("-") in ("0", "0.00"):
+        text = f"{ext.nm(value_dbu):.2g}"
+    return text
 
 
 def check(ext, desc):
     """(status, message) for one cell: status 'PASS' or 'FAIL'."""
-    nets = desc["nets"]
-    want_a = sum(r.count("A") for r in desc["rows"])
-    want_b = sum(r.count("B") for r in desc["rows"])
-    a = [d for d in ext.devices if d.role(nets) == "A"]
-    b = [d for d in ext.devices if d.role(nets) == "B"]
-    counts = (f"{len(a)} A units (gate {nets['a_gate']}) and {len(b)} B units (gate {nets['b_gate']}) "
-              f"found, pattern {'/'.join(desc['rows'])} has {want_a} and {want_b}")
-    if not a or not b:
-        return "FAIL", f"{counts}; no centroid without both sides"
-    cxa, cya = side_centroid(a)
-    cxb, cyb = side_centroid(b)
-    dx = ext.nm(cxa - cxb)
-    dy = ext.nm(cya - cyb)
-    fig = (f"A-B gate-area centroid offset dx = {fmt_nm(dx)} nm, dy = {fmt_nm(dy)} nm "
-           f"(must be under {LIMIT_NM} nm)")
-    problems = []
-    if len(a) != want_a or len(b) != want_b:
-        problems.append(counts)
-    if not (abs(dx) < LIMIT_NM and abs(dy) < LIMIT_NM):
-        problems.append("centroids apart")
+    pattern = "/".join(desc["rows"])
+    figures, totals, problems = [], [], []
+    for kind in kinds_of(desc):
+        want = wanted(desc, kind)
+        found = {letter: [] for letter in want}
+        for d in ext.devices:
+            role_kind, letter = d.role(desc)
+            if role_kind == kind:
+                found.setdefault(letter, []).append(d)
+        totals.append(f"{kind}s " + ", ".join(f"{len(found[x])} {x}" for x in found))
+        for letter, devices in found.items():
+            if len(devices) != want.get(letter, 0):
+                problems.append(f"{kind} {letter}: {len(devices)} found, pattern {pattern} "
+                                f"has {want.get(letter, 0)}")
+        if not found.get("A"):
+            problems.append(f"no {kind} A found: no centroid to compare the other sides with")
+            continue
+
+        # compare cross-products of integer moments: no rounding, no tolerance
+        area_a, sx_a, sy_a = moments(found["A"])
+        for letter, devices in found.items():
+            if letter == "A" or not devices:
+                continue
+            area, sx, sy = moments(devices)
+            dx = Fraction(sx_a, 3 * area_a) - Fraction(sx, 3 * area)
+            dy = Fraction(sy_a, 3 * area_a) - Fraction(sy, 3 * area)
+            figures.append(f"{kind} A-{letter} dx = {offset_text(ext, dx)} nm, dy = {offset_text(ext, dy)} nm")
+            if sx * area_a != sx_a * area or sy * area_a != sy_a * area:
+                problems.append(f"{kind} {letter} centroid apart from A's")
+
+    odd = [d for d in ext.devices if d.role(desc)[1] == "?"]
+    if odd:
+        more = f" and {len(odd) - 1} more" if len(odd) > 1 else ""
+        problems.append(f"{len(odd)} device(s) fit no role: {odd[0].describe()}{more}")
+    fig = "gate-area centroid offsets (must be 0 exactly): " + (", ".join(figures) or "none measured")
     if problems:
         return "FAIL", f"{fig}; " + "; ".join(problems)
-    return "PASS", f"{fig}; {len(a)} A and {len(b)} B units"
+    return "PASS", f"{fig}; " + "; ".join(totals)

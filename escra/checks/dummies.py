@@ -1,12 +1,4 @@
-"""dummies: off devices stand at both ends of every row.
-
-Devices are grouped into rows by their gate centre y (exact, in database units)
-and sorted by gate centre x. In every row the first and the last `dummies`
-devices must be off devices (gate, source and drain all on nets.dummy and no
-other label) and the device next inside at each end must be an active unit
-(gate on nets.a_gate or nets.b_gate). The number of rows and the devices per
-row must agree with the pattern plus 2 * dummies.
-"""
+"""dummies: rows as built, with off devices at both ends"""
 
 from .extract import fmt_um
 
@@ -14,40 +6,61 @@ NAME = "dummies"
 
 
 def rows_of(ext):
-    """Rows of devices, bottom row first, each sorted by x."""
+    """Rows of devices by exact gate centre y, bottom row first, each sorted by x."""
     rows = {}
     for d in ext.devices:
         rows.setdefault(d.yc, []).append(d)
     return [sorted(rows[y], key=lambda d: d.xc) for y in sorted(rows)]
 
 
+def row_text(roles, labelled):
+    """'DABBAD', or 'unit DABBAD' when the cell has more than one kind of row."""
+    letters = "".join(letter for _, letter in roles)
+    if not labelled:
+        return letters
+    kinds = "+".join(sorted({kind for kind, _ in roles if kind})) or "-"
+    return f"{kinds} {letters}"
+
+
 def check(ext, desc):
-    nets = desc["nets"]
     n = desc["dummies"]
-    want_rows = len(desc["rows"])
-    want_len = [len(r) + 2 * n for r in desc["rows"]]
+    pattern = "/".join(desc["rows"])
+    want = [[(None, "D")] * n + [(r["kind"], x) for x in r["letters"]] + [(None, "D")] * n
+            for r in desc["device_rows"]]
+    labelled = len({r["kind"] for r in desc["device_rows"]}) > 1
     rows = rows_of(ext)
-    built = " / ".join("".join(d.role(nets) for d in row) for row in rows) or "no MOS devices"
-    head = f"rows as built, bottom first: {built} (D off, A/B units, ? other)"
+    built = [[d.role(desc) for d in row] for row in rows]
+    shown = " / ".join(row_text(roles, labelled) for roles in built) or "no MOS devices"
+    head = f"rows as built, bottom first: {shown} (D off, letters by role, ? other)"
     problems = []
-    if len(rows) != want_rows:
-        problems.append(f"{len(rows)} rows found, pattern {'/'.join(desc['rows'])} has {want_rows}")
+
+    # rows as the description builds them
+    if len(rows) != len(want):
+        problems.append(f"{len(rows)} rows found, pattern {pattern} builds {len(want)}")
+    else:
+        for k, (roles, expect) in enumerate(zip(built, want)):
+            if roles != expect:
+                where = f"row {k + 1} (gate y = {fmt_um(ext.nm(rows[k][0].yc))} um)"
+                problems.append(f"{where} reads {row_text(roles, labelled)}, pattern and dummies give "
+                                f"{row_text(expect, labelled)}")
+
+    # off devices at both ends, a side's device next inside
     for k, row in enumerate(rows):
         where = f"row {k + 1} (gate y = {fmt_um(ext.nm(row[0].yc))} um)"
-        if len(set(want_len)) == 1 and len(row) != want_len[0]:
-            problems.append(f"{where} holds {len(row)} devices, pattern and dummies give {want_len[0]}")
         if len(row) < 2 * n + 2:
-            problems.append(f"{where} is too short for {n} dummies at each end and a unit inside")
+            problems.append(f"{where} is too short for {n} dummies at each end and a device inside")
             continue
+        kind = want[k][n][0] if len(rows) == len(want) else None
         for end, idx in (("left", list(range(n))), ("right", list(range(len(row) - 1, len(row) - 1 - n, -1)))):
             for i in idx:
-                if row[i].role(nets) != "D":
+                if built[k][i][1] != "D":
                     problems.append(f"{where} {end} end, position {i + 1}: {row[i].describe()}, "
-                                    f"not an off device on {nets['dummy']}")
+                                    f"not an off device on {desc['dummy_net']}")
         for end, i in (("left", n), ("right", len(row) - 1 - n)):
-            if row[i].role(nets) not in ("A", "B"):
+            role_kind, letter = built[k][i]
+            if role_kind is None or (kind and role_kind != kind):
                 problems.append(f"{where} {end} end: next inside (position {i + 1}) is {row[i].describe()}, "
-                                f"not an A or B unit")
+                                f"not a {kind or 'device'} of a side")
     if problems:
         return "FAIL", f"{head}; " + "; ".join(problems)
-    return "PASS", f"{head}: {n} off device(s) on {nets['dummy']} at each end of {len(rows)} row(s)"
+    return "PASS", f"{head}: {n} off device(s) on {desc['dummy_net']} at each end of {len(rows)} row(s)"

@@ -77,8 +77,8 @@ class Mos:
 
     kind     'PMOS' or 'NMOS'
     g, s, d  frozensets of the label names each terminal's net reaches (empty: none)
-    area     gate area (GatPoly & Activ) in dbu^2 (Fraction)
-    cx, cy   gate-area centroid in dbu (Fractions)
+    a2       twice the gate area (GatPoly & Activ) in dbu^2, an integer
+    sx, sy   the gate's first moments times 6, integers: centroid = (sx / (3 * a2), sy / (3 * a2))
     yc, xc   gate bounding-box centre in dbu (Fractions), for rows
     """
 
@@ -92,22 +92,26 @@ class Mos:
             box += p.bbox()
         if a2 <= 0:
             raise CheckError(f"a {kind} device has no gate area")
-        self.area = Fraction(a2, 2)
-        self.cx = Fraction(sx, 3 * a2)
-        self.cy = Fraction(sy, 3 * a2)
+        self.a2, self.sx, self.sy = a2, sx, sy
         self.xc = Fraction(box.left + box.right, 2)
         self.yc = Fraction(box.bottom + box.top, 2)
 
-    def role(self, nets):
-        """'A', 'B', 'D' (off: gate, source and drain on nets['dummy'] only) or '?'."""
-        if self.g == {nets["a_gate"]}:
-            return "A"
-        if self.g == {nets["b_gate"]}:
-            return "B"
-        dummy = {nets["dummy"]}
-        if self.g == dummy and self.s == dummy and self.d == dummy:
-            return "D"
-        return "?"
+    def role(self, desc):
+        """(kind, letter) of the one role in desc['roles'] whose gate net and two
+        source/drain nets (either order) the device reaches exactly; (None, 'D') for
+        an off device on desc['dummy_net'] only; else (None, '?')."""
+        found = []
+        if len(self.s) == 1 and len(self.d) == 1:
+            for kind, letters in desc["roles"].items():
+                for letter, want in letters.items():
+                    if self.g == {want["g"]} and self.s | self.d == want["sd"]:
+                        found.append((kind, letter))
+        if len(found) == 1:
+            return found[0]
+        dummy = {desc["dummy_net"]}
+        if not found and self.g == dummy and self.s == dummy and self.d == dummy:
+            return None, "D"
+        return None, "?"
 
     def describe(self):
         def n(names):

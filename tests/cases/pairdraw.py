@@ -1,4 +1,4 @@
-"""Draws small common-centroid pair layouts with klayout.db, for the tests of escra.checks.
+"""Small MOS array layouts drawn with klayout.db, for the tests of escra.checks.
 
 The layouts follow the conventions of ESCRA's built GDS (layer numbers from the
 kit's table, 1 nm database unit): MOS units as sub-cell instances (Activ, a
@@ -6,8 +6,9 @@ GatPoly stripe across it with a contact head above, Cont + Metal1 on source and
 drain; pSD and NWell for PMOS), Metal2 stubs from each terminal up to
 horizontal Metal3 buses, one bus per net and row, each bus with a pin and its
 label in the top cell; rings of tap diffusion with a row of Cont and a Metal1
-loop. Rows are placed along x; the second row is mirrored about x and faces
-the first.
+loop. Rows are placed along x and stacked bottom first, as ESCRA builds them;
+the top row faces up, the one below it is mirrored about x and faces it, and
+so on in pairs.
 
 Nothing here is a kit device: the geometry only has to read as a MOS array to
 klayout.db's extractor. No DRC is meant to pass on these layouts.
@@ -43,6 +44,27 @@ LAYERS = {
 DEFAULT_NETS = {"a_gate": "inp", "a_drain": "dp", "b_gate": "inn", "b_drain": "dn",
                 "source": "cs", "dummy": "cs"}
 DEFAULT_RING_NETS = {"ntap": "cs", "ptap": "vss"}
+
+
+def pair_roles(nets):
+    """{kind: {letter: (gate, source, drain)}} of a pair, from its description's nets."""
+    return {"unit": {"A": (nets["a_gate"], nets["source"], nets["a_drain"]),
+                     "B": (nets["b_gate"], nets["source"], nets["b_drain"])}}
+
+
+def mirror_layout(pattern_rows, nets):
+    """(rows, kinds, roles) of a mirror as ESCRA builds it, from its description's
+    [nets] table: each pattern row a row of units with a row of cascodes above."""
+    rows, kinds = [], []
+    for row in pattern_rows:
+        rows += [row, row]
+        kinds += ["unit", "cascode"]
+    sides = {x: t for x, t in nets.items() if isinstance(t, dict)}
+    roles = {
+        "unit": {x: (nets["gate"], nets["rail"], t["mid"]) for x, t in sides.items()},
+        "cascode": {x: (nets["cascode_gate"], t["mid"], t["out"]) for x, t in sides.items()},
+    }
+    return rows, kinds, roles
 
 
 class _Top:
@@ -162,22 +184,24 @@ def _draw_ring(top, kind, centre, faults):
 
 
 def draw(path, cell, rows, dummies=1, device="pmos", ring="double", nets=None, ring_nets=None,
-         shift=None, omit=(), unit_nets=None, ring_faults=None, extra_outside=False,
-         extra_dummies=0, top_name=None, extra_top=False, well="whole"):
-    """Draw a pair layout and write it to `path` (GDS); returns the top cell name.
+         kinds=None, roles=None, shift=None, omit=(), unit_nets=None, ring_faults=None,
+         extra_outside=False, extra_dummies=0, top_name=None, extra_top=False, well="whole"):
+    """Draw an array layout and write it to `path` (GDS); returns the top cell name.
 
-    rows          pattern rows as built, e.g. ['ABBA', 'BAAB']
+    rows          rows of letters as built, bottom first, e.g. ['ABBA', 'BAAB']
     dummies       dummies drawn at each end of every row (plus `extra_dummies`)
     device        'pmos' or 'nmos'
     ring          'ptap', 'ntap', 'double' or 'none' (rings drawn)
-    nets          net names by role (DEFAULT_NETS)
+    nets          a pair's net names by key (DEFAULT_NETS); 'dummy' also for other arrays
     ring_nets     {'ntap': net, 'ptap': net}: the label each ring is tied to
+    kinds         kind of each row ('unit', 'cascode'); default 'unit' for every row
+    roles         {kind: {letter: (gate, source, drain)}}; default the pair's, from `nets`
     shift         {(row, col): (dx, dy)} nm, col counted along the full row with dummies
     omit          {(row, col)} units left out
     unit_nets     {(row, col): {'g': net, 's': net, 'd': net}} terminal nets overridden
     ring_faults   {'ntap'|'ptap': {'diff_gap', 'm1_gap', 'no_side', 'no_cont_side',
                    'untied', 'wrong_net', 'extra_label', 'absent'}}
-    extra_outside one more unit drawn outside every ring
+    extra_outside one more unit (the first row's A) drawn outside every ring
     well          'whole': one NWell over the array and the ntap ring (PMOS);
                   'ring_band': NWell only as a band under the ntap ring, apart
                   from the units' own wells
@@ -186,6 +210,8 @@ def draw(path, cell, rows, dummies=1, device="pmos", ring="double", nets=None, r
     """
     nets = dict(DEFAULT_NETS, **(nets or {}))
     ring_nets = dict(DEFAULT_RING_NETS, **(ring_nets or {}))
+    kinds = kinds or ["unit"] * len(rows)
+    roles = roles or pair_roles(nets)
     shift = shift or {}
     unit_nets = unit_nets or {}
     ring_faults = ring_faults or {}
@@ -197,50 +223,53 @@ def draw(path, cell, rows, dummies=1, device="pmos", ring="double", nets=None, r
     top = _Top(ly, topc)
 
     full = ["D" * nd + r + "D" * nd for r in rows]
-    role = {"A": ("a_gate", "source", "a_drain"), "B": ("b_gate", "source", "b_drain"),
-            "D": ("dummy", "dummy", "dummy")}
+    off = (nets["dummy"],) * 3
+
+    def slot_nets(r, col, letter):
+        g, s, d = off if letter == "D" else roles[kinds[r]][letter]
+        over = unit_nets.get((r, col), {})
+        return over.get("g", g), over.get("s", s), over.get("d", d)
+
+    # one bus a net, in the order the nets first turn up
     all_nets = []
-    for key in NET_KEYS:
-        if nets[key] not in all_nets:
-            all_nets.append(nets[key])
-    for over in unit_nets.values():
-        for net in over.values():
-            if net not in all_nets:
-                all_nets.append(net)
+    for r, row in enumerate(full):
+        for col, letter in enumerate(row):
+            for net in slot_nets(r, col, letter):
+                if net not in all_nets:
+                    all_nets.append(net)
     for kind in ("ntap", "ptap"):
         if ring_nets[kind] not in all_nets:
             all_nets.append(ring_nets[kind])
     bus_index = {n: k for k, n in enumerate(all_nets)}
 
+    # rows counted from the top: the top one faces up, the next is mirrored below it
+    pair_pitch = 2 * (2 * W + 2 * ROWGAP + 2 * _bus_y(len(all_nets)))
     cache = {}
     ncols = max(len(r) for r in full)
     for r, row in enumerate(full):
+        t = len(full) - 1 - r
+        y_base = -(t // 2) * pair_pitch
         for col, letter in enumerate(row):
             if (r, col) in omit:
                 continue
-            g, s, d = (nets[k] for k in role[letter])
-            over = unit_nets.get((r, col), {})
-            g, s, d = over.get("g", g), over.get("s", s), over.get("d", d)
-            uc = _unit_cell(top, cache, device, g, s, d, bus_index)
+            uc = _unit_cell(top, cache, device, *slot_nets(r, col, letter), bus_index)
             dx, dy = shift.get((r, col), (0, 0))
             x = col * PITCH + dx
-            if r % 2 == 0:
-                t = db.Trans(db.Trans.R0, x, -(r // 2) * 2 * (2 * W + 2 * ROWGAP + 2 * _bus_y(len(all_nets))) + dy)
+            if t % 2 == 0:
+                trans = db.Trans(db.Trans.R0, x, y_base + dy)
             else:
-                t = db.Trans(db.Trans.M0, x, -ROWGAP - (r // 2) * 2 * (2 * W + 2 * ROWGAP + 2 * _bus_y(len(all_nets))) + dy)
-            topc.insert(db.CellInstArray(uc.cell_index(), t))
+                trans = db.Trans(db.Trans.M0, x, y_base - ROWGAP + dy)
+            topc.insert(db.CellInstArray(uc.cell_index(), trans))
+
         # buses of the row, with pins and labels at the left end (used nets only)
         used = set()
         for col, letter in enumerate(row):
-            g, s, d = (nets[k] for k in role[letter])
-            over = unit_nets.get((r, col), {})
-            used.update((over.get("g", g), over.get("s", s), over.get("d", d)))
-        y_base = -(r // 2) * 2 * (2 * W + 2 * ROWGAP + 2 * _bus_y(len(all_nets)))
+            used.update(slot_nets(r, col, letter))
         for net in all_nets:
-            if net not in used and not (r == 0 and net in ring_nets.values()):
+            if net not in used and not (t == 0 and net in ring_nets.values()):
                 continue
             yl = _bus_y(bus_index[net])
-            y = y_base + (yl if r % 2 == 0 else -ROWGAP - yl)
+            y = y_base + (yl if t % 2 == 0 else -ROWGAP - yl)
             top.box(topc, "Metal3", -1000, y - BUS_W // 2, ncols * PITCH + 500, y + BUS_W // 2)
             top.label("Metal3", net, -850, y)
 
@@ -263,7 +292,7 @@ def draw(path, cell, rows, dummies=1, device="pmos", ring="double", nets=None, r
         base = nwell_box if nwell_box is not None else inner
         rings["ptap"] = base.enlarged(600 + DIFF_W // 2, 600 + DIFF_W // 2)
     tie_x = {"ntap": -600, "ptap": -900}
-    bus_row0 = {n: _bus_y(bus_index[n]) for n in all_nets}
+    bus_top = {n: _bus_y(bus_index[n]) for n in all_nets}
     for kind, centre in rings.items():
         faults = ring_faults.get(kind, set())
         if "absent" in faults:
@@ -277,14 +306,14 @@ def draw(path, cell, rows, dummies=1, device="pmos", ring="double", nets=None, r
             continue
         if "extra_label" in faults:
             top.label("Metal1", "other", centre.left, (centre.top + centre.bottom) // 2)
-        # tie: Via1 on the ring's top side, a Metal2 stub down to the net's bus in row 0, Via2
+        # tie: Via1 on the ring's top side, a Metal2 stub down to the net's bus in the top row, Via2
         x = tie_x[kind]
         top.square(topc, "Via1", x, centre.top, 190)
-        top.box(topc, "Metal2", x - 100, bus_row0[net] - 150, x + 100, centre.top + 100)
-        top.square(topc, "Via2", x, bus_row0[net], 190)
+        top.box(topc, "Metal2", x - 100, bus_top[net] - 150, x + 100, centre.top + 100)
+        top.square(topc, "Via2", x, bus_top[net], 190)
 
     if extra_outside:
-        uc = _unit_cell(top, cache, device, nets["a_gate"], nets["source"], nets["a_drain"], bus_index)
+        uc = _unit_cell(top, cache, device, *roles[kinds[0]]["A"], bus_index)
         x = topc.bbox().right + 3000
         topc.insert(db.CellInstArray(uc.cell_index(), db.Trans(db.Trans.R0, x, 0)))
 

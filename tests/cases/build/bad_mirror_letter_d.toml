@@ -1,0 +1,35 @@
+# D marks a dummy and is no side.
+name = "bad_mirror_letter_d"
+primitive = "mirror"
+
+[device]
+type = "sg13_hv_nmos"
+w = "2u"
+l = "2u"
+
+[cascode]
+w = "2u"
+l = "0.5u"
+
+[array]
+pattern = "BADAB"
+dummies = 1
+
+[ring]
+type = "ptap"
+ptap = "vss"
+
+[nets]
+gate = "nbias"
+cascode_gate = "ncas"
+rail = "vss"
+bulk = "vss"
+dummy = "vss"
+
+[nets.A]
+mid = "na"
+out = "nbias"
+
+[nets.B]
+mid = "nb"
+out = "outb"

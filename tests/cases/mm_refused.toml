@@ -1,0 +1,37 @@
+# Description for the geometry-check tests (tests/test_checks.py): the layout is
+# drawn at test time by tests/cases/pairdraw.py; this file says what was meant.
+# Refused by escra.celldesc: A and B cannot share a centroid.
+name = "mm_refused"
+primitive = "mirror"
+
+[device]
+type = "sg13_hv_nmos"
+w = "2u"
+l = "1u"
+
+[cascode]
+w = "2u"
+l = "0.5u"
+
+[array]
+pattern = "AAB"
+dummies = 1
+
+[ring]
+type = "ptap"
+ptap = "vss"
+
+[nets]
+gate = "nbias"
+cascode_gate = "ncas"
+rail = "vss"
+bulk = "vss"
+dummy = "vss"
+
+[nets.A]
+mid = "na"
+out = "nbias"
+
+[nets.B]
+mid = "nb"
+out = "outb"

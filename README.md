@@ -10,9 +10,12 @@ symbol. The library proves itself on one block: a buffered-direct-injection
 readout channel for a linear infrared photodiode array, with a per-channel
 5-bit trim of the detector bias.
 
-Built so far: the common-centroid pair primitive with its guard rings, and the
-channel OTA's PMOS input pair `ota_inpair` (`docs/ota_inpair.md`). What is not
-built or not met yet stands in `signoff/pending`.
+Built so far: the common-centroid pair and the cascoded mirror with ratio,
+with their guard rings, and three cells of the channel's folded-cascode OTA:
+the PMOS input pair `ota_inpair` (`doc/ota_inpair.md`), the NMOS folding
+sinks `ota_nsink` and the cascoded PMOS load `ota_pload`
+(`doc/ota_mirrors.md`). What is not built or not met yet stands in
+`signoff/pending`.
 
 ## Tools it needs
 
@@ -29,31 +32,39 @@ built or not met yet stands in `signoff/pending`.
 
 ## Two commands
 
-    make          # builds every cell's views: build/gds, build/xschem, build/spice, build/benches
+    make          # builds every cell's views: build/gds, build/xschem, build/spice, build/lef, build/benches
     make test     # pytest, the geometry checks (make check), then signoff run signoff/escra.toml, whole
 
 Both do their own set-up on a fresh machine (the venv, `$HOME/.xschem`).
 `make test` ends with `N passed, N failed`; `.ci/run` is what CI runs: it
 checks the tools, runs `make` and `make test`, and prints `signoff/pending`.
+`make` also writes each cell's LEF abstract with Magic (`lef write -hide`) and
+merges every cell into the library GDS `build/gds/escra.gds`, where each cell
+is a top cell and a sub-cell whose name another cell took is renamed.
 
 Other targets: `make check` (the project's own geometry checks: centroid,
 dummies, rings, reading the built GDS), `make update-views` (copies freshly
-written schematics and symbols into `xschem/`, which are committed and held
-equal to a fresh build by signoff's `rebuilt` check).
+written schematics, symbols and LEFs into `xschem/` and `lef/`, which are
+committed and held equal to a fresh build by signoff's `rebuilt` check).
 
-`python -m escra build CELL` builds one cell; bad input (an unknown primitive,
-an unbalanced pattern, a size that is not positive, off the 5 nm grid or
-below the PCell minimum, `dummies < 1`, an unknown ring, a kit path that is not
-ihp-sg13g2, a PCell that comes back empty) stops with one line naming the cell
-and the parameter, exit code 2, and leaves no GDS.
+`python -m escra build CELL` builds one cell. Bad input stops with one line
+naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
+is an unknown primitive, an unbalanced pair pattern, a mirror pattern whose
+sides cannot share A's centroid, a side with no units, a size that is not
+positive, off the 5 nm grid or below the PCell minimum (a cascode's too),
+`dummies < 1`, an unknown ring, a kit path that is not ihp-sg13g2, or a PCell
+that comes back empty. The mirror's description keys are in
+`doc/ota_mirrors.md`.
 
 ## Layout of the repository
 
     escra/        the library (runs inside klayout -zz and under $PYTHON_EXE)
     cells/        one TOML per cell
     xschem/       generated schematics and symbols (committed; first line says so)
+    lef/          generated LEF abstracts (committed; first line says so)
+    scripts/      build scripts: Magic's LEF writer, the library GDS merge
     benches/      xschem testbenches; their .control scripts print "name = value"
     signoff/      escra.toml, escra.limits.toml and pending (copies of the lock)
     tests/        pytest; tests/cases (inputs written here), tests/fixtures
                   (taken from elsewhere), tests/faults (deliberate test bugs)
-    docs/         datasheets and studies; docs/review.md: each design-review finding and what covers it
+    doc/          datasheets, studies and doc/design_review.rst, the one review table

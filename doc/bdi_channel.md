@@ -21,4 +21,4 @@ rules the channel must keep beyond the plan, each with where it came from.
    above it at every corner. Bench row to add: bus voltage against injected
    charge over the 1.5 V swing, end-point nonlinearity, at every corner.
    (Second review, case 2: `doc/design_review.rst`,
-   `docs/studies/follower_low_end.sp`.)
+   `doc/studies/follower_low_end.sp`.)
