@@ -1,10 +1,4 @@
-"""The command line: `python -m escra build CELL`, `python -m escra check CELL`.
-
-`build` runs inside KLayout (the kit's PCells exist only there): called from
-a plain Python it starts `klayout -zz -r escra/klayout_build.py` with
-KLAYOUT_PATH set to the kit and hands it the arguments. Bad input stops with
-one line naming the cell and the parameter, exit code 2, and no GDS left.
-"""
+"""Command line: escra build and escra check"""
 
 import argparse
 import json

@@ -1,5 +1,4 @@
-"""escra build: the real cell builds; bad input stops with one line naming the
-cell and the parameter, exit code 2, and no GDS left behind."""
+"""Cell builds and refused descriptions"""
 import os
 import subprocess
 import sys

@@ -1,5 +1,4 @@
-"""escra.sizing: the Pelgrom hand figure of a pair from the kit's mismatch
-parameters, compare(), and the compare-values command line."""
+"""Pelgrom hand figures and compare-values"""
 import math
 import os
 import shutil

@@ -1,20 +1,4 @@
-"""What the geometry checks read from a built GDS: its MOS devices, nets and labels.
-
-The GDS is read with klayout.db, the named top cell is flattened (in memory),
-and klayout.db's netlist extractor finds the MOS devices and the nets. Nothing
-the generator recorded is read: a swapped pattern is seen as built.
-
-Layers (from the kit's table, escra.kit.Kit().layers):
-  gate     Activ & GatPoly
-  PMOS     gate on Activ under pSD (bulk: NWell); NMOS: gate on Activ without pSD
-  diffusion Activ - GatPoly, p+ (under pSD) and n+ (without), each conducting
-  Cont joins GatPoly and both diffusions to Metal1; Via1..Via4 join Metal1..Metal5
-  labels   texts on MetalN.pin and MetalN.label name the metal they sit on
-
-A net's names are the set of label texts it reaches through GatPoly, diffusion,
-Cont, metals and vias. Wells and the substrate join nothing here: a tap ring
-counts as tied only through its own Cont and metal (see rings.py).
-"""
+"""MOS devices, nets and labels of a built GDS"""
 
 import os
 from fractions import Fraction
@@ -170,6 +154,7 @@ class Extracted:
                             {"SD": pdiff, "G": pgate, "P": poly, "W": nwell})
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
                             {"SD": ndiff, "G": ngate, "P": poly})
+        # wells and substrate join nothing: a tap ring is tied only through its own Cont and metal
         for r in (poly, pdiff, ndiff, cont, nwell) + tuple(lay[n] for n in METALS + VIAS):
             l2n.connect(r)
         for r in (poly, pdiff, ndiff):

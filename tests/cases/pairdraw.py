@@ -1,22 +1,9 @@
-"""Small MOS array layouts drawn with klayout.db, for the tests of escra.checks.
-
-The layouts follow the conventions of ESCRA's built GDS (layer numbers from the
-kit's table, 1 nm database unit): MOS units as sub-cell instances (Activ, a
-GatPoly stripe across it with a contact head above, Cont + Metal1 on source and
-drain; pSD and NWell for PMOS), Metal2 stubs from each terminal up to
-horizontal Metal3 buses, one bus per net and row, each bus with a pin and its
-label in the top cell; rings of tap diffusion with a row of Cont and a Metal1
-loop. Rows are placed along x and stacked bottom first, as ESCRA builds them;
-the top row faces up, the one below it is mirrored about x and faces it, and
-so on in pairs.
-
-Nothing here is a kit device: the geometry only has to read as a MOS array to
-klayout.db's extractor. No DRC is meant to pass on these layouts.
-
-Faults are asked for by keyword (see `draw`).
-"""
+"""Small MOS array layouts for the check tests"""
 
 import klayout.db as db
+
+# These are no kit devices and pass no DRC: the geometry only has to read as
+# a MOS array to klayout.db's extractor. Faults are asked for by keyword (draw).
 
 W = 2000            # device width (gate extent along y)
 L = 500             # gate length (along x)
