@@ -235,8 +235,10 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        5009 um² against the 1500 um² the plan gave the whole OTA.
      - serious
      - None yet: the 8 um channel length is what the offset budget needs.
-       The straps and the wiring around them take about a third of each
-       cell and can be tightened when the channel is floorplanned.
+       Both mirrors are wider than the channel's 50 um, so the channel must
+       place them turned by 90°. The straps and the wiring around them take
+       about a third of each cell and can be tightened when the channel is
+       floorplanned.
      - The channel rows ``channel_width`` and ``channel_height`` once the
        channel layout exists.
      - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)

@@ -78,6 +78,15 @@ def test_clean_layout_passes_all(tmp_path, kit, cell):
     assert "dx = 0 nm, dy = 0 nm" in res["centroid"][1]
 
 
+@pytest.mark.parametrize("cell,drawn", [("cc_abba", "nmos"), ("cc_nmos", "pmos")])
+def test_device_of_the_other_type_fails(tmp_path, kit, cell, drawn):
+    """The description's device type, drawn as the other type: no device takes a role."""
+    res = check(tmp_path, kit, cell, device=drawn)
+    assert res["centroid"][0] == "FAIL", res["centroid"]
+    assert "fit no role" in res["centroid"][1]
+    assert res["dummies"][0] == "FAIL", res["dummies"]
+
+
 def test_no_ring_declared_is_not_applicable(tmp_path, kit):
     res = check(tmp_path, kit, "cc_noring")
     assert res["rings"][0] == "N/A"

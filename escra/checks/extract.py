@@ -8,6 +8,7 @@ import klayout.db as db
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
 FRONT = ("Activ", "GatPoly", "Cont", "pSD", "NWell")
+DEVICE_KIND = {"sg13_hv_pmos": "PMOS", "sg13_hv_nmos": "NMOS"}
 
 
 class CheckError(Exception):
@@ -83,8 +84,11 @@ class Mos:
     def role(self, desc):
         """(kind, letter) of the one role in desc['roles'] whose gate net and two
         source/drain nets (either order) the device reaches exactly; (None, 'D') for
-        an off device on desc['dummy_net'] only; else (None, '?')."""
+        an off device on desc['dummy_net'] only; else (None, '?'). A device of
+        the other type than the description's takes no role."""
         found = []
+        if self.kind != DEVICE_KIND.get(desc["device"]):
+            return None, "?"
         if len(self.s) == 1 and len(self.d) == 1:
             for kind, letters in desc["roles"].items():
                 for letter, want in letters.items():

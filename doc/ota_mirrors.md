@@ -60,7 +60,8 @@ built yet, so the benches hold them with voltage sources.
 | ring | ptap on `vss` | ntap on `vdd` inside, ptap on `vss` outside |
 | size (signoff's area) | 74.4 x 40.5 um, 3013.5 um² | 66.8 x 18.7 um, 1251.6 um² |
 
-Each pattern row is built twice: a row of mirror units, and a row of cascodes
+Both cells are wider than the channel's 50 um, so the channel will place
+them turned by 90°. Each pattern row is built twice: a row of mirror units, and a row of cascodes
 above it, column for column. A cascode narrower than its unit is centred in
 the column, so each letter's cascodes share the unit row's centroid.
 
@@ -106,9 +107,9 @@ and holds `out` at 1.4 V.
 ## Rows and results
 
 The rows are the project's own, in `signoff/escra.toml`, each with its reason
-beside it. Figures below come from `signoff run signoff/escra.toml` on the
-extracted netlists (seeds 1 to 30 at every corner), in the work tree of the
-commit that added this page.
+beside it. The figures below come from the `signoff run signoff/escra.toml`
+step of `.ci/run` on a clean clone of commit 0b56ec4 (8 cores, extracted
+netlists, seeds 1 to 30 at every corner).
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -147,15 +148,17 @@ with gm/Id, so the other corners are not compared with the tt figure.
 
 The 30-sample comparisons pass within 0.25 and the 300-sample ones within
 0.12, so a factor of 2 fails both, and a factor of sqrt(2) fails the second.
-The figures come from the same work tree's `signoff run` and
-`signoff sim signoff/escra.toml nsink --corner tt --samples 300`.
+The figures come from the same `.ci/run` of 0b56ec4: its `signoff run`
+and its `signoff sim signoff/escra.toml nsink --corner tt --samples 300`.
+The load has no 300-sample run in `make test`.
 
 **Output resistance.** `tests/test_mirror.py` runs `tests/cases/rout_nsink.sp`
 and `rout_pload.sp` in plain ngspice on the schematic netlists at tt. Each
 deck prints the ac reading and the output side's gm, gmb and gds of its
 cascodes and units, and the test computes
 R_out = r_c + r_u + (gm_c + gmb_c) r_c r_u (`escra.sizing.cascode_rout`). It
-must agree within 0.25.
+must agree within 0.25. The figures below are what the test printed under
+`pytest -s tests/test_mirror.py` before commit 0b56ec4.
 
 | side | ac reading | hand figure | ratio |
 |---|---|---|---|
