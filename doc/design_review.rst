@@ -115,13 +115,15 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Search on the operating point (``alter`` on the code sources, no
        reset). The MSB fault fails the DAC step row only. The budget is
        15 min on 8 cores.
-     - ``.ci/run`` prints its time. On a clean clone of e738bd3 with an empty
-       HOME it took 87 s on 8 cores and 134 s under ``taskset -c 0,1``. The
-       8-core run's ``build/signoff/escra/report.json`` gives drc 5.5 s,
-       spec 7.3 s for 150 samples and faults 3.9 s. A development run of the
-       300-sample ``signoff sim`` took 10.6 s on 8 cores.
-     - open in part: timed for the pair only, the trim searches that carry
-       the budget are not built
+     - ``.ci/run`` prints its time. On a clean clone of 87742b7 (the pair,
+       the two mirrors and their benches) with an empty HOME it took 152 s on
+       8 cores and 264 s under ``taskset -c 0,1``. The 8-core run's
+       ``build/signoff/escra/report.json`` gives drc 6.1 s, spec 22.5 s for
+       450 mismatch samples and the nominal runs, and faults 9.3 s; the 2-core
+       run's gives spec 71.9 s. The earlier figure for the pair alone
+       (e738bd3) was 87 s on 8 cores and 134 s on 2.
+     - open in part: timed for the OTA's first cells only, the trim searches
+       that carry the budget are not built
    * - B4
      - Detector resistor noise exceeds the noise row. The 400 kΩ rd alone is
        above the row at every corner, and the OTA's noise through rd adds to

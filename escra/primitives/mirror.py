@@ -1,6 +1,7 @@
 """Cascoded current mirror with ratio"""
 
 import re
+
 from .. import units as units
 from . import rows as devrows
 from .pair import check_well
