@@ -168,8 +168,8 @@ must agree within 0.25. The figures below are what the test printed under
 ## Crossings
 
 The corners' crossings were run once outside CI with
-`signoff sim build/crossings.toml BENCH --corner C`, where a scratch
-configuration adds the four corners below to `signoff/escra.toml`. Each line
+`signoff sim signoff/crossings.toml BENCH --corner C`. That configuration
+adds the four corners below to `signoff/escra.toml`. Each line
 is the nominal run and the sigma of 30 mismatch samples on the extracted
 netlists.
 
