@@ -42,7 +42,7 @@ def build(layout, top, kit, desc):
         rows.append(devrows.Row(unit, unit_slots, unit_sd, unit_g, "", desc["device"], desc["w"], desc["l"]))
         rows.append(devrows.Row(casc, casc_slots, casc_sd, casc_g, "C", desc["device"],
                                 desc["cascode_w"], desc["cascode_l"]))
-    drawn, devices, _ = devrows.draw(layout, top, kit, rows, pmos, nets["bulk"], desc["ring"], desc["ring_nets"])
+    drawn, devices = devrows.draw(layout, top, kit, rows, pmos, nets["bulk"], desc["ring"], desc["ring_nets"])
 
     # ports: bias inputs, each side's output and mid node, then rails
     ports = [(nets["gate"], "in"), (nets["cascode_gate"], "in")]

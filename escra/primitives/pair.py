@@ -42,7 +42,7 @@ def build(layout, top, kit, desc):
             g, dr, s = (nets[k] for k in role[letter])
             slots.append((letter, {"g": g, "s": s, "d": dr}))
         rows.append(devrows.Row(unit, slots, sd_nets, g_nets, "", desc["device"], desc["w"], desc["l"]))
-    drawn, devices, _ = devrows.draw(layout, top, kit, rows, pmos, nets["bulk"], desc["ring"], desc["ring_nets"])
+    drawn, devices = devrows.draw(layout, top, kit, rows, pmos, nets["bulk"], desc["ring"], desc["ring_nets"])
 
     ports = [(nets["a_gate"], "in"), (nets["b_gate"], "in"), (nets["a_drain"], "out"),
              (nets["b_drain"], "out")]

@@ -168,4 +168,4 @@ def draw(layout, top, kit, rows, pmos, bulk, ring_type, ring_nets):
             yc = r.side_centre("top")
             xc = r.centre.center().x
             d.pin("Metal1", r.net, xc - 300, yc - rings.METAL_W // 2, xc + 300, yc + rings.METAL_W // 2)
-    return drawn, devices, all_nets
+    return drawn, devices
