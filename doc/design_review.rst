@@ -3,9 +3,9 @@ Design review table
 
 This table holds every finding of the plan's design review
 (``../shared/design-review.md``) and of the second review of the plan
-(issue 4, ids R2.1 and R2.2), and the findings of the OTA's mirrors
-(issue 6, ids M1 to M5), each with the test or run that shows the fault
-absent. A finding is covered when that test or run exists in this project and
+(issue 4, ids R2.1 and R2.2), the findings of the OTA's mirrors
+(issue 6, ids M1 to M5) and of the trim DAC (issue 7, ids D1 to D3), each
+with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
 must keep beyond the plan are given in ``doc/bdi_channel.md``.
@@ -28,10 +28,21 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Bipolar trim: a fixed mid-scale counter-current from the same unit
        array, or each unit steered left or right. The net imbalance stays
        within half of full scale.
-     - Trim bench with forced offsets of +10 and -10 mV. Pair-halved fault
-       with each device halved.
-     - open: no DAC, trim bench or channel (``todo:primitive:current_dac``,
-       ``escra:spec:bias_error*``)
+     - ``trim_dac`` steers each bit's units to one folding node or the
+       other, so the net output is (2c - 31) units at code c
+       (``doc/trim_dac.md``). Rows ``trim_range_pos`` and
+       ``trim_range_neg`` (reach bench: the pair with the DAC on its drains)
+       need at least +5.7 mV at code 0 and -5.7 mV at code 31 at every
+       corner (6.08 and -6.08 mV worst, ff_cold). ``python -m escra.trim
+       table`` in ``make test`` holds the reach bench's offsets at codes 7
+       and 24 against the LSB over gm, so both signs, at every corner. Row
+       ``trim_halved_past_range`` holds both halved pairs (A's units or B's
+       at half width) past the range on their own side (3.67 times, worst).
+       The trim bench with forced offsets of +10 and -10 mV waits for the
+       channel.
+     - open in part: the DAC is bipolar and both signs are tested, the trim
+       bench and the pair-halved fault wait for the channel
+       (``escra:spec:bias_error*``, ``todo:fault:input_pair_halved``)
    * - O2, L2, B2
      - The search leaves up to a whole LSB. A sign-decided successive
        approximation ends anywhere in [0, 1 LSB).
@@ -39,8 +50,15 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - After five steps the code is compared with its neighbour and the
        smaller error is kept. The LSB is reduced to 6.5 nA.
      - Case with an offset of (k + 0.9) LSB. Trim bench at ss_hot printing
-       err(c) and err(c+1).
-     - open: no trim search (``todo:study:trim_calibration``)
+       err(c) and err(c+1). The budget that the nearest code needs is built:
+       half an LSB, plus the largest step's excess (DNL and 3 sigma of the
+       MSB step), plus 0.05 mV of drift, at most 0.8 mV. The LSB table
+       (``doc/trim_dac.md``, ``python -m escra.trim table`` in ``make test``)
+       meets it at every corner (0.667 mV worst, ss_hot), and rows
+       ``dac_lsb``, ``dac_dnl_max``, ``dac_step_sigma`` and
+       ``dac_step_sigma_hot`` hold its parts.
+     - open in part: the residual budget is covered, the search itself is
+       not built (``todo:study:trim_calibration``)
    * - B2
      - LSB planned from a gm/Id that the kit's HV PMOS does not reach at
        0.3 uA, so the planned 11 nA step is too coarse.
@@ -53,10 +71,12 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        1.5 mV limit (0.931 mV worst). The Pelgrom comparisons in
        ``make test`` run 30 samples a corner and 300 at tt (1.111 mV against
        the hand figure 1.129 mV, ``doc/ota_inpair.md``). The folding sinks
-       and the load have their shares as rows too (finding M1). The 32-code
-       LSB sweep waits for the DAC.
-     - open in part: the shares of the pair, the sinks and the load are
-       covered, the LSB sweep is not built (``todo:primitive:current_dac``)
+       and the load have their shares as rows too (finding M1). The dac
+       bench sweeps all 32 codes at every corner. The LSB is 3.6 nA, not
+       6.5: with the pair's measured gm it is 0.70 mV at ss_hot and 0.39 mV
+       at ff_cold (LSB table, ``doc/trim_dac.md``), and the range still
+       holds 4 sigma of the offset before trim.
+     - covered
    * - O3
      - Sign of vbias. The lock's comment contradicted the plan's anode minus
        cathode, and a bench following the lock forward-biases the diode and
@@ -160,9 +180,11 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        gone, code 16 equals code 15 and the codes still never decrease.
      - minor
      - A DAC row that requires every step to be at least half an LSB.
-     - The DAC step row (every step at least half an LSB) against the
-       MSB-deleted fault.
-     - open: no DAC (``todo:fault:dac_msb_deleted``)
+     - Row ``dac_dnl_min`` (every step at least half an LSB) at every
+       corner. ``tests/faults/dac_msb_deleted.patch`` draws one MSB unit as a
+       dummy in both views, and signoff's faults check catches it in that
+       row (-1.018 LSB at the 15 to 16 step, ss_hot).
+     - covered
    * - O-minor
      - xschem writes no ``.subckt`` for a cell. With the kit's xschemrc,
        ``xschem -n`` comments out ``.subckt`` and ``.ends``.
@@ -253,6 +275,38 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        set the OTA's gain.
      - Row ``nsink_rout_b`` (at least 0.4 Gohm) at every corner.
      - covered
+   * - D1
+     - The DAC array is wider than 40 um, so its middle units lie more than
+       20 um from the ntap ring (the kit's latch-up rule LU.a). The first
+       build failed DRC with 15 such points.
+     - serious
+     - Two ntap bars cross the ring between the unit rows, symmetric about
+       the middle row, and the thick oxide is split at each bar. The rings
+       check takes a ring with N declared bars as one loop with 1 + N holes.
+     - signoff's drc check on ``trim_dac``. ``tests/test_dac.py`` fails a
+       GDS with bars against a description without them and the reverse,
+       and refuses bar counts that cannot be placed symmetrically.
+     - covered
+   * - D2
+     - The kit's PCell library writes and deletes ``<module>_pre.py`` in the
+       temporary folder as it loads. Two KLayout runs at once (signoff's
+       faults, a parallel make) deleted each other's file, and the build
+       failed.
+     - serious
+     - ``escra build`` gives each KLayout run a temporary folder of its own
+       (``TMPDIR``).
+     - signoff's faults check builds three cells at once in CI.
+     - covered
+   * - D3
+     - The DAC takes 5299 um², against the plan's 1000 um². The track
+       bundles of the row drawer take more than half of it.
+     - serious
+     - None yet: the units' 16 um² each are what the step sigma needs. The
+       array can be tightened with fewer tracks a row when the channel is
+       floorplanned.
+     - The channel rows ``channel_width`` and ``channel_height`` once the
+       channel layout exists.
+     - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
 
 Second review, case R2.1
 ------------------------

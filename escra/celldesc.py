@@ -11,8 +11,9 @@ except ImportError:  # pragma: no cover - every Python here is 3.11 or newer
 
 from .errors import EscraError
 from .kit import on_grid, parse_um
+from .primitives.rows import bar_gaps
 
-PRIMITIVES = ("pair", "mirror")
+PRIMITIVES = ("pair", "mirror", "dac")
 RING_TYPES = ("ptap", "ntap", "double", "none")
 
 # device type -> (SG13_dev PCell, kit's tech-parameter prefix)
@@ -26,6 +27,11 @@ MIRROR_NETS = ("gate", "cascode_gate", "rail", "bulk", "dummy")
 LETTER_NETS = ("mid", "out")
 # D marks a dummy in every row as built, so a mirror's sides take the other capitals
 MIRROR_LETTERS = "ABCEFGHJK"
+# a DAC's pattern: A for the reference, the digit k for a unit of bit k
+DAC_NETS = ("reference", "rail", "bulk", "dummy", "out_a", "out_b", "bit_node", "code")
+DAC_MAX_BITS = 8
+_CURRENT = re.compile(r"(\d+(?:\.\d+)?)([pnu]?)")
+_SI = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 _NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -127,6 +133,11 @@ def load(path, kit, cell=None):
     arr = d.get("array", {})
     if prim == "pair":
         rows = parse_pattern(arr.get("pattern"), cell)
+    elif prim == "dac":
+        bits = arr.get("bits")
+        if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= DAC_MAX_BITS:
+            raise EscraError(cell, "bits", f"bits = {bits!r}; a DAC has 1 to {DAC_MAX_BITS} bits")
+        rows = parse_rows(arr.get("pattern"), cell, "A" + "".join(str(k) for k in range(bits)))
     else:
         rows = parse_rows(arr.get("pattern"), cell, MIRROR_LETTERS)
     dummies = arr.get("dummies")
@@ -139,11 +150,19 @@ def load(path, kit, cell=None):
     ring_nets = {}
     for kind in {"ptap": ("ptap",), "ntap": ("ntap",), "double": ("ntap", "ptap"), "none": ()}[rtype]:
         ring_nets[kind] = net_name(ring.get(kind), cell, f"ring.{kind}")
+    bars = ring.get("bars", 0)
+    if not isinstance(bars, int) or isinstance(bars, bool) or bars < 0:
+        raise EscraError(cell, "ring.bars", f"bars = {bars!r} is not a count of tap bars")
+    well = "ntap" if dtype == "sg13_hv_pmos" else "ptap"
+    if bars and prim != "dac":
+        raise EscraError(cell, "ring.bars", f"tap bars are drawn by the dac primitive only, not by {prim}")
+    if bars and well not in ring_nets:
+        raise EscraError(cell, "ring.bars", f"tap bars join the {well} ring, and ring {rtype!r} has none")
     nets = d.get("nets", {})
     desc = {
         "name": cell, "primitive": prim, "device": dtype, "pcell": DEVICES[dtype][0],
         "w": w, "l": l, "rows": rows, "dummies": dummies,
-        "ring": rtype, "ring_nets": ring_nets,
+        "ring": rtype, "ring_nets": ring_nets, "ring_bars": {well: bars} if bars else {},
     }
     if prim == "pair":
         desc["nets"] = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in PAIR_NETS}
@@ -153,6 +172,8 @@ def load(path, kit, cell=None):
             "A": {"g": n["a_gate"], "sd": frozenset((n["a_drain"], n["source"]))},
             "B": {"g": n["b_gate"], "sd": frozenset((n["b_drain"], n["source"]))},
         }}
+    elif prim == "dac":
+        desc.update(_dac(d, nets, rows, cell, wmin, lmin))
     else:
         desc.update(_mirror(d, nets, rows, cell, wmin, lmin))
     desc["dummy_net"] = desc["nets"]["dummy"]
@@ -203,3 +224,66 @@ def _mirror(d, nets, rows, cell, wmin, lmin):
     nets_out = dict(common)
     nets_out["sides"] = sides
     return {"cascode_w": cw, "cascode_l": cl, "nets": nets_out, "device_rows": device_rows, "roles": roles}
+
+
+def _dac(d, nets, rows, cell, wmin, lmin):
+    """The DAC's own keys: bit counts, switch size, nets, rows as built, roles."""
+    bits = d["array"]["bits"]
+    pattern = "/".join(rows)
+    current = d["array"].get("unit_current")
+    m = _CURRENT.fullmatch(current) if isinstance(current, str) else None
+    amps = float(m.group(1)) * _SI[m.group(2)] if m else 0.0
+    if not 0 < amps < 1e-3:
+        raise EscraError(cell, "unit_current", f"unit current {current!r} is not a positive current "
+                         f"under 1 mA such as \"2n\"")
+
+    # every bit k holds 2^k units, and the reference at least one
+    for k in range(bits):
+        have = pattern.count(str(k))
+        if have != 2 ** k:
+            raise EscraError(cell, "pattern", f"bit {k} has {have} units in pattern {pattern!r}; "
+                             f"a {bits}-bit DAC needs {2 ** k}")
+    if "A" not in pattern:
+        raise EscraError(cell, "pattern", f"pattern {pattern!r} has no A: the reference is missing")
+    ref = centroid(rows, "A")
+    for k in range(bits):
+        here = centroid(rows, str(k))
+        if here != ref:
+            raise EscraError(cell, "pattern", f"bit {k} of pattern {pattern!r} is centred at column "
+                             f"{float(here[0]):g}, row {float(here[1]):g}; A at column "
+                             f"{float(ref[0]):g}, row {float(ref[1]):g}")
+
+    sw = d.get("switch")
+    if not isinstance(sw, dict):
+        raise EscraError(cell, "switch", "the [switch] table with w and l is missing")
+    sw_w, sw_l = device_size(sw, cell, "switch", wmin, lmin)
+    n = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in DAC_NETS}
+    node = [f"{n['bit_node']}{k}" for k in range(bits)]
+    to_a = [f"{n['code']}{k}b" for k in range(bits)]
+    to_b = [f"{n['code']}{k}" for k in range(bits)]
+    taken = [n[k] for k in DAC_NETS if k not in ("bit_node", "code")]
+    clash = sorted(set(taken) & set(node + to_a + to_b))
+    if clash or n["reference"] in (n["rail"], n["out_a"], n["out_b"]) or n["out_a"] == n["out_b"]:
+        raise EscraError(cell, "nets", f"nets clash: {clash or [n['reference'], n['out_a'], n['out_b']]}")
+
+    letters = "".join(str(k) for k in range(bits))
+    bars = d.get("ring", {}).get("bars", 0)
+    try:
+        bar_gaps(len(rows), bars)
+    except ValueError as exc:
+        raise EscraError(cell, "ring.bars", f"bars = {bars}: {exc}")
+
+    device_rows = [{"kind": "unit", "letters": r} for r in rows]
+    device_rows += [{"kind": "switch_a", "letters": letters}, {"kind": "switch_b", "letters": letters}]
+    roles = {
+        "unit": {"A": {"g": n["reference"], "sd": frozenset((n["rail"], n["reference"]))}},
+        "switch_a": {}, "switch_b": {},
+    }
+    for k in range(bits):
+        roles["unit"][str(k)] = {"g": n["reference"], "sd": frozenset((n["rail"], node[k]))}
+        roles["switch_a"][str(k)] = {"g": to_a[k], "sd": frozenset((node[k], n["out_a"]))}
+        roles["switch_b"][str(k)] = {"g": to_b[k], "sd": frozenset((node[k], n["out_b"]))}
+    nets_out = dict(n)
+    nets_out.update({"nodes": node, "gates_a": to_a, "gates_b": to_b})
+    return {"bits": bits, "unit_current": amps, "switch_w": sw_w, "switch_l": sw_l, "nets": nets_out,
+            "device_rows": device_rows, "roles": roles, "matched_kinds": ("unit",)}

@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 
 from .errors import EscraError
 
@@ -32,7 +33,7 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
     import klayout.db as db
     from .kit import Kit, um_str
     from . import celldesc
-    from .primitives import mirror, pair
+    from .primitives import dac, mirror, pair
 
     tmp = gds_path + ".tmp"
     written = [gds_path, tmp]
@@ -43,7 +44,7 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         top = layout.create_cell(cell)
-        intent = {"pair": pair.build, "mirror": mirror.build}[desc["primitive"]](layout, top, kit, desc)
+        intent = {"pair": pair.build, "mirror": mirror.build, "dac": dac.build}[desc["primitive"]](layout, top, kit, desc)
         os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
         opts = db.SaveLayoutOptions()
         opts.format = "GDS2"
@@ -101,7 +102,13 @@ def _build_outside(argv, args):
     env["KLAYOUT_PATH"] = os.path.join(kit, "libs.tech", "klayout")
     env["ESCRA_ARGV"] = json.dumps(argv)
     script = os.path.join(ROOT, "escra", "klayout_build.py")
-    proc = subprocess.run([klayout, "-zz", "-r", script], env=env)
+
+    # The kit's PCell library writes and deletes <module>_pre.py in the temporary
+    # folder as it loads, so two KLayout runs at once can remove each other's
+    # file: give each run a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="escra-klayout-") as scratch:
+        env["TMPDIR"] = scratch
+        proc = subprocess.run([klayout, "-zz", "-r", script], env=env)
     return proc.returncode
 
 

@@ -91,3 +91,19 @@ def draw(drawer, kind, net, inner, gap=0):
     for name, region in layers.items():
         drawer.cell.shapes(drawer.li(name)).insert(region)
     return Ring(kind, net, centre, outer)
+
+
+def bar(drawer, ring, y):
+    """A tap bar of the ring's kind across its hole at height `y`, joined to both sides."""
+    db = _db()
+    c = ring.centre
+    h = DIFF_W // 2
+    drawer.box("Activ", c.left, y - h, c.right, y + h)
+    drawer.box("Metal1", c.left, y - METAL_W // 2, c.right, y + METAL_W // 2)
+    if ring.kind == "ptap":
+        drawer.box("pSD", c.left, y - h - PSD_ENC, c.right, y + h + PSD_ENC)
+    n = max(1, (c.right - c.left) // CONT_PITCH)
+    for k in range(1, n):
+        x = 5 * round((c.left + (c.right - c.left) * k // n) / 5)
+        drawer.cell.shapes(drawer.li("Cont")).insert(db.Box(x - CONT // 2, y - CONT // 2,
+                                                              x - CONT // 2 + CONT, y - CONT // 2 + CONT))

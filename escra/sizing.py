@@ -214,6 +214,26 @@ def mirror_ratio_terms(kit_path, device, w_um, l_um, n_ref, n_out, gm_over_id):
     }
 
 
+def dac_step_terms(kit_path, device, w_um, l_um, units, gm_over_id):
+    """Sigma (in LSB) of a steered DAC's step that moves `units` units from one
+    output to the other (all 2^bits - 1 of them at the MSB step).
+
+    Each unit's current error is sigma_unit as in mirror_ratio_terms. At the
+    MSB step the top bit's units move to out_a and all the others to out_b,
+    so the net output changes by 2 (sum of the top bit's units - sum of the
+    rest). Its sigma is 2 sqrt(units) sigma_unit I_u, and an LSB is 2 I_u:
+        sigma_step = sqrt(units) * sigma_unit   (LSB)
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        _fail("units", f"units = {units!r} is not a positive whole number")
+    unit = pair_offset_terms(kit_path, device, w_um, l_um, 1, gm_over_id)
+    vt = unit["unit_vt_mv"] * 1e-3 * _positive("gm_over_id", gm_over_id)
+    beta = unit["unit_beta"]
+    root = math.sqrt(units)
+    return {"sigma_lsb": root * math.hypot(vt, beta), "vt_lsb": root * vt, "beta_lsb": root * beta,
+            "params": unit["params"]}
+
+
 def cascode_rout(gm_cascode, gmb_cascode, gds_cascode, gds_unit):
     """Output resistance (ohm) of a cascoded side from its devices' small-signal figures.
 
@@ -271,10 +291,19 @@ def _hand(desc, args):
     kit, gmid = args.kit, args.gm_over_id
     if gmid is None:
         if desc["primitive"] != "pair":
-            raise EscraError(desc["name"], "gm_over_id", "a mirror's hand figure needs --gm-over-id of its units")
+            raise EscraError(desc["name"], "gm_over_id", f"a {desc['primitive']}'s hand figure needs "
+                             f"--gm-over-id of its units")
         gmid = GM_OVER_ID_TT
     count = {x: sum(r.count(x) for r in desc["rows"]) for x in set("".join(desc["rows"]))}
     size = f"{desc['device']} W={desc['w']:g}u L={desc['l']:g}u"
+    if desc["primitive"] == "dac":
+        if args.between:
+            raise EscraError(desc["name"], "between", "a DAC's hand figure is always its MSB step")
+        units = 2 ** desc["bits"] - 1
+        t = dac_step_terms(kit, desc["device"], desc["w"], desc["l"], units, gmid)
+        return (f"hand sigma {t['sigma_lsb']:.4f} LSB of the MSB step ({size}, {units} units moved, "
+                f"gm/Id {gmid:g}: threshold {t['vt_lsb']:.4f}, current factor {t['beta_lsb']:.4f})",
+                t["sigma_lsb"], "LSB")
     if desc["primitive"] == "pair":
         if args.between:
             raise EscraError(desc["name"], "between", "a pair's offset is always A against B")
@@ -324,6 +353,18 @@ def _measured_values(csv_path, row):
     return out
 
 
+def _paper(limits):
+    """Print the paper's conditions; a condition that fails is a result, so 0 unless the input is bad."""
+    from . import paper
+    try:
+        lines = paper.report(limits)
+    except EscraError as exc:
+        print(exc, file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m escra.sizing")
     sub = ap.add_subparsers(dest="command", required=True)
@@ -339,7 +380,11 @@ def main(argv=None):
         p.add_argument("--gm-over-id", type=float, help=f"the units' gm/Id (a pair's default: {GM_OVER_ID_TT})")
         p.add_argument("--between", help="a mirror's two sides, output/reference (default B/A)")
         p.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), KIT_NAME))
+    r = sub.add_parser("paper", help="the readout paper's injection and kTC conditions at the specification's point")
+    r.add_argument("--limits", default=os.path.join("signoff", "escra.limits.toml"))
     args = ap.parse_args(argv)
+    if args.command == "paper":
+        return _paper(args.limits)
     try:
         desc = _cell(args.cell_toml, args.kit)
         text, hand, unit = _hand(desc, args)

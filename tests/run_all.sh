@@ -25,6 +25,9 @@ step() {  # step NAME COMMAND...
 VALUES=build/signoff/escra/spec/values.csv
 NSINK="cells/ota_nsink.toml --corner tt --gm-over-id 16.66"
 PLOAD="cells/ota_pload.toml --corner tt --gm-over-id 10.05"
+# The DAC's MSB step against Pelgrom with its units' gm/Id at 1.8 nA (dac
+# bench: 25.33 /V at tt, 17.76 at ss_hot).
+DAC="cells/trim_dac.toml --gm-over-id"
 
 # run the tests, the checks and the sign-off
 step pytest "$PY" -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml tests
@@ -41,5 +44,12 @@ step pelgrom300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.pai
 step nsink_sim300 signoff sim signoff/escra.toml nsink --corner tt --samples 300
 step nsink_ratio300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.12
 step nsink_match300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_match_sigma --between B/C --tol 0.12
+
+step dac_step30 "$PY" -m escra.sizing compare-values $VALUES $DAC 25.33 --corner tt --row dac_step_sigma --tol 0.25
+step dac_step30_hot "$PY" -m escra.sizing compare-values $VALUES $DAC 17.76 --corner ss_hot --row dac_step_sigma_hot --tol 0.25
+
+# the LSB table and its budgets, and the DAC and reach benches against hand figures
+step trim_table "$PY" -m escra.trim table
+step paper "$PY" -m escra.sizing paper
 
 "$PY" tests/summary.py "$results" build/pytest.xml

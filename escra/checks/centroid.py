@@ -45,7 +45,9 @@ def check(ext, desc):
     """(status, message) for one cell: status 'PASS' or 'FAIL'."""
     pattern = "/".join(desc["rows"])
     figures, totals, problems = [], [], []
-    for kind in kinds_of(desc):
+    matched = desc.get("matched_kinds") or kinds_of(desc)
+    unmatched = [k for k in kinds_of(desc) if k not in matched]
+    for kind in matched:
         want = wanted(desc, kind)
         found = {letter: [] for letter in want}
         for d in ext.devices:
@@ -78,6 +80,8 @@ def check(ext, desc):
         more = f" and {len(odd) - 1} more" if len(odd) > 1 else ""
         problems.append(f"{len(odd)} device(s) fit no role: {odd[0].describe()}{more}")
     fig = "gate-area centroid offsets (must be 0 exactly): " + (", ".join(figures) or "none measured")
+    if unmatched:
+        totals.append(f"not compared: {', '.join(unmatched)} rows, whose place sets no current")
     if problems:
         return "FAIL", f"{fig}; " + "; ".join(problems)
     return "PASS", f"{fig}; " + "; ".join(totals)

@@ -5,9 +5,10 @@ Tap diffusion, as built:
   ptap  Activ under pSD, outside NWell, crossed by no GatPoly
 
 For each ring the description declares ('ntap', 'ptap', both for 'double'):
-  - the tap diffusion of that kind is one polygon with exactly one hole;
+  - the tap diffusion of that kind is one polygon with exactly one hole, or
+    with 1 + N holes where the description declares N tap bars across it;
   - its Metal1 (Metal1 over that diffusion's footprint, the diffusion with
-    gaps up to 2 um bridged) is also one polygon with one hole;
+    gaps up to 2 um bridged) is also one polygon with as many holes;
   - the hole holds every MOS gate (Activ & GatPoly) of the cell; for 'double'
     the ptap ring's hole also holds the ntap ring;
   - Cont joins diffusion and Metal1 (a Cont inside both) on each of the four
@@ -35,30 +36,35 @@ def tap_regions(ext):
     return {"ntap": ntap, "ptap": ptap}
 
 
-def _loop(region):
-    """(polygon, None) when the region is one polygon with one hole, else (None, why)."""
+def _loop(region, bars=0):
+    """(polygon, None) when the region is one polygon with 1 + bars holes, else (None, why)."""
     polys = list(region.merged().each())
     if not polys:
         return None, "absent"
     holes = [p.holes() for p in polys]
     if len(polys) == 1:
-        if holes[0] == 1:
+        if holes[0] == 1 + bars:
             return polys[0], None
         if holes[0] == 0:
             return None, "open (no hole)"
-        return None, f"one polygon with {holes[0]} holes (a loop has one)"
+        want = "a loop has one" if not bars else f"a loop with {bars} bar(s) has {1 + bars}"
+        return None, f"one polygon with {holes[0]} holes ({want})"
     closed = sum(1 for h in holes if h >= 1)
     return None, f"in {len(polys)} pieces ({closed} with a hole); a ring is one closed loop"
 
 
 def _hole(poly):
-    return db.Region(db.Polygon(list(poly.each_point_hole(0))))
+    """Every hole of the loop as one region."""
+    region = db.Region()
+    for h in range(poly.holes()):
+        region.insert(db.Polygon(list(poly.each_point_hole(h))))
+    return region.merged()
 
 
 def _sides(poly, conts):
     """Cont count in each side band of a loop (corners excluded): bottom, top, left, right."""
     outer = poly.bbox()
-    inner = db.Polygon(list(poly.each_point_hole(0))).bbox()
+    inner = _hole(poly).bbox()
     bands = {
         "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
         "top": db.Box(inner.left, inner.top, inner.right, outer.top),
@@ -72,8 +78,8 @@ def _sides(poly, conts):
     return counts
 
 
-def check_ring(ext, kind, net, taps, gates):
-    """(problems, figures) of one declared ring."""
+def check_ring(ext, kind, net, taps, gates, bars=0):
+    """(problems, figures) of one declared ring, with `bars` tap bars across it."""
     diff = taps[kind]
     r = ext.regions
     if diff.is_empty():
@@ -81,13 +87,13 @@ def check_ring(ext, kind, net, taps, gates):
         under = "without pSD" if kind == "ntap" else "under pSD"
         return [f"declared {kind} ring not found (no Activ {under} {where})"], []
     problems, figs = [], []
-    loop, why = _loop(diff)
+    loop, why = _loop(diff, bars)
     if loop is None:
         problems.append(f"{kind} ring diffusion is {why}")
     close = max(1, int(round(CLOSE_NM / ext.dbu_nm)))
     footprint = diff.sized(close).sized(-close)
     m1 = (r["Metal1"] & footprint).merged()
-    m1_loop, m1_why = _loop(m1)
+    m1_loop, m1_why = _loop(m1, bars)
     if m1_loop is None:
         problems.append(f"{kind} ring Metal1 is {'missing' if m1_why == 'absent' else m1_why}")
     if loop is not None:
@@ -97,7 +103,7 @@ def check_ring(ext, kind, net, taps, gates):
         if outside.count():
             problems.append(f"{outside.count()} of {total} MOS gates lie outside the {kind} ring's hole")
         else:
-            figs.append(f"holds all {total} MOS gates")
+            figs.append(f"holds all {total} MOS gates" + (f" in its {1 + bars} holes" if bars else ""))
         joined = r["Cont"].inside(diff & r["Metal1"])
         counts = _sides(loop, joined)
         bare = [s for s, c in counts.items() if c == 0]
@@ -140,10 +146,12 @@ def check(ext, desc):
     for kind in ("ntap", "ptap"):
         if kind not in desc["ring_nets"]:
             continue
-        p, f = check_ring(ext, kind, desc["ring_nets"][kind], taps, gates)
+        bars = desc.get("ring_bars", {}).get(kind, 0)
+        p, f = check_ring(ext, kind, desc["ring_nets"][kind], taps, gates, bars)
         problems += p
         if not p:
-            parts.append(f"{kind} ring closed (diffusion and Metal1 one loop each), " + ", ".join(f))
+            shape = "one loop each" if not bars else f"one loop each, {bars} bar(s) across"
+            parts.append(f"{kind} ring closed (diffusion and Metal1 {shape}), " + ", ".join(f))
     if ring == "double" and not taps["ntap"].is_empty() and not taps["ptap"].is_empty():
         loop, _ = _loop(taps["ptap"])
         if loop is not None:

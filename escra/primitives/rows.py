@@ -12,6 +12,7 @@ RING_TO_RING = 1100    # ntap ring's NWell edge to the ptap ring's diffusion
 TGO_ENC = 620          # ThickGateOx and NWell around the units' Activ (the PCell's own)
 GATE_TRACK_GAP = 400   # gate pad top to the first gate track's centre
 SD_TRACK_GAP = 500     # Activ bottom to the first source/drain track's centre
+BAR_CLEAR = 700        # a well-tap bar's centre to the nearest track's centre
 
 
 def _db():
@@ -50,11 +51,29 @@ class Row:
         return bottom, top
 
 
-def draw(layout, top, kit, rows, pmos, bulk, ring_type, ring_nets):
+def bar_gaps(count, bars):
+    """Row gaps (a bar above row j - 1) for `bars` bars among `count` rows, placed
+    symmetrically, so the rows keep their centroid. ValueError where no such
+    placement exists: more bars than gaps, or an odd number of bars among an
+    odd number of rows (no gap in the middle)."""
+    if bars > count - 1:
+        raise ValueError(f"{count} row(s) have {max(count - 1, 0)} gap(s) for {bars} bar(s)")
+    if bars % 2 and count % 2:
+        raise ValueError(f"{bars} bar(s) cannot sit symmetrically among {count} rows: "
+                         f"an odd number of rows has no gap in the middle")
+    gaps = sorted({int(round(i * count / (bars + 1))) for i in range(1, bars + 1)})
+    if len(gaps) != bars or sorted(count - g for g in gaps) != gaps:
+        raise ValueError(f"no symmetric place for {bars} bar(s) among {count} rows")
+    return gaps
+
+
+def draw(layout, top, kit, rows, pmos, bulk, ring_type, ring_nets, bars_at=()):
     """Place and wire `rows` (bottom first) in `top`; returns the drawn rings and the devices.
 
     Every row shares one column pitch, wide enough for its widest unit; a
     narrower unit is centred in its column, so every letter keeps its centroid.
+    A well-tap bar (the inner ring's kind, across the whole ring) goes below
+    each row index in `bars_at`.
     """
     db = _db()
     d = Drawer(layout, top, kit)
@@ -63,14 +82,19 @@ def draw(layout, top, kit, rows, pmos, bulk, ring_type, ring_nets):
     pitch_x += (-pitch_x) % 10
 
     # stack the rows: each one's lowest track a track pitch above the last one's highest
+    # a bar takes the place of one track pitch and keeps BAR_CLEAR to both rows' tracks
     row_y = []
+    bar_y = []
     y = 0
     for k, r in enumerate(rows):
         if k:
             below = rows[k - 1].extent()[1]
-            step = below - r.extent()[0] + TRACK_PITCH
+            gap = 2 * BAR_CLEAR if k in bars_at else TRACK_PITCH
+            step = below - r.extent()[0] + gap
             step += (-step) % 10
             y = row_y[-1] + step
+            if k in bars_at:
+                bar_y.append(row_y[-1] + below + BAR_CLEAR)
         row_y.append(y)
 
     # place the units
@@ -120,11 +144,17 @@ def draw(layout, top, kit, rows, pmos, bulk, ring_type, ring_nets):
                 "w": r.w, "l": r.l,
             })
 
-    # thick oxide over every unit, merged over the gaps
-    act_lo = min(row_y[k] + r.unit.act.bottom for k, r in enumerate(rows))
-    act_hi = max(row_y[k] + r.unit.act.top for k, r in enumerate(rows))
+    # thick oxide over every unit, merged over the gaps; a bar splits it, to keep the taps outside
     act_left = min(x_off[k] + r.unit.act.left for k, r in enumerate(rows))
-    d.box("ThickGateOx", act_left - TGO_ENC, act_lo - TGO_ENC, x_right + TGO_ENC, act_hi + TGO_ENC)
+    groups = [[]]
+    for k in range(len(rows)):
+        if k in bars_at:
+            groups.append([])
+        groups[-1].append(k)
+    for group in groups:
+        act_lo = min(row_y[k] + rows[k].unit.act.bottom for k in group)
+        act_hi = max(row_y[k] + rows[k].unit.act.top for k in group)
+        d.box("ThickGateOx", act_left - TGO_ENC, act_lo - TGO_ENC, x_right + TGO_ENC, act_hi + TGO_ENC)
 
     # rings around everything wired so far
     y_lo = min(y for _, y in tracks) - TRACK_W // 2
@@ -143,6 +173,10 @@ def draw(layout, top, kit, rows, pmos, bulk, ring_type, ring_nets):
         inner = well.enlarged(RING_TO_RING, RING_TO_RING)
     if ring_type in ("ptap", "double"):
         drawn.append(rings.draw(d, "ptap", ring_nets["ptap"], inner))
+
+    # well-tap bars across the inner ring, joined to it at both ends
+    for y in bar_y:
+        rings.bar(d, drawn[0], y)
 
     # tracks from the strap (or the inner ring, for a ring's net) to the last unit
     ring_of = {r.net: r for r in drawn[:1]}

@@ -1,0 +1,34 @@
+# Three tap bars among three unit rows, which have two gaps.
+name = "bad_bars_more_than_gaps"
+primitive = "dac"
+
+[device]
+type = "sg13_hv_pmos"
+w = "1u"
+l = "1u"
+
+[switch]
+w = "0.5u"
+l = "0.5u"
+
+[array]
+bits = 3
+unit_current = "2n"
+pattern = "21A/202/A12"
+dummies = 1
+
+[ring]
+type = "double"
+ntap = "vdd"
+ptap = "vss"
+bars = 3
+
+[nets]
+reference = "iref"
+rail = "vdd"
+bulk = "vdd"
+dummy = "vdd"
+out_a = "outa"
+out_b = "outb"
+bit_node = "b"
+code = "d"

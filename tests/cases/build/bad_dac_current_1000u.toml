@@ -1,0 +1,33 @@
+# A unit current of 1 mA, the first value refused.
+name = "bad_dac_current_1000u"
+primitive = "dac"
+
+[device]
+type = "sg13_hv_pmos"
+w = "1u"
+l = "1u"
+
+[switch]
+w = "0.5u"
+l = "0.5u"
+
+[array]
+bits = 3
+unit_current = "1000u"
+pattern = "21A/202/A12"
+dummies = 1
+
+[ring]
+type = "double"
+ntap = "vdd"
+ptap = "vss"
+
+[nets]
+reference = "iref"
+rail = "vdd"
+bulk = "vdd"
+dummy = "vdd"
+out_a = "outa"
+out_b = "outb"
+bit_node = "b"
+code = "d"

@@ -10,11 +10,12 @@ symbol. The library proves itself on one block: a buffered-direct-injection
 readout channel for a linear infrared photodiode array, with a per-channel
 5-bit trim of the detector bias.
 
-Built so far: the common-centroid pair and the cascoded mirror with ratio,
-with their guard rings, and three cells of the channel's folded-cascode OTA:
-the PMOS input pair `ota_inpair` (`doc/ota_inpair.md`), the NMOS folding
-sinks `ota_nsink` and the cascoded PMOS load `ota_pload`
-(`doc/ota_mirrors.md`). What is not built or not met yet stands in
+Built so far: the common-centroid pair, the cascoded mirror with ratio and
+the binary-weighted current DAC, with their guard rings, and four cells of
+the channel: the PMOS input pair `ota_inpair` (`doc/ota_inpair.md`), the
+NMOS folding sinks `ota_nsink` and the cascoded PMOS load `ota_pload`
+(`doc/ota_mirrors.md`), and the bipolar 5-bit trim DAC `trim_dac`
+(`doc/trim_dac.md`). What is not built or not met yet stands in
 `signoff/pending`.
 
 ## Tools it needs
@@ -47,6 +48,12 @@ dummies, rings, reading the built GDS), `make update-views` (copies freshly
 written schematics, symbols and LEFs into `xschem/` and `lef/`, which are
 committed and held equal to a fresh build by signoff's `rebuilt` check).
 
+`python -m escra.sizing paper` prints the readout paper's injection and kTC
+conditions at the specification's point (`doc/sizing_conditions.md`).
+`python -m escra.trim table` prints the trim DAC's LSB table from fresh
+nominal runs and the last `signoff run`, and checks its budgets
+(`doc/trim_dac.md`). `make test` runs both.
+
 `python -m escra build CELL` builds one cell. Bad input stops with one line
 naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
 is an unknown primitive, an unbalanced pair pattern, a mirror pattern whose
@@ -54,7 +61,7 @@ sides cannot share A's centroid, a side with no units, a size that is not
 positive, off the 5 nm grid or below the PCell minimum (a cascode's too),
 `dummies < 1`, an unknown ring, a kit path that is not ihp-sg13g2, or a PCell
 that comes back empty. The mirror's description keys are in
-`doc/ota_mirrors.md`.
+`doc/ota_mirrors.md`, the DAC's in `doc/trim_dac.md`.
 
 ## Layout of the repository
 
