@@ -6,7 +6,8 @@ S {}
 E {}
 T {trim_dac bench: every code's net output current, out_a minus out_b, with both outputs held at 0.3 V
 (the folding nodes' level). Reference 7.2 nA drawn from iref (4 units of 1.8 nA). Code bits d0..d4 and their
-complements are sources set to vdd or 0 at each code. lsb_na is the end-point LSB, (I(31) - I(0)) / 31;
+complements are sources set to vdd or 0 at each code, and i_code<c> is code c's net current in nA.
+lsb_na is the end-point LSB, (I(31) - I(0)) / 31, and fs_na = I(31) - I(0);
 dnl and inl are in LSB; msb_step_lsb is the 15 to 16 step; gm_over_id of the units from a 1 % step of iref.} -20 -260 0 0 0.3 0.3 {}
 C {trim_dac.sym} 600 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l1 sig_type=std_logic lab=iref}
@@ -103,6 +104,7 @@ while code < 32
   alter Vd4b dc = $&lo
   op
   let now = (i(Vouta) - i(Voutb)) * 1e9
+  echo i_code$&code = $&now
   set now_na = "$&now"
   setplot const
   let inet[code] = $now_na

@@ -55,7 +55,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        MSB step), plus 0.05 mV of drift, at most 0.8 mV. The LSB table
        (``doc/trim_dac.md``, ``python -m escra.trim table`` in ``make test``)
        meets it at every corner (0.667 mV worst, ss_hot), and rows
-       ``dac_lsb``, ``dac_dnl_max``, ``dac_step_sigma`` and
+       ``dac_full_scale``, ``dac_dnl_max``, ``dac_step_sigma`` and
        ``dac_step_sigma_hot`` hold its parts.
      - open in part: the residual budget is covered, the search itself is
        not built (``todo:study:trim_calibration``)

@@ -27,34 +27,32 @@ LOAD_NA = 200.0
 UNITS = 31
 STEP_ROWS = ("dac_step_sigma", "dac_step_sigma_hot")
 
-_LINE = re.compile(r"(\w+) (\w+): (.+)")
-_PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)")
+_FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+0-9.eE]+)")
 
 
 def _fail(param, message):
     raise EscraError("-", param, message)
 
 
-def parse_sim(text, bench, corner):
-    """{figure: value} from what `signoff sim ... BENCH --corner C --samples 0` printed."""
-    found = None
-    for line in text.splitlines():
-        m = _LINE.fullmatch(line.strip())
-        if m and m.group(1) == bench and m.group(2) == corner:
-            if found is not None:
-                _fail(bench, f"{bench} at {corner} printed twice")
-            found = m.group(3)
-    if found is None:
-        _fail(bench, f"no line '{bench} {corner}: ...' in the simulation's output")
+def parse_log(text, where):
+    """{figure: value} of every 'name = number' line that a run printed."""
     figures = {}
-    for item in found.split(", "):
-        m = _PAIR.fullmatch(item.strip())
+    for line in text.splitlines():
+        m = _FIGURE.fullmatch(line.strip())
         if not m:
-            _fail(bench, f"{bench} at {corner}: {item!r} is not name=number")
-        value = float(m.group(2))
+            continue
+        name = m.group(1)
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            _fail(where, f"{where}: {line.strip()!r} is not name = number")
         if not math.isfinite(value):
-            _fail(bench, f"{bench} at {corner}: {m.group(1)} = {m.group(2)} is not finite")
-        figures[m.group(1)] = value
+            _fail(where, f"{where}: {name} = {m.group(2)} is not finite")
+        if name in figures:
+            _fail(where, f"{where}: {name} printed twice")
+        figures[name] = value
+    if not figures:
+        _fail(where, f"{where}: the run printed no figure")
     return figures
 
 
@@ -66,17 +64,26 @@ def need(figures, names, where):
 
 
 def simulate(bench, corner, config=CONFIG):
-    """Nominal run of one bench at one corner, on the extracted netlists."""
-    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    """Nominal run of one bench at one corner, on the extracted netlists, in a
+    folder of its own (signoff empties its folder at every run)."""
+    out = os.path.join("build", "trim", f"{bench}_{corner}")
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out]
     print("trim: " + " ".join(cmd), flush=True)
     try:
         proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
     except (OSError, subprocess.TimeoutExpired) as exc:
         _fail(bench, f"signoff sim {bench} --corner {corner} did not run: {exc}")
-    if proc.returncode != 0:
-        tail = " ".join((proc.stdout + proc.stderr).split()[-30:])
-        _fail(bench, f"signoff sim {bench} --corner {corner} exited {proc.returncode}: {tail}")
-    return parse_sim(proc.stdout, bench, corner)
+    said = proc.stdout + proc.stderr
+    if proc.returncode != 0 or "Error" in said:
+        _fail(bench, f"signoff sim {bench} --corner {corner} exited {proc.returncode}: "
+                     f"{' '.join(said.split()[-30:])}")
+    log = os.path.join(out, "spec", bench, corner, "run.log")
+    try:
+        with open(log, encoding="utf-8", errors="replace") as fh:
+            text = fh.read()
+    except OSError as exc:
+        _fail(bench, f"no run log of {bench} at {corner}: {exc}")
+    return parse_log(text, f"{bench} at {corner}")
 
 
 def read_sigmas(path, rows):

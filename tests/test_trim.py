@@ -25,23 +25,23 @@ def checks_of(row):
 
 # ---- simulation output ---------------------------------------------------------
 
-def test_parse_sim_reads_the_bench_line():
-    text = "dac tt: fs_na=112.17, lsb_na=3.6184, dnl_min=-0.0011868\nNot a sign-off. Extracted netlists\n"
-    assert trim.parse_sim(text, "dac", "tt") == {"fs_na": 112.17, "lsb_na": 3.6184, "dnl_min": -0.0011868}
+def test_parse_log_reads_the_figures():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "i_code0 = -56.0848\nlsb_na = 3.618374e+00\ndnl_min = -1.18677e-03\n"
+            "Note: Simulation executed from .control section\n")
+    assert trim.parse_log(text, "dac at tt") == {"i_code0": -56.0848, "lsb_na": 3.618374, "dnl_min": -0.00118677}
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "dac ss_hot: lsb_na=3.6\n",
-    "dac tt: lsb_na=3.6, dnl_min\n",
-    "dac tt: lsb_na=three\n",
-    "dac tt: lsb_na=nan\n",
-    "dac tt: lsb_na=3.6\ndac tt: lsb_na=3.7\n",
-    "dac tt: ngspice: Error: RHS invalid; see run.log\n",
+    "Note: Simulation executed from .control section\n",
+    "lsb_na = 3.6\nlsb_na = 3.7\n",
+    "lsb_na = nan\n",
+    "lsb_na = 1.2.3\n",
 ])
-def test_parse_sim_refuses_missing_or_garbled_output(text):
+def test_parse_log_refuses_missing_or_garbled_output(text):
     with pytest.raises(EscraError):
-        trim.parse_sim(text, "dac", "tt")
+        trim.parse_log(text, "dac at tt")
 
 
 def test_need_names_what_is_missing():
