@@ -284,3 +284,36 @@ def test_compare_values_mirror_cannot_run(tmp_path, extra, says):
 def test_compare_values_pair_refuses_between(tmp_path):
     proc = cli("compare-values", values(tmp_path, [row(hand_ota())]), TOML, "--between", "B/A")
     assert proc.returncode == 2 and "always A against B" in proc.stderr
+
+
+# ---- the DAC's MSB step --------------------------------------------------------
+
+def test_dac_step_hand_figure():
+    """sqrt(31) units' current sigma, in LSB: threshold 4.5 mV um / sqrt(16 um^2) times
+    gm/Id 25.33, current factor from factuo 0.004 um / 4 um and dW, dL of 3 nm on 4 um."""
+    assert os.path.isdir(KIT), f"no kit at {KIT}"
+    vt = 4.5e-3 / 4.0 * 25.33
+    beta = math.sqrt((0.004 / 4.0) ** 2 + 2 * (3e-9 / 4e-6) ** 2)
+    hand = math.sqrt(31) * math.hypot(vt, beta)
+    t = sizing.dac_step_terms(KIT, "sg13_hv_pmos", 4.0, 4.0, 31, 25.33)
+    print(f"dac step: {t['sigma_lsb']:.5f} LSB, hand {hand:.5f} LSB")
+    assert t["sigma_lsb"] == pytest.approx(hand, rel=1e-9)
+    assert t["sigma_lsb"] == pytest.approx(0.1589, abs=1e-4)
+    # one unit moved has sqrt(31) less
+    one = sizing.dac_step_terms(KIT, "sg13_hv_pmos", 4.0, 4.0, 1, 25.33)
+    assert t["sigma_lsb"] / one["sigma_lsb"] == pytest.approx(math.sqrt(31))
+
+
+@pytest.mark.parametrize("units", [0, -1, 1.5, True, "31"])
+def test_dac_step_refuses_bad_unit_counts(units):
+    with pytest.raises(EscraError):
+        sizing.dac_step_terms(KIT, "sg13_hv_pmos", 4.0, 4.0, units, 25.33)
+
+
+def test_dac_hand_needs_gm_over_id_and_no_sides(capsys):
+    dac = os.path.join(ROOT, "cells", "trim_dac.toml")
+    assert sizing.main(["hand", dac]) == 2
+    assert "needs --gm-over-id" in capsys.readouterr().err
+    assert sizing.main(["hand", dac, "--gm-over-id", "25.33", "--between", "B/A"]) == 2
+    assert sizing.main(["hand", dac, "--gm-over-id", "25.33"]) == 0
+    assert "hand sigma 0.1589 LSB of the MSB step" in capsys.readouterr().out
