@@ -135,13 +135,15 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Search on the operating point (``alter`` on the code sources, no
        reset). The MSB fault fails the DAC step row only. The budget is
        15 min on 8 cores.
-     - ``.ci/run`` prints its time. On a clean clone of 87742b7 (the pair,
-       the two mirrors and their benches) with an empty HOME it took 152 s on
-       8 cores and 264 s under ``taskset -c 0,1``. The 8-core run's
-       ``build/signoff/escra/report.json`` gives drc 6.1 s, spec 22.5 s for
-       450 mismatch samples and the nominal runs, and faults 9.3 s; the 2-core
-       run's gives spec 71.9 s. The earlier figure for the pair alone
-       (e738bd3) was 87 s on 8 cores and 134 s on 2.
+     - ``.ci/run`` prints its time. On a clean clone of 441d69b (the pair,
+       the two mirrors, the trim DAC and their benches, the LSB table) with an
+       empty HOME it took 247 s on 8 cores and 477 s under
+       ``taskset -c 0,1``. The 8-core run's
+       ``build/signoff/escra/report.json`` gives drc 6.4 s, spec 45.2 s and
+       faults 10.4 s (three faults); the 2-core run's gives spec 178.7 s and
+       faults 14.1 s. Earlier figures: 152 s on 8 cores and 264 s on 2 for
+       87742b7 (the pair and the mirrors), 87 s and 134 s for the pair alone
+       (e738bd3).
      - open in part: timed for the OTA's first cells only, the trim searches
        that carry the budget are not built
    * - B4

@@ -120,7 +120,9 @@ pair bench's servo, and forces codes 0, 7, 8, 15, 16, 23, 24 and 31.
 
 The rows are the project's own, in `signoff/escra.toml`, each with its reason.
 The figures below come from the `signoff run signoff/escra.toml` step of the
-same `.ci/run` of 441d69b (extracted netlists, seeds 1 to 30).
+same `.ci/run` of 441d69b (extracted netlists, seeds 1 to 30). The row
+`dac_full_scale` came in with 16ff4ef, so its figure is from the `.ci/run` of
+that commit, whose other figures were the same.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -134,8 +136,8 @@ same `.ci/run` of 441d69b (extracted netlists, seeds 1 to 30).
 | `trim_range_neg` | at most -5.7 mV | -6.08 mV | ff_cold |
 | `trim_halved_past_range` | at least 1.0 | 3.67 | ff_cold |
 
-The net current of a few codes, nominal (nA), from `python -m escra.trim
-table` (its dac runs in `build/trim/dac_<corner>/`):
+The net current of a few codes, nominal (nA), from the `trim_table` step of
+the `.ci/run` of 16ff4ef (its dac runs are kept in `build/trim/dac_<corner>/`):
 
 | corner | code 0 | code 15 | code 16 | code 31 |
 |---|---|---|---|---|
@@ -181,7 +183,7 @@ servo asks B for more and the offset falls.
 step moves all 31 units, so its sigma is sqrt(31) times a unit's current
 sigma, in LSB. `make test` compares the tt and ss_hot rows within 0.25, with
 the units' gm/Id from the dac bench (25.33 and 17.76 /V). The ff_cold line
-was run by hand with `python -m escra.sizing compare-values` on the same
+comes from `python -m escra.sizing compare-values` on the same
 values.
 
 | corner | hand (LSB) | 30 samples (LSB) | ratio |
