@@ -16,10 +16,11 @@ is built by `make` from `cells/trim_dac.toml` with the `dac` primitive.
 
 Bit k owns 2^k units, which share the node b<k>. Its two switches (1u/1u
 PMOS) send their current to `out_a` when d<k> is high (d<k>b low), and to
-`out_b` otherwise. The conducting switch works as the units' cascode: the
-node b<k> sits one switch V_SG above the output, whatever the code, so each
-unit sees the same V_SD in both states and the steering adds no code-dependent
-error. The folding nodes hardly move, so no separate cascode is drawn.
+`out_b` otherwise. The conducting switch works as the units' cascode: its
+gate is at 0 V, so the node b<k> sits one switch V_SG above ground whichever
+side conducts. Each unit sees the same V_SD in both states, and the steering
+adds no code-dependent error. The folding nodes hardly move, so no separate
+cascode is drawn.
 
 ## Ports
 
