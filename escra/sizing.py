@@ -321,7 +321,7 @@ def _hand(desc, args):
             t["sigma_pct"], "%")
 
 
-def _measured_values(csv_path, row):
+def measured_values(csv_path, row):
     """[(where, samples, sigma)] of one row in signoff's spec/values.csv."""
     import csv
     if not os.path.isfile(csv_path):
@@ -391,7 +391,7 @@ def main(argv=None):
         print(f"pelgrom: {desc['name']}: {text}")
         if args.command == "hand":
             return 0
-        measured = _measured_values(args.values, args.row)
+        measured = measured_values(args.values, args.row)
         if args.corner:
             measured = [m for m in measured if m[0].split(",")[0].strip() == args.corner]
             if not measured:

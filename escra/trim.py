@@ -1,7 +1,6 @@
 """Trim DAC sizing: LSB table and reach"""
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -88,29 +87,10 @@ def simulate(bench, corner, config=CONFIG):
 
 def read_sigmas(path, rows):
     """{row: {corner: sigma}} of the sigma rows in signoff's spec/values.csv."""
-    if not os.path.isfile(path):
-        _fail("values", f"no values file at {path}")
-    out = {row: {} for row in rows}
-    try:
-        with open(path, newline="") as fh:
-            reader = csv.DictReader(fh)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                _fail("values", f"{path} lacks the columns row, where, value, netlist")
-            for rec in reader:
-                if rec["row"] not in out:
-                    continue
-                m = re.fullmatch(r"(\w+), sigma of (\d+) samples", (rec["where"] or "").strip())
-                if not m:
-                    _fail("values", f"{path}: {rec['row']} at {rec['where']!r} is not a sigma of samples")
-                if rec["netlist"] != "layout":
-                    _fail("values", f"{path}: {rec['row']} was measured on the {rec['netlist']!r} netlist")
-                try:
-                    value = float(rec["value"])
-                except (TypeError, ValueError):
-                    _fail("values", f"{path}: {rec['row']} value {rec['value']!r} is not a number")
-                out[rec["row"]][m.group(1)] = value
-    except (OSError, UnicodeDecodeError, csv.Error) as exc:
-        _fail("values", f"{path} is not readable: {exc}")
+    from .sizing import measured_values
+    out = {}
+    for row in rows:
+        out[row] = {where.split(",")[0].strip(): sigma for where, _, sigma in measured_values(path, row)}
     return out
 
 

@@ -204,3 +204,11 @@ def test_unit_current_of_the_channel_dac():
     assert trim.unit_current_na(os.path.join(ROOT, "cells", "trim_dac.toml")) == pytest.approx(1.8)
     with pytest.raises(EscraError, match="not a dac"):
         trim.unit_current_na(os.path.join(ROOT, "cells", "ota_inpair.toml"))
+
+
+def test_read_sigmas_refuses_a_row_that_is_not_there(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\n'
+                    'pair_offset_sigma,"tt, sigma of 30 samples",0.93,mV,layout\n')
+    with pytest.raises(EscraError, match="dac_step_sigma"):
+        trim.read_sigmas(str(path), ("pair_offset_sigma", "dac_step_sigma"))
