@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {trim_dac bench: every code's net output current, out_a minus out_b, with both outputs held at 0.3 V
-(the folding nodes' level). Reference 7.2 nA drawn from iref (4 units of 1.8 nA). Code bits d0..d4 and their
+(the folding nodes' level). Reference 7.0 nA drawn from iref (4 units of 1.75 nA). Code bits d0..d4 and their
 complements are sources set to vdd or 0 at each code, and i_code<c> is code c's net current in nA.
 lsb_na is the end-point LSB, (I(31) - I(0)) / 31, and fs_na = I(31) - I(0);
 dnl and inl are in LSB; msb_step_lsb is the 15 to 16 step; gm_over_id of the units from a 1 % step of iref.} -20 -260 0 0 0.3 0.3 {}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 680 60 0 1 {name=l20 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 0 250 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 0 280 0 0 {name=l22 lab=GND}
-C {devices/isource.sym} 120 250 0 0 {name=Iref value=7.2n}
+C {devices/isource.sym} 120 250 0 0 {name=Iref value=7.0n}
 C {devices/lab_pin.sym} 120 220 0 0 {name=l23 sig_type=std_logic lab=iref}
 C {devices/gnd.sym} 120 280 0 0 {name=l24 lab=GND}
 C {devices/vsource.sym} 240 250 0 0 {name=Vouta value=0.3 savecurrent=false}
@@ -130,11 +130,11 @@ print inl_max
 print msb_step_lsb
 
 * gm/Id of the units, from a 1 % step of the reference current
-alter Iref dc = 7.2n
+alter Iref dc = 7.0n
 op
 let vref0 = v(iref)
 set vgate = "$&vref0"
-alter Iref dc = 7.272n
+alter Iref dc = 7.07n
 op
 let gm_over_id = 0.01 / ($vgate - v(iref))
 print gm_over_id

@@ -9,7 +9,7 @@ The servo of the pair bench sets inn so that the currents into the two folding n
 offset_mv = V(inn) - V(inp) carries the pair's own offset and the DAC's share at the forced code.
 Shifts are taken from the mid-scale reading (codes 15 and 16). Two halved pairs of kit devices
 (all of A's units at 4u, or all of B's) give the offset of the planted fault input_pair_halved.
-Tails 0.6 uA, inp at 0.5 V, drains at 0.3 V, DAC reference 7.2 nA.} -20 -300 0 0 0.3 0.3 {}
+Tails 0.6 uA, inp at 0.5 V, drains at 0.3 V, DAC reference 7.0 nA.} -20 -300 0 0 0.3 0.3 {}
 C {ota_inpair.sym} 600 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 520 -10 0 0 {name=l2 sig_type=std_logic lab=inn}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 720 280 0 0 {name=l104 sig_type=std_logic lab=db}
 C {devices/vsource.sym} 840 250 0 0 {name=Vdb value=0.3 savecurrent=false}
 C {devices/lab_pin.sym} 840 220 0 0 {name=l105 sig_type=std_logic lab=db}
 C {devices/gnd.sym} 840 280 0 0 {name=l106 lab=GND}
-C {devices/isource.sym} 960 250 0 0 {name=Iref value=7.2n}
+C {devices/isource.sym} 960 250 0 0 {name=Iref value=7.0n}
 C {devices/lab_pin.sym} 960 220 0 0 {name=l107 sig_type=std_logic lab=iref}
 C {devices/gnd.sym} 960 280 0 0 {name=l108 lab=GND}
 C {devices/vsource.sym} 1080 250 0 0 {name=Vd0 value=0 savecurrent=false}

@@ -13,14 +13,16 @@ from .errors import EscraError
 from .kit import on_grid, parse_um
 from .primitives.rows import bar_gaps
 
-PRIMITIVES = ("pair", "mirror", "dac")
+PRIMITIVES = ("pair", "mirror", "dac", "caparray", "switch")
 RING_TYPES = ("ptap", "ntap", "double", "none")
 
 # device type -> (SG13_dev PCell, kit's tech-parameter prefix)
 DEVICES = {
     "sg13_hv_pmos": ("pmosHV", "pmosHV"),
     "sg13_hv_nmos": ("nmosHV", "nmosHV"),
+    "cap_cmim": ("cmim", "cmim"),
 }
+MOS_DEVICES = ("sg13_hv_pmos", "sg13_hv_nmos")
 
 PAIR_NETS = ("a_gate", "a_drain", "b_gate", "b_drain", "source", "bulk", "dummy")
 MIRROR_NETS = ("gate", "cascode_gate", "rail", "bulk", "dummy")
@@ -30,6 +32,10 @@ MIRROR_LETTERS = "ABCEFGHJK"
 # a DAC's pattern: A for the reference, the digit k for a unit of bit k
 DAC_NETS = ("reference", "rail", "bulk", "dummy", "out_a", "out_b", "bit_node", "code")
 DAC_MAX_BITS = 8
+# a capacitor array: up to three capacitors, one letter each, and its dummy units
+CAP_LETTERS = "ABC"
+CAP_DUMMY_RINGS = ("full", "rows")
+SWITCH_NETS = ("gate", "drain", "source", "bulk", "dummy")
 _CURRENT = re.compile(r"(\d+(?:\.\d+)?)([pnu]?)")
 _SI = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 _NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -52,6 +58,9 @@ def pcell_minimum(kit, device, cell):
     try:
         with open(path) as fh:
             tp = json.load(fh)["techParams"]
+        if device == "cap_cmim":
+            side = parse_um(tp[prefix + "_minLW"], cell, "w")
+            return side, side
         return (parse_um(tp[prefix + "_minW"], cell, "w"), parse_um(tp[prefix + "_minL"], cell, "l"))
     except (OSError, KeyError, ValueError) as exc:
         raise EscraError(cell, "kit", f"minimum sizes of {pcell} not readable from the kit: {exc}")
@@ -128,10 +137,17 @@ def load(path, kit, cell=None):
     dtype = dev.get("type")
     if dtype not in DEVICES:
         raise EscraError(cell, "device.type", f"unknown device {dtype!r} (known: {', '.join(DEVICES)})")
+    if (prim == "caparray") != (dtype == "cap_cmim"):
+        want = "cap_cmim" if prim == "caparray" else " or ".join(MOS_DEVICES)
+        raise EscraError(cell, "device.type", f"a {prim} is drawn from {want}, not {dtype}")
     wmin, lmin = pcell_minimum(kit, dtype, cell)
     w, l = device_size(dev, cell, "device", wmin, lmin)
     arr = d.get("array", {})
-    if prim == "pair":
+    if prim == "caparray":
+        return _caparray(d, cell, w, l)
+    if prim == "switch":
+        rows = ["A"]
+    elif prim == "pair":
         rows = parse_pattern(arr.get("pattern"), cell)
     elif prim == "dac":
         bits = arr.get("bits")
@@ -164,7 +180,9 @@ def load(path, kit, cell=None):
         "w": w, "l": l, "rows": rows, "dummies": dummies,
         "ring": rtype, "ring_nets": ring_nets, "ring_bars": {well: bars} if bars else {},
     }
-    if prim == "pair":
+    if prim == "switch":
+        desc.update(_switch(d, nets, cell, w, wmin))
+    elif prim == "pair":
         desc["nets"] = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in PAIR_NETS}
         n = desc["nets"]
         desc["device_rows"] = [{"kind": "unit", "letters": r} for r in rows]
@@ -287,3 +305,114 @@ def _dac(d, nets, rows, cell, wmin, lmin):
     nets_out.update({"nodes": node, "gates_a": to_a, "gates_b": to_b})
     return {"bits": bits, "unit_current": amps, "switch_w": sw_w, "switch_l": sw_l, "nets": nets_out,
             "device_rows": device_rows, "roles": roles, "matched_kinds": ("unit",)}
+
+
+def _switch(d, nets, cell, w, wmin):
+    """The switch's own keys: nets, the optional half-size dummy, rows as built, roles."""
+    n = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in SWITCH_NETS}
+    if n["drain"] == n["source"]:
+        raise EscraError(cell, "nets", f"drain and source are both {n['drain']!r}")
+    if n["gate"] in (n["drain"], n["source"]):
+        raise EscraError(cell, "nets.gate", f"gate {n['gate']!r} is also the drain or the source")
+    device_rows = [{"kind": "switch", "letters": "A"}]
+    roles = {"switch": {"A": {"g": n["gate"], "sd": frozenset((n["drain"], n["source"]))}}}
+    out = {"nets": n, "device_rows": device_rows, "roles": roles, "matched_kinds": (), "half": None}
+    half = d.get("half_dummy")
+    if half is None:
+        return out
+    if not isinstance(half, dict):
+        raise EscraError(cell, "half_dummy", "half_dummy must be a table with side and gate")
+    side = half.get("side")
+    if side not in ("drain", "source"):
+        raise EscraError(cell, "half_dummy.side", f"side {side!r}: the dummy sits on the drain or the source")
+    gate = net_name(half.get("gate"), cell, "half_dummy.gate")
+    if gate in (n["gate"], n["drain"], n["source"]):
+        raise EscraError(cell, "half_dummy.gate", f"the dummy's gate {gate!r} must be the inverse clock, "
+                         f"a net of its own")
+    half_w = w / 2
+    if not on_grid(half_w):
+        raise EscraError(cell, "device.w", f"half of w ({half_w:g}u) is off the 5 nm grid")
+    if half_w < wmin - 1e-9:
+        raise EscraError(cell, "device.w", f"half of w ({half_w:g}u) is below the PCell minimum {wmin:g}u")
+    sample = n[side]
+    device_rows.append({"kind": "half", "letters": "H"})
+    roles["half"] = {"H": {"g": gate, "sd": frozenset((sample,))}}
+    out["half"] = {"side": side, "net": sample, "gate": gate, "w": half_w}
+    return out
+
+
+def _caparray(d, cell, w, l):
+    """A capacitor array's description: one letter a capacitor, every row alike."""
+    arr = d.get("array", {})
+    rows = parse_rows(arr.get("pattern"), cell, CAP_LETTERS)
+    pattern = "/".join(rows)
+    if len(set(rows)) != 1:
+        raise EscraError(cell, "pattern", f"pattern {pattern!r} has unlike rows; each column holds one "
+                         f"capacitor, so every row must be the same")
+    letters = sorted(set(rows[0]))
+    if "A" not in letters:
+        raise EscraError(cell, "pattern", f"pattern {pattern!r} has no A")
+    dummies = arr.get("dummies")
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+        raise EscraError(cell, "dummies", f"dummies = {dummies!r}; the array needs at least 1 ring of dummy units")
+    dummy_ring = arr.get("dummy_ring")
+    if dummy_ring not in CAP_DUMMY_RINGS:
+        raise EscraError(cell, "dummy_ring", f"dummy_ring = {dummy_ring!r} (known: {', '.join(CAP_DUMMY_RINGS)})")
+
+    # the centroid of every capacitor on A's
+    ref = centroid(rows, "A")
+    for letter in letters:
+        here = centroid(rows, letter)
+        if here != ref:
+            raise EscraError(cell, "pattern", f"capacitor {letter} of pattern {pattern!r} is centred at "
+                             f"column {float(here[0]):g}; A at column {float(ref[0]):g}")
+    from .primitives.caparray import runs
+    split = [x for x in letters if len(runs(rows[0], x)) > 1]
+    if len(split) > 2:
+        raise EscraError(cell, "pattern", f"pattern {pattern!r} splits {', '.join(split)} into apart "
+                         f"columns; only two capacitors can be joined, by a bar below and one above")
+
+    # nets and unit counts, one table a capacitor
+    nets = d.get("nets", {})
+    bottom = net_name(nets.get("bottom"), cell, "nets.bottom")
+    declared = sorted(k for k in nets if isinstance(nets[k], dict))
+    for letter in declared:
+        if letter not in CAP_LETTERS:
+            raise EscraError(cell, f"nets.{letter}", f"capacitor {letter!r} is not a letter of "
+                             f"{CAP_LETTERS!r}")
+        if letter not in letters:
+            raise EscraError(cell, f"nets.{letter}", f"capacitor {letter} has no units in pattern {pattern!r}")
+    tops, units = {}, {}
+    for letter in letters:
+        table = nets.get(letter)
+        if not isinstance(table, dict):
+            raise EscraError(cell, f"nets.{letter}", f"capacitor {letter} of the pattern has no [nets.{letter}] table")
+        tops[letter] = net_name(table.get("top"), cell, f"nets.{letter}.top")
+        count = table.get("units")
+        have = pattern.count(letter)
+        if not isinstance(count, int) or isinstance(count, bool) or count != have:
+            raise EscraError(cell, f"nets.{letter}.units", f"units = {count!r}, but pattern {pattern!r} "
+                             f"holds {have} units of {letter}")
+        units[letter] = count
+    if len(set(tops.values())) != len(tops) or bottom in tops.values():
+        raise EscraError(cell, "nets", f"every capacitor needs a top net of its own, apart from the bottom "
+                         f"net {bottom!r}: {tops}")
+
+    ring = d.get("ring", {})
+    rtype = ring.get("type")
+    if rtype not in ("ptap", "none"):
+        raise EscraError(cell, "ring.type", f"ring type {rtype!r}: a capacitor array takes a ptap ring or none")
+    ring_nets = {}
+    if rtype == "ptap":
+        ring_nets["ptap"] = net_name(ring.get("ptap"), cell, "ring.ptap")
+        if ring_nets["ptap"] != bottom:
+            raise EscraError(cell, "ring.ptap", f"the ptap ring ties to the bottom plates, so its net must "
+                             f"be {bottom!r}, not {ring_nets['ptap']!r}")
+    if ring.get("bars", 0):
+        raise EscraError(cell, "ring.bars", "tap bars are drawn by the dac primitive only, not by caparray")
+    return {
+        "name": cell, "primitive": "caparray", "device": "cap_cmim", "pcell": "cmim", "w": w, "l": l,
+        "rows": rows, "letters": letters, "units": units, "dummies": dummies, "dummy_ring": dummy_ring,
+        "ring": rtype, "ring_nets": ring_nets, "ring_bars": {},
+        "nets": {"bottom": bottom, "tops": tops}, "dummy_net": bottom,
+    }

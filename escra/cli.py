@@ -33,7 +33,7 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
     import klayout.db as db
     from .kit import Kit, um_str
     from . import celldesc
-    from .primitives import dac, mirror, pair
+    from .primitives import caparray, dac, mirror, pair, switch
 
     tmp = gds_path + ".tmp"
     written = [gds_path, tmp]
@@ -44,7 +44,9 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         top = layout.create_cell(cell)
-        intent = {"pair": pair.build, "mirror": mirror.build, "dac": dac.build}[desc["primitive"]](layout, top, kit, desc)
+        builders = {"pair": pair.build, "mirror": mirror.build, "dac": dac.build,
+                    "caparray": caparray.build, "switch": switch.build}
+        intent = builders[desc["primitive"]](layout, top, kit, desc)
         os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
         opts = db.SaveLayoutOptions()
         opts.format = "GDS2"
@@ -56,9 +58,10 @@ def build_cell(cell, desc_path, gds_path, views_dir, kit_path=None):
             source = os.path.relpath(desc_path, ROOT) if os.path.isabs(desc_path) else desc_path
             devices = [{
                 "name": dv["name"],
-                "symbol": f"sg13g2_pr/{dv['model']}.sym",
+                "symbol": dv.get("symbol", f"sg13g2_pr/{dv['model']}.sym"),
                 "pins": dv["pins"],
-                "params": {"model": dv["model"], "w": um_str(dv["w"]), "l": um_str(dv["l"]), "ng": "1", "m": "1"},
+                "params": dv.get("params") or {"model": dv["model"], "w": um_str(dv["w"]), "l": um_str(dv["l"]),
+                                               "ng": "1", "m": "1"},
             } for dv in intent["devices"]]
             for ext, write in ((".sch", lambda p: xschem.write_schematic(p, cell, intent["ports"], devices, source)),
                                (".sym", lambda p: xschem.write_symbol(p, cell, intent["ports"], source))):

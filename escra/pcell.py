@@ -45,3 +45,23 @@ def instantiate(layout, pcell, params, cell, kit):
     if (activ & poly).is_empty() or metal.is_empty():
         raise EscraError(cell, "device", f"PCell {pcell} with {params} came back empty (no gate or no Metal1)")
     return pc
+
+
+def instantiate_cap(layout, pcell, params, cell, kit):
+    """A MIM capacitor PCell variant, parameters as strings; stops when the
+    library or the PCell is missing or the device comes back without its MIM
+    or its Metal5 bottom plate."""
+    db = _db()
+    library(cell)
+    for key, value in params.items():
+        if not isinstance(value, str):
+            raise EscraError(cell, key, f"PCell parameter {key} = {value!r} must be a string such as \"2u\"")
+    layout.technology_name = "sg13g2"
+    pc = layout.create_cell(pcell, LIBRARY, dict(params))
+    if pc is None:
+        raise EscraError(cell, "device", f"PCell {pcell} not found in {LIBRARY}")
+    mim = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("MIM"))))
+    metal5 = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("Metal5"))))
+    if mim.is_empty() or metal5.is_empty():
+        raise EscraError(cell, "device", f"PCell {pcell} with {params} came back empty (no MIM or no Metal5)")
+    return pc

@@ -322,7 +322,8 @@ def _hand(desc, args):
 
 
 def measured_values(csv_path, row):
-    """[(where, samples, sigma)] of one row in signoff's spec/values.csv."""
+    """[(where, samples, sigma)] of one row in signoff's spec/values.csv (a
+    sigma row, or a sigma/mean row)."""
     import csv
     if not os.path.isfile(csv_path):
         raise EscraError("-", "values", f"no values file at {csv_path}")
@@ -335,7 +336,7 @@ def measured_values(csv_path, row):
             for rec in reader:
                 if rec["row"] != row:
                     continue
-                m = re.search(r"sigma of (\d+) samples", rec["where"] or "")
+                m = re.search(r"sigma(?:/mean)? of (\d+) samples", rec["where"] or "")
                 if not m:
                     raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} is not a sigma of samples")
                 if rec["netlist"] != "layout":

@@ -316,4 +316,4 @@ def test_dac_hand_needs_gm_over_id_and_no_sides(capsys):
     assert "needs --gm-over-id" in capsys.readouterr().err
     assert sizing.main(["hand", dac, "--gm-over-id", "25.33", "--between", "B/A"]) == 2
     assert sizing.main(["hand", dac, "--gm-over-id", "25.33"]) == 0
-    assert "hand sigma 0.1589 LSB of the MSB step" in capsys.readouterr().out
+    assert "hand sigma 0.1590 LSB of the MSB step" in capsys.readouterr().out

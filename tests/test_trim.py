@@ -201,7 +201,7 @@ def test_dac_checks_against_two_units():
 
 
 def test_unit_current_of_the_channel_dac():
-    assert trim.unit_current_na(os.path.join(ROOT, "cells", "trim_dac.toml")) == pytest.approx(1.8)
+    assert trim.unit_current_na(os.path.join(ROOT, "cells", "trim_dac.toml")) == pytest.approx(1.75)
     with pytest.raises(EscraError, match="not a dac"):
         trim.unit_current_na(os.path.join(ROOT, "cells", "ota_inpair.toml"))
 

@@ -42,10 +42,14 @@ def offset_text(ext, value_dbu):
 
 
 def check(ext, desc):
-    """(status, message) for one cell: status 'PASS' or 'FAIL'."""
+    """(status, message) for one cell: 'PASS', 'FAIL' or 'N/A' where no two
+    sides share a centroid to compare."""
+    if desc["primitive"] == "caparray":
+        from .caps import centroid as cap_centroid
+        return cap_centroid(ext, desc, offset_text)
     pattern = "/".join(desc["rows"])
     figures, totals, problems = [], [], []
-    matched = desc.get("matched_kinds") or kinds_of(desc)
+    matched = desc["matched_kinds"] if "matched_kinds" in desc else kinds_of(desc)
     unmatched = [k for k in kinds_of(desc) if k not in matched]
     for kind in matched:
         want = wanted(desc, kind)
@@ -80,6 +84,9 @@ def check(ext, desc):
         more = f" and {len(odd) - 1} more" if len(odd) > 1 else ""
         problems.append(f"{len(odd)} device(s) fit no role: {odd[0].describe()}{more}")
     fig = "gate-area centroid offsets (must be 0 exactly): " + (", ".join(figures) or "none measured")
+    if not problems and not figures:
+        return "N/A", (f"n/a: no two sides to compare ({'; '.join(totals) or 'no matched rows'}); "
+                       f"the devices fit their roles")
     if unmatched:
         totals.append(f"not compared: {', '.join(unmatched)} rows, whose place sets no current")
     if problems:

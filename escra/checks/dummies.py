@@ -23,6 +23,9 @@ def row_text(roles, labelled):
 
 
 def check(ext, desc):
+    if desc["primitive"] == "caparray":
+        from .caps import dummies as cap_dummies
+        return cap_dummies(ext, desc)
     n = desc["dummies"]
     pattern = "/".join(desc["rows"])
     want = [[(None, "D")] * n + [(r["kind"], x) for x in r["letters"]] + [(None, "D")] * n
@@ -47,7 +50,7 @@ def check(ext, desc):
     # off devices at both ends, a side's device next inside
     for k, row in enumerate(rows):
         where = f"row {k + 1} (gate y = {fmt_um(ext.nm(row[0].yc))} um)"
-        if len(row) < 2 * n + 2:
+        if len(row) < 2 * n + 1:
             problems.append(f"{where} is too short for {n} dummies at each end and a device inside")
             continue
         kind = want[k][n][0] if len(rows) == len(want) else None

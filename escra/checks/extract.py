@@ -5,8 +5,9 @@ from fractions import Fraction
 
 import klayout.db as db
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS = ("Via1", "Via2", "Via3", "Via4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+MIM = ("MIM", "Vmim")
 FRONT = ("Activ", "GatPoly", "Cont", "pSD", "NWell")
 DEVICE_KIND = {"sg13_hv_pmos": "PMOS", "sg13_hv_nmos": "NMOS"}
 
@@ -107,6 +108,43 @@ class Mos:
         return f"{self.kind} gate {n(self.g)}, source/drain {n(self.s)}/{n(self.d)}"
 
 
+class Cap:
+    """One MIM capacitor plate.
+
+    top, bottom  frozensets of the label names its top plate (MIM through Vmim)
+                 and bottom plate (Metal5 under it) reach
+    a2, sx, sy   plate moments as Mos keeps them: centroid = (sx / (3 * a2), sy / (3 * a2))
+    perimeter    plate perimeter in dbu
+    xc, yc       bounding-box centre in dbu (Fractions), for rows and columns
+    """
+
+    def __init__(self, top, bottom, poly):
+        self.top, self.bottom = top, bottom
+        self.a2, self.sx, self.sy = polygon_moments(poly)
+        if self.a2 <= 0:
+            raise CheckError("a MIM plate has no area")
+        self.perimeter = poly.perimeter()
+        box = poly.bbox()
+        self.xc = Fraction(box.left + box.right, 2)
+        self.yc = Fraction(box.bottom + box.top, 2)
+
+    def role(self, desc):
+        """The capacitor letter whose top net this plate reaches, with the bottom
+        net below; 'D' for a dummy with both plates on the bottom net; else '?'."""
+        bottom = desc["nets"]["bottom"]
+        if self.bottom != {bottom}:
+            return "?"
+        if self.top == {bottom}:
+            return "D"
+        found = [x for x, net in desc["nets"]["tops"].items() if self.top == {net}]
+        return found[0] if len(found) == 1 else "?"
+
+    def describe(self):
+        def n(names):
+            return ",".join(sorted(names)) if names else "unlabelled"
+        return f"MIM top {n(self.top)}, bottom {n(self.bottom)}"
+
+
 class Extracted:
     """The extraction of one cell: devices, regions (flat, dbu) and net labels.
 
@@ -129,12 +167,12 @@ class Extracted:
             return layout.layer(*kit.layer(name))
 
         self.regions = {}
-        for name in FRONT + METALS + VIAS:
+        for name in FRONT + METALS + VIAS + MIM:
             self.regions[name] = db.Region(top.begin_shapes_rec(li(name))).merged()
 
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
-        lay = {name: l2n.make_polygon_layer(li(name), name) for name in FRONT + METALS + VIAS}
+        lay = {name: l2n.make_polygon_layer(li(name), name) for name in FRONT + METALS + VIAS + MIM}
         texts = []
         for m in METALS:
             for purpose in (".pin", ".label"):
@@ -167,6 +205,11 @@ class Extracted:
         for k, v in enumerate(VIAS):
             l2n.connect(lay[METALS[k]], lay[v])
             l2n.connect(lay[v], lay[METALS[k + 1]])
+        # a MIM's top plate is the MIM itself, reached through Vmim; its bottom plate is Metal5
+        l2n.connect(lay["MIM"])
+        l2n.connect(lay["Vmim"])
+        l2n.connect(lay["MIM"], lay["Vmim"])
+        l2n.connect(lay["Vmim"], lay["TopMetal1"])
         for m, t in texts:
             l2n.connect(lay[m], t)
         l2n.extract_netlist()
@@ -195,8 +238,22 @@ class Extracted:
             if not polys:
                 raise CheckError(f"a {dc.name} device's gate shapes were not found")
             self.devices.append(Mos(dc.name, nets["G"], nets["S"], nets["D"], polys))
+        self.caps = self._caps(lay)
         self.gates = (self.regions["Activ"] & self.regions["GatPoly"]).merged()
         self.pgates = (self.regions["Activ"] & self.regions["pSD"] & self.regions["GatPoly"]).merged()
+
+    def _caps(self, lay):
+        """Every MIM plate as a Cap: its top net through Vmim, its bottom net on Metal5 under it."""
+        caps = []
+        for poly in self.regions["MIM"].each():
+            probe = poly.bbox().center()
+            inside = [p for p in poly.each_point_hull()]
+            if not poly.inside(probe):
+                probe = inside[0]
+            top = self.l2n.probe_net(lay["MIM"], probe)
+            bottom = self.l2n.probe_net(lay["Metal5"], probe)
+            caps.append(Cap(self.names(top), self.names(bottom), poly))
+        return caps
 
     def names(self, net):
         """The label names a net reaches (frozenset, empty when unlabelled or None)."""

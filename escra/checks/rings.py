@@ -98,12 +98,16 @@ def check_ring(ext, kind, net, taps, gates, bars=0):
         problems.append(f"{kind} ring Metal1 is {'missing' if m1_why == 'absent' else m1_why}")
     if loop is not None:
         hole = _hole(loop)
-        outside = gates.not_inside(hole)
-        total = gates.count()
+        what = "MOS gates" if ext.caps == [] else "MIM plates"
+        held = gates if ext.caps == [] else ext.regions["MIM"]
+        outside = held.not_inside(hole)
+        total = held.count()
         if outside.count():
-            problems.append(f"{outside.count()} of {total} MOS gates lie outside the {kind} ring's hole")
+            problems.append(f"{outside.count()} of {total} {what} lie outside the {kind} ring's hole")
+        elif not total:
+            problems.append(f"the {kind} ring's hole holds no device")
         else:
-            figs.append(f"holds all {total} MOS gates" + (f" in its {1 + bars} holes" if bars else ""))
+            figs.append(f"holds all {total} {what}" + (f" in its {1 + bars} holes" if bars else ""))
         joined = r["Cont"].inside(diff & r["Metal1"])
         counts = _sides(loop, joined)
         bare = [s for s, c in counts.items() if c == 0]

@@ -38,6 +38,7 @@ FILE_VERSION = "1.2"
 SYMBOL_PINS = {
     "sg13g2_pr/sg13_hv_pmos.sym": (("d", 20, 30), ("g", -20, 0), ("s", 20, -30), ("b", 20, 0)),
     "sg13g2_pr/sg13_hv_nmos.sym": (("d", 20, -30), ("g", -20, 0), ("s", 20, 30), ("b", 20, 0)),
+    "sg13g2_pr/cap_cmim.sym": (("c0", 0, -30), ("c1", 0, 30)),
 }
 
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
