@@ -4,7 +4,8 @@ Design review table
 This table holds every finding of the plan's design review
 (``../shared/design-review.md``) and of the second review of the plan
 (issue 4, ids R2.1 and R2.2), the findings of the OTA's mirrors
-(issue 6, ids M1 to M5) and of the trim DAC (issue 7, ids D1 to D3), each
+(issue 6, ids M1 to M5), of the trim DAC (issue 7, ids D1 to D3) and of the
+channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), each
 with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
@@ -126,8 +127,17 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - Track-and-hold through reset and integration (``C_hold`` adds to
        ``C_int``), or ``C_hold`` reset each frame.
-     - ``hold`` bench: two frames, high then low.
-     - open: no channel
+     - ``hold`` bench: two frames, high then low. The parts are built
+       (``doc/channel_parts.md``): ``C_hold`` tracks ``int`` through the
+       transmission gate ``sw_thn`` with ``sw_thp``, whose half dummies sit on
+       ``hold``. The switch bench shows the gate's side of the case. On
+       opening it leaves at most 0.078 fC on 1 pF (0.154 fC of spread over the
+       hold range, ff_cold), the held level moves by at most 0.381 mV over a
+       20 us select slot at ss_hot, and the gate conducts with at most
+       13.1 kohm over 0.88 to 2.8 V. That bench also shows the step that
+       reset puts on the held level through the open gate (finding S2).
+     - open in part: the switch and the capacitors are built, the two-frame
+       ``hold`` bench waits for the channel (``todo:cell:bdi_channel``)
    * - B3
      - CI time. The 466 trim searches (clean, pair-halved fault, MSB fault,
        dark) run far beyond the CI budget.
@@ -265,8 +275,9 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        place them turned by 90°. The straps and the wiring around them take
        about a third of each cell and can be tightened when the channel is
        floorplanned.
-     - The channel rows ``channel_width`` and ``channel_height`` once the
-       channel layout exists.
+     - The floorplan sketch of ``doc/bdi_channel.md`` places both mirrors
+       turned. The channel rows ``channel_width`` and ``channel_height`` once
+       the channel layout exists.
      - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
    * - M5
      - Sink B's output resistance falls at high V_DS. With ``pd`` 1.0 V
@@ -300,14 +311,82 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - signoff's faults check builds three cells at once in CI.
      - covered
    * - D3
-     - The DAC takes 5299 um², against the plan's 1000 um². The track
+     - The DAC took 5299 um², against the plan's 1000 um². The track
        bundles of the row drawer take more than half of it.
      - serious
-     - None yet: the units' 16 um² each are what the step sigma needs. The
-       array can be tightened with fewer tracks a row when the channel is
-       floorplanned.
-     - The channel rows ``channel_width`` and ``channel_height`` once the
-       channel layout exists.
+     - The units are now 8u/2u, the same 16 um² of gate as before, so the
+       array is 48.95 um wide and 4938 um² (finding S4). The track bundles
+       are as they were and can be tightened with fewer tracks a row.
+     - The floorplan sketch of ``doc/bdi_channel.md`` places the DAC across
+       the channel's width. The channel rows ``channel_width`` and
+       ``channel_height`` once the channel layout exists.
+     - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
+   * - S1
+     - Capacitors that share one array couple through their top plates. A
+       trial array with ``C_int`` and ``C_hold`` in the pattern ``ABA``
+       extracted 6.9 fF between ``int`` and ``hold``. After hold opens, reset
+       lifts ``int`` back to ``vrst``, and 1.4 % of that step would land on
+       the held level.
+     - serious
+     - Each capacitor stands in an array of its own (``c_int``, ``c_hold``,
+       ``c_comp``). The primitive still shares arrays where a description
+       asks for it.
+     - Signoff's lvs and pex of the three cells: no cell holds two of the
+       channel's nets on its top plates. The channel's own extraction must
+       keep the two strips apart as well.
+     - covered for the cells, open for the channel's layout
+       (``todo:cell:bdi_channel``)
+   * - S2
+     - Reset kicks the held level through the open track-and-hold gate. As
+       ``int`` steps to ``vrst``, the gate's capacitance and its wiring
+       (4.5 fF) move ``hold`` by +17.6 mV at 0.88 V and +3.7 mV at 2.38 V
+       (switch bench, tt).
+     - minor
+     - None: the step is proportional to ``vrst`` minus the held level, so
+       it scales the held swing by 0.991 and adds no bend.
+     - The switch bench prints ``th_kick_lo_mv`` and ``th_kick_hi_mv``. The
+       channel's ``hold`` bench must measure the held level after reset
+       closes.
+     - open: no channel (``todo:cell:bdi_channel``)
+   * - S3
+     - The follower's sink leaves saturation at the low end of the hold
+       range at ss and -40 °C. At that crossing the sink keeps 6 mV above
+       its V_DSAT at hold = 0.88 V, and its current falls 2.2 % under its
+       channel-length line (``doc/studies/follower_sizing.sp``).
+     - minor
+     - None in the sizes: a longer sink does not help, because the
+       follower's V_GS is largest there. Raising the lowest held level by
+       about 0.3 V would clear it at every corner and crossing.
+     - Rows ``fol_sink_knee`` (at least -1.5 %) and ``fol_gain_ratio`` (at
+       least 0.9) at every corner. The crossing runs of
+       ``doc/channel_parts.md`` list the ss, -40 °C figures as a miss.
+     - open: a listed miss at one crossing
+   * - S4
+     - The DAC with 4u/4u units was 66.95 um wide and 78.92 um tall, so it
+       fitted the channel's 50 um in neither orientation. Redrawn with 8u/2u
+       units, channel-length modulation lifts its full scale 1 to 3.4 % above
+       the reference ratio (114.4 nA at ss_hot and 115.4 nA at ff, 125 °C,
+       against the 114.7 nA of ``dac_full_scale``), and its taller rows broke
+       the kit's latch-up rule LU.a at 2 points with two tap bars.
+     - serious
+     - The reference is 7.0 nA (4 units of 1.75 nA), so the full scale sits
+       between 109.7 and 112.2 nA at every corner and crossing. Four tap
+       bars cross the ring, one between each pair of unit rows.
+     - Row ``dac_full_scale`` at every corner, signoff's drc on
+       ``trim_dac``, and the crossing runs of ``doc/trim_dac.md``.
+     - covered
+   * - S5
+     - The floorplan leaves no room for the OTA's tail and cascode bias. The
+       cells built so far fill 11,375 of the channel's 12,500 um² at the
+       transistor level, and 1,125 um² (9 %) is left for wiring.
+     - serious
+     - None yet. Before the channel's layout, the lone devices and switches
+       can share one ring instead of nine, and the strap bundles of the
+       mirrors and the DAC can be tightened (findings M4 and D3). The
+       capacitors already stand over the DAC and the sinks.
+     - The floorplan sketch of ``doc/bdi_channel.md``. The channel rows
+       ``channel_width`` and ``channel_height`` once the channel layout
+       exists.
      - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
 
 Second review, case R2.1

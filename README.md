@@ -10,12 +10,17 @@ symbol. The library proves itself on one block: a buffered-direct-injection
 readout channel for a linear infrared photodiode array, with a per-channel
 5-bit trim of the detector bias.
 
-Built so far: the common-centroid pair, the cascoded mirror with ratio and
-the binary-weighted current DAC, with their guard rings, and four cells of
-the channel: the PMOS input pair `ota_inpair` (`doc/ota_inpair.md`), the
-NMOS folding sinks `ota_nsink` and the cascoded PMOS load `ota_pload`
-(`doc/ota_mirrors.md`), and the bipolar 5-bit trim DAC `trim_dac`
-(`doc/trim_dac.md`). What is not built or not met yet stands in
+Built so far: every primitive of the first release (the common-centroid
+pair, the cascoded mirror with ratio, the binary-weighted current DAC, the
+`cap_cmim` unit array and the switch with a half-size dummy, with their guard
+rings) and fifteen cells of the channel. They are the PMOS input pair
+`ota_inpair` (`doc/ota_inpair.md`), the NMOS folding sinks `ota_nsink` and the
+cascoded PMOS load `ota_pload` (`doc/ota_mirrors.md`), the bipolar 5-bit trim
+DAC `trim_dac` (`doc/trim_dac.md`), and the capacitors `c_int`, `c_hold` and
+`c_comp`, the switches `sw_rst`, `sw_thn`, `sw_thp`, `sw_sel` and `sw_pch`,
+and the lone devices `m_inj`, `m_fol` and `m_fsink`
+(`doc/channel_parts.md`). The channel's first floorplan is in
+`doc/bdi_channel.md`. What is not built or not met yet stands in
 `signoff/pending`.
 
 ## Tools it needs
@@ -52,7 +57,11 @@ committed and held equal to a fresh build by signoff's `rebuilt` check).
 conditions at the specification's point (`doc/sizing_conditions.md`).
 `python -m escra.trim table` prints the trim DAC's LSB table from fresh
 nominal runs and the last `signoff run`, and checks its budgets
-(`doc/trim_dac.md`). `make test` runs both.
+(`doc/trim_dac.md`). `python -m escra.capacitance` holds a capacitor
+array's measured value and mismatch against its drawn plates and the kit's
+model, and `python -m escra.charge` a switch's injected charge against the
+channel charge and overlap of its device (`doc/channel_parts.md`). `make test`
+runs all four.
 
 `python -m escra build CELL` builds one cell. Bad input stops with one line
 naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
@@ -61,7 +70,8 @@ sides cannot share A's centroid, a side with no units, a size that is not
 positive, off the 5 nm grid or below the PCell minimum (a cascode's too),
 `dummies < 1`, an unknown ring, a kit path that is not ihp-sg13g2, or a PCell
 that comes back empty. The mirror's description keys are in
-`doc/ota_mirrors.md`, the DAC's in `doc/trim_dac.md`.
+`doc/ota_mirrors.md`, the DAC's in `doc/trim_dac.md`, and the capacitor
+array's and the switch's in `doc/channel_parts.md`.
 
 ## Layout of the repository
 

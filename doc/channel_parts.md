@@ -1,0 +1,231 @@
+# The channel's capacitors, switches and lone devices
+
+Every capacitor and transistor of the channel outside the OTA and the trim DAC
+comes from two primitives. `caparray` draws `cap_cmim` unit arrays, and
+`switch` draws one MOS device with its row dummies, its ring and, for a
+sampling switch, a dummy of half its width. `make` builds each cell from its
+description in `cells/`.
+
+```
+ in ── m_inj ── int ──┬── c_int (1 pF) ── vss          vrst ── sw_rst ── int
+                      │                                 (half dummy on int)
+                      └── sw_thn ∥ sw_thp ── hold ──┬── c_hold (0.5 pF) ── vss
+                          (half dummies on hold)    │
+ OTA out (og) ── c_comp (1 pF) ── vss               └── m_fol ── fo ── sw_sel ── bus
+                                                                 │             │
+                                                       fbias ── m_fsink      sw_pch ── vss
+```
+
+## Capacitor arrays
+
+A unit is the kit's `cmim` PCell at 9.075 × 9.075 um, 125.0 fF from the kit's
+1.5 fF/um² and 0.04 fF/um of perimeter. The bottom plates of an array form one
+Metal5 sheet on `vss`, and the top plates of a column of units form one
+TopMetal1 strip, so the signal sits on the top plate and the sheet shields it
+from whatever lies below. A ring of dummy units, with both plates on `vss`,
+surrounds the active units, and a row of TopVia1 above and below the array
+ties the dummies' top plates to the sheet.
+
+| cell | capacitor | top net | units | pattern | dummy units | size (um) | hand value (tt) |
+|---|---|---|---|---|---|---|---|
+| `c_int` | C_int | `int` | 8 | `AA/AA/AA/AA` | 16, a full ring | 42.87 × 61.91 | 0.99988 pF |
+| `c_hold` | C_hold | `hold` | 4 | `AA/AA` | 12, a full ring | 42.87 × 42.56 | 0.49994 pF |
+| `c_comp` | C_comp | `og` | 8 | `AA/AA/AA/AA` | 16, a full ring | 42.87 × 61.91 | 0.99988 pF |
+
+The arrays carry no ptap ring of their own. The floorplan places them on
+Metal5 and TopMetal1 over the DAC and the folding sinks (`doc/bdi_channel.md`),
+whose rings tie the substrate below. The primitive draws a ptap ring where a
+description asks for one, and its tests build and check such an array.
+
+Each capacitor has an array of its own. A trial array that shared C_int and
+C_hold (pattern `ABA`) extracted 6.9 fF between the `int` and `hold` strips.
+After hold opens, reset lifts `int` back to `vrst` (rule 1 of
+`doc/bdi_channel.md`), and 6.9 fF against 0.5 pF would carry 1.4 % of that
+step onto the held level. The full ring still fits the 50 um width, since two
+active columns and two dummy columns take 42.87 um.
+
+## Switches
+
+| cell | device | W/L | half dummy | gate | dummy's gate | drain | source | ring |
+|---|---|---|---|---|---|---|---|---|
+| `sw_rst` | `sg13_hv_pmos` | 1u/0.5u | 0.5u/0.5u on `int` | `rstb` | `rst` | `int` | `vrst` | ntap on `vdd` |
+| `sw_thn` | `sg13_hv_nmos` | 1u/0.45u | 0.5u/0.45u on `hold` | `th` | `thb` | `hold` | `int` | ptap on `vss` |
+| `sw_thp` | `sg13_hv_pmos` | 1u/0.45u | 0.5u/0.45u on `hold` | `thb` | `th` | `hold` | `int` | ntap on `vdd` |
+| `sw_sel` | `sg13_hv_nmos` | 2u/0.45u | none | `sel` | | `bus` | `fo` | ptap on `vss` |
+| `sw_pch` | `sg13_hv_nmos` | 2u/0.45u | none | `pch` | | `bus` | `vss` | ptap on `vss` |
+
+The reset switch is a PMOS because it must pass `vrst` (2.8 V). The
+track-and-hold switch is a transmission gate of `sw_thn` and `sw_thp`,
+because the held level runs from 0.88 V to the dark level 2.38 V and neither
+device alone conducts over that range at 3.0 V. Each half dummy sits on the
+sampling side (`int` for reset, `hold` for the gate), with its source and
+drain on that node and its gate on the inverse clock, so it takes up the
+channel charge that the switch leaves there. The select and precharge
+switches pass only low levels (the bus runs up to about 1.5 V) and carry no
+dummy.
+
+## Lone devices
+
+| cell | device | W/L | gate | drain | source | why this size |
+|---|---|---|---|---|---|---|
+| `m_inj` | `sg13_hv_nmos` | 4u/1u | `og` | `int` | `in` | weak inversion at the 162.5 nA of iph and rd (gm/Id 27.5 /V at tt), gate at 1.23 V |
+| `m_fol` | `sg13_hv_nmos` | 10u/1.2u | `hold` | `vdd` | `fo` | W·L of 12 um² for the dark-spread study, wide for a low V_GS at the low end |
+| `m_fsink` | `sg13_hv_nmos` | 10u/8u | `fbias` | `fo` | `vss` | saturated down to `fo` = 0.2 V at 1 uA |
+
+The follower and its sink are sized by the second review's case R2.2. The
+sizes come from `doc/studies/follower_sizing.sp`, which tried eight pairs. Over
+the hold range the follower's gain at 0.88 V stays within 8 % of its gain at
+2.38 V, and the sink's current at 0.88 V stays within 1.1 % of its
+channel-length line (follower bench, below). The bulk of every HV NMOS is the
+substrate, so the follower's gain is 0.76 to 0.84 and its output is bent by
+the body effect (0.70 to 0.93 % end-point nonlinearity over the range).
+
+## Ports
+
+| cell | ports, in the symbol's order |
+|---|---|
+| `c_int`, `c_hold`, `c_comp` | top net (`int`, `hold`, `og`), `vss` |
+| `sw_rst` | `rstb`, `rst`, `int`, `vrst`, `vdd` |
+| `sw_thn` | `th`, `thb`, `hold`, `int`, `vss` |
+| `sw_thp` | `thb`, `th`, `hold`, `int`, `vdd` |
+| `sw_sel` | `sel`, `bus`, `fo`, `vss` |
+| `sw_pch` | `pch`, `bus`, `vss` |
+| `m_inj` | `og`, `int`, `in`, `vss` |
+| `m_fol` | `hold`, `vdd`, `fo`, `vss` |
+| `m_fsink` | `fbias`, `fo`, `vss` |
+
+## Benches
+
+| bench | cells | what it does |
+|---|---|---|
+| `caps` | `c_int`, `c_hold`, `c_comp` | 1 V of ac at 100 kHz on each top plate, bottom plates on ground. The capacitance is the top plate's current over ω, so the wiring to ground counts. |
+| `switch` | every switch | Each switch opens onto 1 pF with a 1 ns gate edge, once with its half dummy clocked and once with the dummy's gate held off. The charge is the step times 1 pF, positive when the node rises. The droop is read on 0.5 pF over 20 us after the gate opens, with `int` stepped to `vrst` as reset closes. On-resistance comes from 10 mV across each closed switch. |
+| `follower` | `m_fol`, two `m_fsink` | The hold node is swept from 0.88 V to 2.38 V at 1 uA, with the sink's gate from a second `m_fsink` as its diode. |
+| `minj` | `m_inj` | The source sits on `in` at 0.525 V and the drain on `int` at 1.6 V. The gate is swept, and the bench reads its level at 162.5 nA and at the dark 62.5 nA, with gm/Id at 162.5 nA. |
+
+## Results
+
+The rows stand in `signoff/escra.toml`, each with the reason for its limit.
+The figures below are from `signoff run` in the `.ci/run` of d878f62 on a
+clean clone, on the extracted netlists, and the worst corner is named.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| `c_int_value` | 0.87 to 1.13 pF | 1.116 pF (0.918 pF the least) | ss_hot (ff_cold) |
+| `c_hold_value` | 0.435 to 0.565 pF | 0.5599 pF (0.4608 pF the least) | ss_hot (ff_cold) |
+| `c_comp_value` | 0.87 to 1.13 pF | 1.116 pF (0.918 pF the least) | ss_hot (ff_cold) |
+| `c_int_sigma` | at most 0.0024 | 0.000471 | ss_hot |
+| `c_hold_sigma` | at most 0.0024 | 0.000519 | ss_hot |
+| `c_comp_sigma` | at most 0.0024 | 0.000428 | ss_hot |
+| `rst_inject` | -1.5 to 1.5 fC | -0.251 fC | ff_cold |
+| `rst_dummy_ratio` | -0.5 to 0.5 | -0.103 | ff_cold |
+| `th_inject` | at most 1.5 fC | 0.078 fC | ff_cold |
+| `th_inject_spread` | at most 0.75 fC | 0.154 fC | ff_cold |
+| `rst_ron` | at most 100 kohm | 9.54 kohm | ss_hot |
+| `th_ron` | at most 20 kohm | 13.12 kohm | ss_hot |
+| `sel_ron` | at most 10 kohm | 4.53 kohm | ss_hot |
+| `pch_ron` | at most 9 kohm | 1.13 kohm | ss_hot |
+| `th_droop` | at most 1.0 mV | 0.381 mV | ss_hot (the only corner) |
+| `fol_gain_ratio` | at least 0.9 | 0.924 | ss_hot |
+| `fol_sink_knee` | at least -1.5 % | -1.090 % | sf |
+| `inj_gate` | 0.9 to 2.0 V | 1.181 V (1.253 V the most) | ss_hot (sf) |
+
+The ss_hot corner takes the kit's cap wcs (10 % more capacitance per area) and
+ff_cold its cap bcs (10 % less), so those two bound the values. Without the
+half dummy the reset switch leaves +2.31 to +2.44 fC, and the
+track-and-hold gate -2.06 to +0.53 fC over the hold range. With the dummies
+clocked both fall below 0.26 fC.
+
+After the gate opens, the held level also steps as `int` jumps to `vrst`,
+through the gate's own capacitance and its wiring (4.5 fF). The switch bench
+prints this as `th_kick_lo_mv` and `th_kick_hi_mv`: +17.6 mV at 0.88 V and
++3.7 mV at 2.38 V at tt. The step is proportional to `vrst` minus the held
+level, so it scales the held swing by 0.991 and adds no bend. It still moves
+the held level of a dark pixel, so the channel's hold bench must measure it.
+
+## Hand figures
+
+`make test` compares each kind of figure once with a hand figure.
+
+| figure | measured (tt) | hand | ratio | step of `tests/run_all.sh` |
+|---|---|---|---|---|
+| `c_int_pf` | 1.0168 pF | 0.99988 pF from 658.845 um² and 290.4 um of plate | 1.017 | `c_int_value`, tolerance 0.05 |
+| `c_hold_pf` | 0.5103 pF | 0.49994 pF | 1.021 | `c_hold_value` |
+| `c_comp_pf` | 1.0168 pF | 0.99988 pF | 1.017 | `c_comp_value` |
+| `c_int_sigma` | 0.000471 | 0.000390, 1 % over the square root of 82.36 um², over the square root of 8 | 1.208 | `c_int_sigma30`, tolerance 0.25 |
+| `c_hold_sigma` | 0.000518 | 0.000551 | 0.941 | `c_hold_sigma30` |
+| `c_comp_sigma` | 0.000427 | 0.000390 | 1.096 | `c_comp_sigma30` |
+| `rst_q_nodummy_fc` | +2.352 fC | +2.641 fC | 0.891 | `rst_charge`, tolerance 0.35 |
+
+The capacitance is read from the built GDS by `python -m escra.capacitance`,
+with the kit's specific capacitance and mismatch read from its model files.
+The extraction adds 16 fF of wiring to ground on `c_int`, which is the 1.7 %
+between the two. The charge comes from `python -m escra.charge`. For the
+reset switch (1u/0.5u, `int` at 2.8 V, gate from 0 to 3.3 V), half of the
+channel charge W·L·Cox·(V_SG − |V_T|) is 2.405 fC, with Cox 4.972 fF/um² from
+the model's TOXO and |V_T| 0.865 V from the op. The overlap term adds 0.236
+fC, from 0.173 fF/um of overlap times the 1.365 V of gate swing after the
+channel is gone. A PMOS that opens pushes holes onto the node, so the figure
+must be positive, and the comparison fails on a sign swap.
+
+## Crossings
+
+The caps, switch, follower and minj benches were run once at the crossings,
+outside CI, with `signoff sim signoff/crossings.toml BENCH --corner C
+--samples 0` on the extracted netlists of d878f62.
+
+| row | ss, -40 °C, 3.0 V | ff, 125 °C, 3.0 V | ss, 125 °C, 3.0 V, res and cap bcs | ff, -40 °C, 3.6 V, res and cap wcs |
+|---|---|---|---|---|
+| `c_int_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 |
+| `c_hold_value` (pF) | 0.5102 | 0.5105 | 0.4610 | 0.5596 |
+| `c_comp_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 |
+| `rst_inject` (fC) | -0.209 | -0.230 | -0.207 | -0.251 |
+| `rst_dummy_ratio` | -0.094 | -0.091 | -0.090 | -0.103 |
+| `th_inject` (fC) | 0.061 | 0.083 | 0.063 | 0.078 |
+| `th_inject_spread` (fC) | 0.057 | 0.076 | 0.043 | 0.154 |
+| `rst_ron` (kohm) | 6.83 | 6.77 | 9.54 | 5.34 |
+| `th_ron` (kohm) | 10.64 | 8.75 | 13.12 | 5.04 |
+| `sel_ron` (kohm) | 2.17 | 3.14 | 4.53 | 0.85 |
+| `pch_ron` (kohm) | 0.63 | 0.98 | 1.13 | 0.52 |
+| `th_droop` (mV) | 0.0001 | 0.464 | 0.381 | 0.0027 |
+| `fol_gain_ratio` | 0.930 | 0.931 | 0.924 | 0.943 |
+| `fol_sink_knee` (%) | **-2.176, missed** | -0.485 | -0.739 | -1.056 |
+| `inj_gate` (V) | 1.332 | 1.083 | 1.181 | 1.231 |
+
+Every row holds at every crossing but one. At ss and -40 °C the follower's
+sink falls 2.18 % under its channel-length line at hold = 0.88 V, against the
+row's -1.5 %. The follower's V_GS is largest there, so `fo` sits at 0.15 V,
+only 6 mV above the sink's V_DSAT (`doc/studies/follower_sizing.sp`). A longer
+sink does not help. Raising the lowest held level by about 0.3 V would, and
+that is for the channel to decide. The miss is finding S3 of
+`doc/design_review.rst`. The follower's gain at that end still holds (0.930).
+
+The droop is larger at ff and 125 °C (0.464 mV) than at ss_hot (0.381 mV),
+because the fast devices leak more. Both stay under the 1 mV of the row. The
+capacitance rows follow the passives' corner alone: the two crossings with
+typical passives read the tt value, and the bcs and wcs ones swap the ss_hot
+and ff_cold values. The mismatch rows were not run at the crossings.
+
+## Description keys
+
+A capacitor array (`primitive = "caparray"`) has `[device]` with `type =
+"cap_cmim"`, `w` and `l` of a unit, `[array]` with `pattern`, `dummies` and
+`dummy_ring` (`"full"`, or `"rows"` for dummy rows above and below only, where
+the width forbids dummy columns), `[ring]` with `type` `"ptap"` (its net must
+be the bottom net) or `"none"`, and `[nets]` with `bottom` and a table for
+each capacitor letter (A, B, C) holding `top` and `units`. Every row of the
+pattern must be alike, because the top plates join by columns. At most two
+capacitors may have columns apart from each other, joined by a TopMetal1 bar
+below the array and one above. A unit needs a top-plate pad of at least
+1.64 um (TopMetal1 width), which the PCell gives from 2.4 um.
+
+A switch (`primitive = "switch"`) has `[device]` (an HV MOS type, `w`, `l`),
+`[array]` with `dummies`, `[ring]` as for the other primitives, `[nets]` with
+`gate`, `drain`, `source`, `bulk` and `dummy`, and an optional `[half_dummy]`
+with `side` (`"drain"` or `"source"`, the sampling side) and `gate` (the
+inverse clock). Half of `w` must lie on the 5 nm grid and at or above the
+PCell's minimum width.
+
+Refused descriptions stop `escra build` with one line naming the cell and the
+parameter, exit code 2 and no GDS. The cases are in `tests/cases/build`
+(`bad_cap_*`, `bad_switch_*`) and `tests/test_caparray.py` runs them.
