@@ -9,7 +9,7 @@ import tomllib
 
 from .charge import evaluate, spice_number
 from .errors import EscraError
-from .trim import compare, parse_log
+from .trim import compare, log_figure
 
 KIT_NAME = "ihp-sg13g2"
 MODELS = os.path.join("libs.tech", "ngspice", "models")
@@ -323,28 +323,7 @@ def _hand(args, section):
 
 def measured_figure(path, figure):
     """The figure that a bench printed in its run log."""
-    if not os.path.isfile(path):
-        _fail("log", f"the run log {path} is missing")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
-    except OSError as exc:
-        _fail("log", f"the run log {path} is not readable: {exc}")
-
-    # name a line that starts as the figure but is not name = number
-    name = re.escape(figure)
-    for line in text.splitlines():
-        words = line.strip()
-        if re.match(name + r"\s*=", words) and not re.fullmatch(name + r" = [-+0-9.eE]+", words):
-            _fail("log", f"{path}: {words!r} is not {figure} = number")
-
-    try:
-        figures = parse_log(text, path)
-    except EscraError as exc:
-        _fail("log", exc.message)
-    if figure not in figures:
-        _fail("log", f"{path} printed no {figure}")
-    return figures[figure]
+    return log_figure(path, figure)
 
 
 def measured_sigma(path, row, corner):

@@ -12,7 +12,7 @@ import sys
 import tempfile
 
 from .errors import EscraError
-from .trim import parse_log
+from .trim import log_figure
 
 KIT_NAME = "ihp-sg13g2"
 MODELS = os.path.join("libs.tech", "ngspice", "models")
@@ -398,20 +398,7 @@ def _finite(text):
 
 def measured_charge(path, figure):
     """The figure (fC) that one bench's run log printed."""
-    if not os.path.isfile(path):
-        _fail("log", f"the run log {path} is missing")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
-    except OSError as exc:
-        _fail("log", f"the run log {path} is not readable: {exc}")
-    try:
-        figures = parse_log(text, path)
-    except EscraError as exc:
-        _fail("log", exc.message)
-    if figure not in figures:
-        _fail("log", f"{path} printed no {figure}")
-    return figures[figure]
+    return log_figure(path, figure)
 
 
 def _hand(args):

@@ -23,14 +23,8 @@ def library(cell):
     return lib
 
 
-def instantiate(layout, pcell, params, cell, kit):
-    """A PCell variant with every parameter passed as a string ('2u').
-
-    Stops when the library is missing, the PCell is unknown, a parameter is not
-    a string, or the PCell comes back without a gate (GatPoly over Activ) or
-    without Metal1 terminals: an empty or broken device.
-    """
-    db = _db()
+def _variant(layout, pcell, params, cell):
+    """The PCell variant, every parameter passed as a string ('2u')."""
     library(cell)
     for key, value in params.items():
         if not isinstance(value, str):
@@ -39,6 +33,17 @@ def instantiate(layout, pcell, params, cell, kit):
     pc = layout.create_cell(pcell, LIBRARY, dict(params))
     if pc is None:
         raise EscraError(cell, "device", f"PCell {pcell} not found in {LIBRARY}")
+    return pc
+
+
+def instantiate(layout, pcell, params, cell, kit):
+    """A MOS PCell variant. Stops when the library is missing, the PCell is
+    unknown, a parameter is not a string, or the PCell comes back without a
+    gate (GatPoly over Activ) or without Metal1 terminals: an empty or broken
+    device.
+    """
+    db = _db()
+    pc = _variant(layout, pcell, params, cell)
     activ = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
     poly = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("GatPoly"))))
     metal = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("Metal1"))))
@@ -48,18 +53,10 @@ def instantiate(layout, pcell, params, cell, kit):
 
 
 def instantiate_cap(layout, pcell, params, cell, kit):
-    """A MIM capacitor PCell variant, parameters as strings; stops when the
-    library or the PCell is missing or the device comes back without its MIM
-    or its Metal5 bottom plate."""
+    """A MIM capacitor PCell variant. Stops as instantiate() does, and when
+    the device comes back without its MIM or its Metal5 bottom plate."""
     db = _db()
-    library(cell)
-    for key, value in params.items():
-        if not isinstance(value, str):
-            raise EscraError(cell, key, f"PCell parameter {key} = {value!r} must be a string such as \"2u\"")
-    layout.technology_name = "sg13g2"
-    pc = layout.create_cell(pcell, LIBRARY, dict(params))
-    if pc is None:
-        raise EscraError(cell, "device", f"PCell {pcell} not found in {LIBRARY}")
+    pc = _variant(layout, pcell, params, cell)
     mim = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("MIM"))))
     metal5 = db.Region(pc.begin_shapes_rec(layout.layer(*kit.layer("Metal5"))))
     if mim.is_empty() or metal5.is_empty():

@@ -55,6 +55,30 @@ def parse_log(text, where):
     return figures
 
 
+def log_figure(path, figure):
+    """One figure of a bench's run log. Stops when the log is missing or
+    unreadable, when a line of that figure is not 'name = number', or when
+    the run did not print it."""
+    if not os.path.isfile(path):
+        _fail("log", f"the run log {path} is missing")
+    try:
+        with open(path, encoding="utf-8", errors="replace") as fh:
+            text = fh.read()
+    except OSError as exc:
+        _fail("log", f"the run log {path} is not readable: {exc}")
+
+    # parse_log passes over lines it cannot read, so name one of this figure here
+    name = re.escape(figure)
+    for line in text.splitlines():
+        words = line.strip()
+        if re.match(name + r"\s*=", words) and not _FIGURE.fullmatch(words):
+            _fail("log", f"{path}: {words!r} is not {figure} = number")
+    figures = parse_log(text, path)
+    if figure not in figures:
+        _fail("log", f"{path} printed no {figure}")
+    return figures[figure]
+
+
 def need(figures, names, where):
     missing = [n for n in names if n not in figures]
     if missing:

@@ -1,15 +1,11 @@
 """Capacitor arrays and switches: builds, refused descriptions and checks"""
 
 import os
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
-BUILD_CASES = os.path.join(CASES, "build")
+from escra_cases import BUILD_CASES, CASES, build, check
 
 GOOD = ["good_cap_shared", "good_cap_rows", "good_cap_single",
         "good_switch_half", "good_switch_half_source", "good_switch_lone"]
@@ -38,34 +34,6 @@ REFUSED = [
 ]
 
 WORKERS = 4
-
-
-class Built:
-    def __init__(self, proc, folder, cell):
-        self.proc = proc
-        self.gds = folder / f"{cell}.gds"
-        self.views = folder / "views"
-
-
-def build(cell, folder):
-    gds = folder / f"{cell}.gds"
-    gds.write_bytes(b"stale output of an earlier build")
-    proc = subprocess.run([sys.executable, "-m", "escra", "build", cell, "--cells", BUILD_CASES,
-                           "--gds", str(folder / "{cell}.gds"), "--views", str(folder / "views")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    return Built(proc, folder, cell)
-
-
-def check(cell, gds, desc):
-    """{check: (status, message)} from python -m escra check, and the run itself."""
-    proc = subprocess.run([sys.executable, "-m", "escra", "check", cell, "--gds", str(gds), "--desc", desc],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(proc.stdout)
-    results = {}
-    for ln in proc.stdout.splitlines():
-        status, name, rest = ln.split(" ", 2)
-        results[name] = (status, rest.split(": ", 1)[1])
-    return proc, results
 
 
 @pytest.fixture(scope="module")

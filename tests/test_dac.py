@@ -1,15 +1,13 @@
 """DAC builds, refused DAC descriptions and checks of DAC layouts"""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
-BUILD_CASES = os.path.join(CASES, "build")
+from escra_cases import BUILD_CASES, CASES, ROOT, build, check
+
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
@@ -42,34 +40,6 @@ BARS_UNPLACEABLE = [("bad_bars_one_of_three_rows", "ring.bars"), ("bad_bars_more
 
 # four KLayout runs at a time, each in a folder of its own
 WORKERS = 4
-
-
-class Built:
-    def __init__(self, proc, folder, cell):
-        self.proc = proc
-        self.gds = folder / f"{cell}.gds"
-        self.views = folder / "views"
-
-
-def build(cell, folder):
-    gds = folder / f"{cell}.gds"
-    gds.write_bytes(b"stale output of an earlier build")
-    proc = subprocess.run([sys.executable, "-m", "escra", "build", cell, "--cells", BUILD_CASES,
-                           "--gds", str(folder / "{cell}.gds"), "--views", str(folder / "views")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    return Built(proc, folder, cell)
-
-
-def check(cell, gds, desc):
-    """{check: (status, message)} from python -m escra check, and the run itself."""
-    proc = subprocess.run([sys.executable, "-m", "escra", "check", cell, "--gds", str(gds), "--desc", desc],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(proc.stdout)
-    results = {}
-    for ln in proc.stdout.splitlines():
-        status, name, rest = ln.split(" ", 2)
-        results[name] = (status, rest.split(": ", 1)[1])
-    return proc, results
 
 
 @pytest.fixture(scope="module")
