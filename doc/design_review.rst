@@ -34,11 +34,11 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        (``doc/trim_dac.md``). Rows ``trim_range_pos`` and
        ``trim_range_neg`` (reach bench: the pair with the DAC on its drains)
        need at least +5.7 mV at code 0 and -5.7 mV at code 31 at every
-       corner (6.08 and -6.08 mV worst, ff_cold). ``python -m escra.trim
+       corner (5.96 and -5.96 mV worst, ff_cold, ``.ci/run`` of d878f62). ``python -m escra.trim
        table`` in ``make test`` holds the reach bench's offsets at codes 7
        and 24 against the LSB over gm, so both signs, at every corner. Row
        ``trim_halved_past_range`` holds both halved pairs (A's units or B's
-       at half width) past the range on their own side (3.67 times, worst).
+       at half width) past the range on their own side (3.75 times, worst).
        The trim bench with forced offsets of +10 and -10 mV waits for the
        channel.
      - open in part: the DAC is bipolar and both signs are tested, the trim
@@ -55,7 +55,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        half an LSB, plus the largest step's excess (DNL and 3 sigma of the
        MSB step), plus 0.05 mV of drift, at most 0.8 mV. The LSB table
        (``doc/trim_dac.md``, ``python -m escra.trim table`` in ``make test``)
-       meets it at every corner (0.667 mV worst, ss_hot), and rows
+       meets it at every corner (0.586 mV worst, ss_hot, ``.ci/run`` of
+       d878f62), and rows
        ``dac_full_scale``, ``dac_dnl_max``, ``dac_step_sigma`` and
        ``dac_step_sigma_hot`` hold its parts.
      - open in part: the residual budget is covered, the search itself is
@@ -73,8 +74,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        ``make test`` run 30 samples a corner and 300 at tt (1.111 mV against
        the hand figure 1.129 mV, ``doc/ota_inpair.md``). The folding sinks
        and the load have their shares as rows too (finding M1). The dac
-       bench sweeps all 32 codes at every corner. The LSB is 3.6 nA, not
-       6.5: with the pair's measured gm it is 0.70 mV at ss_hot and 0.39 mV
+       bench sweeps all 32 codes at every corner. The LSB is 3.5 nA, not
+       6.5: with the pair's measured gm it is 0.69 mV at ss_hot and 0.38 mV
        at ff_cold (LSB table, ``doc/trim_dac.md``), and the range still
        holds 4 sigma of the offset before trim.
      - covered
@@ -195,7 +196,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Row ``dac_dnl_min`` (every step at least half an LSB) at every
        corner. ``tests/faults/dac_msb_deleted.patch`` draws one MSB unit as a
        dummy in both views, and signoff's faults check catches it in that
-       row (-1.018 LSB at the 15 to 16 step, ss_hot).
+       row (-1.022 LSB at the 15 to 16 step, ss_hot, ``.ci/run`` of d878f62).
      - covered
    * - O-minor
      - xschem writes no ``.subckt`` for a cell. With the kit's xschemrc,
@@ -370,7 +371,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        the kit's latch-up rule LU.a at 2 points with two tap bars.
      - serious
      - The reference is 7.0 nA (4 units of 1.75 nA), so the full scale sits
-       between 109.7 and 112.2 nA at every corner and crossing. Four tap
+       between 109.4 and 112.3 nA at every corner and crossing. Four tap
        bars cross the ring, one between each pair of unit rows.
      - Row ``dac_full_scale`` at every corner, signoff's drc on
        ``trim_dac``, and the crossing runs of ``doc/trim_dac.md``.
