@@ -273,6 +273,8 @@ let th_q_worst_fc = vecmax(abs(th_q_all))
 print th_q_spread_fc
 print th_q_worst_fc
 * droop over the 20 us select slot, reset holding int at vrst
+meas tran dlopre find v(dlo) at=2.05u
+meas tran dhipre find v(dhi) at=2.05u
 meas tran dlo0 find v(dlo) at=2.5u
 meas tran dlo1 find v(dlo) at=22.5u
 meas tran dhi0 find v(dhi) at=2.5u
@@ -284,8 +286,8 @@ let th_droop_all[0] = th_droop_lo_mv
 let th_droop_all[1] = th_droop_hi_mv
 let th_droop_worst_mv = vecmax(abs(th_droop_all))
 * the held level's step as int jumps to vrst, through the open gate's capacitance
-let th_kick_lo_mv = (dlo0 - 0.88) * 1000
-let th_kick_hi_mv = (dhi0 - 2.38) * 1000
+let th_kick_lo_mv = (dlo0 - dlopre) * 1000
+let th_kick_hi_mv = (dhi0 - dhipre) * 1000
 print th_droop_lo_mv
 print th_droop_hi_mv
 print th_droop_worst_mv

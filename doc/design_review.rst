@@ -340,7 +340,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
    * - S2
      - Reset kicks the held level through the open track-and-hold gate. As
        ``int`` steps to ``vrst``, the gate's capacitance and its wiring
-       (4.5 fF) move ``hold`` by +17.6 mV at 0.88 V and +3.7 mV at 2.38 V
+       (4.5 fF) move ``hold`` by +17.5 mV at 0.88 V and +3.8 mV at 2.38 V
        (switch bench, tt).
      - minor
      - None: the step is proportional to ``vrst`` minus the held level, so

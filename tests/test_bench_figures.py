@@ -1,0 +1,310 @@
+"""Bench figures against ideal stand-ins"""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "build", "benches")
+STANDINS = os.path.join(ROOT, "tests", "cases", "standins")
+SYMBOLS = os.path.join(ROOT, "xschem")
+PARAMS = {"vdd": 3.3}
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
+
+
+# ---- decks and runs ------------------------------------------------------------
+
+def bench_deck(bench):
+    path = os.path.join(DECKS, f"{bench}.spice")
+    if not os.path.isfile(path):
+        pytest.fail(f"{path} is missing: run `make build/benches/{bench}.spice` in {ROOT}")
+    with open(path) as fh:
+        return fh.read()
+
+
+def subckt_ports(text):
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt (\S+)(.*)$", text, re.M)}
+
+
+def symbol_ports(cell):
+    with open(os.path.join(SYMBOLS, f"{cell}.sym")) as fh:
+        return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=\w+", fh.read(), re.M)
+
+
+def with_standins(deck, standins):
+    """The deck without the cells' own .subckt blocks or any kit line, and with
+    the stand-ins and the parameters that sign-off would add."""
+    kept, removed, inside = [], {}, False
+    for line in deck.splitlines():
+        m = re.match(r"\.subckt (\S+)(.*)", line)
+        if m and os.path.isfile(os.path.join(SYMBOLS, f"{m.group(1)}.sym")):
+            removed[m.group(1)] = m.group(2).split()
+            inside = True
+            continue
+        if inside:
+            inside = not line.startswith(".ends")
+            continue
+        if re.match(r"\s*\.(lib|include|inc)\b", line, re.I):
+            continue
+        kept.append(line)
+
+    # check the stand-ins against the deck's cells and their symbols
+    offered = subckt_ports(standins)
+    assert offered == removed, f"stand-ins {offered} against the deck's cells {removed}"
+    for cell, ports in removed.items():
+        assert symbol_ports(cell) == ports, f"{cell}: the deck's ports {ports} are not the symbol's"
+    body = "\n".join(kept)
+    assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
+    needed = set(re.findall(r"\{(\w+)\}", body))
+    assert needed <= set(PARAMS), f"the deck needs {sorted(needed - set(PARAMS))}"
+
+    # add the parameters and the stand-ins ahead of .end
+    end = max(i for i, line in enumerate(kept) if line.strip().lower() == ".end")
+    params = [f".param {name}={value:g}" for name, value in PARAMS.items()]
+    kept[end:end] = params + [".option seed=1", standins]
+    return "\n".join(kept) + "\n"
+
+
+def figures(log, deck):
+    """{name: value} of every 'name = number' line, each printed name at least once."""
+    found = {}
+    for line in log.splitlines():
+        m = FIGURE.fullmatch(line)
+        if not m:
+            continue
+        value = float(m.group(2))
+        assert found.setdefault(m.group(1), value) == value, f"{m.group(1)} read as {found[m.group(1)]} and {value}"
+    printed = re.findall(r"^print (\w+)\s*$", deck, re.M)
+    assert printed, "the deck prints no figure"
+    missing = [name for name in printed if name not in found]
+    assert not missing, f"the run printed no {missing}: {' '.join(log.split()[-40:])}"
+    return found
+
+
+def simulate(folder, bench, standin):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    with open(os.path.join(STANDINS, standin)) as fh:
+        deck = with_standins(bench_deck(bench), fh.read())
+
+    # write the deck and a one-thread .spiceinit into a folder of its own
+    home = folder / "home"
+    home.mkdir(parents=True)
+    (folder / "deck.spice").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+    env = {"PATH": os.environ["PATH"], "HOME": str(home), "OMP_NUM_THREADS": "1"}
+
+    # run ngspice and keep its log beside the deck
+    print(f"{bench}: ngspice on the deck with {standin} in {folder}", flush=True)
+    proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    assert proc.returncode == 0, f"ngspice exit {proc.returncode}: {log[-2000:]}"
+    got = figures(log, deck)
+    for name in re.findall(r"^print (\w+)\s*$", deck, re.M):
+        print(f"{bench}: {name} = {got[name]:.6g}", flush=True)
+    return got
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    done = {}
+
+    def figures_of(bench, standin):
+        if standin not in done:
+            done[standin] = simulate(tmp_path_factory.mktemp(standin.replace(".", "_")), bench, standin)
+        return done[standin]
+    return figures_of
+
+
+def test_missing_deck_says_make():
+    with pytest.raises(pytest.fail.Exception, match=r"run `make build/benches/nosuch\.spice`"):
+        bench_deck("nosuch")
+
+
+def test_standins_replace_every_cell():
+    for bench in ("caps", "switch", "follower", "minj"):
+        cells = set(subckt_ports(bench_deck(bench)))
+        for name in os.listdir(STANDINS):
+            if name.split(".")[0].split("_")[0] == bench:
+                with open(os.path.join(STANDINS, name)) as fh:
+                    assert set(subckt_ports(fh.read())) == cells, name
+        print(f"{bench}: stand-ins for {', '.join(sorted(cells))}")
+
+
+# ---- caps ----------------------------------------------------------------------
+
+def test_caps_read_the_capacitors(run):
+    got = run("caps", "caps.sp")
+    # 1.0 pF from int to vss, within 0.1 %
+    assert got["c_int_pf"] == pytest.approx(1.0, rel=1e-3)
+    # 0.5 pF from hold to vss, within 0.1 %
+    assert got["c_hold_pf"] == pytest.approx(0.5, rel=1e-3)
+    # 0.8 pF from og to vss, within 0.1 %
+    assert got["c_comp_pf"] == pytest.approx(0.8, rel=1e-3)
+
+
+# ---- switch --------------------------------------------------------------------
+# The stand-in switches open as their gates leave the rail, so each gate's
+# whole 3.3 V couples. A hold node of the charge cases carries 1 pF plus the
+# stand-ins' own capacitors: 6.5 fF in switch.sp, 7.5 fF in switch_worst_hi.sp.
+
+def test_switch_reset_charge(run):
+    got = run("switch", "switch.sp")
+    # +2 fF x 3.3 V = 6.6 fC, over 1 pF + 2 fF + 1 fF: +6.580 fC, within 0.5 %
+    assert got["rst_q_nodummy_fc"] == pytest.approx(6.580, rel=5e-3)
+    # (2 fF - 1 fF) x 3.3 V = 3.3 fC, the dummy's gate falling: +3.290 fC, within 0.5 %
+    assert got["rst_q_fc"] == pytest.approx(3.290, rel=5e-3)
+    # 3.290 / 6.580 = 0.5, within 0.005
+    assert got["rst_q_ratio"] == pytest.approx(0.5, abs=5e-3)
+
+
+def test_switch_gate_charge_worst_at_lo(run):
+    got = run("switch", "switch.sp")
+    # Dummies clocked: 3.3 V x (2 fF + 1 fF - 0.5 fF - 1 fF/V x level), over 1.0065 pF.
+    # 3.3 x 1.62 fF = 5.346 fC: 5.311 fC at 0.88 V, within 0.5 % or 2 aC
+    assert got["th_q_lo_fc"] == pytest.approx(5.311, rel=5e-3, abs=2e-3)
+    # 3.3 x 0.87 fF = 2.871 fC: 2.852 fC at 1.63 V
+    assert got["th_q_mid_fc"] == pytest.approx(2.852, rel=5e-3, abs=2e-3)
+    # 3.3 x 0.12 fF = 0.396 fC: 0.393 fC at 2.38 V
+    assert got["th_q_hi_fc"] == pytest.approx(0.393, rel=5e-3, abs=2e-3)
+
+    # Dummies held off: 3.3 V x (2 fF - 1 fF/V x level), over 1.0065 pF.
+    # 3.3 x 1.12 fF = 3.696 fC: 3.672 fC at 0.88 V
+    assert got["th_q_nodummy_lo_fc"] == pytest.approx(3.672, rel=5e-3, abs=2e-3)
+    # 3.3 x 0.37 fF = 1.221 fC: 1.213 fC at 1.63 V
+    assert got["th_q_nodummy_mid_fc"] == pytest.approx(1.213, rel=5e-3, abs=2e-3)
+    # 3.3 x -0.38 fF = -1.254 fC: -1.246 fC at 2.38 V
+    assert got["th_q_nodummy_hi_fc"] == pytest.approx(-1.246, rel=5e-3, abs=2e-3)
+
+    # 3.3 V x 1 fF/V x 1.5 V = 4.95 fC over 1.0065 pF: 4.918 fC, within 0.5 %
+    assert got["th_q_spread_fc"] == pytest.approx(4.918, rel=5e-3)
+    # the largest is the low level's, 5.311 fC, within 0.5 %
+    assert got["th_q_worst_fc"] == pytest.approx(5.311, rel=5e-3)
+
+
+def test_switch_gate_charge_worst_at_hi(run):
+    got = run("switch", "switch_worst_hi.sp")
+    # Dummies clocked: 3.3 V x (2.5 fF - 2 fF/V x level), less 0.5 us of the
+    # 100 Gohm leak (level x 5 aC/V), over 1.0075 pF.
+    # 3.3 x 0.74 fF - 0.004 fC = 2.438 fC: 2.419 fC at 0.88 V, within 0.5 % or 2 aC
+    assert got["th_q_lo_fc"] == pytest.approx(2.419, rel=5e-3, abs=2e-3)
+    # 3.3 x -0.76 fF - 0.008 fC = -2.516 fC: -2.497 fC at 1.63 V
+    assert got["th_q_mid_fc"] == pytest.approx(-2.497, rel=5e-3, abs=2e-3)
+    # 3.3 x -2.26 fF - 0.012 fC = -7.470 fC: -7.414 fC at 2.38 V
+    assert got["th_q_hi_fc"] == pytest.approx(-7.414, rel=5e-3, abs=2e-3)
+
+    # Dummies held off: 3.3 V x (2 fF - 2 fF/V x level), the same leak, over 1.0075 pF.
+    # 3.3 x 0.24 fF - 0.004 fC = 0.788 fC: 0.782 fC at 0.88 V
+    assert got["th_q_nodummy_lo_fc"] == pytest.approx(0.782, rel=5e-3, abs=2e-3)
+    # 3.3 x -1.26 fF - 0.008 fC = -4.166 fC: -4.135 fC at 1.63 V
+    assert got["th_q_nodummy_mid_fc"] == pytest.approx(-4.135, rel=5e-3, abs=2e-3)
+    # 3.3 x -2.76 fF - 0.012 fC = -9.120 fC: -9.052 fC at 2.38 V
+    assert got["th_q_nodummy_hi_fc"] == pytest.approx(-9.052, rel=5e-3, abs=2e-3)
+
+    # 2.419 fC less -7.414 fC: 9.834 fC, within 0.5 %
+    assert got["th_q_spread_fc"] == pytest.approx(9.834, rel=5e-3)
+    # the largest is the high level's, negative, so its size: 7.414 fC, within 0.5 %
+    assert got["th_q_worst_fc"] == pytest.approx(7.414, rel=5e-3)
+
+
+def test_switch_droop_worst_at_lo(run):
+    got = run("switch", "switch.sp")
+    # The held level starts at the level plus the gate's charge and 2 fF x (2.8 V -
+    # level) from int, over 0.5 pF + 6.5 fF, and leaks to 2.8 V through 100 Gohm
+    # (2 x 200 Gohm) for 20 us.
+    # 0.88 V + (5.346 fC + 3.840 fC) / 0.5065 pF = 0.89814 V, then
+    # (2.8 - 0.89814) V / 100 Gohm x 20 us / 0.5065 pF = +0.7510 mV, within 1 %
+    assert got["th_droop_lo_mv"] == pytest.approx(0.7510, rel=0.01, abs=1e-3)
+    # 2.38 V + (0.396 fC + 0.840 fC) / 0.5065 pF = 2.38244 V: +0.1649 mV
+    assert got["th_droop_hi_mv"] == pytest.approx(0.1649, rel=0.01, abs=1e-3)
+    # the low level's 0.7510 mV, within 1 %
+    assert got["th_droop_worst_mv"] == pytest.approx(0.7510, rel=0.01)
+
+
+def test_switch_droop_worst_at_hi(run):
+    got = run("switch", "switch_worst_hi.sp")
+    # As above over 0.5075 pF, with 100 Gohm more from hold to vss.
+    # 0.88 V + (2.442 fC + 3.840 fC) / 0.5075 pF = 0.89238 V, then
+    # ((2.8 - 0.89238) V - 0.89238 V) / 100 Gohm = 10.15 pA: +0.4001 mV, within 1 %
+    assert got["th_droop_lo_mv"] == pytest.approx(0.4001, rel=0.01, abs=1e-3)
+    # 2.38 V + (-7.458 fC + 0.840 fC) / 0.5075 pF = 2.36696 V, then
+    # (0.43304 V - 2.36696 V) / 100 Gohm = -19.34 pA: -0.7621 mV
+    assert got["th_droop_hi_mv"] == pytest.approx(-0.7621, rel=0.01, abs=1e-3)
+    # the high level's, by size: 0.7621 mV, within 1 %
+    assert got["th_droop_worst_mv"] == pytest.approx(0.7621, rel=0.01)
+
+
+def test_switch_kick_is_the_step_from_int(run):
+    """The kick is read from the held level just before int moves, so the
+    gate's own charge as it opens stays out of it."""
+    got = run("switch", "switch.sp")
+    # 2 fF from hold to int x (2.8 - 0.88) V over 0.5065 pF: +7.581 mV, within 2 %
+    assert got["th_kick_lo_mv"] == pytest.approx(7.581, rel=0.02)
+    # 2 fF x (2.8 - 2.38) V over 0.5065 pF: +1.658 mV, within 2 %
+    assert got["th_kick_hi_mv"] == pytest.approx(1.658, rel=0.02)
+
+
+def test_switch_on_resistance(run):
+    got = run("switch", "switch.sp")
+    # ron of the reset switch, 1 ohm: 0.001 kohm, within 0.1 %
+    assert got["rst_ron_kohm"] == pytest.approx(0.001, rel=1e-3)
+    # ron of the precharge switch, 500 ohm: 0.5 kohm, within 0.1 %
+    assert got["pch_ron_kohm"] == pytest.approx(0.5, rel=1e-3)
+    # 1 ohm of sw_thn beside 1.5 ohm of sw_thp: 0.0006 kohm, within 0.1 %
+    assert got["th_ron_max_kohm"] == pytest.approx(0.0006, rel=1e-3)
+    # the peak at 0.8 V, 3 kohm (1.25 kohm at 0.1 V, 1 kohm at 1.6 V), within 0.5 %
+    assert got["sel_ron_max_kohm"] == pytest.approx(3.0, rel=5e-3)
+
+
+# ---- follower ------------------------------------------------------------------
+# fo = 0.9 hold - 0.4 V + 0.05 /V (2.38 V - hold)^2, so the gain is
+# 0.9 - 0.1 /V (2.38 V - hold). The sink is 1 uA x (1 + 0.1 /V (fo - 1 V)) with
+# its diode at 1 V. The bench reads its gains one 5 mV step in from each end.
+
+def test_follower_linear_sink(run):
+    got = run("follower", "follower.sp")
+    # 0.792 - 0.4 + 0.05 x 2.25 = 0.5045 V, within 0.1 mV
+    assert got["out_lo_v"] == pytest.approx(0.5045, abs=1e-4)
+    # 2.142 - 0.4 = 1.742 V, within 0.1 mV
+    assert got["out_hi_v"] == pytest.approx(1.742, abs=1e-4)
+    # 0.9 - 0.1 x 1.5 = 0.75 at 0.88 V, within 0.2 %
+    assert got["gain_lo"] == pytest.approx(0.75, rel=2e-3)
+    # 0.9 at 2.38 V, within 0.2 %
+    assert got["gain_hi"] == pytest.approx(0.9, rel=2e-3)
+    # 0.75 / 0.9 = 0.8333, within 0.2 %
+    assert got["gain_ratio"] == pytest.approx(0.8333, rel=2e-3)
+    # 0.05 x 0.75^2 = 28.125 mV at 1.63 V over the 1.2375 V span: 2.273 %, within 0.1 %
+    assert got["nonlinearity_pct"] == pytest.approx(2.273, rel=1e-3)
+    # 0.95045 uA over 1.0742 uA, less 1: -11.52 %, within 0.1 %
+    assert got["sink_change_pct"] == pytest.approx(-11.52, rel=1e-3)
+    # the sink is its own line: 0 %, within 0.001 %
+    assert got["sink_knee_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_follower_sink_knee(run):
+    got = run("follower", "follower_knee.sp")
+    # 0.1 uA/V x (0.7 - 0.5045) V = 19.55 nA under the line at fo = 0.5045 V:
+    # -19.55 nA / 950.45 nA = -2.057 %, within 0.1 %
+    assert got["sink_knee_pct"] == pytest.approx(-2.057, rel=1e-3)
+    # (950.45 - 19.55) nA over 1074.2 nA, less 1: -13.34 %, within 0.1 %
+    assert got["sink_change_pct"] == pytest.approx(-13.34, rel=1e-3)
+    # the follower as before: 0.8333, within 0.2 %
+    assert got["gain_ratio"] == pytest.approx(0.8333, rel=2e-3)
+
+
+# ---- minj ----------------------------------------------------------------------
+# I = 100 nA x exp((og - in - 0.5 V) / (1.5 x 25.852 mV)), in at 0.525 V
+
+def test_minj_gate_levels(run):
+    got = run("minj", "minj.sp")
+    # 1.025 V + 38.778 mV x ln(162.5 / 100) = 1.04383 V, within 1 mV
+    assert got["og_v"] == pytest.approx(1.04383, abs=1e-3)
+    # 1.025 V + 38.778 mV x ln(62.5 / 100) = 1.00677 V, within 1 mV
+    assert got["og_dark_v"] == pytest.approx(1.00677, abs=1e-3)
+    # 38.778 mV x ln(162.5 / 62.5) = 37.05 mV, within 1 mV
+    assert got["og_span_mv"] == pytest.approx(37.05, abs=1.0)
+    # 1 / 38.778 mV = 25.79 /V, within 1 %
+    assert got["gm_over_id"] == pytest.approx(25.79, rel=0.01)

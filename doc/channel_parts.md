@@ -138,8 +138,8 @@ clocked both fall below 0.26 fC.
 
 After the gate opens, the held level also steps as `int` jumps to `vrst`,
 through the gate's own capacitance and its wiring (4.5 fF). The switch bench
-prints this as `th_kick_lo_mv` and `th_kick_hi_mv`: +17.6 mV at 0.88 V and
-+3.7 mV at 2.38 V at tt. The step is proportional to `vrst` minus the held
+prints this as `th_kick_lo_mv` and `th_kick_hi_mv`: +17.5 mV at 0.88 V and
++3.8 mV at 2.38 V at tt. The step is proportional to `vrst` minus the held
 level, so it scales the held swing by 0.991 and adds no bend. It still moves
 the held level of a dark pixel, so the channel's hold bench must measure it.
 
@@ -167,6 +167,16 @@ the model's TOXO and |V_T| 0.865 V from the op. The overlap term adds 0.236
 fC, from 0.173 fF/um of overlap times the 1.365 V of gate swing after the
 channel is gone. A PMOS that opens pushes holes onto the node, so the figure
 must be positive, and the comparison fails on a sign swap.
+
+The benches' own arithmetic is tested apart from the devices.
+`tests/test_bench_figures.py` runs each of the four decks with the cells
+replaced by ideal stand-ins (`tests/cases/standins/`), such as switches with
+known on and off resistance and known gate capacitance, or a follower with a
+known quadratic transfer. It holds every printed figure against its value
+worked out by hand, tightly enough that a factor of 2, a wrong sign or a
+swapped level fails. A second switch stand-in moves the largest charge and
+droop to the other end of the hold range, so each pick of a worst value is
+tested both ways.
 
 ## Crossings
 
