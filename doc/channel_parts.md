@@ -36,6 +36,10 @@ The arrays carry no ptap ring of their own. The floorplan places them on
 Metal5 and TopMetal1 over the DAC and the folding sinks (`doc/bdi_channel.md`),
 whose rings tie the substrate below. The primitive draws a ptap ring where a
 description asks for one, and its tests build and check such an array.
+Signoff's drc and lvs were run once outside CI on that test array
+(`tests/cases/build/good_cap_shared.toml`: three capacitors in `ABCBA/ABCBA`,
+two of them joined by bars, with a full dummy ring and a ptap ring) and on
+the same array with two dummy rows a side and no ring, and both were clean.
 
 Each capacitor has an array of its own. A trial array that shared C_int and
 C_hold (pattern `ABA`) extracted 6.9 fF between the `int` and `hold` strips.
