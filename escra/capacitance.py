@@ -7,7 +7,7 @@ import re
 import sys
 import tomllib
 
-from .charge import evaluate, spice_number
+from .charge import evaluate, model_lines, spice_number
 from .errors import EscraError
 from .trim import compare, log_figure
 
@@ -40,16 +40,6 @@ def _fail(param, message, cell="-"):
     raise EscraError(cell, param, message)
 
 
-def _lines(path):
-    if not os.path.isfile(path):
-        _fail("models", f"the model file {path} is missing")
-    try:
-        with open(path, encoding="utf-8") as fh:
-            return fh.read().splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        _fail("models", f"the model file {path} is not readable: {exc}")
-
-
 def _number(text, where):
     value = spice_number(text)
     if value is None:
@@ -64,7 +54,7 @@ def area_capacitance(models, section):
     path = os.path.join(models, CORNER_LIB)
     inside = found = False
     value = None
-    for num, line in enumerate(_lines(path), 1):
+    for num, line in enumerate(model_lines(path), 1):
         words = line.split()
         if not words:
             continue
@@ -98,7 +88,7 @@ def area_capacitance(models, section):
 def sidewall_capacitance(models):
     """CJSW (F per um of plate edge) of the cmim_core model card; its CJ must be cap_carea."""
     path = os.path.join(models, MOD_LIB)
-    lines = _lines(path)
+    lines = model_lines(path)
     card = None
     for num, line in enumerate(lines, 1):
         words = line.split()
@@ -135,7 +125,7 @@ def sidewall_capacitance(models):
 def unit_mismatch(models):
     """Relative sigma of cap_carea_mm in the cap_cmim subckt: a plate of A um^2 draws this over sqrt(A)."""
     path = os.path.join(models, MISMATCH_LIB)
-    lines = _lines(path)
+    lines = model_lines(path)
     body, start = None, None
     for num, line in enumerate(lines, 1):
         words = line.split()

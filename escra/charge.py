@@ -83,7 +83,8 @@ def evaluate(text, names, where):
     return number
 
 
-def _lines(path):
+def model_lines(path):
+    """The lines of one model file; stops when it is missing or unreadable."""
     if not os.path.isfile(path):
         _fail("models", f"the model file {path} is missing")
     try:
@@ -106,7 +107,7 @@ def corner_params(models, device, corner):
     section = "mos_" + corner.split("_")[0]
     prefix = DEVICES[device] + "_"
     params, inside, found = {}, False, False
-    for num, line in enumerate(_lines(path), 1):
+    for num, line in enumerate(model_lines(path), 1):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".lib" and words[1].lower() == section:
             if found:
@@ -137,7 +138,7 @@ def corner_params(models, device, corner):
 def subckt_defaults(models, device):
     """{name: (text, file:line)} of the parameters on the device's .subckt line in sg13g2_moshv_mod.lib."""
     path = os.path.join(models, MOD_LIB)
-    lines = _lines(path)
+    lines = model_lines(path)
     model = DEVICES[device] + "_psp"
     for num, line in enumerate(lines, 1):
         words = line.split()
@@ -167,7 +168,7 @@ def subckt_defaults(models, device):
 def model_card(models, device):
     """{name: (text, file:line)} of the .model card that the device's subckt uses, in sg13g2_moshv_parm.lib."""
     path = os.path.join(models, PARM_LIB)
-    lines = _lines(path)
+    lines = model_lines(path)
     model = DEVICES[device] + "_psp"
     start = None
     for num, line in enumerate(lines, 1):
