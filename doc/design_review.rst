@@ -146,15 +146,17 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Search on the operating point (``alter`` on the code sources, no
        reset). The MSB fault fails the DAC step row only. The budget is
        15 min on 8 cores.
-     - ``.ci/run`` prints its time. On a clean clone of 441d69b (the pair,
-       the two mirrors, the trim DAC and their benches, the LSB table) with an
-       empty HOME it took 247 s on 8 cores and 477 s under
-       ``taskset -c 0,1``. The 8-core run's
-       ``build/signoff/escra/report.json`` gives drc 6.4 s, spec 45.2 s and
-       faults 10.4 s (three faults); the 2-core run's gives spec 178.7 s and
-       faults 14.1 s. Earlier figures: 152 s on 8 cores and 264 s on 2 for
-       87742b7 (the pair and the mirrors), 87 s and 134 s for the pair alone
-       (e738bd3).
+     - ``.ci/run`` prints its time. With the fifteen cells of the OTA, the
+       trim DAC and the channel's capacitors, switches and lone devices, their
+       benches and hand comparisons, a clean clone with an empty HOME took
+       310 s on 8 cores (4c453c0) and 530 s under ``taskset -c 0,1``
+       (1d0d328, which differs only in a reader of the model files). The
+       8-core run's ``build/signoff/escra/report.json`` gives drc 5.7 s, spec
+       44.7 s and faults 33.5 s (three faults, two of them running ``make
+       check`` on all fifteen cells); the 2-core run's gives spec 172.8 s and
+       faults 33.6 s. Earlier figures: 247 s and 477 s for 441d69b (the OTA's
+       cells and the trim DAC), 152 s and 264 s for 87742b7 (the pair and the
+       mirrors), 87 s and 134 s for the pair alone (e738bd3).
      - open in part: timed for the OTA's first cells only, the trim searches
        that carry the budget are not built
    * - B4

@@ -42,7 +42,8 @@ two of them joined by bars, with a full dummy ring and a ptap ring) and on
 the same array with two dummy rows a side and no ring, and both were clean.
 
 Each capacitor has an array of its own. A trial array that shared C_int and
-C_hold (pattern `ABA`) extracted 6.9 fF between the `int` and `hold` strips.
+C_hold (pattern `ABA`, signoff's pex run once outside CI) extracted 6.9 fF
+between the `int` and `hold` strips.
 After hold opens, reset lifts `int` back to `vrst` (rule 1 of
 `doc/bdi_channel.md`), and 6.9 fF against 0.5 pF would carry 1.4 % of that
 step onto the held level. The full ring still fits the 50 um width, since two
@@ -110,7 +111,7 @@ the body effect (0.70 to 0.93 % end-point nonlinearity over the range).
 ## Results
 
 The rows stand in `signoff/escra.toml`, each with the reason for its limit.
-The figures below are from `signoff run` in the `.ci/run` of d878f62 on a
+The figures below are from `signoff run` in the `.ci/run` of 4c453c0 on a
 clean clone, on the extracted netlists, and the worst corner is named.
 
 | row | limit | worst | corner |
@@ -149,7 +150,8 @@ the held level of a dark pixel, so the channel's hold bench must measure it.
 
 ## Hand figures
 
-`make test` compares each kind of figure once with a hand figure.
+`make test` compares each kind of figure once with a hand figure. The
+measured figures are from the same `.ci/run` of 4c453c0.
 
 | figure | measured (tt) | hand | ratio | step of `tests/run_all.sh` |
 |---|---|---|---|---|
@@ -186,7 +188,8 @@ tested both ways.
 
 The caps, switch, follower and minj benches were run once at the crossings,
 outside CI, with `signoff sim signoff/crossings.toml BENCH --corner C
---samples 0` on the extracted netlists of d878f62.
+--samples 0` on the extracted netlists of d878f62 (the minj bench's of
+bc45017).
 
 | row | ss, -40 °C, 3.0 V | ff, 125 °C, 3.0 V | ss, 125 °C, 3.0 V, res and cap bcs | ff, -40 °C, 3.6 V, res and cap wcs |
 |---|---|---|---|---|
