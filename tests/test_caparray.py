@@ -207,3 +207,26 @@ def test_bad_description_stops(builds, cell, param):
     assert f"cell {cell}: {param}:" in lines[0]
     assert not run.gds.exists()
     assert not (run.views / f"{cell}.sch").exists()
+
+
+def test_plates_joined_into_one_shape_cannot_be_read(builds, tmp_path):
+    """Two plates of the bottom dummy row joined by a strip of MIM along their
+    top edge make one U-shaped plate whose centre lies outside it: the checks
+    cannot read it, and they fail rather than guess."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(builds["good_cap_rows"].gds))
+    top = layout.cell("good_cap_rows")
+    top.flatten(-1, True)
+    mim = layout.layer(36, 0)
+    plates = sorted(db.Region(top.shapes(mim)).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    first, second = plates[0].bbox(), plates[1].bbox()
+    top.shapes(mim).insert(db.Box(first.left, first.top - 500, second.right, first.top))
+    gds = tmp_path / "good_cap_rows.gds"
+    layout.write(str(gds))
+    proc, res = check("good_cap_rows", gds, own_desc("good_cap_rows"))
+    assert proc.returncode == 1
+    for name in ("centroid", "dummies"):
+        assert res[name][0] == "FAIL", res[name]
+        assert "cannot run" in res[name][1] and "does not hold its own centre" in res[name][1]

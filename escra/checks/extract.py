@@ -247,9 +247,9 @@ class Extracted:
         caps = []
         for poly in self.regions["MIM"].each():
             probe = poly.bbox().center()
-            inside = [p for p in poly.each_point_hull()]
             if not poly.inside(probe):
-                probe = inside[0]
+                raise CheckError(f"the MIM plate at {poly.bbox()} does not hold its own centre; "
+                                 f"the plates are read as rectangles")
             top = self.l2n.probe_net(lay["MIM"], probe)
             bottom = self.l2n.probe_net(lay["Metal5"], probe)
             caps.append(Cap(self.names(top), self.names(bottom), poly))

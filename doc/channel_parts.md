@@ -178,11 +178,11 @@ The benches' own arithmetic is tested apart from the devices.
 `tests/test_bench_figures.py` runs each of the four decks with the cells
 replaced by ideal stand-ins (`tests/cases/standins/`), such as switches with
 known on and off resistance and known gate capacitance, or a follower with a
-known quadratic transfer. It holds every printed figure against its value
-worked out by hand, tightly enough that a factor of 2, a wrong sign or a
-swapped level fails. A second switch stand-in moves the largest charge and
-droop to the other end of the hold range, so each pick of a worst value is
-tested both ways.
+known quadratic transfer. It holds every printed figure against its
+closed-form value, written beside each assertion, tightly enough that a
+factor of 2, a wrong sign or a swapped level fails. A second switch stand-in
+moves the largest charge and droop to the other end of the hold range, so
+each pick of a worst value is tested both ways.
 
 ## Crossings
 
