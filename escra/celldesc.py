@@ -100,6 +100,17 @@ def centroid(rows, letter):
     return Fraction(sum(cols), len(cols)), Fraction(sum(ys), len(ys))
 
 
+def require_centred(rows, letters, cell, noun):
+    """Stop unless every letter's centroid is A's, naming the first that is not."""
+    ref = centroid(rows, "A")
+    for letter in letters:
+        here = centroid(rows, letter)
+        if here != ref:
+            raise EscraError(cell, "pattern", f"{noun} {letter} of pattern {'/'.join(rows)!r} is centred at "
+                             f"column {float(here[0]):g}, row {float(here[1]):g}; A at "
+                             f"column {float(ref[0]):g}, row {float(ref[1]):g}")
+
+
 def size(value, cell, param, minimum):
     um = parse_um(value, cell, param)
     if um <= 0:
@@ -223,13 +234,7 @@ def _mirror(d, nets, rows, cell, wmin, lmin):
     mids = [s["mid"] for s in sides.values()]
     if len(set(mids)) != len(mids) or common["rail"] in mids:
         raise EscraError(cell, "nets", f"every side needs a mid net of its own, apart from the rail: {mids}")
-    ref = centroid(rows, "A")
-    for letter in used:
-        here = centroid(rows, letter)
-        if here != ref:
-            raise EscraError(cell, "pattern", f"side {letter} of pattern {'/'.join(rows)!r} is centred at "
-                             f"column {float(here[0]):g}, row {float(here[1]):g}; A at "
-                             f"column {float(ref[0]):g}, row {float(ref[1]):g}")
+    require_centred(rows, used, cell, "side")
     device_rows = []
     for r in rows:
         device_rows.append({"kind": "unit", "letters": r})
@@ -263,13 +268,7 @@ def _dac(d, nets, rows, cell, wmin, lmin):
                              f"a {bits}-bit DAC needs {2 ** k}")
     if "A" not in pattern:
         raise EscraError(cell, "pattern", f"pattern {pattern!r} has no A: the reference is missing")
-    ref = centroid(rows, "A")
-    for k in range(bits):
-        here = centroid(rows, str(k))
-        if here != ref:
-            raise EscraError(cell, "pattern", f"bit {k} of pattern {pattern!r} is centred at column "
-                             f"{float(here[0]):g}, row {float(here[1]):g}; A at column "
-                             f"{float(ref[0]):g}, row {float(ref[1]):g}")
+    require_centred(rows, [str(k) for k in range(bits)], cell, "bit")
 
     sw = d.get("switch")
     if not isinstance(sw, dict):
@@ -360,12 +359,7 @@ def _caparray(d, cell, w, l):
         raise EscraError(cell, "dummy_ring", f"dummy_ring = {dummy_ring!r} (known: {', '.join(CAP_DUMMY_RINGS)})")
 
     # the centroid of every capacitor on A's
-    ref = centroid(rows, "A")
-    for letter in letters:
-        here = centroid(rows, letter)
-        if here != ref:
-            raise EscraError(cell, "pattern", f"capacitor {letter} of pattern {pattern!r} is centred at "
-                             f"column {float(here[0]):g}; A at column {float(ref[0]):g}")
+    require_centred(rows, letters, cell, "capacitor")
     from .primitives.caparray import runs
     split = [x for x in letters if len(runs(rows[0], x)) > 1]
     if len(split) > 2:

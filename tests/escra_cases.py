@@ -36,3 +36,14 @@ def check(cell, gds, desc):
         status, name, rest = ln.split(" ", 2)
         results[name] = (status, rest.split(": ", 1)[1])
     return proc, results
+
+
+def assert_refused(run, cell, param):
+    """One line naming the cell and the parameter, exit code 2, and no GDS or views left."""
+    lines = run.proc.stderr.strip().splitlines()
+    assert run.proc.returncode == 2, run.proc.stdout + run.proc.stderr
+    assert len(lines) == 1, run.proc.stderr
+    assert f"cell {cell}: {param}:" in lines[0]
+    assert not run.gds.exists()
+    assert not (run.views / f"{cell}.sch").exists()
+    assert not (run.views / f"{cell}.sym").exists()

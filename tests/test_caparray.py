@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from escra_cases import BUILD_CASES, CASES, build, check
+from escra_cases import BUILD_CASES, CASES, assert_refused, build, check
 
 GOOD = ["good_cap_shared", "good_cap_rows", "good_cap_single",
         "good_switch_half", "good_switch_half_source", "good_switch_lone"]
@@ -200,13 +200,7 @@ def test_half_dummy_on_the_wrong_side_fails(builds):
 
 @pytest.mark.parametrize("cell, param", REFUSED)
 def test_bad_description_stops(builds, cell, param):
-    run = builds[cell]
-    lines = run.proc.stderr.strip().splitlines()
-    assert run.proc.returncode == 2, run.proc.stdout + run.proc.stderr
-    assert len(lines) == 1, run.proc.stderr
-    assert f"cell {cell}: {param}:" in lines[0]
-    assert not run.gds.exists()
-    assert not (run.views / f"{cell}.sch").exists()
+    assert_refused(builds[cell], cell, param)
 
 
 def test_plates_joined_into_one_shape_cannot_be_read(builds, tmp_path):

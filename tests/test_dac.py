@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from escra_cases import BUILD_CASES, CASES, ROOT, build, check
+from escra_cases import BUILD_CASES, CASES, ROOT, assert_refused, build, check
 
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
@@ -83,16 +83,6 @@ def test_dac_at_the_limits_builds(builds):
 
 
 # ---------------------------------------------------------------- refused descriptions
-
-def assert_refused(run, cell, param):
-    lines = run.proc.stderr.strip().splitlines()
-    assert run.proc.returncode == 2, run.proc.stdout + run.proc.stderr
-    assert len(lines) == 1, run.proc.stderr
-    assert f"cell {cell}: {param}:" in lines[0]
-    assert not run.gds.exists()
-    assert not (run.views / f"{cell}.sch").exists()
-    assert not (run.views / f"{cell}.sym").exists()
-
 
 @pytest.mark.parametrize("cell, param", REFUSED)
 def test_bad_dac_description_stops(builds, cell, param):
