@@ -14,13 +14,14 @@ XSCHEM := xschem -n -s -q -x --pipe --rcfile xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+DRAWN := $(sort $(basename $(notdir $(wildcard schematics/*.sch))))
 BENCHES := $(sort $(patsubst benches/tb_%.sch,%,$(wildcard benches/tb_*.sch)))
 ESCRA_SRC := $(wildcard escra/*.py escra/primitives/*.py escra/views/*.py)
 $(if $(filter escra,$(CELLS)),$(error cells/escra.toml: escra is the library GDS, build/gds/escra.gds, and no cell))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 VIEWS := $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
-SPICE := $(CELLS:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice) $(DRAWN:%=build/spice/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 LIBRARY := build/gds/escra.gds
@@ -71,8 +72,15 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschemrc | xschem-home
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "xschem missed a symbol in $*"; rm -f $@; exit 1; }
 
+# drawn schematics of blocks made of cells
+$(DRAWN:%=build/spice/%.spice): build/spice/%.spice: schematics/%.sch schematics/%.sym $(wildcard xschem/*.sym) xschemrc | xschem-home
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "xschem missed a symbol in $*"; rm -f $@; exit 1; }
+
 # testbench decks stay top level
-build/benches/%.spice: benches/tb_%.sch $(wildcard xschem/*.sym) xschemrc | xschem-home
+build/benches/%.spice: benches/tb_%.sch $(wildcard xschem/*.sym schematics/*.sym) xschemrc | xschem-home
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.control' $@ || { echo "xschem wrote no .control for $*"; rm -f $@; exit 1; }

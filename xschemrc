@@ -22,3 +22,4 @@ source $escra_kit_rc
 set escra_root [file dirname [file normalize [info script]]]
 append XSCHEM_LIBRARY_PATH :$escra_root/xschem
 append XSCHEM_LIBRARY_PATH :$escra_root/benches
+append XSCHEM_LIBRARY_PATH :$escra_root/schematics

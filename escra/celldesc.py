@@ -311,8 +311,11 @@ def _switch(d, nets, cell, w, wmin):
     n = {k: net_name(nets.get(k), cell, f"nets.{k}") for k in SWITCH_NETS}
     if n["drain"] == n["source"]:
         raise EscraError(cell, "nets", f"drain and source are both {n['drain']!r}")
-    if n["gate"] in (n["drain"], n["source"]):
-        raise EscraError(cell, "nets.gate", f"gate {n['gate']!r} is also the drain or the source")
+    if n["gate"] == n["source"]:
+        raise EscraError(cell, "nets.gate", f"gate {n['gate']!r} is also the source")
+    # a lone device may be a diode, a switch with a half dummy may not
+    if n["gate"] == n["drain"] and d.get("half_dummy") is not None:
+        raise EscraError(cell, "nets.gate", f"gate {n['gate']!r} is also the drain of a switch")
     device_rows = [{"kind": "switch", "letters": "A"}]
     roles = {"switch": {"A": {"g": n["gate"], "sd": frozenset((n["drain"], n["source"]))}}}
     out = {"nets": n, "device_rows": device_rows, "roles": roles, "matched_kinds": (), "half": None}

@@ -45,7 +45,9 @@ def build(layout, top, kit, desc):
     drawn, devices = devrows.draw(layout, top, kit, rows, pmos, nets["bulk"], desc["ring"], desc["ring_nets"])
 
     # ports: bias inputs, each side's output and mid node, then rails
-    ports = [(nets["gate"], "in"), (nets["cascode_gate"], "in")]
+    # a gate that is a side's mid node is that side's diode, so the cell drives it
+    mids = [sides[x]["mid"] for x in letters]
+    ports = [(net, "out" if net in mids else "in") for net in (nets["gate"], nets["cascode_gate"])]
     for x in letters:
         for key in ("out", "mid"):
             if sides[x][key] not in [p for p, _ in ports]:

@@ -45,7 +45,9 @@ def build(layout, top, kit, desc):
     ports = [(nets["gate"], "in")]
     if half:
         ports.append((half["gate"], "in"))
-    ports += [(nets["drain"], "inout"), (nets["source"], "inout")]
+    for net in (nets["drain"], nets["source"]):
+        if net not in [p for p, _ in ports]:
+            ports.append((net, "inout"))
     for net in devrows.unique([nets["bulk"], dummy] + [r.net for r in drawn]):
         if net not in [p for p, _ in ports]:
             ports.append((net, "inout"))
