@@ -34,8 +34,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        (``doc/trim_dac.md``). Rows ``trim_range_pos`` and
        ``trim_range_neg`` (reach bench: the pair with the DAC on its drains)
        need at least +5.7 mV at code 0 and -5.7 mV at code 31 at every
-       corner (5.96 and -5.96 mV worst, ff_cold, ``.ci/run`` of d878f62). ``python -m escra.trim
-       table`` in ``make test`` holds the reach bench's offsets at codes 7
+       corner (5.96 and -5.96 mV worst, ff_cold, ``.ci/run`` of d878f62).
+       ``python -m escra.figures.trim table`` in ``make test`` holds the reach bench's offsets at codes 7
        and 24 against the LSB over gm, so both signs, at every corner. Row
        ``trim_halved_past_range`` holds both halved pairs (A's units or B's
        at half width) past the range on their own side (3.75 times, worst).
@@ -54,7 +54,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        err(c) and err(c+1). The budget that the nearest code needs is built:
        half an LSB, plus the largest step's excess (DNL and 3 sigma of the
        MSB step), plus 0.05 mV of drift, at most 0.8 mV. The LSB table
-       (``doc/trim_dac.md``, ``python -m escra.trim table`` in ``make test``)
+       (``doc/trim_dac.md``, ``python -m escra.figures.trim table`` in
+       ``make test``)
        meets it at every corner (0.586 mV worst, ss_hot, ``.ci/run`` of
        d878f62), and rows
        ``dac_full_scale``, ``dac_dnl_max``, ``dac_step_sigma`` and

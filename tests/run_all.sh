@@ -35,18 +35,18 @@ step check make --no-print-directory check
 step signoff signoff run signoff/escra.toml
 
 # hold the measured sigmas against the hand figures
-step pelgrom30 "$PY" -m escra.sizing compare-values $VALUES cells/ota_inpair.toml --tol 0.25
-step nsink_ratio30 "$PY" -m escra.sizing compare-values $VALUES $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.25
-step nsink_match30 "$PY" -m escra.sizing compare-values $VALUES $NSINK --row nsink_match_sigma --between B/C --tol 0.25
-step pload_ratio30 "$PY" -m escra.sizing compare-values $VALUES $PLOAD --row pload_ratio_b_sigma --between B/A --tol 0.25
+step pelgrom30 "$PY" -m escra.figures.sizing compare-values $VALUES cells/ota_inpair.toml --tol 0.25
+step nsink_ratio30 "$PY" -m escra.figures.sizing compare-values $VALUES $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.25
+step nsink_match30 "$PY" -m escra.figures.sizing compare-values $VALUES $NSINK --row nsink_match_sigma --between B/C --tol 0.25
+step pload_ratio30 "$PY" -m escra.figures.sizing compare-values $VALUES $PLOAD --row pload_ratio_b_sigma --between B/A --tol 0.25
 step sim300 signoff sim signoff/escra.toml pair --corner tt --samples 300
-step pelgrom300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.pair/spec/values.csv cells/ota_inpair.toml --tol 0.12
+step pelgrom300 "$PY" -m escra.figures.sizing compare-values build/signoff/escra.sim.pair/spec/values.csv cells/ota_inpair.toml --tol 0.12
 step nsink_sim300 signoff sim signoff/escra.toml nsink --corner tt --samples 300
-step nsink_ratio300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.12
-step nsink_match300 "$PY" -m escra.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_match_sigma --between B/C --tol 0.12
+step nsink_ratio300 "$PY" -m escra.figures.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_ratio_b_sigma --between B/A --tol 0.12
+step nsink_match300 "$PY" -m escra.figures.sizing compare-values build/signoff/escra.sim.nsink/spec/values.csv $NSINK --row nsink_match_sigma --between B/C --tol 0.12
 
-step dac_step30 "$PY" -m escra.sizing compare-values $VALUES $DAC 25.19 --corner tt --row dac_step_sigma --tol 0.25
-step dac_step30_hot "$PY" -m escra.sizing compare-values $VALUES $DAC 17.75 --corner ss_hot --row dac_step_sigma_hot --tol 0.25
+step dac_step30 "$PY" -m escra.figures.sizing compare-values $VALUES $DAC 25.19 --corner tt --row dac_step_sigma --tol 0.25
+step dac_step30_hot "$PY" -m escra.figures.sizing compare-values $VALUES $DAC 17.75 --corner ss_hot --row dac_step_sigma_hot --tol 0.25
 
 # The capacitors against the drawn plates: the value at tt within 5 % (the
 # extraction adds up to 2 % of wiring), the sigma/mean within 0.25 of the
@@ -54,18 +54,18 @@ step dac_step30_hot "$PY" -m escra.sizing compare-values $VALUES $DAC 17.75 --co
 CAPLOG=build/capvalue/spec/caps/tt/run.log
 step caps_sim signoff sim signoff/escra.toml caps --corner tt --samples 0 --out build/capvalue
 for cell in c_int c_hold c_comp; do
-  step ${cell}_value "$PY" -m escra.capacitance compare-value $CAPLOG cells/$cell.toml --figure ${cell}_pf --tol 0.05
-  step ${cell}_sigma30 "$PY" -m escra.capacitance compare-sigma $VALUES cells/$cell.toml --row ${cell}_sigma --corner tt --tol 0.25
+  step ${cell}_value "$PY" -m escra.figures.capacitance compare-value $CAPLOG cells/$cell.toml --figure ${cell}_pf --tol 0.05
+  step ${cell}_sigma30 "$PY" -m escra.figures.capacitance compare-sigma $VALUES cells/$cell.toml --row ${cell}_sigma --corner tt --tol 0.25
 done
 
 # The reset switch's charge with its dummy held off against W L Cox (V_GS - V_T) / 2
 # and the overlap term, within 35 %, so a factor of 2 or the wrong sign fails.
 step switch_sim signoff sim signoff/escra.toml switch --corner tt --samples 0 --out build/charge
-step rst_charge "$PY" -m escra.charge compare build/charge/spec/switch/tt/run.log cells/sw_rst.toml \
+step rst_charge "$PY" -m escra.figures.charge compare build/charge/spec/switch/tt/run.log cells/sw_rst.toml \
   --figure rst_q_nodummy_fc --node 2.8 --gate-on 0 --gate-off 3.3 --tol 0.35
 
 # the LSB table and its budgets, and the DAC and reach benches against hand figures
-step trim_table "$PY" -m escra.trim table
-step paper "$PY" -m escra.sizing paper
+step trim_table "$PY" -m escra.figures.trim table
+step paper "$PY" -m escra.figures.sizing paper
 
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -10,8 +10,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from escra import capacitance  # noqa: E402
 from escra.errors import EscraError  # noqa: E402
+from escra.figures import capacitance  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 KIT_MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
@@ -99,7 +99,7 @@ def models_copy(tmp_path, name=None, old=None, new=None):
 @pytest.fixture(scope="module")
 def typ(gds):
     """The hand figures at typ, from the command line as a user runs it."""
-    proc = subprocess.run([sys.executable, "-m", "escra.capacitance", "hand", DESC, "--gds", gds],
+    proc = subprocess.run([sys.executable, "-m", "escra.figures.capacitance", "hand", DESC, "--gds", gds],
                           cwd=ROOT, capture_output=True, text=True)
     print(proc.stdout)
     assert proc.returncode == 0, proc.stdout + proc.stderr

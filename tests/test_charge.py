@@ -10,8 +10,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from escra import charge  # noqa: E402
 from escra.errors import EscraError  # noqa: E402
+from escra.figures import charge  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 KIT_MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
@@ -27,7 +27,7 @@ PMOS_VT = "0.8652"
 
 
 def cli(*args):
-    return subprocess.run([sys.executable, "-m", "escra.charge", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "escra.figures.charge", *args], cwd=ROOT,
                           capture_output=True, text=True)
 
 

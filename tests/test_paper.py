@@ -9,8 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from escra import paper, sizing  # noqa: E402
 from escra.errors import EscraError  # noqa: E402
+from escra.figures import paper, sizing  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "escra.limits.toml")
 
@@ -31,7 +31,7 @@ def by_temp(temp_c):
 
 
 def cli(*args):
-    return subprocess.run([sys.executable, "-m", "escra.sizing", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "escra.figures.sizing", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

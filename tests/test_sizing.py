@@ -10,8 +10,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from escra import sizing  # noqa: E402
 from escra.errors import EscraError  # noqa: E402
+from escra.figures import sizing  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -172,7 +172,7 @@ def row(value, where="tt, sigma of 30 samples", name="pair_offset_sigma", netlis
 
 
 def cli(*args):
-    return subprocess.run([sys.executable, "-m", "escra.sizing", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "escra.figures.sizing", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -8,8 +8,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from escra import trim  # noqa: E402
 from escra.errors import EscraError  # noqa: E402
+from escra.figures import trim  # noqa: E402
 
 PAIR = {"gm_us": 7.2, "gm_over_id": 24.0}
 DAC = {"lsb_na": 3.6, "dnl_max": 0.004}

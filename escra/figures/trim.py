@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-from .errors import EscraError
+from ..errors import EscraError
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 CONFIG = "signoff/escra.toml"
@@ -242,8 +242,8 @@ def dac_checks(corner, dac, unit_na, tol):
 
 def unit_current_na(toml_path):
     """The unit current of a DAC's description, in nA, as the build reads it."""
-    from . import celldesc
-    from .kit import Kit
+    from .. import celldesc
+    from ..kit import Kit
     cell = os.path.splitext(os.path.basename(toml_path))[0]
     desc = celldesc.load(toml_path, Kit(None, cell), cell)
     if desc["primitive"] != "dac":
@@ -252,7 +252,7 @@ def unit_current_na(toml_path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m escra.trim")
+    ap = argparse.ArgumentParser(prog="python -m escra.figures.trim")
     sub = ap.add_subparsers(dest="command", required=True)
     t = sub.add_parser("table", help="the LSB table: every corner's LSB, residual, range and halved offset, "
                                       "with the reach checks at every corner")

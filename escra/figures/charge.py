@@ -11,7 +11,7 @@ import subprocess
 import sys
 import tempfile
 
-from .errors import EscraError
+from ..errors import EscraError
 from .trim import log_figure
 
 KIT_NAME = "ihp-sg13g2"
@@ -369,7 +369,7 @@ def compare(measured, hand, tol=TOL):
 
 def switch_cell(toml_path, kit):
     """Name, device, W, L (um) and nets of a switch description."""
-    from . import celldesc
+    from .. import celldesc
     cell = os.path.splitext(os.path.basename(toml_path))[0]
     d = celldesc.read_toml(toml_path, cell)
     name = d.get("name", cell)
@@ -404,7 +404,7 @@ def measured_charge(path, figure):
 
 def _hand(args):
     """Print the hand figure's progress and figures; returns (cell, total in fC)."""
-    from .kit import Kit
+    from ..kit import Kit
     kit = Kit(args.kit)
     desc = switch_cell(args.cell_toml, kit)
     try:
@@ -466,7 +466,7 @@ def _figures(args, kit, desc):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m escra.charge")
+    ap = argparse.ArgumentParser(prog="python -m escra.figures.charge")
     sub = ap.add_subparsers(dest="command", required=True)
     h = sub.add_parser("hand", help="the charge a switch leaves on its node as it opens")
     v = sub.add_parser("compare", help="a charge that a bench printed in its run log against the hand figure")

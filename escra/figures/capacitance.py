@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 from .charge import evaluate, model_lines, spice_number
-from .errors import EscraError
+from ..errors import EscraError
 from .trim import compare, log_figure
 
 KIT_NAME = "ihp-sg13g2"
@@ -200,7 +200,7 @@ def kit_numbers(models, section):
 
 def plates(gds, desc, kit):
     """{letter: [(area um^2, perimeter um)]} of every capacitor's plates in the GDS."""
-    from .checks.extract import CheckError, Extracted
+    from ..checks.extract import CheckError, Extracted
     cell = desc["name"]
     try:
         ext = Extracted(gds, cell, kit)
@@ -254,7 +254,7 @@ def hand_figures(plate_list, numbers):
 
 
 def _desc(toml_path, kit):
-    from . import celldesc
+    from .. import celldesc
     cell = os.path.splitext(os.path.basename(toml_path))[0]
     desc = celldesc.load(toml_path, kit, cell)
     if desc["primitive"] != "caparray":
@@ -264,7 +264,7 @@ def _desc(toml_path, kit):
 
 def _hand(args, section):
     """Print the progress and every figure of the cell at a section; returns (desc, {letter: figures})."""
-    from .kit import Kit
+    from ..kit import Kit
     cell = os.path.splitext(os.path.basename(args.cell_toml))[0]
     kit = Kit(args.kit, cell)
     desc = _desc(args.cell_toml, kit)
@@ -363,7 +363,7 @@ def _letter(desc, letter):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m escra.capacitance")
+    ap = argparse.ArgumentParser(prog="python -m escra.figures.capacitance")
     sub = ap.add_subparsers(dest="command", required=True)
     h = sub.add_parser("hand", help="plate area, perimeter, capacitance and mismatch of every capacitor")
     v = sub.add_parser("compare-value", help="a capacitance that a bench printed against the hand figure at typ")

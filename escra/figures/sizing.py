@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from .errors import EscraError
+from ..errors import EscraError
 
 KIT_NAME = "ihp-sg13g2"
 MISMATCH_LIB = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
@@ -280,8 +280,8 @@ GM_OVER_ID_TT = 23.7
 
 def _cell(toml_path, kit_path):
     """A cell's description, read and checked by escra.celldesc as the build reads it."""
-    from . import celldesc
-    from .kit import Kit
+    from .. import celldesc
+    from ..kit import Kit
     cell = os.path.splitext(os.path.basename(toml_path))[0]
     return celldesc.load(toml_path, Kit(kit_path, cell), cell)
 
@@ -367,7 +367,7 @@ def _paper(limits):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m escra.sizing")
+    ap = argparse.ArgumentParser(prog="python -m escra.figures.sizing")
     sub = ap.add_subparsers(dest="command", required=True)
     h = sub.add_parser("hand", help="the Pelgrom hand figure of a pair or of a mirror's ratio")
     h.add_argument("cell_toml")

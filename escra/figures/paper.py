@@ -3,7 +3,7 @@
 import math
 import tomllib
 
-from .errors import EscraError
+from ..errors import EscraError
 
 PAPER = ('Krymsky, Fomin, Cherepov, "Design features and some implementations of silicon '
          'multiplexers for IR photodiode arrays", Avtometriya')
@@ -396,7 +396,7 @@ def paper_lines():
 
 
 def report(path):
-    """Every line of `python -m escra.sizing paper`, worked out before any is printed."""
+    """Every line of `python -m escra.figures.sizing paper`, worked out before any is printed."""
     notes = [
         "DI is plain direct injection (Fig. 1a), the buffered scheme is Fig. 1c with input conductance (1 + A)*g. "
         "g = qI/kT is the paper's weak-inversion limit (slope factor 1). A real slope factor n > 1 divides g "

@@ -1,0 +1,1 @@
+"""Hand figures held against the kit and the sign-off runs"""

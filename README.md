@@ -53,15 +53,15 @@ dummies, rings, reading the built GDS), `make update-views` (copies freshly
 written schematics, symbols and LEFs into `xschem/` and `lef/`, which are
 committed and held equal to a fresh build by signoff's `rebuilt` check).
 
-`python -m escra.sizing paper` prints the readout paper's injection and kTC
-conditions at the specification's point (`doc/sizing_conditions.md`).
-`python -m escra.trim table` prints the trim DAC's LSB table from fresh
-nominal runs and the last `signoff run`, and checks its budgets
-(`doc/trim_dac.md`). `python -m escra.capacitance` holds a capacitor
+`python -m escra.figures.sizing paper` prints the readout paper's injection
+and kTC conditions at the specification's point (`doc/sizing_conditions.md`).
+`python -m escra.figures.trim table` prints the trim DAC's LSB table from
+fresh nominal runs and the last `signoff run`, and checks its budgets
+(`doc/trim_dac.md`). `python -m escra.figures.capacitance` holds a capacitor
 array's measured value and mismatch against its drawn plates and the kit's
-model, and `python -m escra.charge` a switch's injected charge against the
-channel charge and overlap of its device (`doc/channel_parts.md`). `make test`
-runs all four.
+model, and `python -m escra.figures.charge` a switch's injected charge
+against the channel charge and overlap of its device
+(`doc/channel_parts.md`). `make test` runs all four.
 
 `python -m escra build CELL` builds one cell. Bad input stops with one line
 naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
@@ -76,6 +76,8 @@ array's and the switch's in `doc/channel_parts.md`.
 ## Layout of the repository
 
     escra/        the library (runs inside klayout -zz and under $PYTHON_EXE)
+      checks/     the project's own geometry checks (make check)
+      figures/    hand figures held against the kit's models and signoff's runs
     cells/        one TOML per cell
     xschem/       generated schematics and symbols (committed; first line says so)
     lef/          generated LEF abstracts (committed; first line says so)

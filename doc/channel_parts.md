@@ -163,10 +163,11 @@ measured figures are from the same `.ci/run` of 4c453c0.
 | `c_comp_sigma` | 0.000427 | 0.000390 | 1.096 | `c_comp_sigma30` |
 | `rst_q_nodummy_fc` | +2.352 fC | +2.641 fC | 0.891 | `rst_charge`, tolerance 0.35 |
 
-The capacitance is read from the built GDS by `python -m escra.capacitance`,
-with the kit's specific capacitance and mismatch read from its model files.
-The extraction adds 16 fF of wiring to ground on `c_int`, which is the 1.7 %
-between the two. The charge comes from `python -m escra.charge`. For the
+The capacitance is read from the built GDS by
+`python -m escra.figures.capacitance`, with the kit's specific capacitance
+and mismatch read from its model files. The extraction adds 16 fF of wiring
+to ground on `c_int`, which is the 1.7 % between the two. The charge comes
+from `python -m escra.figures.charge`. For the
 reset switch (1u/0.5u, `int` at 2.8 V, gate from 0 to 3.3 V), half of the
 channel charge W·L·Cox·(V_SG − |V_T|) is 2.405 fC, with Cox 4.972 fF/um² from
 the model's TOXO and |V_T| 0.865 V from the op. The overlap term adds 0.236

@@ -108,7 +108,7 @@ sample's own (`test_bench_forced_offset_adds_to_mismatch`).
 
 ## Pelgrom hand figure
 
-`escra.sizing.pair_offset_sigma_mv` reads the kit's
+`escra.figures.sizing.pair_offset_sigma_mv` reads the kit's
 `sg13g2_moshv_mismatch.lib` (`sg13g2_hv_pmos_delvto_mm` = 4.5 mV·um,
 `_factuo_mm` = 0.004 um, `_dw_mm` = `_dl_mm` = 3 nm). The kit applies these to
 each device instance (`sg13g2_moshv_mod_mismatch.lib`): delvto =
@@ -133,7 +133,7 @@ The docstring states the assumptions. They are: independent draws per unit;
 m = 1 units; first order; ΔL acting on the current factor only; the dummies
 adding nothing; only random mismatch (gradients are taken as cancelled by the
 common centroid). With gm/Id = 17.3 (ss_hot) the figure is 1.133 mV.
-`python -m escra.sizing hand cells/ota_inpair.toml` prints it.
+`python -m escra.figures.sizing hand cells/ota_inpair.toml` prints it.
 
 ## Measured sigma
 
@@ -156,9 +156,10 @@ corner's 30-sample sigma, 0.931 mV, meets it. The corners give nearly the same
 sigma because each corner draws the same seeds and the threshold term, which
 does not depend on the corner, carries nearly all of it.
 
-`python -m escra.sizing compare-values VALUES_CSV cells/ota_inpair.toml --tol T`
-holds each corner's sigma against the hand figure (tests/run_all.sh runs it on
-both files). The 30-sample comparison passes when |measured/hand - 1| <= 0.25:
+`python -m escra.figures.sizing compare-values VALUES_CSV cells/ota_inpair.toml
+--tol T` holds each corner's sigma against the hand figure (tests/run_all.sh
+runs it on both files). The 30-sample comparison passes
+when |measured/hand - 1| <= 0.25:
 that fails a factor of 2 either way. A sigma from 30 samples scatters by about
 1/sqrt(2*29) = 13 % (one sigma), so the 30-sample window holds a right hand
 figure's ratio with about 94 % odds but is weak against a factor of sqrt(2),

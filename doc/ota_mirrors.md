@@ -133,8 +133,8 @@ does not set the gain.
 
 ## Hand comparisons
 
-**Mismatch.** `escra.sizing.mirror_ratio_terms` takes the kit's mismatch
-parameters as for the pair. A unit's current sigma is
+**Mismatch.** `escra.figures.sizing.mirror_ratio_terms` takes the kit's
+mismatch parameters as for the pair. A unit's current sigma is
 sqrt((gm/Id · A_VT/sqrt(WL))² + sigma_beta²), and a ratio between sides of
 n_ref and n_out units has sqrt(1/n_ref + 1/n_out) times it. `make test` holds
 the tt sigmas against it with the units' gm/Id at tt. A mirror's sigma grows
@@ -155,10 +155,10 @@ The load has no 300-sample run in `make test`.
 **Output resistance.** `tests/test_mirror.py` runs `tests/cases/rout_nsink.sp`
 and `rout_pload.sp` in plain ngspice on the schematic netlists at tt. Each
 deck prints the ac reading and the output side's gm, gmb and gds of its
-cascodes and units, and the test computes
-R_out = r_c + r_u + (gm_c + gmb_c) r_c r_u (`escra.sizing.cascode_rout`). It
-must agree within 0.25. The figures below are what the test printed under
-`pytest -s tests/test_mirror.py` before commit 0b56ec4.
+cascodes and units, and the test computes R_out = r_c + r_u + (gm_c + gmb_c)
+r_c r_u (`escra.figures.sizing.cascode_rout`). It must agree within 0.25. The
+figures below are what the test printed under `pytest -s tests/test_mirror.py`
+before commit 0b56ec4.
 
 | side | ac reading | hand figure | ratio |
 |---|---|---|---|

@@ -13,7 +13,7 @@ conductance to (1 + A)·g.
 
 You work both conditions out with
 
-    python -m escra.sizing paper [--limits signoff/escra.limits.toml]
+    python -m escra.figures.sizing paper [--limits signoff/escra.limits.toml]
 
 The command reads every `[[corner]]` of the locked limits file, takes its
 `temp` and the bench conditions `iph`, `rd`, `cd`, `vbias` and `theta`, and
@@ -61,7 +61,7 @@ requirement on the buffered scheme.
 
 ## Results at the specification's point
 
-All figures below were printed by `python -m escra.sizing paper` from
+All figures below were printed by `python -m escra.figures.sizing paper` from
 `signoff/escra.limits.toml` (iph = 100 nA, rd = 400 kOhm, vbias = −25 mV,
 cd = 1 pF, theta = 10 us at every corner). The corners tt, sf and fs share the
 27 °C column.
@@ -94,7 +94,7 @@ more at every corner.
 
 The paper's figures are quoted from sections 1.2, 2.1 and 2.2 and its Table 1.
 The figures in the third column were printed by the same command,
-`python -m escra.sizing paper`, in its second table and its list of
+`python -m escra.figures.sizing paper`, in its second table and its list of
 differences.
 
 | Paper's figure | This command | Difference |
