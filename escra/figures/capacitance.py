@@ -7,12 +7,11 @@ import re
 import sys
 import tomllib
 
-from .charge import evaluate, model_lines, spice_number
 from ..errors import EscraError
+from ..kit import KIT_NAME
+from .models import MODELS, evaluate, find_model, model_lines, spice_number
 from .trim import compare, log_figure
 
-KIT_NAME = "ihp-sg13g2"
-MODELS = os.path.join("libs.tech", "ngspice", "models")
 CORNER_LIB = "cornerCAP.lib"
 MOD_LIB = "capacitors_mod.lib"
 MISMATCH_LIB = "capacitors_mod_mismatch.lib"
@@ -89,20 +88,13 @@ def sidewall_capacitance(models):
     """CJSW (F per um of plate edge) of the cmim_core model card; its CJ must be cap_carea."""
     path = os.path.join(models, MOD_LIB)
     lines = model_lines(path)
-    card = None
-    for num, line in enumerate(lines, 1):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".model" and words[1].lower() == MODEL:
-            if card is not None:
-                _fail("models", f"{path}:{num}: model {MODEL} is given twice")
-            card = [line.split(None, 2)[2] if len(words) > 2 else ""]
-            for more in lines[num:]:
-                if not more.strip().startswith("+"):
-                    break
-                card.append(more.strip()[1:])
-            start = num
-    if card is None:
-        _fail("models", f"{path} has no .model {MODEL}")
+    start = find_model(path, lines, MODEL)
+    first = lines[start - 1].split(None, 2)
+    card = [first[2] if len(first) > 2 else ""]
+    for more in lines[start:]:
+        if not more.strip().startswith("+"):
+            break
+        card.append(more.strip()[1:])
     text = " ".join(card)
     items = {}
     for name, value in _MODEL_ITEM.findall(text):

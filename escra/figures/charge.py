@@ -1,9 +1,7 @@
 """Switch charge injection hand figure"""
 
 import argparse
-import ast
 import math
-import operator
 import os
 import re
 import shutil
@@ -12,10 +10,10 @@ import sys
 import tempfile
 
 from ..errors import EscraError
+from ..kit import KIT_NAME
+from .models import MODELS, evaluate, find_model, model_lines, spice_number
 from .trim import log_figure
 
-KIT_NAME = "ihp-sg13g2"
-MODELS = os.path.join("libs.tech", "ngspice", "models")
 SPICEINIT = os.path.join("libs.tech", "ngspice", ".spiceinit")
 CORNER_LIB = "cornerMOShv.lib"
 MOD_LIB = "sg13g2_moshv_mod.lib"
@@ -35,63 +33,12 @@ BULK = {"sg13_hv_nmos": 0.0, "sg13_hv_pmos": 3.3}
 TOL_MAX = 0.5
 TOL = 0.35
 
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-_SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
 _CARD_ITEM = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|[^\s'=]+)")
 _PARAM = re.compile(r"\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*\Z", re.I)
-_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 def _fail(param, message, cell="-"):
     raise EscraError(cell, param, message)
-
-
-def spice_number(text):
-    """'0.35u' -> 3.5e-07, '1' -> 1.0; None when the text is not one number."""
-    m = _SPICE_NUMBER.fullmatch(text.strip())
-    if not m:
-        return None
-    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
-
-
-def evaluate(text, names, where):
-    """Value of a card's expression: numbers, the given names, + - * / and parentheses."""
-    try:
-        tree = ast.parse(text.strip(), mode="eval").body
-    except SyntaxError:
-        _fail("models", f"{where}: {text!r} is not an expression")
-
-    def value(node):
-        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id.lower() not in names:
-                _fail("models", f"{where}: {text!r} names {node.id}, which is not defined")
-            return names[node.id.lower()]()
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
-            return value(node.operand) * (-1.0 if isinstance(node.op, ast.USub) else 1.0)
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            left, right = value(node.left), value(node.right)
-            if isinstance(node.op, ast.Div) and right == 0:
-                _fail("models", f"{where}: {text!r} divides by zero")
-            return _OPERATORS[type(node.op)](left, right)
-        _fail("models", f"{where}: {text!r} is not a plain arithmetic expression")
-
-    number = value(tree)
-    if not math.isfinite(number):
-        _fail("models", f"{where}: {text!r} is not finite")
-    return number
-
-
-def model_lines(path):
-    """The lines of one model file; stops when it is missing or unreadable."""
-    if not os.path.isfile(path):
-        _fail("models", f"the model file {path} is missing")
-    try:
-        with open(path, encoding="utf-8") as fh:
-            return fh.read().splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        _fail("models", f"the model file {path} is not readable: {exc}")
 
 
 # ---- model files -------------------------------------------------------------
@@ -170,15 +117,7 @@ def model_card(models, device):
     path = os.path.join(models, PARM_LIB)
     lines = model_lines(path)
     model = DEVICES[device] + "_psp"
-    start = None
-    for num, line in enumerate(lines, 1):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".model" and words[1].lower() == model:
-            if start is not None:
-                _fail("models", f"{path}:{num}: model {model} is given twice")
-            start = num
-    if start is None:
-        _fail("models", f"{path} has no .model {model}")
+    start = find_model(path, lines, model)
     card = {}
     first = lines[start - 1].split(None, 3)[3:]
     body = [(start, first[0] if first else "")]

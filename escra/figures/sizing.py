@@ -7,9 +7,8 @@ import re
 import sys
 
 from ..errors import EscraError
-
-KIT_NAME = "ihp-sg13g2"
-MISMATCH_LIB = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
+from ..kit import KIT_NAME
+from .models import read_mismatch_params
 
 # device -> prefix of its parameters in the mismatch library
 DEVICE_PREFIX = {
@@ -23,58 +22,9 @@ PARAMS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
 # way (ratio 1.414 or 0.707); a tolerance must keep both outside.
 TOL_MAX = 1.0 - 1.0 / math.sqrt(2.0) - 1e-3
 
-_PARAM_LINE = re.compile(r"\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*\Z", re.I)
-
 
 def _fail(param, message):
     raise EscraError("-", param, message)
-
-
-def mismatch_lib_path(kit_path):
-    if not kit_path:
-        _fail("kit", "no kit path given")
-    norm = os.path.normpath(kit_path)
-    if os.path.basename(norm) != KIT_NAME:
-        _fail("kit", f"kit path {kit_path!r} is not an {KIT_NAME} kit")
-    return os.path.join(norm, MISMATCH_LIB)
-
-
-def read_mismatch_params(kit_path):
-    """Every '.param NAME = NUMBER' of the kit's HV MOS mismatch library, as a dict.
-
-    A .param line that does not have that form, a value that is not a plain
-    number, a name given twice, or a missing or unreadable file stops with an
-    EscraError.
-    """
-    path = mismatch_lib_path(kit_path)
-    if not os.path.isfile(path):
-        _fail("kit", f"the mismatch library {path} is missing")
-    try:
-        with open(path, encoding="utf-8") as fh:
-            lines = fh.read().splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        _fail("kit", f"the mismatch library {path} is not readable: {exc}")
-    params = {}
-    for num, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if not text.lower().startswith(".param"):
-            _fail("kit", f"{path}:{num}: line {text!r} is not a .param line")
-        m = _PARAM_LINE.match(text)
-        if not m:
-            _fail("kit", f"{path}:{num}: .param line {text!r} does not parse")
-        name, value = m.group(1).lower(), m.group(2)
-        try:
-            number = float(value)
-        except ValueError:
-            _fail("kit", f"{path}:{num}: {name} = {value!r} is not a number")
-        if not math.isfinite(number):
-            _fail("kit", f"{path}:{num}: {name} = {value!r} is not a finite number")
-        if name in params:
-            _fail("kit", f"{path}:{num}: {name} is given twice")
-        params[name] = number
-    return params
 
 
 def _positive(name, value):
