@@ -10,6 +10,7 @@ sys.path.insert(0, ROOT)
 
 from escra.errors import EscraError  # noqa: E402
 from escra.figures import trim  # noqa: E402
+from escra.figures.measured import compare, parse_log  # noqa: E402
 
 PAIR = {"gm_us": 7.2, "gm_over_id": 24.0}
 DAC = {"lsb_na": 3.6, "dnl_max": 0.004}
@@ -29,7 +30,7 @@ def test_parse_log_reads_the_figures():
     text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
             "i_code0 = -56.0848\nlsb_na = 3.618374e+00\ndnl_min = -1.18677e-03\n"
             "Note: Simulation executed from .control section\n")
-    assert trim.parse_log(text, "dac at tt") == {"i_code0": -56.0848, "lsb_na": 3.618374, "dnl_min": -0.00118677}
+    assert parse_log(text, "dac at tt") == {"i_code0": -56.0848, "lsb_na": 3.618374, "dnl_min": -0.00118677}
 
 
 @pytest.mark.parametrize("text", [
@@ -41,7 +42,7 @@ def test_parse_log_reads_the_figures():
 ])
 def test_parse_log_refuses_missing_or_garbled_output(text):
     with pytest.raises(EscraError):
-        trim.parse_log(text, "dac at tt")
+        parse_log(text, "dac at tt")
 
 
 def test_need_names_what_is_missing():
@@ -121,12 +122,12 @@ def test_past_range_picks_the_end_of_the_same_sign_in_both_orders():
 @pytest.mark.parametrize("measured,ok", [
     (1.049, True), (0.951, True), (1.051, False), (0.949, False), (2.0, False), (0.5, False), (-1.0, False)])
 def test_compare_limits(measured, ok):
-    assert trim.compare(measured, 1.0, 0.05)[0] is ok
+    assert compare(measured, 1.0, 0.05)[0] is ok
 
 
 def test_compare_refuses_a_tolerance_that_passes_a_factor_of_two():
     with pytest.raises(ValueError):
-        trim.compare(1.0, 1.0, 0.5)
+        compare(1.0, 1.0, 0.5)
 
 
 def test_reach_checks_pass_and_catch_a_swapped_sign():

@@ -9,8 +9,8 @@ import tomllib
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
+from .measured import compare, corner_of, log_figure, measured_values
 from .models import MODELS, evaluate, find_model, model_lines, spice_number
-from .trim import compare, log_figure
 
 CORNER_LIB = "cornerCAP.lib"
 MOD_LIB = "capacitors_mod.lib"
@@ -310,9 +310,7 @@ def measured_figure(path, figure):
 
 def measured_sigma(path, row, corner):
     """The sigma/mean that signoff measured for a row at one corner."""
-    from .sizing import measured_values
-    found = [(where, n, value) for where, n, value in measured_values(path, row)
-             if where.split(",")[0].strip() == corner]
+    found = [(where, n, value) for where, n, value in measured_values(path, row) if corner_of(where) == corner]
     if not found:
         _fail("values", f"{path} holds no {row} at corner {corner}")
     if len(found) > 1:

@@ -11,8 +11,8 @@ import tempfile
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
+from .measured import log_figure
 from .models import MODELS, evaluate, find_model, model_lines, spice_number
-from .trim import log_figure
 
 SPICEINIT = os.path.join("libs.tech", "ngspice", ".spiceinit")
 CORNER_LIB = "cornerMOShv.lib"

@@ -3,11 +3,11 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
+from .measured import corner_of, measured_values
 from .models import read_mismatch_params
 
 # device -> prefix of its parameters in the mismatch library
@@ -271,39 +271,6 @@ def _hand(desc, args):
             t["sigma_pct"], "%")
 
 
-def measured_values(csv_path, row):
-    """[(where, samples, sigma)] of one row in signoff's spec/values.csv (a
-    sigma row, or a sigma/mean row)."""
-    import csv
-    if not os.path.isfile(csv_path):
-        raise EscraError("-", "values", f"no values file at {csv_path}")
-    out = []
-    try:
-        with open(csv_path, newline="") as fh:
-            reader = csv.DictReader(fh)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise EscraError("-", "values", f"{csv_path} lacks the columns row, where, value, netlist")
-            for rec in reader:
-                if rec["row"] != row:
-                    continue
-                m = re.search(r"sigma(?:/mean)? of (\d+) samples", rec["where"] or "")
-                if not m:
-                    raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} is not a sigma of samples")
-                if rec["netlist"] != "layout":
-                    raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} was measured on "
-                                     f"the {rec['netlist']!r} netlist, not the layout's")
-                try:
-                    value = float(rec["value"])
-                except (TypeError, ValueError):
-                    raise EscraError("-", "values", f"{csv_path}: {row} value {rec['value']!r} is not a number")
-                out.append((rec["where"], int(m.group(1)), value))
-    except (OSError, UnicodeDecodeError, csv.Error) as exc:
-        raise EscraError("-", "values", f"{csv_path} is not readable: {exc}")
-    if not out:
-        raise EscraError("-", "values", f"{csv_path} holds no row {row}")
-    return out
-
-
 def _paper(limits):
     """Print the paper's conditions; a condition that fails is a result, so 0 unless the input is bad."""
     from . import paper
@@ -344,7 +311,7 @@ def main(argv=None):
             return 0
         measured = measured_values(args.values, args.row)
         if args.corner:
-            measured = [m for m in measured if m[0].split(",")[0].strip() == args.corner]
+            measured = [m for m in measured if corner_of(m[0]) == args.corner]
             if not measured:
                 raise EscraError("-", "values", f"{args.values} holds no {args.row} at corner {args.corner}")
         results = [(where, n_s, sigma) + compare(sigma, hand, args.tol) for where, n_s, sigma in measured]

@@ -3,11 +3,11 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 
 from ..errors import EscraError
+from .measured import compare, corner_of, measured_values, parse_log
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 CONFIG = "signoff/escra.toml"
@@ -26,57 +26,9 @@ LOAD_NA = 200.0
 UNITS = 31
 STEP_ROWS = ("dac_step_sigma", "dac_step_sigma_hot")
 
-_FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+0-9.eE]+)")
-
 
 def _fail(param, message):
     raise EscraError("-", param, message)
-
-
-def parse_log(text, where):
-    """{figure: value} of every 'name = number' line that a run printed."""
-    figures = {}
-    for line in text.splitlines():
-        m = _FIGURE.fullmatch(line.strip())
-        if not m:
-            continue
-        name = m.group(1)
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            _fail(where, f"{where}: {line.strip()!r} is not name = number")
-        if not math.isfinite(value):
-            _fail(where, f"{where}: {name} = {m.group(2)} is not finite")
-        if name in figures:
-            _fail(where, f"{where}: {name} printed twice")
-        figures[name] = value
-    if not figures:
-        _fail(where, f"{where}: the run printed no figure")
-    return figures
-
-
-def log_figure(path, figure):
-    """One figure of a bench's run log. Stops when the log is missing or
-    unreadable, when a line of that figure is not 'name = number', or when
-    the run did not print it."""
-    if not os.path.isfile(path):
-        _fail("log", f"the run log {path} is missing")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
-    except OSError as exc:
-        _fail("log", f"the run log {path} is not readable: {exc}")
-
-    # parse_log passes over lines it cannot read, so name one of this figure here
-    name = re.escape(figure)
-    for line in text.splitlines():
-        words = line.strip()
-        if re.match(name + r"\s*=", words) and not _FIGURE.fullmatch(words):
-            _fail("log", f"{path}: {words!r} is not {figure} = number")
-    figures = parse_log(text, path)
-    if figure not in figures:
-        _fail("log", f"{path} printed no {figure}")
-    return figures[figure]
 
 
 def need(figures, names, where):
@@ -111,10 +63,9 @@ def simulate(bench, corner, config=CONFIG):
 
 def read_sigmas(path, rows):
     """{row: {corner: sigma}} of the sigma rows in signoff's spec/values.csv."""
-    from .sizing import measured_values
     out = {}
     for row in rows:
-        out[row] = {where.split(",")[0].strip(): sigma for where, _, sigma in measured_values(path, row)}
+        out[row] = {corner_of(where): sigma for where, _, sigma in measured_values(path, row)}
     return out
 
 
@@ -153,16 +104,6 @@ def past_range(halved, low, high):
         _fail("reach", f"range ends {low:+.3f} and {high:+.3f} mV hold no single end of the sign of "
                        f"the halved offset {halved:+.3f} mV")
     return abs(halved) / abs(ends[0])
-
-
-def compare(measured, hand, tol):
-    """(ok, ratio): same sign, and within tol of the hand figure."""
-    if not 0 < tol < 0.5:
-        raise ValueError(f"tol = {tol!r} must lie in (0, 0.5) to fail a factor of 2")
-    if hand == 0:
-        raise ValueError("hand figure is zero")
-    ratio = measured / hand
-    return abs(ratio - 1.0) <= tol, ratio
 
 
 def corner_row(corner, pair, dac, reach, sigmas):
