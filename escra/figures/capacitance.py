@@ -7,12 +7,11 @@ import re
 import sys
 import tomllib
 
-from .charge import evaluate, model_lines, spice_number
-from .errors import EscraError
-from .trim import compare, log_figure
+from ..errors import EscraError
+from ..kit import KIT_NAME
+from .measured import compare, corner_of, log_figure, measured_values
+from .models import MODELS, evaluate, find_model, model_lines, spice_number
 
-KIT_NAME = "ihp-sg13g2"
-MODELS = os.path.join("libs.tech", "ngspice", "models")
 CORNER_LIB = "cornerCAP.lib"
 MOD_LIB = "capacitors_mod.lib"
 MISMATCH_LIB = "capacitors_mod_mismatch.lib"
@@ -89,20 +88,13 @@ def sidewall_capacitance(models):
     """CJSW (F per um of plate edge) of the cmim_core model card; its CJ must be cap_carea."""
     path = os.path.join(models, MOD_LIB)
     lines = model_lines(path)
-    card = None
-    for num, line in enumerate(lines, 1):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".model" and words[1].lower() == MODEL:
-            if card is not None:
-                _fail("models", f"{path}:{num}: model {MODEL} is given twice")
-            card = [line.split(None, 2)[2] if len(words) > 2 else ""]
-            for more in lines[num:]:
-                if not more.strip().startswith("+"):
-                    break
-                card.append(more.strip()[1:])
-            start = num
-    if card is None:
-        _fail("models", f"{path} has no .model {MODEL}")
+    start = find_model(path, lines, MODEL)
+    first = lines[start - 1].split(None, 2)
+    card = [first[2] if len(first) > 2 else ""]
+    for more in lines[start:]:
+        if not more.strip().startswith("+"):
+            break
+        card.append(more.strip()[1:])
     text = " ".join(card)
     items = {}
     for name, value in _MODEL_ITEM.findall(text):
@@ -200,7 +192,7 @@ def kit_numbers(models, section):
 
 def plates(gds, desc, kit):
     """{letter: [(area um^2, perimeter um)]} of every capacitor's plates in the GDS."""
-    from .checks.extract import CheckError, Extracted
+    from ..checks.extract import CheckError, Extracted
     cell = desc["name"]
     try:
         ext = Extracted(gds, cell, kit)
@@ -254,7 +246,7 @@ def hand_figures(plate_list, numbers):
 
 
 def _desc(toml_path, kit):
-    from . import celldesc
+    from .. import celldesc
     cell = os.path.splitext(os.path.basename(toml_path))[0]
     desc = celldesc.load(toml_path, kit, cell)
     if desc["primitive"] != "caparray":
@@ -264,7 +256,7 @@ def _desc(toml_path, kit):
 
 def _hand(args, section):
     """Print the progress and every figure of the cell at a section; returns (desc, {letter: figures})."""
-    from .kit import Kit
+    from ..kit import Kit
     cell = os.path.splitext(os.path.basename(args.cell_toml))[0]
     kit = Kit(args.kit, cell)
     desc = _desc(args.cell_toml, kit)
@@ -318,9 +310,7 @@ def measured_figure(path, figure):
 
 def measured_sigma(path, row, corner):
     """The sigma/mean that signoff measured for a row at one corner."""
-    from .sizing import measured_values
-    found = [(where, n, value) for where, n, value in measured_values(path, row)
-             if where.split(",")[0].strip() == corner]
+    found = [(where, n, value) for where, n, value in measured_values(path, row) if corner_of(where) == corner]
     if not found:
         _fail("values", f"{path} holds no {row} at corner {corner}")
     if len(found) > 1:
@@ -363,7 +353,7 @@ def _letter(desc, letter):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m escra.capacitance")
+    ap = argparse.ArgumentParser(prog="python -m escra.figures.capacitance")
     sub = ap.add_subparsers(dest="command", required=True)
     h = sub.add_parser("hand", help="plate area, perimeter, capacitance and mismatch of every capacitor")
     v = sub.add_parser("compare-value", help="a capacitance that a bench printed against the hand figure at typ")

@@ -3,13 +3,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 
-from .errors import EscraError
-
-KIT_NAME = "ihp-sg13g2"
-MISMATCH_LIB = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
+from ..errors import EscraError
+from ..kit import KIT_NAME
+from .measured import corner_of, measured_values
+from .models import read_mismatch_params
 
 # device -> prefix of its parameters in the mismatch library
 DEVICE_PREFIX = {
@@ -23,58 +22,9 @@ PARAMS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
 # way (ratio 1.414 or 0.707); a tolerance must keep both outside.
 TOL_MAX = 1.0 - 1.0 / math.sqrt(2.0) - 1e-3
 
-_PARAM_LINE = re.compile(r"\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*\Z", re.I)
-
 
 def _fail(param, message):
     raise EscraError("-", param, message)
-
-
-def mismatch_lib_path(kit_path):
-    if not kit_path:
-        _fail("kit", "no kit path given")
-    norm = os.path.normpath(kit_path)
-    if os.path.basename(norm) != KIT_NAME:
-        _fail("kit", f"kit path {kit_path!r} is not an {KIT_NAME} kit")
-    return os.path.join(norm, MISMATCH_LIB)
-
-
-def read_mismatch_params(kit_path):
-    """Every '.param NAME = NUMBER' of the kit's HV MOS mismatch library, as a dict.
-
-    A .param line that does not have that form, a value that is not a plain
-    number, a name given twice, or a missing or unreadable file stops with an
-    EscraError.
-    """
-    path = mismatch_lib_path(kit_path)
-    if not os.path.isfile(path):
-        _fail("kit", f"the mismatch library {path} is missing")
-    try:
-        with open(path, encoding="utf-8") as fh:
-            lines = fh.read().splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        _fail("kit", f"the mismatch library {path} is not readable: {exc}")
-    params = {}
-    for num, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if not text.lower().startswith(".param"):
-            _fail("kit", f"{path}:{num}: line {text!r} is not a .param line")
-        m = _PARAM_LINE.match(text)
-        if not m:
-            _fail("kit", f"{path}:{num}: .param line {text!r} does not parse")
-        name, value = m.group(1).lower(), m.group(2)
-        try:
-            number = float(value)
-        except ValueError:
-            _fail("kit", f"{path}:{num}: {name} = {value!r} is not a number")
-        if not math.isfinite(number):
-            _fail("kit", f"{path}:{num}: {name} = {value!r} is not a finite number")
-        if name in params:
-            _fail("kit", f"{path}:{num}: {name} is given twice")
-        params[name] = number
-    return params
 
 
 def _positive(name, value):
@@ -280,8 +230,8 @@ GM_OVER_ID_TT = 23.7
 
 def _cell(toml_path, kit_path):
     """A cell's description, read and checked by escra.celldesc as the build reads it."""
-    from . import celldesc
-    from .kit import Kit
+    from .. import celldesc
+    from ..kit import Kit
     cell = os.path.splitext(os.path.basename(toml_path))[0]
     return celldesc.load(toml_path, Kit(kit_path, cell), cell)
 
@@ -321,39 +271,6 @@ def _hand(desc, args):
             t["sigma_pct"], "%")
 
 
-def measured_values(csv_path, row):
-    """[(where, samples, sigma)] of one row in signoff's spec/values.csv (a
-    sigma row, or a sigma/mean row)."""
-    import csv
-    if not os.path.isfile(csv_path):
-        raise EscraError("-", "values", f"no values file at {csv_path}")
-    out = []
-    try:
-        with open(csv_path, newline="") as fh:
-            reader = csv.DictReader(fh)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise EscraError("-", "values", f"{csv_path} lacks the columns row, where, value, netlist")
-            for rec in reader:
-                if rec["row"] != row:
-                    continue
-                m = re.search(r"sigma(?:/mean)? of (\d+) samples", rec["where"] or "")
-                if not m:
-                    raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} is not a sigma of samples")
-                if rec["netlist"] != "layout":
-                    raise EscraError("-", "values", f"{csv_path}: {row} at {rec['where']!r} was measured on "
-                                     f"the {rec['netlist']!r} netlist, not the layout's")
-                try:
-                    value = float(rec["value"])
-                except (TypeError, ValueError):
-                    raise EscraError("-", "values", f"{csv_path}: {row} value {rec['value']!r} is not a number")
-                out.append((rec["where"], int(m.group(1)), value))
-    except (OSError, UnicodeDecodeError, csv.Error) as exc:
-        raise EscraError("-", "values", f"{csv_path} is not readable: {exc}")
-    if not out:
-        raise EscraError("-", "values", f"{csv_path} holds no row {row}")
-    return out
-
-
 def _paper(limits):
     """Print the paper's conditions; a condition that fails is a result, so 0 unless the input is bad."""
     from . import paper
@@ -367,7 +284,7 @@ def _paper(limits):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m escra.sizing")
+    ap = argparse.ArgumentParser(prog="python -m escra.figures.sizing")
     sub = ap.add_subparsers(dest="command", required=True)
     h = sub.add_parser("hand", help="the Pelgrom hand figure of a pair or of a mirror's ratio")
     h.add_argument("cell_toml")
@@ -394,7 +311,7 @@ def main(argv=None):
             return 0
         measured = measured_values(args.values, args.row)
         if args.corner:
-            measured = [m for m in measured if m[0].split(",")[0].strip() == args.corner]
+            measured = [m for m in measured if corner_of(m[0]) == args.corner]
             if not measured:
                 raise EscraError("-", "values", f"{args.values} holds no {args.row} at corner {args.corner}")
         results = [(where, n_s, sigma) + compare(sigma, hand, args.tol) for where, n_s, sigma in measured]
