@@ -13,7 +13,8 @@ For each ring the description declares ('ntap', 'ptap', both for 'double'):
     the ptap ring's hole also holds the ntap ring;
   - Cont joins diffusion and Metal1 (a Cont inside both) on each of the four
     sides (the bands between the ring's outer box and its hole's box, corners
-    not counted);
+    not counted) and on each declared bar (the loop's diffusion inside the box
+    of its holes, one piece a bar, counted from the bottom);
   - the ring's net, through Cont, Metal1 and the vias (wells and substrate not
     counted), reaches a label of ring_nets[kind] and no label of another net;
   - ntap only: the NWell under the ring also holds every PMOS gate, so the ring
@@ -78,6 +79,16 @@ def _sides(poly, conts):
     return counts
 
 
+def _bars(poly, conts):
+    """Cont count on each bar of a loop, bottom first: the loop inside the box of its
+    holes, one count a piece."""
+    pieces = (db.Region(poly) & db.Region(_hole(poly).bbox())).merged()
+    counts = []
+    for piece in sorted(pieces.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        counts.append(sum(1 for c in conts.each() if piece.inside(c.bbox().center())))
+    return counts
+
+
 def check_ring(ext, kind, net, taps, gates, bars=0):
     """(problems, figures) of one declared ring, with `bars` tap bars across it."""
     diff = taps[kind]
@@ -115,6 +126,21 @@ def check_ring(ext, kind, net, taps, gates, bars=0):
             problems.append(f"{kind} ring has no Cont joining diffusion and Metal1 on its {', '.join(bare)} side(s)")
         else:
             figs.append("Cont on every side (" + ", ".join(f"{s} {c}" for s, c in counts.items()) + ")")
+
+        # every declared bar carries Cont of its own
+        if bars:
+            per_bar = _bars(loop, joined)
+            listed = ", ".join(str(c) for c in per_bar)
+            bare = [str(k + 1) for k, c in enumerate(per_bar) if c == 0]
+            if len(per_bar) != bars:
+                problems.append(f"{kind} ring has {len(per_bar)} piece(s) of diffusion across its holes where "
+                                f"{bars} bar(s) are declared (Cont per piece, bottom first: {listed or 'none'})")
+            elif bare:
+                which = f"bar {bare[0]}" if len(bare) == 1 else f"bars {', '.join(bare)}"
+                problems.append(f"{kind} ring has no Cont joining diffusion and Metal1 on its {which} of {bars} "
+                                f"(Cont per bar, bottom first: {listed})")
+            else:
+                figs.append(f"Cont on every bar (bottom first: {listed})")
     if kind == "ntap":
         well = r["NWell"].interacting(diff)
         stray = ext.pgates.not_inside(well)
