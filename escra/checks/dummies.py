@@ -1,6 +1,12 @@
-"""dummies: rows as built, with off devices at both ends"""
+"""dummies: rows as built, with off devices at both ends
 
-from .extract import fmt_um
+A switch with a half dummy also needs the dummy's gate (H) at exactly half the
+switch's gate width (A), both read from the GDS and compared in database units.
+"""
+
+from fractions import Fraction
+
+from .extract import fmt_nm, fmt_um
 
 NAME = "dummies"
 
@@ -20,6 +26,27 @@ def row_text(roles, labelled):
         return letters
     kinds = "+".join(sorted({kind for kind, _ in roles if kind})) or "-"
     return f"{kinds} {letters}"
+
+
+def half_width(ext, desc):
+    """(problem, figure) of a switch's half dummy H against its switch A; (None, None)
+    where the description has no half dummy."""
+    if not desc.get("half"):
+        return None, None
+    switches = [d for d in ext.devices if d.role(desc) == ("switch", "A")]
+    halves = [d for d in ext.devices if d.role(desc) == ("half", "H")]
+    if len(switches) != 1 or len(halves) != 1:
+        return (f"half dummy width not compared: {len(switches)} switch device(s) A and {len(halves)} "
+                f"half dummy(s) H found, one of each is drawn"), None
+    a, h = switches[0], halves[0]
+
+    # compare twice the widths, which are whole database units
+    def nm(w2, parts):
+        return fmt_nm(ext.nm(Fraction(w2, parts)))
+    widths = f"half dummy H gate width {nm(h.w2, 2)} nm, switch A {nm(a.w2, 2)} nm"
+    if 2 * h.w2 != a.w2:
+        return f"{widths}, not exactly half (H must be {nm(a.w2, 4)} nm)", None
+    return None, f"{widths}, exactly half"
 
 
 def check(ext, desc):
@@ -64,6 +91,12 @@ def check(ext, desc):
             if role_kind is None or (kind and role_kind != kind):
                 problems.append(f"{where} {end} end: next inside (position {i + 1}) is {row[i].describe()}, "
                                 f"not a {kind or 'device'} of a side")
+
+    # a half dummy at half the switch's width
+    problem, figure = half_width(ext, desc)
+    if problem:
+        problems.append(problem)
     if problems:
         return "FAIL", f"{head}; " + "; ".join(problems)
-    return "PASS", f"{head}: {n} off device(s) on {desc['dummy_net']} at each end of {len(rows)} row(s)"
+    tail = f"; {figure}" if figure else ""
+    return "PASS", f"{head}: {n} off device(s) on {desc['dummy_net']} at each end of {len(rows)} row(s){tail}"

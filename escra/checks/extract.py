@@ -64,12 +64,14 @@ class Mos:
     kind     'PMOS' or 'NMOS'
     g, s, d  frozensets of the label names each terminal's net reaches (empty: none)
     a2       twice the gate area (GatPoly & Activ) in dbu^2, an integer
+    w2       twice the gate width in dbu, an integer: the length of the gate's
+             edges on source/drain diffusion (inside Activ, not on its outline)
     sx, sy   the gate's first moments times 6, integers: centroid = (sx / (3 * a2), sy / (3 * a2))
     yc, xc   gate bounding-box centre in dbu (Fractions), for rows
     """
 
-    def __init__(self, kind, g, s, d, polys):
-        self.kind, self.g, self.s, self.d = kind, g, s, d
+    def __init__(self, kind, g, s, d, polys, w2):
+        self.kind, self.g, self.s, self.d, self.w2 = kind, g, s, d, w2
         a2 = sx = sy = 0
         box = db.Box()
         for p in polys:
@@ -225,6 +227,7 @@ class Extracted:
         self._names = {}
         self.devices = []
         gate_area = (self.regions["Activ"] & self.regions["GatPoly"]).merged()
+        activ_edges = self.regions["Activ"].edges()
         for dev in circuit.each_device():
             dc = dev.device_class()
             nets = {}
@@ -237,7 +240,9 @@ class Extracted:
             polys = list((term & gate_area).merged().each())
             if not polys:
                 raise CheckError(f"a {dc.name} device's gate shapes were not found")
-            self.devices.append(Mos(dc.name, nets["G"], nets["S"], nets["D"], polys))
+            # the gate's edges on the Activ outline are its ends; the rest face source and drain
+            w2 = (db.Region(polys).edges() - activ_edges).length()
+            self.devices.append(Mos(dc.name, nets["G"], nets["S"], nets["D"], polys, w2))
         self.caps = self._caps(lay)
         self.gates = (self.regions["Activ"] & self.regions["GatPoly"]).merged()
         self.pgates = (self.regions["Activ"] & self.regions["pSD"] & self.regions["GatPoly"]).merged()
