@@ -14,6 +14,7 @@ for p in (ROOT, CASES):
     if p not in sys.path:
         sys.path.insert(0, p)
 
+import builtedit                                  # noqa: E402
 import pairdraw                                   # noqa: E402
 from escra.checks import run_cell                 # noqa: E402
 from escra.checks.__main__ import main            # noqa: E402
@@ -198,19 +199,6 @@ def inpair_gds(tmp_path_factory):
     return gds
 
 
-def moved_unit(src, dst, cell, dx):
-    """Copy a built GDS with the first B unit of the bottom row (ABBA, an inner unit)
-    moved dx nm along x; the wiring stays where it was drawn."""
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(src))
-    top = layout.cell(cell)
-    units = sorted(top.each_inst(), key=lambda i: (i.trans.disp.y, i.trans.disp.x))
-    inner = units[2]
-    inner.transform(db.Trans(dx, 0))
-    layout.write(str(dst))
-
-
 @pytest.mark.parametrize("dx, want", [(0, "unit A-B dx = 0 nm, dy = 0 nm"),
                                       (5, "unit A-B dx = -1.25 nm, dy = 0 nm"),
                                       (10, "unit A-B dx = -2.50 nm, dy = 0 nm")])
@@ -218,7 +206,7 @@ def test_centroid_ota_inpair_one_inner_unit_moved(tmp_path, kit, inpair_gds, dx,
     """The survivors of a random geometry draw on ota_inpair (ABBA/BAAB, 4 units a side):
     one inner unit moved 5 nm or 10 nm in x moves the B centroid 1.25 nm or 2.5 nm."""
     gds = tmp_path / "ota_inpair.gds"
-    moved_unit(inpair_gds, gds, "ota_inpair", dx)
+    builtedit.moved_unit(inpair_gds, gds, "ota_inpair", dx)
     desc = os.path.join(ROOT, "cells", "ota_inpair.toml")
     res = {c: (st, m) for st, c, _, m in run_cell("ota_inpair", str(gds), desc, only=("centroid",), kit=kit)}
     assert res["centroid"][0] == ("PASS" if dx == 0 else "FAIL"), res["centroid"]
