@@ -298,7 +298,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - Two ntap bars cross the ring between the unit rows, symmetric about
        the middle row, and the thick oxide is split at each bar. The rings
-       check takes a ring with N declared bars as one loop with 1 + N holes.
+       check takes a ring with N declared bars as one loop with 1 + N holes
+       and needs Cont on every bar.
      - signoff's drc check on ``trim_dac``. ``tests/test_dac.py`` fails a
        GDS with bars against a description without them and the reverse,
        and refuses bar counts that cannot be placed symmetrically.

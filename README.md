@@ -49,7 +49,8 @@ merges every cell into the library GDS `build/gds/escra.gds`, where each cell
 is a top cell and a sub-cell whose name another cell took is renamed.
 
 Other targets: `make check` (the project's own geometry checks: centroid,
-dummies, rings, reading the built GDS), `make update-views` (copies freshly
+dummies with a switch's half-dummy width, rings with Cont on every side and
+tap bar, reading the built GDS), `make update-views` (copies freshly
 written schematics, symbols and LEFs into `xschem/` and `lef/`, which are
 committed and held equal to a fresh build by signoff's `rebuilt` check).
 

@@ -65,9 +65,10 @@ because the held level runs from 0.88 V to the dark level 2.38 V and neither
 device alone conducts over that range at 3.0 V. Each half dummy sits on the
 sampling side (`int` for reset, `hold` for the gate), with its source and
 drain on that node and its gate on the inverse clock, so it takes up the
-channel charge that the switch leaves there. The select and precharge
-switches pass only low levels (the bus runs up to about 1.5 V) and carry no
-dummy.
+channel charge that the switch leaves there. The dummies check of `make check`
+fails a half dummy whose gate width, read from the GDS, is not exactly half
+the switch's. The select and precharge switches pass only low levels (the bus
+runs up to about 1.5 V) and carry no dummy.
 
 ## Lone devices
 

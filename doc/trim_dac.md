@@ -69,7 +69,8 @@ kit's latch-up rule LU.a). Four ntap bars cross the ring, one between each
 pair of unit rows, so they are symmetric about the middle row and every bit
 keeps its centroid. Two bars were enough for the 4u/4u units, but the taller
 rows of the 8u/2u units broke LU.a at 2 points with two bars (S4). The rings
-check takes the ring with its bars as one loop with five holes.
+check takes the ring with its bars as one loop with five holes, and it fails
+a bar that carries no Cont joining its diffusion and Metal1.
 
 ## The LSB table
 
