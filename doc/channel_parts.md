@@ -104,7 +104,7 @@ the body effect (0.70 to 0.93 % end-point nonlinearity over the range).
 | bench | cells | what it does |
 |---|---|---|
 | `caps` | `c_int`, `c_hold`, `c_comp` | 1 V of ac at 100 kHz on each top plate, bottom plates on ground. The capacitance is the top plate's current over ω, so the wiring to ground counts. |
-| `switch` | every switch | Each switch opens onto 1 pF with a 1 ns gate edge, once with its half dummy clocked and once with the dummy's gate held off. The charge is the step times 1 pF, positive when the node rises. The droop is read on 0.5 pF over 20 us after the gate opens, with `int` stepped to `vrst` as reset closes. On-resistance comes from 10 mV across each closed switch. |
+| `switch` | every switch | Each switch opens onto 1 pF with a 1 ns gate edge, once with its half dummy clocked and once with the dummy's gate held off. The charge is the step times 1 pF, positive when the node rises. The droop is read on 0.5 pF over 20 us after the gate opens, with `int` stepped to `vrst` as reset closes, at 0.88 V and 2.38 V, and the row takes the larger move by size. On-resistance comes from 10 mV across each closed switch. |
 | `follower` | `m_fol`, two `m_fsink` | The hold node is swept from 0.88 V to 2.38 V at 1 uA, with the sink's gate from a second `m_fsink` as its diode. |
 | `minj` | `m_inj` | The source sits on `in` at 0.525 V and the drain on `int` at 1.6 V. The gate is swept, and the bench reads its level at 162.5 nA and at the dark 62.5 nA, with gm/Id at 162.5 nA. |
 
@@ -130,10 +130,15 @@ clean clone, on the extracted netlists, and the worst corner is named.
 | `th_ron` | at most 20 kohm | 13.12 kohm | ss_hot |
 | `sel_ron` | at most 10 kohm | 4.53 kohm | ss_hot |
 | `pch_ron` | at most 9 kohm | 1.13 kohm | ss_hot |
-| `th_droop` | at most 1.0 mV | 0.381 mV | ss_hot (the only corner) |
+| `th_droop` | at most 1.0 mV | 0.381 mV | ss_hot |
 | `fol_gain_ratio` | at least 0.9 | 0.924 | ss_hot |
 | `fol_sink_knee` | at least -1.5 % | -1.090 % | sf |
 | `inj_gate` | 0.9 to 2.0 V | 1.181 V (1.253 V the most) | ss_hot (sf) |
+
+The `th_droop` row runs at every corner from bc3f7a1 on. Its figure is
+from `signoff run signoff/escra.toml --only spec` at bc3f7a1, where it passed
+at all five corners, from 0.0002 mV at tt to 0.381 mV at ss_hot (section
+Droop of a held level).
 
 The ss_hot corner takes the kit's cap wcs (10 % more capacitance per area) and
 ff_cold its cap bcs (10 % less), so those two bound the values. Without the
@@ -189,39 +194,112 @@ each pick of a worst value is tested both ways.
 The caps, switch, follower and minj benches were run once at the crossings,
 outside CI, with `signoff sim signoff/crossings.toml BENCH --corner C
 --samples 0` on the extracted netlists of d878f62 (the minj bench's of
-bc45017).
+bc45017). The crossing at ff, 125 °C and 3.6 V (`ff_hot_hv`) came later, and
+only the switch bench was run there, on the extracted netlists of 10108a2.
+The switch bench's figures at the other four crossings were run again on
+10108a2 and came out as below.
 
-| row | ss, -40 °C, 3.0 V | ff, 125 °C, 3.0 V | ss, 125 °C, 3.0 V, res and cap bcs | ff, -40 °C, 3.6 V, res and cap wcs |
-|---|---|---|---|---|
-| `c_int_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 |
-| `c_hold_value` (pF) | 0.5102 | 0.5105 | 0.4610 | 0.5596 |
-| `c_comp_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 |
-| `rst_inject` (fC) | -0.209 | -0.230 | -0.207 | -0.251 |
-| `rst_dummy_ratio` | -0.094 | -0.091 | -0.090 | -0.103 |
-| `th_inject` (fC) | 0.061 | 0.083 | 0.063 | 0.078 |
-| `th_inject_spread` (fC) | 0.057 | 0.076 | 0.043 | 0.154 |
-| `rst_ron` (kohm) | 6.83 | 6.77 | 9.54 | 5.34 |
-| `th_ron` (kohm) | 10.64 | 8.75 | 13.12 | 5.04 |
-| `sel_ron` (kohm) | 2.17 | 3.14 | 4.53 | 0.85 |
-| `pch_ron` (kohm) | 0.63 | 0.98 | 1.13 | 0.52 |
-| `th_droop` (mV) | 0.0001 | 0.464 | 0.381 | 0.0027 |
-| `fol_gain_ratio` | 0.930 | 0.931 | 0.924 | 0.943 |
-| `fol_sink_knee` (%) | **-2.176, missed** | -0.485 | -0.739 | -1.056 |
-| `inj_gate` (V) | 1.332 | 1.083 | 1.181 | 1.231 |
+| row | ss, -40 °C, 3.0 V | ff, 125 °C, 3.0 V | ss, 125 °C, 3.0 V, res and cap bcs | ff, -40 °C, 3.6 V, res and cap wcs | ff, 125 °C, 3.6 V |
+|---|---|---|---|---|---|
+| `c_int_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 | not run |
+| `c_hold_value` (pF) | 0.5102 | 0.5105 | 0.4610 | 0.5596 | not run |
+| `c_comp_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 | not run |
+| `rst_inject` (fC) | -0.209 | -0.230 | -0.207 | -0.251 | -0.244 |
+| `rst_dummy_ratio` | -0.094 | -0.091 | -0.090 | -0.103 | -0.097 |
+| `th_inject` (fC) | 0.061 | 0.083 | 0.063 | 0.078 | 0.072 |
+| `th_inject_spread` (fC) | 0.057 | 0.076 | 0.043 | 0.154 | 0.082 |
+| `rst_ron` (kohm) | 6.83 | 6.77 | 9.54 | 5.34 | 7.76 |
+| `th_ron` (kohm) | 10.64 | 8.75 | 13.12 | 5.04 | 6.87 |
+| `sel_ron` (kohm) | 2.17 | 3.14 | 4.53 | 0.85 | 1.69 |
+| `pch_ron` (kohm) | 0.63 | 0.98 | 1.13 | 0.52 | 0.88 |
+| `th_droop` (mV) | 0.0001 | 0.4643 | 0.381 | 0.0027 | 0.5801 |
+| `fol_gain_ratio` | 0.930 | 0.931 | 0.924 | 0.943 | not run |
+| `fol_sink_knee` (%) | **-2.176, missed** | -0.485 | -0.739 | -1.056 | not run |
+| `inj_gate` (V) | 1.332 | 1.083 | 1.181 | 1.231 | not run |
 
-Every row holds at every crossing but one. At ss and -40 °C the follower's
-sink falls 2.18 % under its channel-length line at hold = 0.88 V, against the
-row's -1.5 %. The follower's V_GS is largest there, so `fo` sits at 0.15 V,
-only 6 mV above the sink's V_DSAT (`doc/studies/follower_sizing.sp`). A longer
-sink does not help. Raising the lowest held level by about 0.3 V would, and
-that is for the channel to decide. The miss is finding S3 of
-`doc/design_review.rst`. The follower's gain at that end still holds (0.930).
+Every row that was run holds at every crossing but one. At ss and -40 °C the
+follower's sink falls 2.18 % under its channel-length line at hold = 0.88 V,
+against the row's -1.5 %. The follower's V_GS is largest there, so `fo` sits
+at 0.15 V, only 6 mV above the sink's V_DSAT
+(`doc/studies/follower_sizing.sp`). A longer sink does not help. Raising the
+lowest held level by about 0.3 V would, and that is for the channel to decide.
+The miss is finding S3 of `doc/design_review.rst`, and it stands in
+`signoff/pending` as `todo:crossing:fol_sink_knee_ss_cold`. The follower's
+gain at that end still holds (0.930).
 
-The droop is larger at ff and 125 °C (0.464 mV) than at ss_hot (0.381 mV),
-because the fast devices leak more. Both stay under the 1 mV of the row. The
-capacitance rows follow the passives' corner alone: the two crossings with
-typical passives read the tt value, and the bcs and wcs ones swap the ss_hot
-and ff_cold values. The mismatch rows were not run at the crossings.
+The droop is largest at ff, 125 °C and 3.6 V (0.580 mV), as the next section
+explains, and it meets the row's 1.0 mV there. The capacitance rows follow the
+passives' corner alone: the two crossings with typical passives read the tt
+value, and the bcs and wcs ones swap the ss_hot and ff_cold values. The
+mismatch rows were not run at the crossings.
+
+## Droop of a held level
+
+While a held level waits for its select slot, the p+ diffusions on `hold`
+(the drain of `sw_thp` and both sides of its half dummy) leak into their
+n-well at `vdd`, and the level rises. The table gives the switch bench's
+droop at every corner and crossing, from `signoff sim signoff/escra.toml
+switch --corner C --samples 0` and `signoff sim signoff/crossings.toml switch
+--corner C --samples 0` on the extracted netlists of 10108a2. The current
+into `hold` at the low level is from `doc/studies/hold_leakage.sp`, run at the
+same process, temperature and vdd. The switch cells hold no resistor or MIM
+capacitor, so the bcs and wcs crossings read the figures of ss_hot and
+ff_cold.
+
+| corner | process, temperature, vdd | at 0.88 V (mV) | at 2.38 V (mV) | `th_droop` (mV) | current at 0.88 V (pA) |
+|---|---|---|---|---|---|
+| tt | tt, 27 °C, 3.3 V | +0.0002 | 0.000 | 0.0002 | 0.007 |
+| ss_hot | ss, 125 °C, 3.0 V, res and cap wcs | +0.3810 | +0.144 | 0.381 | 9.78 |
+| ff_cold | ff, -40 °C, 3.6 V, res and cap bcs | +0.0027 | 0.000 | 0.0027 | 0.068 |
+| sf | sf, 27 °C, 3.3 V | +0.0008 | 0.000 | 0.0008 | 0.020 |
+| fs | fs, 27 °C, 3.3 V | +0.0002 | -0.001 | 0.001 | 0.005 |
+| ss_cold (crossing) | ss, -40 °C, 3.0 V | +0.0001 | 0.000 | 0.0001 | 0.004 |
+| ff_hot (crossing) | ff, 125 °C, 3.0 V | +0.4643 | +0.181 | 0.4643 | 11.92 |
+| ss_hot_bcs (crossing) | ss, 125 °C, 3.0 V, res and cap bcs | +0.3810 | +0.144 | 0.381 | 9.78 |
+| ff_cold_wcs (crossing) | ff, -40 °C, 3.6 V, res and cap wcs | +0.0027 | 0.000 | 0.0027 | 0.068 |
+| ff_hot_hv (crossing) | ff, 125 °C, 3.6 V | +0.5801 | +0.285 | 0.5801 | 14.89 |
+
+`signoff run signoff/escra.toml --only spec` at bc3f7a1 gave the same
+figures at the five corners and passed the row at each. A single
+capacitance, 0.513 pF (C_hold and 13 fF of the two cells), turns the study's
+currents into the bench's droop at every corner, within 0.0004 mV at 0.88 V
+and within the bench's 0.001 mV step at 2.38 V.
+
+At 125 °C the junction leak of the p+ diffusions is most of the current,
+and most of it flows along the gate edge of those junctions. The study splits
+the current at 0.88 V as follows (pA, positive into `hold`).
+
+| part | ss_hot | ff_hot | ff_hot_hv |
+|---|---|---|---|
+| p+ junctions into the n-well | 9.89 | 11.29 | 13.53 |
+| of which along the gate edge | 8.75 | 10.10 | 12.14 |
+| GIDL of `sw_thp` on the `hold` side | 0.001 | 0.40 | 1.50 |
+| subthreshold current of `sw_thp` from `int` | 0.036 | 0.37 | 0.000 |
+| n+ junctions into the substrate | -0.155 | -0.149 | -0.149 |
+| total | 9.78 | 11.92 | 14.89 |
+
+The n-well is at `vdd`, so the junctions are reverse-biased by `vdd` less the
+held level. This is why the low level leaks most, and why a higher `vdd`
+raises the droop. At 3.6 V the gate of `sw_thp`, also at `vdd`, adds GIDL
+on the `hold` side, while its subthreshold current vanishes because the gate
+sits 0.8 V above `int`. The ff models raise all three parts against ss at
+the same temperature and `vdd`. The hot corner alone does not bound the row,
+so the row runs at every corner.
+
+At 27 °C and -40 °C the current stays under 0.07 pA. At ff_cold it is
+nearly all GIDL of `sw_thp` (0.064 of 0.068 pA), which is why ff_cold reads
+more than tt. Note that ngspice keeps a measured value to seven digits, so
+the bench resolves 0.0001 mV at 0.88 V and 0.001 mV at 2.38 V, and the
+figures at 27 °C and -40 °C are a few of those steps. The -0.001 mV at fs is
+one step, and the row takes its size.
+
+The schematic netlists read more at ff. `signoff sim` with `--schematic` on
+10108a2 gave 0.4865 mV at ff_hot, 0.7009 mV at ff_hot_hv and 0.3645 mV at
+ss_hot. The extracted devices carry the kit's `pre_layout=0`, which shortens
+the HV PMOS's modelled gate overlap (LOV) from 34.7 nm to 10.7 nm and cuts
+the GIDL of `sw_thp` by about three times (1.50 pA at ff_hot_hv in the study,
+4.87 pA with `pre_layout=0` taken out of its devices). The row is judged on
+the extracted netlists, and the schematic's 0.701 mV also meets 1.0 mV.
 
 ## Description keys
 
