@@ -133,10 +133,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        transmission gate ``sw_thn`` with ``sw_thp``, whose half dummies sit on
        ``hold``. The switch bench shows the gate's side of the case. On
        opening it leaves at most 0.078 fC on 1 pF (0.154 fC of spread over the
-       hold range, ff_cold), the held level moves by at most 0.381 mV over a
-       20 us select slot at ss_hot, and the gate conducts with at most
-       13.1 kohm over 0.88 to 2.8 V. That bench also shows the step that
-       reset puts on the held level through the open gate (finding S2).
+       hold range, ff_cold), and the gate conducts with at most 13.1 kohm over
+       0.88 to 2.8 V. Over a 20 us select slot the held level moves by at
+       most 0.381 mV at the five corners (ss_hot, row ``th_droop``) and by
+       0.580 mV at ff, 125 °C and 3.6 V (crossing ``ff_hot_hv``, run outside
+       CI), where the p+ diffusions on ``hold`` leak most into their n-well.
+       That bench also shows the step that reset puts on the held level
+       through the open gate (finding S2).
      - open in part: the switch and the capacitors are built, the two-frame
        ``hold`` bench waits for the channel (``todo:cell:bdi_channel``)
    * - B3
