@@ -5,7 +5,9 @@ This table holds every finding of the plan's design review
 (``../shared/design-review.md``) and of the second review of the plan
 (issue 4, ids R2.1 and R2.2), the findings of the OTA's mirrors
 (issue 6, ids M1 to M5), of the trim DAC (issue 7, ids D1 to D3) and of the
-channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), each
+channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), of the
+review of the channel plan before the OTA step (ids C1 to C5 and the
+C-minor rows) and of the OTA step itself (ids A1 to A3), each
 with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
@@ -110,8 +112,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - C_comp of about 1 pF (cmim) at the OTA output, with at least 60° of
        phase margin at every corner for iph from 0 to the largest sweep.
-     - ``loop`` bench (Tian probe) at 5 corners. Transient with an iph step.
-     - open: no channel
+     - ``loop`` bench (Tian probe at m_inj's gate) at 5 corners, iph = 0
+       and 2.5 iph: row ``pm_deg`` (at least 60°, 63.7° worst, ff_cold in
+       the dark). ``C_comp`` is 2 pF (finding C1). The bench's iph step
+       (row ``loop_overshoot``, 1.78 % worst) settles without ringing
+       (``doc/ota.md``).
+     - covered on the OTA's schematic with extracted cells; the channel's
+       own layout waits (``todo:cell:bdi_channel``)
    * - L3, O-minor
      - Injection bench reads about 1 for any design. With constant iph the
        rd and cd currents do not change over θ, so 1 − Δ/iph reads 1 even
@@ -269,9 +276,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        vdd - 1.0 V the load units keep 0.128 V of V_SD at ss and -40 °C.
      - serious
      - A cascode bias branch that tracks the thresholds, built with the OTA.
-     - Crossing runs of the mirror benches (``doc/ota_mirrors.md``); the
-       OTA's own benches once it is built.
-     - open: no bias cell (``todo:cell:bdi_channel``)
+     - ``pcas`` and ``ncas`` come from stacks of two diodes in
+       ``ota_tail`` and ``bias_ncas`` (``doc/ota.md``). Row
+       ``ota_sat_margin`` holds the smallest V_DS - V_DSAT of the sinks',
+       the load's and the tail's units at 0.1 V or more at every corner
+       (0.233 V worst, the sinks at ss_hot; the load keeps 0.366 V there).
+       The crossing runs of the ota bench are in ``doc/ota.md``.
+     - covered
    * - M4
      - The OTA's mirrors outgrow the plan's area. ``ota_nsink`` takes
        3013.5 um², ``ota_pload`` 1251.6 um² and ``ota_inpair`` 743.6 um²:
@@ -396,6 +407,120 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        ``channel_width`` and ``channel_height`` once the channel layout
        exists.
      - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
+   * - C1
+     - Loop phase margin under 60° in the dark. At ff_cold with iph = 0,
+       m_inj carries only rd's 62.5 nA, the ``in`` pole falls to about
+       0.89 MHz, and 1 pF of ``C_comp`` leaves about 50°.
+     - serious
+     - ``C_comp`` is two ``c_comp`` arrays in parallel, 2 pF (16 units).
+       With 1 pF a schematic run gave 45.5°. With 2 pF and the plan's
+       0.6 uA tail the extracted cells gave 59.65°, so the tail is 0.5 uA
+       (finding A1).
+     - ``loop`` bench at every corner, iph = 0 and 2.5 iph: row ``pm_deg``
+       (63.7° worst, ff_cold, iph = 0), rows ``loop_gain`` and
+       ``loop_overshoot``. Recovery from a railed output: 8.5 to 9.6 us
+       (``doc/ota.md``). The hand comparison of the crossover runs in
+       ``make test``.
+     - covered
+   * - C2
+     - The current budget misses branches and puts the recharge in the
+       wrong phase. The tail reference, the fbias diode and ``ibias`` were
+       left out, and the C_int recharge fell into the first select slot.
+     - serious
+     - ``ibias`` feeds the sink reference directly. The tail reference
+       (84 nA), the ``ncas`` stack (42 nA) and the fbias diode (84 nA) stay
+       under 0.1 uA. The frame's phases are the channel's.
+     - Rows ``bias_ref_max`` (0.0842 uA worst), ``ota_idd`` (1.468 uA
+       against 1.61 uA) and ``bias_tail``, ``bias_iref``, ``bias_fsink``
+       at every corner. The frame and the per-phase power bench wait for the
+       channel.
+     - covered for the bias part; the frame and ``power`` are open
+       (``escra:spec:channel_current*``)
+   * - C3
+     - Precharge overlaps select. The follower drives vss through ``sel``
+       and ``pch``, 5 to 10 pC more, and the bus starts near 0.2 V.
+     - serious
+     - The frame puts ``pch``, a gap, then ``sel``. No two clocks overlap.
+     - ``bus`` and ``power`` benches with the frame's edges, and a case
+       with ``pch`` and ``sel`` overlapping that the power row must fail.
+     - open: no channel (``escra:spec:channel_current*``,
+       ``escra:spec:bus_settling*``)
+   * - C4
+     - The plain-DI check expects the small-signal figure. With the gate
+       fixed the source moves by U_T ln(I_lit/I_dark), so the efficiency is
+       about 0.58 at 27 °C and 0.50 at 125 °C, not 0.72.
+     - serious
+     - The plain-DI case is compared with the large-signal form, solved at
+       the bench's gate setting.
+     - ``inject`` bench's plain-DI case at tt and ss_hot.
+     - open: no channel (``escra:spec:injection_efficiency*``)
+   * - C5
+     - The OTA cannot reach 45 nV/√Hz. At 1.25 uA it gives about 95 nV/√Hz
+       at tt, about 360 uV at the output of the 400 uV stretch row.
+     - minor (stretch row only)
+     - None: the OTA's noise target is set from the output_noise budget,
+       and the stretch row is printed as measured. The 0.5 uA tail
+       (finding A1) raises the pair's share by about 10 %.
+     - ``noise`` bench with per-device contributions at tt and ss_hot.
+     - open: no channel (``todo:stretch:output_noise``)
+   * - C-minor
+     - Clock edges need non-overlap. rst and th on together for 2 ns lift
+       ``hold`` by about 0.1 V; th closing before sel falls draws up to
+       3.5 pC more.
+     - minor
+     - Non-overlap in the frame (see C3).
+     - ``hold`` and ``power`` benches with the frame's edges.
+     - open: no channel (``todo:cell:bdi_channel``)
+   * - C-minor
+     - The range check used the 30-sample sigma, 18 % under the 300-sample
+       figure. With population sigmas 4 sigma at ff_cold is 5.94 mV against
+       the 5.96 mV range.
+     - minor
+     - The LSB table uses Pelgrom or 300-sample sigmas. A trim sample that
+       ends at code 0 or 31 with its error past half an LSB fails the row.
+       The 0.5 uA tail widens the range by about 20 % (finding A1).
+     - LSB table from population sigmas; the trim bench prints each code.
+     - open: no trim search (``todo:study:trim_calibration``)
+   * - C-minor
+     - A layout-only shrink may not free enough area. The 8 um unit columns
+       set the length of ``ota_nsink`` and ``ota_pload``.
+     - minor
+     - The shrink is measured first; a cell that must be resized becomes a
+       new design that meets its rows with the limits unchanged.
+     - Floorplan table of LEF sizes after the shrink.
+     - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
+   * - A1
+     - The plan's 0.6 uA tail leaves the loop 59.65° in the dark at
+       ff_cold with 2 pF of ``C_comp`` on extracted cells, and 2.5 pF does
+       not fit the capacitor column (C_int, 2 x C_comp and C_hold already
+       take about 229 of the 250 um).
+     - serious
+     - The tail is 0.5 uA (12 units over a 2-unit reference). The trim LSB
+       in mV grows by about 17 %, within its 0.8 mV residual budget by the
+       LSB table's scaling, and the range widens.
+     - Rows ``pm_deg``, ``bias_tail`` and ``ota_offset_sigma`` at every
+       corner. The LSB table in ``make test`` still reads the pair bench at
+       0.3 uA a side and has not been rerun at 0.25 uA.
+     - open in part: the LSB table at the new tail waits for the trim step
+       (``todo:study:trim_calibration``)
+   * - A2
+     - The OTA's bias cells add 2863 um² (``ota_tail`` 1134,
+       ``bias_ncas`` 768, ``bias_feed`` 463, ``m_tref`` 279, ``m_fbias``
+       219, LEF sizes) to a transistor level that was already full
+       (finding S5).
+     - serious
+     - None yet: the shrink of the channel's layout step must take it.
+     - The channel rows ``channel_width`` and ``channel_height``.
+     - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
+   * - A3
+     - The DAC's reference is one 2u/2u unit of ``bias_ncas`` against six.
+       Its mismatch scales the LSB and the range of each channel, and no
+       row holds its spread yet.
+     - minor
+     - None yet: larger units would cost area (finding A2).
+     - To measure: the bias bench over 30 samples; the channel's trim bench
+       holds the result in ``bias_error``.
+     - open (``escra:spec:bias_error*``)
 
 Second review, case R2.1
 ------------------------

@@ -8,7 +8,7 @@ import pytest
 from escra_cases import BUILD_CASES, CASES, assert_refused, build, check
 
 GOOD = ["good_cap_shared", "good_cap_rows", "good_cap_single",
-        "good_switch_half", "good_switch_half_source", "good_switch_lone"]
+        "good_switch_half", "good_switch_half_source", "good_switch_lone", "good_switch_diode"]
 
 REFUSED = [
     ("bad_cap_w_below_min", "device.w"),
@@ -29,6 +29,8 @@ REFUSED = [
     ("bad_switch_half_side", "half_dummy.side"),
     ("bad_switch_half_gate_same", "half_dummy.gate"),
     ("bad_switch_drain_is_source", "nets"),
+    ("bad_switch_gate_source", "nets.gate"),
+    ("bad_switch_diode_half", "nets.gate"),
     ("bad_switch_bars", "ring.bars"),
     ("bad_switch_cap", "device.type"),
 ]
@@ -185,6 +187,15 @@ def test_lone_device_builds_and_checks(builds):
     assert proc.returncode == 0, proc.stdout
     assert "rows as built, bottom first: DAD" in res["dummies"][1]
     assert res["rings"][0] == "PASS"
+
+
+def test_lone_diode_builds_and_checks(builds):
+    run = builds["good_switch_diode"]
+    assert run.proc.returncode == 0, run.proc.stderr
+    proc, res = check("good_switch_diode", run.gds, own_desc("good_switch_diode"))
+    assert proc.returncode == 0, proc.stdout
+    text = (run.views / "good_switch_diode.sch").read_text()
+    assert "lab=d}" in text and "{name=p1 lab=d}" in text
 
 
 def test_half_dummy_on_the_wrong_side_fails(builds):

@@ -13,14 +13,16 @@ readout channel for a linear infrared photodiode array, with a per-channel
 Built so far: every primitive of the first release (the common-centroid
 pair, the cascoded mirror with ratio, the binary-weighted current DAC, the
 `cap_cmim` unit array and the switch with a half-size dummy, with their guard
-rings) and fifteen cells of the channel. They are the PMOS input pair
+rings) and twenty cells of the channel. They are the PMOS input pair
 `ota_inpair` (`doc/ota_inpair.md`), the NMOS folding sinks `ota_nsink` and the
 cascoded PMOS load `ota_pload` (`doc/ota_mirrors.md`), the bipolar 5-bit trim
 DAC `trim_dac` (`doc/trim_dac.md`), and the capacitors `c_int`, `c_hold` and
 `c_comp`, the switches `sw_rst`, `sw_thn`, `sw_thp`, `sw_sel` and `sw_pch`,
 and the lone devices `m_inj`, `m_fol` and `m_fsink`
-(`doc/channel_parts.md`). The channel's first floorplan is in
-`doc/bdi_channel.md`. What is not built or not met yet stands in
+(`doc/channel_parts.md`). The OTA's tail `ota_tail`, its bias cells
+`bias_feed`, `bias_ncas`, `m_tref` and `m_fbias`, and the OTA itself, a
+drawn schematic of these cells (`schematics/ota.sch`), are in `doc/ota.md`.
+The channel's first floorplan is in `doc/bdi_channel.md`. What is not built or not met yet stands in
 `signoff/pending`.
 
 ## Tools it needs
@@ -38,7 +40,7 @@ and the lone devices `m_inj`, `m_fol` and `m_fsink`
 
 ## Two commands
 
-    make          # builds every cell's views: build/gds, build/xschem, build/spice, build/lef, build/benches
+    make          # builds every cell's views and the drawn schematics' netlists: build/gds, build/xschem, build/spice, build/lef, build/benches
     make test     # pytest, the geometry checks (make check), then signoff run signoff/escra.toml, whole
 
 Both do their own set-up on a fresh machine (the venv, `$HOME/.xschem`).
@@ -81,6 +83,7 @@ array's and the switch's in `doc/channel_parts.md`.
       figures/    hand figures held against the kit's models and signoff's runs
     cells/        one TOML per cell
     xschem/       generated schematics and symbols (committed; first line says so)
+    schematics/   drawn schematics and symbols of blocks made of cells (the OTA)
     lef/          generated LEF abstracts (committed; first line says so)
     scripts/      build scripts: Magic's LEF writer, the library GDS merge
     benches/      xschem testbenches; their .control scripts print "name = value"
