@@ -156,3 +156,23 @@ the detector and the output rails at 2.3 to 3.2 V. After `int` is reset to
 2.8 V, `in` is back within 1 mV of its level after 8.5 to 9.6 us. The OTA
 slews from the rail at the folding current into 2 pF. The frame must hold
 reset for at least that long after a saturated frame.
+
+## Crossings
+
+The ota, offset, bias and loop benches were run once outside CI at the
+crossings of `signoff/crossings.toml` with
+`signoff sim signoff/crossings.toml BENCH --corner C --samples 0` on the
+extracted cells of commit dc2bad7. Every own row holds at each
+crossing.
+
+| crossing | gain | sat. margin | out range | tail | iref | fsink | pm dark / lit | overshoot | recovery |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 3.0 V | 101.4 dB | 0.510 V | 0.62 to 2.80 V | 0.495 uA | 6.87 nA | 1.002 uA | 66.9° / 69.2° | 0.50 % | 9.2 us |
+| ff, 125 °C, 3.0 V | 98.6 dB | 0.150 V | 0.35 to 2.70 V | 0.507 uA | 7.06 nA | 0.956 uA | 73.8° / 75.7° | 0 % | 8.4 us |
+| ss, 125 °C, 3.0 V, bcs | 99.6 dB | 0.233 V | 0.42 to 2.70 V | 0.505 uA | 7.02 nA | 0.943 uA | 72.7° / 74.8° | 0 % | 8.3 us |
+| ff, -40 °C, 3.6 V, wcs | 101.4 dB | 0.425 V | 0.54 to 3.39 V | 0.503 uA | 7.00 nA | 1.035 uA | 67.7° / 70.1° | 0.25 % | 9.8 us |
+| ff, 125 °C, 3.6 V | 98.6 dB | 0.151 V | 0.35 to 3.16 V | 0.510 uA | 7.17 nA | 0.962 uA | 73.7° / 75.6° | 0 % | 8.5 us |
+
+The saturation margin is smallest at ff and 125 °C, where the stack unit's
+V_GS, and so the sinks' V_DS, is lowest. The input range reaches from 0 V or
+below to at least 2.03 V at every crossing.
