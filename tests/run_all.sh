@@ -64,6 +64,15 @@ step switch_sim signoff sim signoff/escra.toml switch --corner tt --samples 0 --
 step rst_charge "$PY" -m escra.figures.charge compare build/charge/spec/switch/tt/run.log cells/sw_rst.toml \
   --figure rst_q_nodummy_fc --node 2.8 --gate-on 0 --gate-off 3.3 --tol 0.35
 
+# The OTA's open-loop gain against gm (R_C || R_B) and the injection loop's
+# crossover against Gm/(2 pi C_comp) times m_inj's share of in, within 0.25 at
+# tt on the schematic netlists, so a factor of 2 fails.
+OTALOGS=build/ota_figures
+step ota_gain_sim "$PY" -m escra.figures.ota run tests/cases/ota_gain.sp $OTALOGS/gain/run.log
+step ota_gain "$PY" -m escra.figures.ota gain $OTALOGS/gain/run.log --tol 0.25
+step ota_loop_sim "$PY" -m escra.figures.ota run tests/cases/ota_loop.sp $OTALOGS/loop/run.log
+step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --tol 0.25
+
 # the LSB table and its budgets, and the DAC and reach benches against hand figures
 step trim_table "$PY" -m escra.figures.trim table
 step paper "$PY" -m escra.figures.sizing paper
