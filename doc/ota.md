@@ -176,3 +176,21 @@ crossing.
 The saturation margin is smallest at ff and 125 °C, where the stack unit's
 V_GS, and so the sinks' V_DS, is lowest. The input range reaches from 0 V or
 below to at least 2.03 V at every crossing.
+
+## Hand comparisons
+
+`make test` runs two plain ngspice decks on the schematic netlists at tt
+(`tests/cases/ota_gain.sp`, `tests/cases/ota_loop.sp`) and holds their
+figures against hand figures with `python -m escra.figures.ota`, within 0.25
+in ratio, so a factor of 2 fails. The figures below are what those steps
+printed on commit 51b446d.
+
+| figure | measured | hand | ratio |
+|---|---|---|---|
+| open-loop gain | 1.210e5 (101.66 dB) | gm·(R_C ∥ R_B) = 6.053 uS × (20.2 Gohm ∥ 4.03 Tohm), 1.216e5 (101.70 dB) | 0.995 |
+| loop crossover, iph = 0 | 175.6 kHz | Gm/(2π·2.0 pF) × 0.3816 (m_inj's share of the `in` node's conductance), 183.8 kHz | 0.956 |
+
+R_C is the sinks' C side with the pair's output conductance on `dn`. Without
+that conductance the hand gain would be 1.755e5, so the pair's drain sets a
+third of the output resistance. The `in` pole (cd) is left out of the
+crossover figure.
