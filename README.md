@@ -64,7 +64,9 @@ fresh nominal runs and the last `signoff run`, and checks its budgets
 array's measured value and mismatch against its drawn plates and the kit's
 model, and `python -m escra.figures.charge` a switch's injected charge
 against the channel charge and overlap of its device
-(`doc/channel_parts.md`). `make test` runs all four.
+(`doc/channel_parts.md`). `python -m escra.figures.ota` holds the OTA's
+open-loop gain and the injection loop's crossover against their hand
+figures (`doc/ota.md`). `make test` runs all five.
 
 `python -m escra build CELL` builds one cell. Bad input stops with one line
 naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
