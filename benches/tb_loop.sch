@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {injection loop bench: the OTA driving m_inj's gate and 2 pF (two c_comp arrays), m_inj's source on in with the detector model
+T {injection loop bench: the OTA driving m_inj's gate and c_comp (2.5 pF), m_inj's source on in with the detector model
 (iph, rd, cd to vdet = 0.5 V), its drain on int. Loop gain by Tian's probe at m_inj's gate (Vz in series, Iz into og), first at
 iph = 0, then at 2.5 iph (the integ sweep's top: 1.5 V from the dark level on 1.5 pF). pm_deg and gain_db (at 10 Hz) are printed
 for both. Transient: iph steps from 0 to 2.5 iph at 5 us (step_overshoot_pct: og beyond its settled value, over the step);
@@ -36,49 +36,46 @@ C {devices/lab_pin.sym} 1280 -180 0 1 {name=l21 sig_type=std_logic lab=GND}
 C {c_comp.sym} 600 400 0 0 {name=x3}
 C {devices/lab_pin.sym} 680 390 0 1 {name=l22 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 680 410 0 1 {name=l23 sig_type=std_logic lab=GND}
-C {c_comp.sym} 1200 400 0 0 {name=x4}
-C {devices/lab_pin.sym} 1280 390 0 1 {name=l24 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1280 410 0 1 {name=l25 sig_type=std_logic lab=GND}
-C {m_fsink.sym} 600 1000 0 0 {name=x5}
-C {devices/lab_pin.sym} 520 990 0 0 {name=l26 sig_type=std_logic lab=fbias}
-C {devices/lab_pin.sym} 680 990 0 1 {name=l27 sig_type=std_logic lab=fo}
-C {devices/lab_pin.sym} 680 1010 0 1 {name=l28 sig_type=std_logic lab=GND}
+C {m_fsink.sym} 1200 400 0 0 {name=x5}
+C {devices/lab_pin.sym} 1120 390 0 0 {name=l24 sig_type=std_logic lab=fbias}
+C {devices/lab_pin.sym} 1280 390 0 1 {name=l25 sig_type=std_logic lab=fo}
+C {devices/lab_pin.sym} 1280 410 0 1 {name=l26 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 0 500 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
-C {devices/lab_pin.sym} 0 470 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 530 0 1 {name=l30 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 0 470 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 530 0 1 {name=l28 sig_type=std_logic lab=GND}
 C {devices/isource.sym} 160 500 0 0 {name=Ibias value=0.25u}
-C {devices/lab_pin.sym} 160 470 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 160 530 0 1 {name=l32 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 160 470 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 160 530 0 1 {name=l30 sig_type=std_logic lab=ibias}
 C {devices/vsource.sym} 320 500 0 0 {name=Vdet value=0.5 savecurrent=false}
-C {devices/lab_pin.sym} 320 470 0 1 {name=l33 sig_type=std_logic lab=vdet}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l34 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l31 sig_type=std_logic lab=vdet}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l32 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 480 500 0 0 {name=Vref value=\{0.5-vbias\} savecurrent=false}
-C {devices/lab_pin.sym} 480 470 0 1 {name=l35 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 480 530 0 1 {name=l36 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 480 470 0 1 {name=l33 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 480 530 0 1 {name=l34 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 640 500 0 0 {name=Vint value="pwl(0 1.6 35u 1.6 36u 0.45 45u 0.45 45.1u 2.8)" savecurrent=false}
-C {devices/lab_pin.sym} 640 470 0 1 {name=l37 sig_type=std_logic lab=int}
-C {devices/lab_pin.sym} 640 530 0 1 {name=l38 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 640 470 0 1 {name=l35 sig_type=std_logic lab=int}
+C {devices/lab_pin.sym} 640 530 0 1 {name=l36 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 800 500 0 0 {name=Vfo value=1.0 savecurrent=false}
-C {devices/lab_pin.sym} 800 470 0 1 {name=l39 sig_type=std_logic lab=fo}
-C {devices/lab_pin.sym} 800 530 0 1 {name=l40 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 800 470 0 1 {name=l37 sig_type=std_logic lab=fo}
+C {devices/lab_pin.sym} 800 530 0 1 {name=l38 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 0 700 0 0 {name=Vz value="dc 0 ac 0" savecurrent=false}
-C {devices/lab_pin.sym} 0 670 0 1 {name=l41 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 0 730 0 1 {name=l42 sig_type=std_logic lab=og}
+C {devices/lab_pin.sym} 0 670 0 1 {name=l39 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 0 730 0 1 {name=l40 sig_type=std_logic lab=og}
 C {devices/isource.sym} 160 700 0 0 {name=Iz value="dc 0 ac 0"}
-C {devices/lab_pin.sym} 160 670 0 1 {name=l43 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 160 730 0 1 {name=l44 sig_type=std_logic lab=og}
+C {devices/lab_pin.sym} 160 670 0 1 {name=l41 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 160 730 0 1 {name=l42 sig_type=std_logic lab=og}
 C {devices/isource.sym} 320 700 0 0 {name=Iph value=\{kph*iph\}}
-C {devices/lab_pin.sym} 320 670 0 1 {name=l45 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 320 730 0 1 {name=l46 sig_type=std_logic lab=vdet}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l43 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l44 sig_type=std_logic lab=vdet}
 C {devices/isource.sym} 480 700 0 0 {name=Istep value="pwl(0 0 5u 0 5.01u \{2.5*iph\})"}
-C {devices/lab_pin.sym} 480 670 0 1 {name=l47 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 480 730 0 1 {name=l48 sig_type=std_logic lab=vdet}
+C {devices/lab_pin.sym} 480 670 0 1 {name=l45 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 480 730 0 1 {name=l46 sig_type=std_logic lab=vdet}
 C {devices/res.sym} 640 700 0 0 {name=Rd value=\{rd\} m=1}
-C {devices/lab_pin.sym} 640 670 0 1 {name=l49 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 640 730 0 1 {name=l50 sig_type=std_logic lab=vdet}
+C {devices/lab_pin.sym} 640 670 0 1 {name=l47 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 640 730 0 1 {name=l48 sig_type=std_logic lab=vdet}
 C {devices/capa.sym} 800 700 0 0 {name=Cd value=\{cd\} m=1}
-C {devices/lab_pin.sym} 800 670 0 1 {name=l51 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 800 730 0 1 {name=l52 sig_type=std_logic lab=vdet}
+C {devices/lab_pin.sym} 800 670 0 1 {name=l49 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 800 730 0 1 {name=l50 sig_type=std_logic lab=vdet}
 C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value="
 .option itl1=500 itl6=500
 .param kph=0

@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1220 430 0 1 {name=l45 sig_type=std_logic lab=rl}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=rl}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l47 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 sig_type=std_logic lab=vrep}
-C {devices/isource.sym} 480 700 0 0 {name=Irl value=0.13u}
+C {devices/isource.sym} 480 700 0 0 {name=Irl value=0.1u}
 C {devices/lab_pin.sym} 480 670 0 1 {name=l49 sig_type=std_logic lab=rl}
 C {devices/lab_pin.sym} 480 730 0 1 {name=l50 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=rt model=sg13_hv_pmos w=1u l=2u ng=1 m=1}

@@ -15,7 +15,6 @@ Vdd vdd 0 3.3
 x1 vref in ibias 0 0 0 0 vdd vdd vdd vdd vdd 0 out fbias vdd 0 ota
 x2 og int in 0 m_inj
 x3 out 0 c_comp
-x4 out 0 c_comp
 x5 fbias fo 0 m_fsink
 Ibias vdd ibias 0.25u
 Vdet vdet 0 0.5
@@ -27,9 +26,8 @@ Iz 0 og dc 0 ac 0
 Rd in vdet 400k
 Cd in vdet 1p
 
-* two c_comp cells alone, for C_comp
+* a c_comp cell alone, for C_comp
 xm1 cm 0 c_comp
-xm2 cm 0 c_comp
 Vcm cm 0 dc 1.2 ac 0
 
 .control
@@ -48,7 +46,7 @@ let og_v = v(og)
 let in_v = v(in)
 print gm_loop gm_inj gmb_inj gds_inj rd og_v in_v
 
-* read C_comp from the two lone cells at 100 kHz, as the caps bench does
+* read C_comp from the lone cell at 100 kHz, as the caps bench does
 alter Vcm acmag = 1
 ac lin 1 100k 100k
 let c_comp_f = -imag(i(Vcm)) / (2 * pi * 1e5)

@@ -58,8 +58,8 @@ sinks, in a column 42.87 um wide:
 | cell | x | y | width | height |
 |---|---|---|---|---|
 | `c_int` | 0.00 | 0.00 | 42.87 | 61.91 |
-| `c_comp` | 0.00 | 62.41 | 42.87 | 61.91 |
-| `c_hold` | 0.00 | 124.82 | 42.87 | 42.56 |
+| `c_comp` | 0.00 | 62.41 | 42.87 | 119.96 |
+| `c_hold` | 0.00 | 182.87 | 42.87 | 42.56 |
 
 ```
  y 250 ┌──────────────────┬───────────────┬───────────────┐
@@ -79,7 +79,7 @@ sinks, in a column 42.87 um wide:
        │                                                  │
  y 0   └──────────────────────────────────────────────────┘
        x 0                                              x 50
-       (c_int, c_comp and c_hold on Metal5 and TopMetal1 over y 0 to 167)
+       (c_int, c_comp and c_hold on Metal5 and TopMetal1 over y 0 to 225.4)
 ```
 
 The transistor cells take 11,375 um² of the 12,500, which leaves 1,125 um²
@@ -87,11 +87,16 @@ The transistor cells take 11,375 um² of the 12,500, which leaves 1,125 um²
 above the two bus switches (9.55 × 52 um), the corner above the load
 (18.67 × 8.6 um), the space above the hold switch's NMOS half
 (15.7 × 6.7 um), and the narrow margins between and beside the cells. Metal4 is free over the whole channel, and
-Metal5 outside the capacitor column (x from 42.87 to 50). The capacitors take
-7,133 um² of the upper level.
+Metal5 outside the capacitor column (x from 42.87 to 50). With `c_comp`
+resized to 2.5 pF (20 units, `doc/ota.md`) the capacitors take 9,621 um² of
+the upper level, and the column ends at y = 225.4 um.
 
-The sketch has no room left for the OTA's tail and its cascode bias, which are
-not built yet (`todo:cell:bdi_channel`). Before the channel is laid out, the
-cells must shrink: the lone devices and switches can share one ring instead
-of nine, and the strap bundles of the mirrors and the DAC take about a third
-of their cells (design review, findings M4 and D3).
+The sketch has no room for the OTA's tail and bias cells, which are now built
+(`doc/ota.md`). Their LEF sizes are `ota_tail` 33.55 × 39.27 um, `bias_ncas`
+55.43 × 13.85 um, `bias_feed` 27.75 × 16.67 um, `m_tref` 33.23 × 7.15 um and
+`m_fbias` 32.63 × 6.70 um, 3,004 um² in all, so the transistor level holds
+14,379 um² against 12,500. `bias_ncas` is also wider than the channel and must
+be turned. Before the channel is laid out, the cells must shrink: the lone
+devices and switches can share one ring instead of nine, and the strap bundles
+of the mirrors and the DAC take about a third of their cells (design review,
+findings M4, D3 and A2).
