@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 sig_type=std_logic lab=vrep}
 C {devices/isource.sym} 480 700 0 0 {name=Irl value=0.1u}
 C {devices/lab_pin.sym} 480 670 0 1 {name=l49 sig_type=std_logic lab=rl}
 C {devices/lab_pin.sym} 480 730 0 1 {name=l50 sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=rt model=sg13_hv_pmos w=1u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=rt model=sg13_hv_pmos w=2u l=4u ng=1 m=1}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l51 sig_type=std_logic lab=rt}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l52 sig_type=std_logic lab=rt}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l53 sig_type=std_logic lab=vrep}
