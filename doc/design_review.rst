@@ -113,9 +113,9 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - C_comp of about 1 pF (cmim) at the OTA output, with at least 60° of
        phase margin at every corner for iph from 0 to the largest sweep.
      - ``loop`` bench (Tian probe at m_inj's gate) at 5 corners, iph = 0
-       and 2.5 iph: row ``pm_deg`` (at least 60°, 63.7° worst, ff_cold in
-       the dark). ``C_comp`` is 2 pF (finding C1). The bench's iph step
-       (row ``loop_overshoot``, 1.78 % worst) settles without ringing
+       and 2.5 iph: row ``pm_deg`` (at least 60°, 65.0° worst, ff_cold in
+       the dark). ``C_comp`` is 2.5 pF (finding C1). The bench's iph step
+       (row ``loop_overshoot``, 1.28 % worst) settles without ringing
        (``doc/ota.md``).
      - covered on the OTA's schematic with extracted cells; the channel's
        own layout waits (``todo:cell:bdi_channel``)
@@ -280,7 +280,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        ``ota_tail`` and ``bias_ncas`` (``doc/ota.md``). Row
        ``ota_sat_margin`` holds the smallest V_DS - V_DSAT of the sinks',
        the load's and the tail's units at 0.1 V or more at every corner
-       (0.233 V worst, the sinks at ss_hot; the load keeps 0.366 V there).
+       (0.224 V worst, the sinks at ss_hot; the load keeps 0.408 V there).
        The crossing runs of the ota bench are in ``doc/ota.md``.
      - covered
    * - M4
@@ -412,13 +412,12 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        m_inj carries only rd's 62.5 nA, the ``in`` pole falls to about
        0.89 MHz, and 1 pF of ``C_comp`` leaves about 50°.
      - serious
-     - ``C_comp`` is two ``c_comp`` arrays in parallel, 2 pF (16 units).
-       With 1 pF a schematic run gave 45.5°. With 2 pF and the plan's
-       0.6 uA tail the extracted cells gave 59.65°, so the tail is 0.5 uA
-       (finding A1).
+     - ``c_comp`` is resized to 2.5 pF, 20 units in one array (finding
+       A1). With 1 pF a schematic run gave 45.5°, and with 2 pF in two
+       8-unit arrays the extracted cells gave 59.65°.
      - ``loop`` bench at every corner, iph = 0 and 2.5 iph: row ``pm_deg``
-       (63.7° worst, ff_cold, iph = 0), rows ``loop_gain`` and
-       ``loop_overshoot``. Recovery from a railed output: 8.5 to 9.6 us
+       (65.0° worst, ff_cold, iph = 0), rows ``loop_gain`` and
+       ``loop_overshoot``. Recovery from a railed output: 10.5 to 11.7 us
        (``doc/ota.md``). The hand comparison of the crossover runs in
        ``make test``.
      - covered
@@ -428,9 +427,9 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        left out, and the C_int recharge fell into the first select slot.
      - serious
      - ``ibias`` feeds the sink reference directly. The tail reference
-       (84 nA), the ``ncas`` stack (42 nA) and the fbias diode (84 nA) stay
+       (42 nA), the ``ncas`` stack (42 nA) and the fbias diode (84 nA) stay
        under 0.1 uA. The frame's phases are the channel's.
-     - Rows ``bias_ref_max`` (0.0842 uA worst), ``ota_idd`` (1.468 uA
+     - Rows ``bias_ref_max`` (0.0864 uA worst), ``ota_idd`` (1.431 uA
        against 1.61 uA) and ``bias_tail``, ``bias_iref``, ``bias_fsink``
        at every corner. The frame and the per-phase power bench wait for the
        channel.
@@ -459,8 +458,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        at tt, about 360 uV at the output of the 400 uV stretch row.
      - minor (stretch row only)
      - None: the OTA's noise target is set from the output_noise budget,
-       and the stretch row is printed as measured. The 0.5 uA tail
-       (finding A1) raises the pair's share by about 10 %.
+       and the stretch row is printed as measured.
      - ``noise`` bench with per-device contributions at tt and ss_hot.
      - open: no channel (``todo:stretch:output_noise``)
    * - C-minor
@@ -478,7 +476,6 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - minor
      - The LSB table uses Pelgrom or 300-sample sigmas. A trim sample that
        ends at code 0 or 31 with its error past half an LSB fails the row.
-       The 0.5 uA tail widens the range by about 20 % (finding A1).
      - LSB table from population sigmas; the trim bench prints each code.
      - open: no trim search (``todo:study:trim_calibration``)
    * - C-minor
@@ -490,36 +487,42 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Floorplan table of LEF sizes after the shrink.
      - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
    * - A1
-     - The plan's 0.6 uA tail leaves the loop 59.65° in the dark at
-       ff_cold with 2 pF of ``C_comp`` on extracted cells, and 2.5 pF does
-       not fit the capacitor column (C_int, 2 x C_comp and C_hold already
-       take about 229 of the 250 um).
+     - Two ``c_comp`` arrays in parallel (2 pF) leave the loop 59.65° in
+       the dark at ff_cold on extracted cells with the plan's 0.6 uA tail.
+       A third array does not fit the capacitor column.
      - serious
-     - The tail is 0.5 uA (12 units over a 2-unit reference). The trim LSB
-       in mV grows by about 17 %, within its 0.8 mV residual budget by the
-       LSB table's scaling, and the range widens.
-     - Rows ``pm_deg``, ``bias_tail`` and ``ota_offset_sigma`` at every
-       corner. The LSB table in ``make test`` still reads the pair bench at
-       0.3 uA a side and has not been rerun at 0.25 uA.
-     - open in part: the LSB table at the new tail waits for the trim step
-       (``todo:study:trim_calibration``)
+     - ``c_comp`` is one array of 20 units, 2.5 pF. One array shares its
+       dummy ring, so it is 119.96 um tall against 123.82 um for two
+       8-unit arrays, and the column ends at 225.4 um of 250. The rows
+       ``c_comp_value`` and ``c_comp_sigma`` follow the resized cell: the
+       value's limits keep their rule (10 % of corners and 3 % of drawing
+       either way) around 2.5 pF, 2.175 to 2.825 pF.
+     - Rows ``pm_deg`` (65.0° worst), ``c_comp_value`` (2.784 pF worst,
+       ss_hot) and ``c_comp_sigma`` at every corner. The capacitance hand
+       comparison of ``make test`` reads the resized description.
+     - covered
    * - A2
-     - The OTA's bias cells add 2863 um² (``ota_tail`` 1134,
-       ``bias_ncas`` 768, ``bias_feed`` 463, ``m_tref`` 279, ``m_fbias``
+     - The OTA's bias cells add 4192 um² (``ota_tail`` 2153,
+       ``bias_ncas`` 879, ``bias_feed`` 705, ``m_tref`` 238, ``m_fbias``
        219, LEF sizes) to a transistor level that was already full
-       (finding S5).
+       (finding S5). ``bias_ncas`` is 55.43 um wide.
      - serious
      - None yet: the shrink of the channel's layout step must take it.
      - The channel rows ``channel_width`` and ``channel_height``.
      - open (``escra:spec:channel_width*``, ``escra:spec:channel_height*``)
    * - A3
-     - The DAC's reference is one 2u/2u unit of ``bias_ncas`` against six.
-       Its mismatch scales the LSB and the range of each channel, and no
-       row holds its spread yet.
+     - The bias ratios hang on single units, so they spread by mismatch.
+       With 1u/2u PMOS feeds and 2u/2u divider units, ``iref`` spread by
+       15.3 % (sigma over mean, 30 samples at tt) and the fbias diode by
+       7.6 %, with one sample at 0.0982 uA against the 0.1 uA of finding
+       C2.
      - minor
-     - None yet: larger units would cost area (finding A2).
-     - To measure: the bias bench over 30 samples; the channel's trim bench
-       holds the result in ``bias_error``.
+     - The feeds and the tail are 2u/4u and the divider 4u/4u. ``iref`` now
+       spreads by 6.9 %, the fbias diode by 4.4 % (0.0913 uA the largest),
+       the tail by 4.0 % and the follower sink by 5.0 %.
+     - The bias bench over 30 samples at tt (``doc/ota.md``), run outside
+       CI. No row holds the spreads; the channel's trim bench holds their
+       effect in ``bias_error``.
      - open (``escra:spec:bias_error*``)
 
 Second review, case R2.1

@@ -11,7 +11,7 @@ description in `cells/`.
                       │                                 (half dummy on int)
                       └── sw_thn ∥ sw_thp ── hold ──┬── c_hold (0.5 pF) ── vss
                           (half dummies on hold)    │
- OTA out (og) ── c_comp (1 pF) ── vss               └── m_fol ── fo ── sw_sel ── bus
+ OTA out (og) ── c_comp (2.5 pF) ── vss             └── m_fol ── fo ── sw_sel ── bus
                                                                  │             │
                                                        fbias ── m_fsink      sw_pch ── vss
 ```
@@ -30,7 +30,7 @@ ties the dummies' top plates to the sheet.
 |---|---|---|---|---|---|---|---|
 | `c_int` | C_int | `int` | 8 | `AA/AA/AA/AA` | 16, a full ring | 42.87 × 61.91 | 0.99988 pF |
 | `c_hold` | C_hold | `hold` | 4 | `AA/AA` | 12, a full ring | 42.87 × 42.56 | 0.49994 pF |
-| `c_comp` | C_comp | `og` | 8 | `AA/AA/AA/AA` | 16, a full ring | 42.87 × 61.91 | 0.99988 pF |
+| `c_comp` | C_comp | `og` | 20 | `AA/AA/.../AA` (10 rows) | 28, a full ring | 42.87 × 119.96 | 2.4997 pF |
 
 The arrays carry no ptap ring of their own. The floorplan places them on
 Metal5 and TopMetal1 over the DAC and the folding sinks (`doc/bdi_channel.md`),
@@ -119,10 +119,10 @@ clean clone, on the extracted netlists, and the worst corner is named.
 |---|---|---|---|
 | `c_int_value` | 0.87 to 1.13 pF | 1.116 pF (0.918 pF the least) | ss_hot (ff_cold) |
 | `c_hold_value` | 0.435 to 0.565 pF | 0.5599 pF (0.4608 pF the least) | ss_hot (ff_cold) |
-| `c_comp_value` | 0.87 to 1.13 pF | 1.116 pF (0.918 pF the least) | ss_hot (ff_cold) |
+| `c_comp_value` | 2.175 to 2.825 pF (was 0.87 to 1.13 pF at 1 pF) | 2.784 pF (2.289 pF the least), 0e36b89 | ss_hot (ff_cold) |
 | `c_int_sigma` | at most 0.0024 | 0.000471 | ss_hot |
 | `c_hold_sigma` | at most 0.0024 | 0.000519 | ss_hot |
-| `c_comp_sigma` | at most 0.0024 | 0.000428 | ss_hot |
+| `c_comp_sigma` | at most 0.0024 | 0.000254 (0.000428 at 1 pF), 0e36b89 | ss_hot |
 | `rst_inject` | -1.5 to 1.5 fC | -0.251 fC | ff_cold |
 | `rst_dummy_ratio` | -0.5 to 0.5 | -0.103 | ff_cold |
 | `th_inject` | at most 1.5 fC | 0.078 fC | ff_cold |
@@ -163,7 +163,7 @@ measured figures are from the same `.ci/run` of 4c453c0.
 |---|---|---|---|---|
 | `c_int_pf` | 1.0168 pF | 0.99988 pF from 658.845 um² and 290.4 um of plate | 1.017 | `c_int_value`, tolerance 0.05 |
 | `c_hold_pf` | 0.5103 pF | 0.49994 pF | 1.021 | `c_hold_value` |
-| `c_comp_pf` | 1.0168 pF | 0.99988 pF | 1.017 | `c_comp_value` |
+| `c_comp_pf` | 1.0168 pF (the 1 pF array; see `doc/ota.md` for 2.5 pF) | 0.99988 pF | 1.017 | `c_comp_value` |
 | `c_int_sigma` | 0.000471 | 0.000390, 1 % over the square root of 82.36 um², over the square root of 8 | 1.208 | `c_int_sigma30`, tolerance 0.25 |
 | `c_hold_sigma` | 0.000518 | 0.000551 | 0.941 | `c_hold_sigma30` |
 | `c_comp_sigma` | 0.000427 | 0.000390 | 1.096 | `c_comp_sigma30` |
@@ -205,7 +205,7 @@ The switch bench's figures at the other four crossings were run again on
 |---|---|---|---|---|---|
 | `c_int_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 | not run |
 | `c_hold_value` (pF) | 0.5102 | 0.5105 | 0.4610 | 0.5596 | not run |
-| `c_comp_value` (pF) | 1.0166 | 1.0172 | 0.9183 | 1.1154 | not run |
+| `c_comp_value` (pF), the 1 pF array | 1.0166 | 1.0172 | 0.9183 | 1.1154 | not run |
 | `rst_inject` (fC) | -0.209 | -0.230 | -0.207 | -0.251 | -0.244 |
 | `rst_dummy_ratio` | -0.094 | -0.091 | -0.090 | -0.103 | -0.097 |
 | `th_inject` (fC) | 0.061 | 0.083 | 0.063 | 0.078 | 0.072 |

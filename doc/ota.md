@@ -35,9 +35,9 @@ that track the thresholds.
 
 | cell | primitive | devices | what it does | size (um, LEF) |
 |---|---|---|---|---|
-| `ota_tail` | mirror, PMOS | 1u/2u units and cascodes, `BBBBB/BBABB/BBBBB` | A: a stack of two diodes, which sets `q` and `pcas`. B: the tail, 14 units | 33.55 x 39.27 |
-| `bias_feed` | mirror, PMOS | as `ota_tail`, `BAB` | A feeds the `ncas` stack (1 unit), B feeds `m_fbias` (2 units) | 27.75 x 16.67 |
-| `bias_ncas` | mirror, NMOS | 2u/2u units, 0.3u/4u cascodes, `AAABAAA` | A: six stacks of two diodes, which set `nd` and `ncas`. B: one unit pulls `iref` out of the DAC | 55.43 x 13.85 |
+| `ota_tail` | mirror, PMOS | 2u/4u units and cascodes, `BBBBB/BBABB/BBBBB` | A: a stack of two diodes, which sets `q` and `pcas`. B: the tail, 14 units | 47.55 x 45.27 |
+| `bias_feed` | mirror, PMOS | as `ota_tail`, `BAB` | A feeds the `ncas` stack (1 unit), B feeds `m_fbias` (2 units) | 37.75 x 18.67 |
+| `bias_ncas` | mirror, NMOS | 4u/4u units, 0.3u/4u cascodes, `AAABAAA` | A: six stacks of two diodes, which set `nd` and `ncas`. B: one unit pulls `iref` out of the DAC | 55.43 x 15.85 |
 | `m_tref` | switch (lone), NMOS | 1.44u/8u | the tail reference: `ibias`'s mirror pulls the `ota_tail` stack | 33.23 x 7.15 |
 | `m_fbias` | switch (lone), NMOS diode | 1u/8u | the follower sink's diode, 1:10 to `m_fsink` (10u/8u) | 32.63 x 6.70 |
 
@@ -62,7 +62,7 @@ current out of the DAC's `iref`. `bias_feed` B feeds `m_fbias`.
 
 The bias bench (`benches/tb_bias.sch`) joins the bias cells as the OTA does,
 with an ammeter in every branch. Figures of the `signoff run --only spec` of
-commit 12dffe6 (extracted netlists):
+commit 0e36b89 (extracted netlists):
 
 | branch | drawn ratio | tt | ss_hot | ff_cold | sf | fs | ratio error at tt |
 |---|---|---|---|---|---|---|---|
@@ -81,19 +81,22 @@ same reason, and the fbias diode current of 84 nA was chosen with it. The
 PMOS ratios are exact, because every cascode source sits at `q`.
 
 Over 30 mismatch samples at tt (`signoff sim signoff/escra.toml bias
---samples 30`), the bias currents spread widely. The ratios are drawn from
-single small units (1u/2u PMOS feeds, one 2u/2u NMOS unit for `iref`):
+--samples 30` on commit 0e36b89), the bias currents spread as below. The
+ratios are drawn from single units (2u/4u PMOS feeds, one 4u/4u NMOS unit
+for `iref`). With 1u/2u and 2u/2u units `iref` spread by 15.3 % and the
+fbias diode by 7.6 % (largest sample 0.0982 uA), so the units were enlarged.
 
 | current | sigma over mean |
 |---|---|
-| tail | SIGTAIL |
-| `ncas` stack | SIGNCAS |
-| `fbias` diode | SIGFBIAS (largest sample FBMAX uA) |
-| `iref` | SIGIREF |
-| follower sink | SIGFSINK |
+| tail | 4.0 % |
+| `ncas` stack | 5.1 % |
+| `fbias` diode | 4.4 % (largest sample 0.0913 uA) |
+| `iref` | 6.9 % (5.82 to 7.99 nA) |
+| follower sink | 5.0 % (0.861 to 1.117 uA) |
 
 The `iref` spread scales each channel's trim LSB and range (finding A3). The
-nominal rows hold, but no row holds these spreads yet.
+nominal rows hold, but no row holds these spreads yet. The channel's trim
+bench holds their effect in `bias_error`.
 
 ## Supply current
 
@@ -129,34 +132,36 @@ The OTA has no layout of its own yet, so its benches hold the drawn schematic
 with every cell's extracted netlist. The wiring between the cells is not in
 these figures.
 
-Results of the `signoff run --only spec` of commit 12dffe6:
+Results of the `signoff run --only spec` of commit 0e36b89:
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| `ota_gain` | at least 60 dB | 101.05 dB | ss_hot |
-| `ota_cm_low` | at most 0.325 V | 0.030 V | sf |
+| `ota_gain` | at least 60 dB | 100.95 dB | ss_hot |
+| `ota_cm_low` | at most 0.325 V | 0.015 V | sf |
 | `ota_cm_high` | at least 0.725 V | 2.07 V | ss_hot |
-| `ota_out_low` | at most 0.9 V | 0.545 V | ff_cold |
+| `ota_out_low` | at most 0.9 V | 0.525 V | ff_cold |
 | `ota_out_high` | at least 2.0 V | 2.74 V | ss_hot |
-| `ota_sat_margin` | at least 0.1 V | 0.245 V (sinks) | ss_hot |
+| `ota_sat_margin` | at least 0.1 V | 0.224 V (sinks) | ss_hot |
 | `ota_idd` | at most 1.61 uA | 1.431 uA | ss_hot |
-| `ota_offset_sigma` | at most 2.5 mV | 1.294 mV | ss_hot |
+| `ota_offset_sigma` | at most 2.5 mV | 1.272 mV | ss_hot |
 | `bias_ref_max` | at most 0.1 uA | 0.0863 uA | ss_hot |
 | `bias_tail` | 0.54 to 0.66 uA | 0.572 uA (0.604 most) | ff_cold (ss_hot) |
 | `bias_iref` | 6.72 to 7.28 nA | 6.83 nA (7.20 most) | ff_cold (ss_hot) |
 | `bias_fsink` | 0.9 to 1.1 uA | 0.966 uA (1.011 most) | ss_hot (ff_cold) |
-| `pm_deg` | at least 60° | 64.9° | ff_cold, iph = 0 |
+| `pm_deg` | at least 60° | 65.0° | ff_cold, iph = 0 |
 | `loop_gain` | at least 60 dB | 79.0 dB | ss_hot, iph = 0 |
-| `loop_overshoot` | at most 10 % | 1.39 % | ff_cold |
+| `loop_overshoot` | at most 10 % | 1.28 % | ff_cold |
 | `c_comp_value` | 2.175 to 2.825 pF | 2.784 pF (2.289 least) | ss_hot (ff_cold) |
 | `c_comp_sigma` | at most 0.0024 | 0.000254 | ss_hot |
 
-The offset sigma is 1.19 to 1.29 mV over the corners, against the stretch
+The offset sigma is 1.16 to 1.27 mV over the corners, against the stretch
 row's 2.5 mV. The Pelgrom figures of the parts at tt are 1.13 mV for the pair
 (`doc/ota_inpair.md`) and 1.46 % for the sinks' match and 1.15 % for the
 load's ratio (`doc/ota_mirrors.md`), which the pair's gm of 7.0 uS turns into
-1.04 mV and 0.33 mV. In quadrature with the DAC's share these give about
-1.6 mV, above the measured 1.2 mV at tt.
+1.04 mV and 0.33 mV, 1.57 mV in quadrature without the DAC. The measured
+1.22 mV at tt is 0.78 of that. The pair alone reads 0.93 mV over the same 30
+samples against its 1.13 mV (`pair_offset_sigma`), and a 30-sample sigma
+scatters by about 13 %.
 
 ## The injection loop
 
@@ -170,17 +175,17 @@ crossover of the same run as above:
 
 | corner | iph = 0 | fc | iph = 2.5 iph | fc | overshoot | recovery |
 |---|---|---|---|---|---|---|
-| tt | 71.3° | 157 kHz | 71.0° | 263 kHz | 0.09 % | 11.1 us |
-| ss_hot | 77.0° | 91 kHz | 74.7° | 168 kHz | 0 % | 11.7 us |
-| ff_cold | 64.9° | 246 kHz | 67.0° | 382 kHz | 1.39 % | 10.6 us |
-| sf | 71.2° | 158 kHz | 70.9° | 264 kHz | 0.11 % | 11.0 us |
-| fs | 71.3° | 157 kHz | 71.1° | 262 kHz | 0.08 % | 11.2 us |
+| tt | 71.3° | 157 kHz | 71.2° | 262 kHz | 0.12 % | 11.1 us |
+| ss_hot | 77.0° | 91 kHz | 74.8° | 167 kHz | 0 % | 11.7 us |
+| ff_cold | 65.0° | 246 kHz | 67.4° | 381 kHz | 1.28 % | 10.5 us |
+| sf | 71.2° | 158 kHz | 71.1° | 263 kHz | 0.14 % | 11.0 us |
+| fs | 71.4° | 157 kHz | 71.3° | 261 kHz | 0.11 % | 11.1 us |
 
-The dark case at ff_cold keeps the least margin, 4.9°, as finding C1
+The dark case at ff_cold keeps the least margin, 5.0°, as finding C1
 predicted. The step from iph = 0 to 2.5 iph settles without ringing. In the
 recovery case `int` falls to 0.45 V for 9 us, so `M_inj` can no longer feed
 the detector and the output rails at 2.3 to 2.7 V. After `int` is reset to
-2.8 V, `in` is back within 1 mV of its level after 10.6 to 11.7 us. The OTA
+2.8 V, `in` is back within 1 mV of its level after 10.5 to 11.7 us. The OTA
 slews from the rail at the folding current into 2.5 pF. The frame must hold
 reset for at least that long after a saturated frame.
 
