@@ -7,7 +7,7 @@ This table holds every finding of the plan's design review
 (issue 6, ids M1 to M5), of the trim DAC (issue 7, ids D1 to D3) and of the
 channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), of the
 review of the channel plan before the OTA step (ids C1 to C5 and the
-C-minor rows) and of the OTA step itself (ids A1 to A3), each
+C-minor rows) and of the OTA step itself (ids A1 to A4), each
 with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
@@ -502,8 +502,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        comparison of ``make test`` reads the resized description.
      - covered
    * - A2
-     - The OTA's bias cells add 4192 um² (``ota_tail`` 2153,
-       ``bias_ncas`` 879, ``bias_feed`` 705, ``m_tref`` 238, ``m_fbias``
+     - The OTA's bias cells add 4246 um² (``ota_tail`` 2153,
+       ``bias_ncas`` 879, ``bias_feed`` 705, ``m_tref`` 291, ``m_fbias``
        219, LEF sizes) to a transistor level that was already full
        (finding S5). ``bias_ncas`` is 55.43 um wide.
      - serious
@@ -524,6 +524,21 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        CI. No row holds the spreads; the channel's trim bench holds their
        effect in ``bias_error``.
      - open (``escra:spec:bias_error*``)
+   * - A4
+     - ``iref`` drifts over the corners and crossings, 6.74 nA at ss and
+       -40 °C to 7.28 nA at ff, 125 °C and 3.6 V (8.1 %), because
+       ``m_tref``'s narrow channel moves its threshold against the 4u sink
+       reference with temperature and process. With ``m_tref`` at 1.44u/8u
+       the spread was 8.9 % and ``bias_iref`` missed at ff_hot_hv
+       (7.34 nA).
+     - minor
+     - ``m_tref`` is 1.73u/10u, the widest device that gives the 42 nA at
+       its length limit. The spread still fills the row's window of 4 %
+       either way, and the row misses at ff_hot_hv by 0.0025 nA.
+     - Row ``bias_iref`` at every corner (6.84 to 7.13 nA); the crossing
+       runs of ``doc/ota.md``.
+     - open: a listed miss at one crossing
+       (``todo:crossing:bias_iref_ff_hot_hv``)
 
 Second review, case R2.1
 ------------------------

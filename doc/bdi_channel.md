@@ -93,9 +93,9 @@ the upper level, and the column ends at y = 225.4 um.
 
 The sketch has no room for the OTA's tail and bias cells, which are now built
 (`doc/ota.md`). Their LEF sizes are `ota_tail` 47.55 × 45.27 um, `bias_ncas`
-55.43 × 15.85 um, `bias_feed` 37.75 × 18.67 um, `m_tref` 33.23 × 7.15 um and
-`m_fbias` 32.63 × 6.70 um, 4,192 um² in all, so the transistor level holds
-15,567 um² against 12,500. `bias_ncas` is also wider than the channel and must
+55.43 × 15.85 um, `bias_feed` 37.75 × 18.67 um, `m_tref` 39.23 × 7.43 um and
+`m_fbias` 32.63 × 6.70 um, 4,246 um² in all, so the transistor level holds
+15,621 um² against 12,500. `bias_ncas` is also wider than the channel and must
 be turned. Before the channel is laid out, the cells must shrink: the lone
 devices and switches can share one ring instead of nine, and the strap bundles
 of the mirrors and the DAC take about a third of their cells (design review,

@@ -38,7 +38,7 @@ that track the thresholds.
 | `ota_tail` | mirror, PMOS | 2u/4u units and cascodes, `BBBBB/BBABB/BBBBB` | A: a stack of two diodes, which sets `q` and `pcas`. B: the tail, 14 units | 47.55 x 45.27 |
 | `bias_feed` | mirror, PMOS | as `ota_tail`, `BAB` | A feeds the `ncas` stack (1 unit), B feeds `m_fbias` (2 units) | 37.75 x 18.67 |
 | `bias_ncas` | mirror, NMOS | 4u/4u units, 0.3u/4u cascodes, `AAABAAA` | A: six stacks of two diodes, which set `nd` and `ncas`. B: one unit pulls `iref` out of the DAC | 55.43 x 15.85 |
-| `m_tref` | switch (lone), NMOS | 1.44u/8u | the tail reference: `ibias`'s mirror pulls the `ota_tail` stack | 33.23 x 7.15 |
+| `m_tref` | switch (lone), NMOS | 1.73u/10u | the tail reference: `ibias`'s mirror pulls the `ota_tail` stack | 39.23 x 7.43 |
 | `m_fbias` | switch (lone), NMOS diode | 1u/8u | the follower sink's diode, 1:10 to `m_fsink` (10u/8u) | 32.63 x 6.70 |
 
 The lone devices come from the `switch` primitive. A lone device may now be a
@@ -47,7 +47,7 @@ diode (gate on its drain); a switch with a half dummy still may not.
 ## Bias
 
 `ibias` feeds the sink reference of `ota_nsink` directly. `m_tref` copies it
-in the ratio 1.44u/8u to 2 x 4u/8u and pulls the stack of `ota_tail`. The
+in the ratio 1.73u/10u to 2 x 4u/8u and pulls the stack of `ota_tail`. The
 stack is a diode unit on `q` under a diode cascode on `pcas`, so `pcas` sits
 two PMOS V_SG under vdd. The tail and the feeds mirror the stack on `q` with
 their cascodes on `pcas`. A cascode at the stack cascode's density leaves its
@@ -62,51 +62,54 @@ current out of the DAC's `iref`. `bias_feed` B feeds `m_fbias`.
 
 The bias bench (`benches/tb_bias.sch`) joins the bias cells as the OTA does,
 with an ammeter in every branch. Figures of the `signoff run --only spec` of
-commit 0e36b89 (extracted netlists):
+commit 214bd33 (extracted netlists):
 
 | branch | drawn ratio | tt | ss_hot | ff_cold | sf | fs | ratio error at tt |
 |---|---|---|---|---|---|---|---|
-| tail reference (`m_tref`) | 0.18 of `ibias` | 41.9 nA | 43.2 | 40.9 | 42.0 | 41.8 | -6.8 % |
-| tail | 14 x the reference | 587 nA | 604 | 572 | 588 | 586 | 0.00 % |
-| `ncas` stack | 1 x the reference | 41.9 nA | 43.2 | 40.9 | 42.0 | 41.8 | 0.00 % |
-| `fbias` diode | 2 x the reference | 83.9 nA | 86.3 | 81.8 | 84.0 | 83.7 | 0.00 % |
-| `iref` | 1/6 of the `ncas` stack | 7.00 nA | 7.20 | 6.83 | 7.01 | 6.98 | +0.11 % |
-| follower sink | 10 x `fbias` | 0.987 uA | 0.966 | 1.011 | 0.985 | 0.988 | +17.7 % |
+| tail reference (`m_tref`) | 0.173 of `ibias` | 41.8 nA | 42.8 | 40.9 | 41.8 | 41.8 | -3.4 % |
+| tail | 14 x the reference | 585 nA | 599 | 573 | 585 | 585 | 0.00 % |
+| `ncas` stack | 1 x the reference | 41.8 nA | 42.8 | 40.9 | 41.8 | 41.8 | 0.00 % |
+| `fbias` diode | 2 x the reference | 83.6 nA | 85.5 | 81.9 | 83.6 | 83.5 | 0.00 % |
+| `iref` | 1/6 of the `ncas` stack | 6.97 nA | 7.13 | 6.84 | 6.98 | 6.97 | +0.11 % |
+| follower sink | 10 x `fbias` | 0.984 uA | 0.957 | 1.012 | 0.981 | 0.986 | +17.7 % |
 
-`m_tref` carries 4 to 9 % less than its drawn ratio to the sink reference,
-because its 1.44u width has a higher threshold than the reference's 4u. Its
-width was chosen with that error, so the tail and `iref` land on 0.6 uA and
-7.0 nA at tt. The follower sink runs 12 to 24 % above its drawn 1:10 for the
-same reason, and the fbias diode current of 84 nA was chosen with it. The
-PMOS ratios are exact, because every cascode source sits at `q`.
+`m_tref` carries 1 to 5 % less than its drawn ratio to the sink reference,
+because its 1.73u width has a higher threshold than the reference's 4u. Its
+width was chosen with that error, so the tail and `iref` land near 0.6 uA and
+7.0 nA at tt. A narrower `m_tref` (1.44u/8u) drifted by 5 % more over
+temperature (finding A4). The follower sink runs 12 to 24 % above its drawn
+1:10 for the same reason, and the fbias diode current of 84 nA was chosen with
+it. The PMOS ratios are exact, because every cascode source sits at `q`.
 
 Over 30 mismatch samples at tt (`signoff sim signoff/escra.toml bias
---samples 30` on commit 0e36b89), the bias currents spread as below. The
+--samples 30` on commit 214bd33), the bias currents spread as below. The
 ratios are drawn from single units (2u/4u PMOS feeds, one 4u/4u NMOS unit
 for `iref`). With 1u/2u and 2u/2u units `iref` spread by 15.3 % and the
 fbias diode by 7.6 % (largest sample 0.0982 uA), so the units were enlarged.
 
 | current | sigma over mean |
 |---|---|
-| tail | 4.0 % |
-| `ncas` stack | 5.1 % |
-| `fbias` diode | 4.4 % (largest sample 0.0913 uA) |
-| `iref` | 6.9 % (5.82 to 7.99 nA) |
-| follower sink | 5.0 % (0.861 to 1.117 uA) |
+| tail | 3.6 % |
+| `ncas` stack | 4.9 % |
+| `fbias` diode | 4.1 % (largest sample 0.0911 uA) |
+| `iref` | 6.7 % (5.85 to 7.90 nA) |
+| follower sink | 4.9 % (0.858 to 1.105 uA) |
 
 The `iref` spread scales each channel's trim LSB and range (finding A3). The
-nominal rows hold, but no row holds these spreads yet. The channel's trim
+nominal rows hold, but no row holds these spreads yet, and the follower
+sink's spread reaches past the 0.9 to 1.1 uA of `bias_fsink` in two of the 30
+samples. The channel's trim
 bench holds their effect in `bias_error`.
 
 ## Supply current
 
-The OTA with its bias draws 1.421 to 1.431 uA from vdd at every corner,
+The OTA with its bias draws 1.422 to 1.429 uA from vdd at every corner,
 `ibias` included and the follower sink excluded (row `ota_idd`, at most
 1.61 uA). The parts at tt are:
 
 | branch | current |
 |---|---|
-| tail | 0.587 uA |
+| tail | 0.585 uA |
 | folding branches | about 0.45 uA |
 | sink reference (`ibias`) | 0.25 uA |
 | DAC | 0.061 uA |
@@ -117,7 +120,7 @@ The OTA with its bias draws 1.421 to 1.431 uA from vdd at every corner,
 The plan's budget of architecture section 5.1 is 1.25 uA for the tail,
 folding branches and reference, 0.06 uA for the DAC and at most 0.1 uA for
 each other reference branch (finding C2). Every reference branch stays under
-0.1 uA (row `bias_ref_max`, 0.0863 uA worst).
+0.1 uA (row `bias_ref_max`, 0.0855 uA worst).
 
 ## Benches and rows
 
@@ -132,34 +135,34 @@ The OTA has no layout of its own yet, so its benches hold the drawn schematic
 with every cell's extracted netlist. The wiring between the cells is not in
 these figures.
 
-Results of the `signoff run --only spec` of commit 0e36b89:
+Results of the `signoff run --only spec` of commit 214bd33:
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| `ota_gain` | at least 60 dB | 100.95 dB | ss_hot |
+| `ota_gain` | at least 60 dB | 100.87 dB | ss_hot |
 | `ota_cm_low` | at most 0.325 V | 0.015 V | sf |
-| `ota_cm_high` | at least 0.725 V | 2.07 V | ss_hot |
+| `ota_cm_high` | at least 0.725 V | 2.065 V | ss_hot |
 | `ota_out_low` | at most 0.9 V | 0.525 V | ff_cold |
 | `ota_out_high` | at least 2.0 V | 2.74 V | ss_hot |
-| `ota_sat_margin` | at least 0.1 V | 0.224 V (sinks) | ss_hot |
-| `ota_idd` | at most 1.61 uA | 1.431 uA | ss_hot |
-| `ota_offset_sigma` | at most 2.5 mV | 1.272 mV | ss_hot |
-| `bias_ref_max` | at most 0.1 uA | 0.0863 uA | ss_hot |
-| `bias_tail` | 0.54 to 0.66 uA | 0.572 uA (0.604 most) | ff_cold (ss_hot) |
-| `bias_iref` | 6.72 to 7.28 nA | 6.83 nA (7.20 most) | ff_cold (ss_hot) |
-| `bias_fsink` | 0.9 to 1.1 uA | 0.966 uA (1.011 most) | ss_hot (ff_cold) |
+| `ota_sat_margin` | at least 0.1 V | 0.223 V (sinks) | ss_hot |
+| `ota_idd` | at most 1.61 uA | 1.429 uA | ss_hot |
+| `ota_offset_sigma` | at most 2.5 mV | 1.283 mV | ss_hot |
+| `bias_ref_max` | at most 0.1 uA | 0.0855 uA | ss_hot |
+| `bias_tail` | 0.54 to 0.66 uA | 0.573 uA (0.599 most) | ff_cold (ss_hot) |
+| `bias_iref` | 6.72 to 7.28 nA | 6.84 nA (7.13 most) | ff_cold (ss_hot) |
+| `bias_fsink` | 0.9 to 1.1 uA | 0.957 uA (1.012 most) | ss_hot (ff_cold) |
 | `pm_deg` | at least 60° | 65.0° | ff_cold, iph = 0 |
-| `loop_gain` | at least 60 dB | 79.0 dB | ss_hot, iph = 0 |
-| `loop_overshoot` | at most 10 % | 1.28 % | ff_cold |
+| `loop_gain` | at least 60 dB | 78.95 dB | ss_hot, iph = 0 |
+| `loop_overshoot` | at most 10 % | 1.29 % | ff_cold |
 | `c_comp_value` | 2.175 to 2.825 pF | 2.784 pF (2.289 least) | ss_hot (ff_cold) |
 | `c_comp_sigma` | at most 0.0024 | 0.000254 | ss_hot |
 
-The offset sigma is 1.16 to 1.27 mV over the corners, against the stretch
+The offset sigma is 1.16 to 1.28 mV over the corners, against the stretch
 row's 2.5 mV. The Pelgrom figures of the parts at tt are 1.13 mV for the pair
 (`doc/ota_inpair.md`) and 1.46 % for the sinks' match and 1.15 % for the
 load's ratio (`doc/ota_mirrors.md`), which the pair's gm of 7.0 uS turns into
 1.04 mV and 0.33 mV, 1.57 mV in quadrature without the DAC. The measured
-1.22 mV at tt is 0.78 of that. The pair alone reads 0.93 mV over the same 30
+1.23 mV at tt is 0.78 of that. The pair alone reads 0.93 mV over the same 30
 samples against its 1.13 mV (`pair_offset_sigma`), and a 30-sample sigma
 scatters by about 13 %.
 
@@ -175,23 +178,41 @@ crossover of the same run as above:
 
 | corner | iph = 0 | fc | iph = 2.5 iph | fc | overshoot | recovery |
 |---|---|---|---|---|---|---|
-| tt | 71.3° | 157 kHz | 71.2° | 262 kHz | 0.12 % | 11.1 us |
-| ss_hot | 77.0° | 91 kHz | 74.8° | 167 kHz | 0 % | 11.7 us |
-| ff_cold | 65.0° | 246 kHz | 67.4° | 381 kHz | 1.28 % | 10.5 us |
-| sf | 71.2° | 158 kHz | 71.1° | 263 kHz | 0.14 % | 11.0 us |
-| fs | 71.4° | 157 kHz | 71.3° | 261 kHz | 0.11 % | 11.1 us |
+| tt | 71.4° | 157 kHz | 71.3° | 261 kHz | 0.11 % | 11.1 us |
+| ss_hot | 77.2° | 90 kHz | 75.1° | 166 kHz | 0 % | 11.5 us |
+| ff_cold | 65.0° | 246 kHz | 67.3° | 382 kHz | 1.29 % | 10.5 us |
+| sf | 71.3° | 157 kHz | 71.3° | 262 kHz | 0.12 % | 11.0 us |
+| fs | 71.4° | 156 kHz | 71.4° | 261 kHz | 0.10 % | 11.1 us |
 
 The dark case at ff_cold keeps the least margin, 5.0°, as finding C1
 predicted. The step from iph = 0 to 2.5 iph settles without ringing. In the
 recovery case `int` falls to 0.45 V for 9 us, so `M_inj` can no longer feed
 the detector and the output rails at 2.3 to 2.7 V. After `int` is reset to
-2.8 V, `in` is back within 1 mV of its level after 10.5 to 11.7 us. The OTA
+2.8 V, `in` is back within 1 mV of its level after 10.5 to 11.5 us. The OTA
 slews from the rail at the folding current into 2.5 pF. The frame must hold
 reset for at least that long after a saturated frame.
 
 ## Crossings
 
-CROSSINGS
+The ota, bias, loop and caps benches were run once outside CI at the
+crossings of `signoff/crossings.toml` with
+`signoff sim signoff/crossings.toml BENCH --corner C --samples 0` on the
+extracted cells of commit 214bd33. Every own row holds at each crossing but
+`bias_iref` at ff, 125 °C and 3.6 V, which reads 7.2825 nA against at most
+7.28 nA (finding A4, `todo:crossing:bias_iref_ff_hot_hv` in
+`signoff/pending`).
+
+| crossing | gain | sat. margin | out range | tail | iref | fsink | pm dark / lit | overshoot | recovery | C_comp |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.61 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 68.0° / 70.0° | 0.34 % | 11.2 us | 2.536 pF |
+| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.33 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 73.3° / 75.6° | 0 % | 11.4 us | 2.537 pF |
+| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.41 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 72.2° / 74.6° | 0.03 % | 11.2 us | 2.290 pF |
+| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.52 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 68.8° / 70.9° | 0.18 % | 10.8 us | 2.783 pF |
+| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.33 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 73.1° / 75.4° | 0 % | 11.6 us | 2.537 pF |
+
+The saturation margin is smallest at ff and 125 °C, where the stack unit's
+V_GS, and so the sinks' V_DS, is lowest. The input range reaches from below
+0 V to at least 2.065 V at every crossing.
 
 ## Hand comparisons
 
@@ -199,14 +220,14 @@ CROSSINGS
 (`tests/cases/ota_gain.sp`, `tests/cases/ota_loop.sp`) and holds their
 figures against hand figures with `python -m escra.figures.ota`, within 0.25
 in ratio, so a factor of 2 fails. The figures below are what those steps
-printed on commit 12dffe6.
+printed on commit 214bd33.
 
 | figure | measured | hand | ratio |
 |---|---|---|---|
-| open-loop gain | 1.386e5 (102.84 dB) | gm·(R_C ∥ R_B) = 6.996 uS × (20.0 Gohm ∥ 5.23 Tohm), 1.393e5 (102.88 dB) | 0.995 |
-| loop crossover, iph = 0 | 163.5 kHz | Gm/(2π·2.5 pF) × 0.3819 (m_inj's share of the `in` node's conductance), 170.1 kHz | 0.961 |
+| open-loop gain | 1.375e5 (102.77 dB) | gm·(R_C ∥ R_B) = 6.974 uS × (19.9 Gohm ∥ 5.27 Tohm), 1.383e5 (102.81 dB) | 0.995 |
+| loop crossover, iph = 0 | 162.8 kHz | Gm/(2π·2.5 pF) × 0.3819 (m_inj's share of the `in` node's conductance), 169.6 kHz | 0.960 |
 
 R_C is the sinks' C side with the pair's output conductance on `dn`. Without
-that conductance the hand gain would be 2.116e5, so the pair's drain sets a
+that conductance the hand gain would be 2.069e5, so the pair's drain sets a
 third of the output resistance. The `in` pole (cd) is left out of the
 crossover figure.
