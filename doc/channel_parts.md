@@ -321,7 +321,9 @@ A switch (`primitive = "switch"`) has `[device]` (an HV MOS type, `w`, `l`),
 `gate`, `drain`, `source`, `bulk` and `dummy`, and an optional `[half_dummy]`
 with `side` (`"drain"` or `"source"`, the sampling side) and `gate` (the
 inverse clock). Half of `w` must lie on the 5 nm grid and at or above the
-PCell's minimum width.
+PCell's minimum width. The gate may share the drain's net only in a lone
+device without a half dummy, which is then a diode (`m_fbias`), and it never
+shares the source's.
 
 Refused descriptions stop `escra build` with one line naming the cell and the
 parameter, exit code 2 and no GDS. The cases are in `tests/cases/build`

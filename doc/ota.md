@@ -51,8 +51,8 @@ in the ratio 1.73u/10u to 2 x 4u/8u and pulls the stack of `ota_tail`. The
 stack is a diode unit on `q` under a diode cascode on `pcas`, so `pcas` sits
 two PMOS V_SG under vdd. The tail and the feeds mirror the stack on `q` with
 their cascodes on `pcas`. A cascode at the stack cascode's density leaves its
-unit one V_SG of V_SD, about 0.5 V above V_DSAT, at every corner (finding M3
-left 0.128 V with `pcas` fixed at vdd - 1.0 V).
+unit one V_SG of V_SD, 0.31 to 0.67 V above V_DSAT over the corners and
+crossings (finding M3 left 0.128 V of V_SD with `pcas` fixed at vdd - 1.0 V).
 
 `bias_feed` A feeds the six stacks of `bias_ncas`: each is a diode unit on `nd`
 under a diode cascode on `ncas`, so `ncas` sits two NMOS V_GS above ground, and
@@ -76,10 +76,11 @@ commit 214bd33 (extracted netlists):
 `m_tref` carries 1 to 5 % less than its drawn ratio to the sink reference,
 because its 1.73u width has a higher threshold than the reference's 4u. Its
 width was chosen with that error, so the tail and `iref` land near 0.6 uA and
-7.0 nA at tt. A narrower `m_tref` (1.44u/8u) drifted by 5 % more over
-temperature (finding A4). The follower sink runs 12 to 24 % above its drawn
-1:10 for the same reason, and the fbias diode current of 84 nA was chosen with
-it. The PMOS ratios are exact, because every cascode source sits at `q`.
+7.0 nA at tt. With a narrower `m_tref` (1.44u/8u) `iref` spread by 8.9 %
+over the corners and crossings, against 8.1 % now (finding A4). The follower
+sink runs 12 to 24 % above its drawn 1:10 for the same reason, and the fbias
+diode current of 84 nA was chosen with it. The PMOS ratios are exact, because
+every cascode source sits at `q`.
 
 Over 30 mismatch samples at tt (`signoff sim signoff/escra.toml bias
 --samples 30` on commit 214bd33), the bias currents spread as below. The
@@ -98,8 +99,7 @@ fbias diode by 7.6 % (largest sample 0.0982 uA), so the units were enlarged.
 The `iref` spread scales each channel's trim LSB and range (finding A3). The
 nominal rows hold, but no row holds these spreads yet, and the follower
 sink's spread reaches past the 0.9 to 1.1 uA of `bias_fsink` in two of the 30
-samples. The channel's trim
-bench holds their effect in `bias_error`.
+samples. The channel's trim bench holds their effect in `bias_error`.
 
 ## Supply current
 
@@ -110,7 +110,7 @@ The OTA with its bias draws 1.422 to 1.429 uA from vdd at every corner,
 | branch | current |
 |---|---|
 | tail | 0.585 uA |
-| folding branches | about 0.45 uA |
+| folding branches | 0.36 uA (the total less the other branches) |
 | sink reference (`ibias`) | 0.25 uA |
 | DAC | 0.061 uA |
 | tail reference | 0.042 uA |
