@@ -7,7 +7,7 @@ E {}
 T {bias bench: the OTA's bias cells as the ota schematic joins them, with ammeters. ibias = 0.25 uA into the sink reference.
 tref_ua: m_tref, pulling the ota_tail reference stack (pcas, q). tail_ua: the tail at cs = 1.1 V. ncas_ua: bias_feed's A into
 the bias_ncas stack. fbias_ua: bias_feed's B into m_fbias. iref_na: bias_ncas' B out of the trim DAC's iref. fsink_ua: m_fsink
-at fo = 1.0 V. ref_max_ua: the largest reference branch (tref, ncas, fbias). *_ratio_pct: each current against the drawn ratio
+at fo = 1.0 V. ref_ua prints each reference branch again (tref, ncas, fbias). *_ratio_pct: each current against the drawn ratio
 (m_tref 1.73u/10u to the sink reference's 2 x 4u/8u; tail 14 units to the stack's 1; ncas 1 unit and fbias 2; iref 1 of 7; fsink 10u to 1u).} -20 -360 0 0 0.3 0.3 {}
 C {ota_nsink.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 520 -250 0 0 {name=l1 sig_type=std_logic lab=ibias}
@@ -112,14 +112,14 @@ let ncas_ua = 1e6 * i(Vmncas)
 let fbias_ua = 1e6 * i(Vmfbias)
 let iref_na = -1e9 * i(Vmiref)
 let fsink_ua = -1e6 * i(Vfo)
-let ref_max_ua = tref_ua
-if ncas_ua gt ref_max_ua
-  let ref_max_ua = ncas_ua
-end
-if fbias_ua gt ref_max_ua
-  let ref_max_ua = fbias_ua
-end
-print tref_ua tail_ua ncas_ua fbias_ua iref_na fsink_ua ref_max_ua
+print tref_ua tail_ua ncas_ua fbias_ua iref_na fsink_ua
+* each reference branch again under one name, whose every value the row holds
+let ref_ua = tref_ua
+print ref_ua
+let ref_ua = ncas_ua
+print ref_ua
+let ref_ua = fbias_ua
+print ref_ua
 * ratio errors against the drawn ratios
 let tref_ratio_pct = 100 * (tref_ua / (0.25 * 1.73 / 10) - 1)
 let tail_ratio_pct = 100 * (tail_ua / (14 * tref_ua) - 1)

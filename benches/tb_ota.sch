@@ -9,7 +9,7 @@ follower to inn through 1 MH (open above a millihertz). gain_db: out over inp at
 cm_low_v, cm_high_v: the inp levels where the gain falls under 60 dB (from two dc sweeps with out 10 mV apart).
 out_low_v, out_high_v: the out levels where the gain falls under 60 dB (dc sweep of the shift).
 margin_*_v: V_DS of the folding sinks' units (dn), the load's units (vdd - pb) and the tail's units (vdd - tm) less V_DSAT of
-a replica diode at the unit's size and current. sat_margin_v is the smallest of the three.} -20 -360 0 0 0.3 0.3 {}
+a replica diode at the unit's size and current. sat_margin_v prints each of the three again.} -20 -360 0 0 0.3 0.3 {}
 C {ota.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 500 -320 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l2 sig_type=std_logic lab=inn}
@@ -98,14 +98,14 @@ print offset_mv idd_ua out_v
 let margin_sink_v = v(x1.dn) - @n.xrs.nsg13_hv_nmos[vdss]
 let margin_load_v = v(vdd) - v(x1.pb) - @n.xrl.nsg13_hv_pmos[vdss]
 let margin_tail_v = v(vdd) - v(x1.tm) - @n.xrt.nsg13_hv_pmos[vdss]
+print margin_sink_v margin_load_v margin_tail_v
+* each margin again under one name, whose every value the row holds
 let sat_margin_v = margin_sink_v
-if margin_load_v lt sat_margin_v
-  let sat_margin_v = margin_load_v
-end
-if margin_tail_v lt sat_margin_v
-  let sat_margin_v = margin_tail_v
-end
-print margin_sink_v margin_load_v margin_tail_v sat_margin_v
+print sat_margin_v
+let sat_margin_v = margin_load_v
+print sat_margin_v
+let sat_margin_v = margin_tail_v
+print sat_margin_v
 ac dec 10 1 1k
 
 meas ac gain_db find vdb(out) at=10

@@ -429,7 +429,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - ``ibias`` feeds the sink reference directly. The tail reference
        (42 nA), the ``ncas`` stack (42 nA) and the fbias diode (84 nA) stay
        under 0.1 uA. The frame's phases are the channel's.
-     - Rows ``bias_ref_max`` (0.0864 uA worst), ``ota_idd`` (1.431 uA
+     - Rows ``bias_ref_max`` (0.0855 uA worst), ``ota_idd`` (1.429 uA
        against 1.61 uA) and ``bias_tail``, ``bias_iref``, ``bias_fsink``
        at every corner. The frame and the per-phase power bench wait for the
        channel.

@@ -126,9 +126,9 @@ each other reference branch (finding C2). Every reference branch stays under
 
 | bench | figures |
 |---|---|
-| `ota` | `gain_db`, `cm_low_v`, `cm_high_v`, `out_low_v`, `out_high_v`, `idd_ua`, `sat_margin_v` and its parts |
+| `ota` | `gain_db`, `cm_low_v`, `cm_high_v`, `out_low_v`, `out_high_v`, `idd_ua`, and `sat_margin_v`, each unit kind's margin |
 | `offset` | `offset_mv`, the input offset at code 16 with the output at 1.2 V |
-| `bias` | every branch current and its ratio error, `ref_max_ua` |
+| `bias` | every branch current and its ratio error, and `ref_ua`, each reference branch again |
 | `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0 and 2.5 iph, `step_overshoot_pct`, `recover_us` |
 
 The OTA has no layout of its own yet, so its benches hold the drawn schematic
