@@ -9,8 +9,13 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "build", "benches")
 STANDINS = os.path.join(ROOT, "tests", "cases", "standins")
-SYMBOLS = os.path.join(ROOT, "xschem")
-PARAMS = {"vdd": 3.3}
+SYMBOLS = [os.path.join(ROOT, "xschem"), os.path.join(ROOT, "schematics")]
+# vdd and the bench conditions of the tt corner, as sign-off passes them
+PARAMS = {"vdd": 3.3, "iph": 1.0e-7, "rd": 4.0e5, "cd": 1.0e-12, "vbias": -0.025, "theta": 1.0e-5, "cbus": 2.0e-12}
+# The ota bench reads its saturation margins from three kit replica diodes and
+# the vdss of their PSP models. The margins need the kit's models, so they are
+# not held here: their arithmetic is a node voltage less vdss.
+KIT_REPLICAS = {"ota": ("Xrs", "Irs", "Xrl", "Irl", "Xrt", "Irt", "Vrep")}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 
 
@@ -28,18 +33,51 @@ def subckt_ports(text):
     return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt (\S+)(.*)$", text, re.M)}
 
 
+def symbol_path(cell):
+    found = [path for path in (os.path.join(folder, f"{cell}.sym") for folder in SYMBOLS) if os.path.isfile(path)]
+    return found[0] if found else None
+
+
 def symbol_ports(cell):
-    with open(os.path.join(SYMBOLS, f"{cell}.sym")) as fh:
+    with open(symbol_path(cell)) as fh:
         return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=\w+", fh.read(), re.M)
+
+
+def instantiated(lines):
+    """Subcircuit names of the instance lines, the last word that is no parameter."""
+    names = set()
+    for line in lines:
+        if re.match(r"x", line, re.I):
+            words = [word for word in line.split() if "=" not in word]
+            names.add(words[-1])
+    return names
+
+
+def without_kit_replicas(deck, devices):
+    """The deck without the named replica devices and the margin lines that read them."""
+    kept, found = [], set()
+    for line in deck.splitlines():
+        first = line.split()[0] if line.split() else ""
+        if first in devices:
+            found.add(first)
+            continue
+        if re.match(r"\s*(let|print)\s.*margin", line):
+            continue
+        kept.append(line)
+    assert found == set(devices), f"the deck has no replica {sorted(set(devices) - found)}"
+    assert not re.search(r"margin", "\n".join(line for line in kept if not line.startswith("*"))), \
+        "a margin line is left"
+    return "\n".join(kept) + "\n"
 
 
 def with_standins(deck, standins):
     """The deck without the cells' own .subckt blocks or any kit line, and with
-    the stand-ins and the parameters that sign-off would add."""
+    the stand-ins and the parameters that sign-off would add. A cell that only
+    another cell instantiates needs no stand-in."""
     kept, removed, inside = [], {}, False
     for line in deck.splitlines():
         m = re.match(r"\.subckt (\S+)(.*)", line)
-        if m and os.path.isfile(os.path.join(SYMBOLS, f"{m.group(1)}.sym")):
+        if m and symbol_path(m.group(1)):
             removed[m.group(1)] = m.group(2).split()
             inside = True
             continue
@@ -51,14 +89,19 @@ def with_standins(deck, standins):
         kept.append(line)
 
     # check the stand-ins against the deck's cells and their symbols
-    offered = subckt_ports(standins)
-    assert offered == removed, f"stand-ins {offered} against the deck's cells {removed}"
     for cell, ports in removed.items():
         assert symbol_ports(cell) == ports, f"{cell}: the deck's ports {ports} are not the symbol's"
+    wanted = {cell: ports for cell, ports in removed.items() if cell in instantiated(kept)}
+    offered = subckt_ports(standins)
+    assert offered == wanted, f"stand-ins {offered} against the deck's cells {wanted}"
     body = "\n".join(kept)
     assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
-    needed = set(re.findall(r"\{(\w+)\}", body))
-    assert needed <= set(PARAMS), f"the deck needs {sorted(needed - set(PARAMS))}"
+
+    # check that every name in a brace is a parameter that sign-off or the deck gives
+    defined = set(re.findall(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=", body, re.M | re.I))
+    needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
+              for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
+    assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
 
     # add the parameters and the stand-ins ahead of .end
     end = max(i for i, line in enumerate(kept) if line.strip().lower() == ".end")
@@ -67,26 +110,52 @@ def with_standins(deck, standins):
     return "\n".join(kept) + "\n"
 
 
+class Figures(dict):
+    """Every value of each figure, in the order of the log."""
+
+    def __getitem__(self, name):
+        values = self.series(name)
+        assert len(values) == 1, f"{name} was printed as {values}: read it with series()"
+        return values[0]
+
+    def series(self, name):
+        # merge repeats, because meas echoes a figure that the deck then prints
+        values = dict.__getitem__(self, name)
+        return [value for i, value in enumerate(values) if i == 0 or value != values[i - 1]]
+
+
+def printed_names(deck):
+    return [name for names in re.findall(r"^\s*print\s+(.+?)\s*$", deck, re.M) for name in names.split()]
+
+
 def figures(log, deck):
-    """{name: value} of every 'name = number' line, each printed name at least once."""
-    found = {}
+    """Every 'name = number' line, each printed name at least once."""
+    found = Figures()
     for line in log.splitlines():
         m = FIGURE.fullmatch(line)
-        if not m:
-            continue
-        value = float(m.group(2))
-        assert found.setdefault(m.group(1), value) == value, f"{m.group(1)} read as {found[m.group(1)]} and {value}"
-    printed = re.findall(r"^print (\w+)\s*$", deck, re.M)
+        if m:
+            found.setdefault(m.group(1), []).append(float(m.group(2)))
+    printed = printed_names(deck)
     assert printed, "the deck prints no figure"
     missing = [name for name in printed if name not in found]
     assert not missing, f"the run printed no {missing}: {' '.join(log.split()[-40:])}"
     return found
 
 
-def simulate(folder, bench, standin):
+def read_standins(names):
+    texts = []
+    for name in names:
+        with open(os.path.join(STANDINS, name)) as fh:
+            texts.append(fh.read())
+    return "\n".join(texts)
+
+
+def simulate(folder, bench, standins):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    with open(os.path.join(STANDINS, standin)) as fh:
-        deck = with_standins(bench_deck(bench), fh.read())
+    deck = bench_deck(bench)
+    if bench in KIT_REPLICAS:
+        deck = without_kit_replicas(deck, KIT_REPLICAS[bench])
+    deck = with_standins(deck, read_standins(standins))
 
     # write the deck and a one-thread .spiceinit into a folder of its own
     home = folder / "home"
@@ -96,15 +165,15 @@ def simulate(folder, bench, standin):
     env = {"PATH": os.environ["PATH"], "HOME": str(home), "OMP_NUM_THREADS": "1"}
 
     # run ngspice and keep its log beside the deck
-    print(f"{bench}: ngspice on the deck with {standin} in {folder}", flush=True)
+    print(f"{bench}: ngspice on the deck with {' '.join(standins)} in {folder}", flush=True)
     proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "run.log").write_text(log)
     assert proc.returncode == 0, f"ngspice exit {proc.returncode}: {log[-2000:]}"
     got = figures(log, deck)
-    for name in re.findall(r"^print (\w+)\s*$", deck, re.M):
-        print(f"{bench}: {name} = {got[name]:.6g}", flush=True)
+    for name in dict.fromkeys(printed_names(deck)):
+        print(f"{bench}: {name} = {' '.join(f'{value:.6g}' for value in got.series(name))}", flush=True)
     return got
 
 
@@ -112,10 +181,12 @@ def simulate(folder, bench, standin):
 def run(tmp_path_factory):
     done = {}
 
-    def figures_of(bench, standin):
-        if standin not in done:
-            done[standin] = simulate(tmp_path_factory.mktemp(standin.replace(".", "_")), bench, standin)
-        return done[standin]
+    def figures_of(bench, *standins):
+        key = (bench,) + standins
+        if key not in done:
+            folder = tmp_path_factory.mktemp("_".join(name.split(".")[0] for name in key))
+            done[key] = simulate(folder, bench, standins)
+        return done[key]
     return figures_of
 
 
@@ -124,14 +195,54 @@ def test_missing_deck_says_make():
         bench_deck("nosuch")
 
 
+def top_cells(deck):
+    """Cells that the bench itself instantiates, outside every .subckt block."""
+    outside = re.sub(r"^\.subckt .*?^\.ends.*?$", "", deck, flags=re.M | re.S)
+    return {cell for cell in instantiated(outside.splitlines()) if symbol_path(cell)}
+
+
+STANDIN_SETS = {
+    "caps": [("caps.sp",)],
+    "switch": [("switch.sp",), ("switch_worst_hi.sp",)],
+    "follower": [("follower.sp",), ("follower_knee.sp",)],
+    "minj": [("minj.sp",)],
+}
+
+
 def test_standins_replace_every_cell():
-    for bench in ("caps", "switch", "follower", "minj"):
-        cells = set(subckt_ports(bench_deck(bench)))
-        for name in os.listdir(STANDINS):
-            if name.split(".")[0].split("_")[0] == bench:
-                with open(os.path.join(STANDINS, name)) as fh:
-                    assert set(subckt_ports(fh.read())) == cells, name
+    for bench, sets in STANDIN_SETS.items():
+        cells = top_cells(bench_deck(bench))
+        for names in sets:
+            assert set(subckt_ports(read_standins(names))) == cells, names
         print(f"{bench}: stand-ins for {', '.join(sorted(cells))}")
+
+
+def test_every_standin_file_is_used():
+    used = {name for sets in STANDIN_SETS.values() for names in sets for name in names}
+    assert used == set(os.listdir(STANDINS))
+
+
+def test_standins_missing_a_cell_fail():
+    with pytest.raises(AssertionError, match="stand-ins"):
+        with_standins(bench_deck("offset"), read_standins(("follower.sp",)))
+
+
+def test_replica_missing_fails():
+    deck = re.sub(r"^Xrt .*$", "", bench_deck("ota"), flags=re.M)
+    with pytest.raises(AssertionError, match="Xrt"):
+        without_kit_replicas(deck, KIT_REPLICAS["ota"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(AssertionError, match="printed no"):
+        figures("offset_mv = 1.2.3\n", "print offset_mv\n")
+
+
+def test_figure_printed_twice_reads_as_a_series():
+    got = figures("ref_ua = 1\nref_ua = 1\nref_ua = 2\n", "print ref_ua\n")
+    assert got.series("ref_ua") == [1.0, 2.0]
+    with pytest.raises(AssertionError, match="series"):
+        got["ref_ua"]
 
 
 # ---- caps ----------------------------------------------------------------------
@@ -308,3 +419,4 @@ def test_minj_gate_levels(run):
     assert got["og_span_mv"] == pytest.approx(37.05, abs=1.0)
     # 1 / 38.778 mV = 25.79 /V, within 1 %
     assert got["gm_over_id"] == pytest.approx(25.79, rel=0.01)
+
