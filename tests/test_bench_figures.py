@@ -1,4 +1,5 @@
 """Bench figures against ideal stand-ins"""
+import math
 import os
 import re
 import shutil
@@ -206,6 +207,9 @@ STANDIN_SETS = {
     "switch": [("switch.sp",), ("switch_worst_hi.sp",)],
     "follower": [("follower.sp",), ("follower_knee.sp",)],
     "minj": [("minj.sp",)],
+    "ota": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg", "ota_floor1100", "ota_floor900")],
+    "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
+    "bias": [("bias.sp", "fsink.sp")],
 }
 
 
@@ -419,4 +423,154 @@ def test_minj_gate_levels(run):
     assert got["og_span_mv"] == pytest.approx(37.05, abs=1.0)
     # 1 / 38.778 mV = 25.79 /V, within 1 %
     assert got["gm_over_id"] == pytest.approx(25.79, rel=0.01)
+
+
+# ---- ota and offset ------------------------------------------------------------
+# The stand-in OTA (ota.sp) has A = 4 uS x 2.5 Gohm = 10000 and an incremental
+# gain of A / (1/w_cm + 1/w_out - 1). Each window edge adds
+# (1 + e^y) / (1 + floor e^y) - 1 to 1/w, with y the distance beyond the edge
+# over 20 mV: input level 0.2 to 1.6 V on inp, output level 0.6 to 2.6 V.
+
+OTA_GAIN = 4e-6 * 2.5e9
+SLOPE = 0.02
+CM_WINDOW = (0.2, 1.6)
+OUT_WINDOW = (0.6, 2.6)
+CM_STEP, OUT_STEP = 0.005, 0.01
+OTA_SETS = {name: ("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg", "ota_floor1100", "ota_floor900")}
+
+
+def inverse_window(level, window, floor):
+    def edge(y):
+        return (1 + math.exp(y)) / (1 + floor * math.exp(y))
+    low, high = window
+    return edge((low - level) / SLOPE) + edge((level - high) / SLOPE) - 1
+
+
+def ota_gain(inp, out, floor):
+    return OTA_GAIN / (inverse_window(inp, CM_WINDOW, floor) + inverse_window(out, OUT_WINDOW, floor) - 1)
+
+
+def crossing(gain_at, inside, outside, threshold=1000):
+    """The level between inside and outside where gain_at falls to the threshold."""
+    assert gain_at(inside) > threshold > gain_at(outside), "the gain does not cross the threshold"
+    for _ in range(60):
+        middle = (inside + outside) / 2
+        if gain_at(middle) > threshold:
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def cm_edge(offset, floor, outside):
+    # The CM scan's figure is 0.01 V over the step of inn, 1 + the gain, with the
+    # output at inp + offset + 0.68 V (Vsh between its two values).
+    return crossing(lambda level: 1 + ota_gain(level, level + offset + 0.68, floor), 0.525, outside)
+
+
+def out_edge(floor, outside):
+    # the output scan's figure is the gain between two points, inp at 0.525 V
+    return crossing(lambda level: ota_gain(0.525, level, floor), 1.2, outside)
+
+
+def assert_low_edge(got, edge, step):
+    # the first point under the threshold, one step and one window slope below the crossing at most
+    assert edge - step - SLOPE <= got <= edge + 1e-3, f"{got} against the crossing at {edge}"
+
+
+def assert_high_edge(got, edge, step):
+    # The output scan reads the lower point of the first step under the threshold,
+    # so its high edge may sit one step below the crossing.
+    assert edge - step - 1e-3 <= got <= edge + step + SLOPE, f"{got} against the crossing at {edge}"
+
+
+@pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
+def test_ota_gain_supply_and_offset(run, name, offset):
+    got = run("ota", *OTA_SETS[name])
+    # 20 log10(10000) = 80 dB. At 10 Hz Lf and Cf return 1 / (w^2 L C) = 2.5e-10
+    # of the output, 2.5e-6 of the gain: within 0.05 dB.
+    assert got["gain_db"] == pytest.approx(80.0, abs=0.05)
+    # ibias 0.25 uA + the stand-in's 1.0 uA draw + its 0.1 uA fbias feed: 1.35 uA, within 0.1 nA
+    assert got["idd_ua"] == pytest.approx(1.35, abs=1e-4)
+    # the forced offset less its 1/A share: within 10 uV
+    assert got["offset_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+    # 0.525 V + offset + 0.675 V, within 0.1 mV
+    assert got["out_v"] == pytest.approx(1.2 + offset, abs=1e-4)
+
+
+@pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
+def test_ota_ranges_at_the_window_edges(run, name, offset):
+    got = run("ota", *OTA_SETS[name])
+    # gain 999 at 0.2 V - 20 mV x ln 9.0: 0.1561 V
+    assert_low_edge(got["cm_low_v"], cm_edge(offset, 1e-4, -0.3), CM_STEP)
+    # and at 1.6 V + 20 mV x ln 9.0: 1.6439 V
+    assert_high_edge(got["cm_high_v"], cm_edge(offset, 1e-4, 3.0), CM_STEP)
+    # gain 1000 at 0.6 V - 20 mV x ln 9.0: 0.5561 V
+    assert_low_edge(got["out_low_v"], out_edge(1e-4, 0.075), OUT_STEP)
+    # and at 2.6 V + 20 mV x ln 9.0: 2.6439 V
+    assert_high_edge(got["out_high_v"], out_edge(1e-4, 3.275), OUT_STEP)
+
+
+def test_ota_gain_of_900_ends_the_scans(run):
+    got = run("ota", *OTA_SETS["ota_floor900"])
+    # 1/w = 1/0.09 far out: gain 999 at 0.2 V - 20 mV x ln(9.01 / 0.0991), 0.1098 V
+    assert_low_edge(got["cm_low_v"], cm_edge(2e-3, 0.09, -0.3), CM_STEP)
+    # 1.6 V + 90.2 mV: 1.6902 V
+    assert_high_edge(got["cm_high_v"], cm_edge(2e-3, 0.09, 3.0), CM_STEP)
+    # gain 1000 at 0.6 V - 20 mV x ln(9.0 / 0.1), 0.5100 V
+    assert_low_edge(got["out_low_v"], out_edge(0.09, 0.075), OUT_STEP)
+    # 2.6 V + 90.0 mV: 2.6900 V
+    assert_high_edge(got["out_high_v"], out_edge(0.09, 3.275), OUT_STEP)
+
+
+def test_ota_gain_of_1100_runs_on(run):
+    got = run("ota", *OTA_SETS["ota_floor1100"])
+    # The input window alone stays at 1100, so the CM scan runs on to where the
+    # output window joins it, 1/w_cm + 1/w_out - 1 = 10.01: near -0.09 V and 1.925 V.
+    assert_low_edge(got["cm_low_v"], cm_edge(2e-3, 0.11, -0.3), CM_STEP)
+    assert_high_edge(got["cm_high_v"], cm_edge(2e-3, 0.11, 3.0), CM_STEP)
+    assert got["cm_low_v"] < CM_WINDOW[0] - 0.25 and got["cm_high_v"] > CM_WINDOW[1] + 0.25
+    # The output scans run to the sweep's ends: 0.525 V + 2 mV + Vsh of -0.45 V and
+    # 2.75 V, less the 0.37 mV that h(out) takes at the low end. Within 1 mV.
+    assert got["out_low_v"] == pytest.approx(0.0770, abs=1e-3)
+    assert got["out_high_v"] == pytest.approx(3.277, abs=1e-3)
+
+
+@pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
+def test_offset_is_the_forced_offset(run, name, offset):
+    got = run("offset", *OTA_SETS[name])
+    # the forced offset less its 1/A share, within 10 uV
+    assert got["offset_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+
+
+# ---- bias ----------------------------------------------------------------------
+# ibias's 0.25 uA into 2 Mohm is 0.5 V, and m_tref's 84 nS makes 42 nA of it.
+# The stack's 10 Mohm carries that, and every mirror reads it.
+
+def test_bias_currents_and_ratios(run):
+    got = run("bias", "bias.sp", "fsink.sp")
+    # 84 nS x 0.5 V = 42 nA
+    assert got["tref_ua"] == pytest.approx(0.042, rel=1e-4)
+    # 14 x 1.01 x 42 nA = 593.88 nA
+    assert got["tail_ua"] == pytest.approx(0.59388, rel=1e-4)
+    # 0.98 x 42 nA = 41.16 nA
+    assert got["ncas_ua"] == pytest.approx(0.04116, rel=1e-4)
+    # 2 x 1.03 x 42 nA = 86.52 nA
+    assert got["fbias_ua"] == pytest.approx(0.08652, rel=1e-4)
+    # 1.005 / 6 x 41.16 nA = 6.8943 nA
+    assert got["iref_na"] == pytest.approx(6.8943, rel=1e-4)
+    # 1.15 uS x 86.52 nA x 10 Mohm = 0.99498 uA
+    assert got["fsink_ua"] == pytest.approx(0.99498, rel=1e-4)
+
+    # 42 nA over 0.25 uA x 0.173, less 1: -2.890 %
+    assert got["tref_ratio_pct"] == pytest.approx(-2.890, abs=1e-3)
+    # +1 %, -2 %, +3 %, +0.5 % and +15 %, each the stand-in's own error, within 0.001 %
+    assert got["tail_ratio_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert got["ncas_ratio_pct"] == pytest.approx(-2.0, abs=1e-3)
+    assert got["fbias_ratio_pct"] == pytest.approx(3.0, abs=1e-3)
+    assert got["iref_ratio_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert got["fsink_ratio_pct"] == pytest.approx(15.0, abs=1e-3)
+
+    # the tail reference, the ncas stack and the fbias diode, in that order
+    assert got.series("ref_ua") == pytest.approx([0.042, 0.04116, 0.08652], rel=1e-4)
 
