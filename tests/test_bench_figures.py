@@ -1,4 +1,5 @@
 """Bench figures against ideal stand-ins"""
+import cmath
 import math
 import os
 import re
@@ -210,6 +211,7 @@ STANDIN_SETS = {
     "ota": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg", "ota_floor1100", "ota_floor900")],
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
+    "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
 }
 
 
@@ -574,3 +576,81 @@ def test_bias_currents_and_ratios(run):
     # the tail reference, the ncas stack and the fbias diode, in that order
     assert got.series("ref_ua") == pytest.approx([0.042, 0.04116, 0.08652], rel=1e-4)
 
+
+# ---- loop ----------------------------------------------------------------------
+# m_inj (loop.sp) carries 100 nA x softplus((og - in - 0.68 V) / 38.778 mV), so
+# g_inj = 2.579 uS x (1 - exp(-I / 100 nA)). Its 0.5 pF of gate capacitance is
+# to vss, so T = Gm / (1/Ro + s (C_comp + C_g)) x g_inj / (g_inj + 1/rd + s cd).
+# In sits at 0.525 V, so I is 62.5 nA in the dark and 312.5 nA at 2.5 iph.
+
+LOOP_GM, LOOP_RO, LOOP_C = 4e-6, 2.5e9, 1.5e-12 + 0.5e-12
+INJ_I0, INJ_NUT, INJ_V0 = 100e-9, 1.5 * 0.025852, 0.68
+RD, CD, IN_LEVEL = 4e5, 1e-12, 0.525
+LOOP_SETS = {name: ("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")}
+
+
+def injection_gm(current):
+    return INJ_I0 / INJ_NUT * (1 - math.exp(-current / INJ_I0))
+
+
+def loop_gain(frequency, photocurrent):
+    g = injection_gm((IN_LEVEL - 0.5) / RD + photocurrent)
+    s = 2j * math.pi * frequency
+    return LOOP_GM / (1 / LOOP_RO + s * LOOP_C) * g / (g + 1 / RD + s * CD)
+
+
+def crossover(photocurrent):
+    low, high = 1e3, 1e8
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, photocurrent)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("name", ["loop_wide", "loop_slew"])
+def test_loop_gain_phase_margin_and_crossover(run, name):
+    got = run("loop", *LOOP_SETS[name])
+    for photocurrent, pm, gain, fc in zip((0.0, 2.5e-7), got.series("pm_deg"), got.series("gain_db"),
+                                          got.series("fc_hz")):
+        hand_fc = crossover(photocurrent)
+        hand_pm = 180 + math.degrees(cmath.phase(loop_gain(hand_fc, photocurrent)))
+        hand_gain = 20 * math.log10(abs(loop_gain(10, photocurrent)))
+        print(f"loop: iph {photocurrent:g} A: fc {hand_fc:.5g} Hz, pm {hand_pm:.4g} deg, gain {hand_gain:.5g} dB")
+        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; at 2.5 iph: 155.1 kHz, 78.91 deg, 73.51 dB
+        assert fc == pytest.approx(hand_fc, rel=0.02)
+        assert pm == pytest.approx(hand_pm, abs=1.0)
+        assert gain == pytest.approx(hand_gain, abs=0.1)
+    assert len(got.series("fc_hz")) == 2
+
+
+def test_loop_step_is_well_damped(run):
+    got = run("loop", *LOOP_SETS["loop_wide"])
+    # phase margins near 80 deg: og rises to its lit level without overshoot, within 0.5 %
+    assert got["step_overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_loop_recovery_is_the_slew_time_plus_settling(run):
+    got = run("loop", *LOOP_SETS["loop_slew"])
+    slew_limit = 400e-9
+
+    # og lit: 0.525 V + 0.68 V + 38.778 mV x ln(exp(3.125) - 1) = 1.3244 V
+    og_lit = IN_LEVEL + INJ_V0 + INJ_NUT * math.log(math.exp(312.5e-9 / INJ_I0) - 1)
+
+    # The output slews at I_max / C until in is I_max / Gm = 0.1 V from its level,
+    # where og is 0.1 V over m_inj's linear share g / (g + 1/rd) = 0.508 above
+    # og_lit. From there in settles to 1 mV with tau = C / (Gm x 0.4966).
+    deviation = slew_limit / LOOP_GM
+    share = (INJ_I0 / INJ_NUT) / (INJ_I0 / INJ_NUT + 1 / RD)
+    g_lit = injection_gm(312.5e-9)
+    tau = LOOP_C / (LOOP_GM * g_lit / (g_lit + 1 / RD))
+    slew = LOOP_C * (got["og_rail"] - og_lit - deviation / share) / slew_limit
+    settling = tau * math.log(deviation / 1e-3)
+    print(f"loop: slew {slew * 1e6:.3g} us + settling {settling * 1e6:.3g} us from og_rail {got['og_rail']:.4g} V")
+    # about 4.79 us + 4.64 us = 9.43 us with og_rail at 2.479 V, within 25 %
+    assert got["recover_us"] == pytest.approx(1e6 * (slew + settling), rel=0.25)
+
+    # the unlimited output recovers sooner
+    assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
