@@ -549,29 +549,36 @@ def test_offset_is_the_forced_offset(run, name, offset):
 # ibias's 0.25 uA into 2 Mohm is 0.5 V, and m_tref's 84 nS makes 42 nA of it.
 # The stack's 10 Mohm carries that, and every mirror reads it.
 
+BIAS_FIGURES = {
+    # 84 nS x 0.5 V = 42 nA
+    "tref_ua": 0.042,
+    # 14 x 1.01 x 42 nA = 593.88 nA
+    "tail_ua": 0.59388,
+    # 0.98 x 42 nA = 41.16 nA
+    "ncas_ua": 0.04116,
+    # 2 x 1.03 x 42 nA = 86.52 nA
+    "fbias_ua": 0.08652,
+    # 1.005 / 6 x 41.16 nA = 6.8943 nA
+    "iref_na": 6.8943,
+    # 1.15 uS x 86.52 nA x 10 Mohm = 0.99498 uA
+    "fsink_ua": 0.99498,
+    # 42 nA over 0.25 uA x 0.173, less 1: -2.890 %
+    "tref_ratio_pct": -2.8902,
+    # each other ratio error is the stand-in's own: +1 %, -2 %, +3 %, +0.5 % and +15 %
+    "tail_ratio_pct": 1.0,
+    "ncas_ratio_pct": -2.0,
+    "fbias_ratio_pct": 3.0,
+    "iref_ratio_pct": 0.5,
+    "fsink_ratio_pct": 15.0,
+}
+
+
 def test_bias_currents_and_ratios(run):
     got = run("bias", "bias.sp", "fsink.sp")
-    # 84 nS x 0.5 V = 42 nA
-    assert got["tref_ua"] == pytest.approx(0.042, rel=1e-4)
-    # 14 x 1.01 x 42 nA = 593.88 nA
-    assert got["tail_ua"] == pytest.approx(0.59388, rel=1e-4)
-    # 0.98 x 42 nA = 41.16 nA
-    assert got["ncas_ua"] == pytest.approx(0.04116, rel=1e-4)
-    # 2 x 1.03 x 42 nA = 86.52 nA
-    assert got["fbias_ua"] == pytest.approx(0.08652, rel=1e-4)
-    # 1.005 / 6 x 41.16 nA = 6.8943 nA
-    assert got["iref_na"] == pytest.approx(6.8943, rel=1e-4)
-    # 1.15 uS x 86.52 nA x 10 Mohm = 0.99498 uA
-    assert got["fsink_ua"] == pytest.approx(0.99498, rel=1e-4)
-
-    # 42 nA over 0.25 uA x 0.173, less 1: -2.890 %
-    assert got["tref_ratio_pct"] == pytest.approx(-2.890, abs=1e-3)
-    # +1 %, -2 %, +3 %, +0.5 % and +15 %, each the stand-in's own error, within 0.001 %
-    assert got["tail_ratio_pct"] == pytest.approx(1.0, abs=1e-3)
-    assert got["ncas_ratio_pct"] == pytest.approx(-2.0, abs=1e-3)
-    assert got["fbias_ratio_pct"] == pytest.approx(3.0, abs=1e-3)
-    assert got["iref_ratio_pct"] == pytest.approx(0.5, abs=1e-3)
-    assert got["fsink_ratio_pct"] == pytest.approx(15.0, abs=1e-3)
+    # every current within 0.01 %, every ratio error within 0.001 %
+    for name, value in BIAS_FIGURES.items():
+        tolerance = {"abs": 1e-3} if name.endswith("_pct") else {"rel": 1e-4}
+        assert got[name] == pytest.approx(value, **tolerance), name
 
     # the tail reference, the ncas stack and the fbias diode, in that order
     assert got.series("ref_ua") == pytest.approx([0.042, 0.04116, 0.08652], rel=1e-4)
