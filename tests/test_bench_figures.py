@@ -1,4 +1,6 @@
 """Bench figures against ideal stand-ins"""
+import cmath
+import math
 import os
 import re
 import shutil
@@ -9,8 +11,13 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "build", "benches")
 STANDINS = os.path.join(ROOT, "tests", "cases", "standins")
-SYMBOLS = os.path.join(ROOT, "xschem")
-PARAMS = {"vdd": 3.3}
+SYMBOLS = [os.path.join(ROOT, "xschem"), os.path.join(ROOT, "schematics")]
+# vdd and the bench conditions of the tt corner, as sign-off passes them
+PARAMS = {"vdd": 3.3, "iph": 1.0e-7, "rd": 4.0e5, "cd": 1.0e-12, "vbias": -0.025, "theta": 1.0e-5, "cbus": 2.0e-12}
+# The ota bench reads its saturation margins from three kit replica diodes and
+# the vdss of their PSP models. The margins need the kit's models, so they are
+# not held here: their arithmetic is a node voltage less vdss.
+KIT_REPLICAS = {"ota": ("Xrs", "Irs", "Xrl", "Irl", "Xrt", "Irt", "Vrep")}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 
 
@@ -28,18 +35,51 @@ def subckt_ports(text):
     return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt (\S+)(.*)$", text, re.M)}
 
 
+def symbol_path(cell):
+    found = [path for path in (os.path.join(folder, f"{cell}.sym") for folder in SYMBOLS) if os.path.isfile(path)]
+    return found[0] if found else None
+
+
 def symbol_ports(cell):
-    with open(os.path.join(SYMBOLS, f"{cell}.sym")) as fh:
+    with open(symbol_path(cell)) as fh:
         return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=\w+", fh.read(), re.M)
+
+
+def instantiated(lines):
+    """Subcircuit names of the instance lines, the last word that is no parameter."""
+    names = set()
+    for line in lines:
+        if re.match(r"x", line, re.I):
+            words = [word for word in line.split() if "=" not in word]
+            names.add(words[-1])
+    return names
+
+
+def without_kit_replicas(deck, devices):
+    """The deck without the named replica devices and the margin lines that read them."""
+    kept, found = [], set()
+    for line in deck.splitlines():
+        first = line.split()[0] if line.split() else ""
+        if first in devices:
+            found.add(first)
+            continue
+        if re.match(r"\s*(let|print)\s.*margin", line):
+            continue
+        kept.append(line)
+    assert found == set(devices), f"the deck has no replica {sorted(set(devices) - found)}"
+    assert not re.search(r"margin", "\n".join(line for line in kept if not line.startswith("*"))), \
+        "a margin line is left"
+    return "\n".join(kept) + "\n"
 
 
 def with_standins(deck, standins):
     """The deck without the cells' own .subckt blocks or any kit line, and with
-    the stand-ins and the parameters that sign-off would add."""
+    the stand-ins and the parameters that sign-off would add. A cell that only
+    another cell instantiates needs no stand-in."""
     kept, removed, inside = [], {}, False
     for line in deck.splitlines():
         m = re.match(r"\.subckt (\S+)(.*)", line)
-        if m and os.path.isfile(os.path.join(SYMBOLS, f"{m.group(1)}.sym")):
+        if m and symbol_path(m.group(1)):
             removed[m.group(1)] = m.group(2).split()
             inside = True
             continue
@@ -51,14 +91,19 @@ def with_standins(deck, standins):
         kept.append(line)
 
     # check the stand-ins against the deck's cells and their symbols
-    offered = subckt_ports(standins)
-    assert offered == removed, f"stand-ins {offered} against the deck's cells {removed}"
     for cell, ports in removed.items():
         assert symbol_ports(cell) == ports, f"{cell}: the deck's ports {ports} are not the symbol's"
+    wanted = {cell: ports for cell, ports in removed.items() if cell in instantiated(kept)}
+    offered = subckt_ports(standins)
+    assert offered == wanted, f"stand-ins {offered} against the deck's cells {wanted}"
     body = "\n".join(kept)
     assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
-    needed = set(re.findall(r"\{(\w+)\}", body))
-    assert needed <= set(PARAMS), f"the deck needs {sorted(needed - set(PARAMS))}"
+
+    # check that every name in a brace is a parameter that sign-off or the deck gives
+    defined = set(re.findall(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=", body, re.M | re.I))
+    needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
+              for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
+    assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
 
     # add the parameters and the stand-ins ahead of .end
     end = max(i for i, line in enumerate(kept) if line.strip().lower() == ".end")
@@ -67,26 +112,52 @@ def with_standins(deck, standins):
     return "\n".join(kept) + "\n"
 
 
+class Figures(dict):
+    """Every value of each figure, in the order of the log."""
+
+    def __getitem__(self, name):
+        values = self.series(name)
+        assert len(values) == 1, f"{name} was printed as {values}: read it with series()"
+        return values[0]
+
+    def series(self, name):
+        # merge repeats, because meas echoes a figure that the deck then prints
+        values = dict.__getitem__(self, name)
+        return [value for i, value in enumerate(values) if i == 0 or value != values[i - 1]]
+
+
+def printed_names(deck):
+    return [name for names in re.findall(r"^\s*print\s+(.+?)\s*$", deck, re.M) for name in names.split()]
+
+
 def figures(log, deck):
-    """{name: value} of every 'name = number' line, each printed name at least once."""
-    found = {}
+    """Every 'name = number' line, each printed name at least once."""
+    found = Figures()
     for line in log.splitlines():
         m = FIGURE.fullmatch(line)
-        if not m:
-            continue
-        value = float(m.group(2))
-        assert found.setdefault(m.group(1), value) == value, f"{m.group(1)} read as {found[m.group(1)]} and {value}"
-    printed = re.findall(r"^print (\w+)\s*$", deck, re.M)
+        if m:
+            found.setdefault(m.group(1), []).append(float(m.group(2)))
+    printed = printed_names(deck)
     assert printed, "the deck prints no figure"
     missing = [name for name in printed if name not in found]
     assert not missing, f"the run printed no {missing}: {' '.join(log.split()[-40:])}"
     return found
 
 
-def simulate(folder, bench, standin):
+def read_standins(names):
+    texts = []
+    for name in names:
+        with open(os.path.join(STANDINS, name)) as fh:
+            texts.append(fh.read())
+    return "\n".join(texts)
+
+
+def simulate(folder, bench, standins):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    with open(os.path.join(STANDINS, standin)) as fh:
-        deck = with_standins(bench_deck(bench), fh.read())
+    deck = bench_deck(bench)
+    if bench in KIT_REPLICAS:
+        deck = without_kit_replicas(deck, KIT_REPLICAS[bench])
+    deck = with_standins(deck, read_standins(standins))
 
     # write the deck and a one-thread .spiceinit into a folder of its own
     home = folder / "home"
@@ -96,15 +167,15 @@ def simulate(folder, bench, standin):
     env = {"PATH": os.environ["PATH"], "HOME": str(home), "OMP_NUM_THREADS": "1"}
 
     # run ngspice and keep its log beside the deck
-    print(f"{bench}: ngspice on the deck with {standin} in {folder}", flush=True)
+    print(f"{bench}: ngspice on the deck with {' '.join(standins)} in {folder}", flush=True)
     proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "run.log").write_text(log)
     assert proc.returncode == 0, f"ngspice exit {proc.returncode}: {log[-2000:]}"
     got = figures(log, deck)
-    for name in re.findall(r"^print (\w+)\s*$", deck, re.M):
-        print(f"{bench}: {name} = {got[name]:.6g}", flush=True)
+    for name in dict.fromkeys(printed_names(deck)):
+        print(f"{bench}: {name} = {' '.join(f'{value:.6g}' for value in got.series(name))}", flush=True)
     return got
 
 
@@ -112,10 +183,12 @@ def simulate(folder, bench, standin):
 def run(tmp_path_factory):
     done = {}
 
-    def figures_of(bench, standin):
-        if standin not in done:
-            done[standin] = simulate(tmp_path_factory.mktemp(standin.replace(".", "_")), bench, standin)
-        return done[standin]
+    def figures_of(bench, *standins):
+        key = (bench,) + standins
+        if key not in done:
+            folder = tmp_path_factory.mktemp("_".join(name.split(".")[0] for name in key))
+            done[key] = simulate(folder, bench, standins)
+        return done[key]
     return figures_of
 
 
@@ -124,14 +197,58 @@ def test_missing_deck_says_make():
         bench_deck("nosuch")
 
 
+def top_cells(deck):
+    """Cells that the bench itself instantiates, outside every .subckt block."""
+    outside = re.sub(r"^\.subckt .*?^\.ends.*?$", "", deck, flags=re.M | re.S)
+    return {cell for cell in instantiated(outside.splitlines()) if symbol_path(cell)}
+
+
+STANDIN_SETS = {
+    "caps": [("caps.sp",)],
+    "switch": [("switch.sp",), ("switch_worst_hi.sp",)],
+    "follower": [("follower.sp",), ("follower_knee.sp",)],
+    "minj": [("minj.sp",)],
+    "ota": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg", "ota_floor1100", "ota_floor900")],
+    "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
+    "bias": [("bias.sp", "fsink.sp")],
+    "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
+}
+
+
 def test_standins_replace_every_cell():
-    for bench in ("caps", "switch", "follower", "minj"):
-        cells = set(subckt_ports(bench_deck(bench)))
-        for name in os.listdir(STANDINS):
-            if name.split(".")[0].split("_")[0] == bench:
-                with open(os.path.join(STANDINS, name)) as fh:
-                    assert set(subckt_ports(fh.read())) == cells, name
+    for bench, sets in STANDIN_SETS.items():
+        cells = top_cells(bench_deck(bench))
+        for names in sets:
+            assert set(subckt_ports(read_standins(names))) == cells, names
         print(f"{bench}: stand-ins for {', '.join(sorted(cells))}")
+
+
+def test_every_standin_file_is_used():
+    used = {name for sets in STANDIN_SETS.values() for names in sets for name in names}
+    assert used == set(os.listdir(STANDINS))
+
+
+def test_standins_missing_a_cell_fail():
+    with pytest.raises(AssertionError, match="stand-ins"):
+        with_standins(bench_deck("offset"), read_standins(("follower.sp",)))
+
+
+def test_replica_missing_fails():
+    deck = re.sub(r"^Xrt .*$", "", bench_deck("ota"), flags=re.M)
+    with pytest.raises(AssertionError, match="Xrt"):
+        without_kit_replicas(deck, KIT_REPLICAS["ota"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(AssertionError, match="printed no"):
+        figures("offset_mv = 1.2.3\n", "print offset_mv\n")
+
+
+def test_figure_printed_twice_reads_as_a_series():
+    got = figures("ref_ua = 1\nref_ua = 1\nref_ua = 2\n", "print ref_ua\n")
+    assert got.series("ref_ua") == [1.0, 2.0]
+    with pytest.raises(AssertionError, match="series"):
+        got["ref_ua"]
 
 
 # ---- caps ----------------------------------------------------------------------
@@ -308,3 +425,239 @@ def test_minj_gate_levels(run):
     assert got["og_span_mv"] == pytest.approx(37.05, abs=1.0)
     # 1 / 38.778 mV = 25.79 /V, within 1 %
     assert got["gm_over_id"] == pytest.approx(25.79, rel=0.01)
+
+
+# ---- ota and offset ------------------------------------------------------------
+# The stand-in OTA (ota.sp) has A = 4 uS x 2.5 Gohm = 10000 and an incremental
+# gain of A / (1/w_cm + 1/w_out - 1). Each window edge adds
+# (1 + e^y) / (1 + floor e^y) - 1 to 1/w, with y the distance beyond the edge
+# over 20 mV: input level 0.2 to 1.6 V on inp, output level 0.6 to 2.6 V.
+
+OTA_GAIN = 4e-6 * 2.5e9
+SLOPE = 0.02
+CM_WINDOW = (0.2, 1.6)
+OUT_WINDOW = (0.6, 2.6)
+CM_STEP, OUT_STEP = 0.005, 0.01
+OTA_SETS = {name: ("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg", "ota_floor1100", "ota_floor900")}
+
+
+def inverse_window(level, window, floor):
+    def edge(y):
+        return (1 + math.exp(y)) / (1 + floor * math.exp(y))
+    low, high = window
+    return edge((low - level) / SLOPE) + edge((level - high) / SLOPE) - 1
+
+
+def ota_gain(inp, out, floor):
+    return OTA_GAIN / (inverse_window(inp, CM_WINDOW, floor) + inverse_window(out, OUT_WINDOW, floor) - 1)
+
+
+def crossing(gain_at, inside, outside, threshold=1000):
+    """The level between inside and outside where gain_at falls to the threshold."""
+    assert gain_at(inside) > threshold > gain_at(outside), "the gain does not cross the threshold"
+    for _ in range(60):
+        middle = (inside + outside) / 2
+        if gain_at(middle) > threshold:
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def cm_edge(offset, floor, outside):
+    # The CM scan's figure is 0.01 V over the step of inn, 1 + the gain, with the
+    # output at inp + offset + 0.68 V (Vsh between its two values).
+    return crossing(lambda level: 1 + ota_gain(level, level + offset + 0.68, floor), 0.525, outside)
+
+
+def out_edge(floor, outside):
+    # the output scan's figure is the gain between two points, inp at 0.525 V
+    return crossing(lambda level: ota_gain(0.525, level, floor), 1.2, outside)
+
+
+def assert_low_edge(got, edge, step):
+    # the first point under the threshold, one step and one window slope below the crossing at most
+    assert edge - step - SLOPE <= got <= edge + 1e-3, f"{got} against the crossing at {edge}"
+
+
+def assert_high_edge(got, edge, step):
+    # The output scan reads the lower point of the first step under the threshold,
+    # so its high edge may sit one step below the crossing.
+    assert edge - step - 1e-3 <= got <= edge + step + SLOPE, f"{got} against the crossing at {edge}"
+
+
+@pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
+def test_ota_gain_supply_and_offset(run, name, offset):
+    got = run("ota", *OTA_SETS[name])
+    # 20 log10(10000) = 80 dB. At 10 Hz Lf and Cf return 1 / (w^2 L C) = 2.5e-10
+    # of the output, 2.5e-6 of the gain: within 0.05 dB.
+    assert got["gain_db"] == pytest.approx(80.0, abs=0.05)
+    # ibias 0.25 uA + the stand-in's 1.0 uA draw + its 0.1 uA fbias feed: 1.35 uA, within 0.1 nA
+    assert got["idd_ua"] == pytest.approx(1.35, abs=1e-4)
+    # the forced offset less its 1/A share: within 10 uV
+    assert got["offset_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+    # 0.525 V + offset + 0.675 V, within 0.1 mV
+    assert got["out_v"] == pytest.approx(1.2 + offset, abs=1e-4)
+
+
+@pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
+def test_ota_ranges_at_the_window_edges(run, name, offset):
+    got = run("ota", *OTA_SETS[name])
+    # gain 999 at 0.2 V - 20 mV x ln 9.0: 0.1561 V
+    assert_low_edge(got["cm_low_v"], cm_edge(offset, 1e-4, -0.3), CM_STEP)
+    # and at 1.6 V + 20 mV x ln 9.0: 1.6439 V
+    assert_high_edge(got["cm_high_v"], cm_edge(offset, 1e-4, 3.0), CM_STEP)
+    # gain 1000 at 0.6 V - 20 mV x ln 9.0: 0.5561 V
+    assert_low_edge(got["out_low_v"], out_edge(1e-4, 0.075), OUT_STEP)
+    # and at 2.6 V + 20 mV x ln 9.0: 2.6439 V
+    assert_high_edge(got["out_high_v"], out_edge(1e-4, 3.275), OUT_STEP)
+
+
+def test_ota_gain_of_900_ends_the_scans(run):
+    got = run("ota", *OTA_SETS["ota_floor900"])
+    # 1/w = 1/0.09 far out: gain 999 at 0.2 V - 20 mV x ln(9.01 / 0.0991), 0.1098 V
+    assert_low_edge(got["cm_low_v"], cm_edge(2e-3, 0.09, -0.3), CM_STEP)
+    # 1.6 V + 90.2 mV: 1.6902 V
+    assert_high_edge(got["cm_high_v"], cm_edge(2e-3, 0.09, 3.0), CM_STEP)
+    # gain 1000 at 0.6 V - 20 mV x ln(9.0 / 0.1), 0.5100 V
+    assert_low_edge(got["out_low_v"], out_edge(0.09, 0.075), OUT_STEP)
+    # 2.6 V + 90.0 mV: 2.6900 V
+    assert_high_edge(got["out_high_v"], out_edge(0.09, 3.275), OUT_STEP)
+
+
+def test_ota_gain_of_1100_runs_on(run):
+    got = run("ota", *OTA_SETS["ota_floor1100"])
+    # The input window alone stays at 1100, so the CM scan runs on to where the
+    # output window joins it, 1/w_cm + 1/w_out - 1 = 10.01: near -0.09 V and 1.925 V.
+    assert_low_edge(got["cm_low_v"], cm_edge(2e-3, 0.11, -0.3), CM_STEP)
+    assert_high_edge(got["cm_high_v"], cm_edge(2e-3, 0.11, 3.0), CM_STEP)
+    assert got["cm_low_v"] < CM_WINDOW[0] - 0.25 and got["cm_high_v"] > CM_WINDOW[1] + 0.25
+    # The output scans run to the sweep's ends: 0.525 V + 2 mV + Vsh of -0.45 V and
+    # 2.75 V, less the 0.37 mV that h(out) takes at the low end. Within 1 mV.
+    assert got["out_low_v"] == pytest.approx(0.0770, abs=1e-3)
+    assert got["out_high_v"] == pytest.approx(3.277, abs=1e-3)
+
+
+@pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
+def test_offset_is_the_forced_offset(run, name, offset):
+    got = run("offset", *OTA_SETS[name])
+    # the forced offset less its 1/A share, within 10 uV
+    assert got["offset_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+
+
+# ---- bias ----------------------------------------------------------------------
+# ibias's 0.25 uA into 2 Mohm is 0.5 V, and m_tref's 84 nS makes 42 nA of it.
+# The stack's 10 Mohm carries that, and every mirror reads it.
+
+BIAS_FIGURES = {
+    # 84 nS x 0.5 V = 42 nA
+    "tref_ua": 0.042,
+    # 14 x 1.01 x 42 nA = 593.88 nA
+    "tail_ua": 0.59388,
+    # 0.98 x 42 nA = 41.16 nA
+    "ncas_ua": 0.04116,
+    # 2 x 1.03 x 42 nA = 86.52 nA
+    "fbias_ua": 0.08652,
+    # 1.005 / 6 x 41.16 nA = 6.8943 nA
+    "iref_na": 6.8943,
+    # 1.15 uS x 86.52 nA x 10 Mohm = 0.99498 uA
+    "fsink_ua": 0.99498,
+    # 42 nA over 0.25 uA x 0.173, less 1: -2.890 %
+    "tref_ratio_pct": -2.8902,
+    # each other ratio error is the stand-in's own: +1 %, -2 %, +3 %, +0.5 % and +15 %
+    "tail_ratio_pct": 1.0,
+    "ncas_ratio_pct": -2.0,
+    "fbias_ratio_pct": 3.0,
+    "iref_ratio_pct": 0.5,
+    "fsink_ratio_pct": 15.0,
+}
+
+
+def test_bias_currents_and_ratios(run):
+    got = run("bias", "bias.sp", "fsink.sp")
+    # every current within 0.01 %, every ratio error within 0.001 %
+    for name, value in BIAS_FIGURES.items():
+        tolerance = {"abs": 1e-3} if name.endswith("_pct") else {"rel": 1e-4}
+        assert got[name] == pytest.approx(value, **tolerance), name
+
+    # the tail reference, the ncas stack and the fbias diode, in that order
+    assert got.series("ref_ua") == pytest.approx([0.042, 0.04116, 0.08652], rel=1e-4)
+
+
+# ---- loop ----------------------------------------------------------------------
+# m_inj (loop.sp) carries 100 nA x softplus((og - in - 0.68 V) / 38.778 mV), so
+# g_inj = 2.579 uS x (1 - exp(-I / 100 nA)). Its 0.5 pF of gate capacitance is
+# to vss, so T = Gm / (1/Ro + s (C_comp + C_g)) x g_inj / (g_inj + 1/rd + s cd).
+# In sits at 0.525 V, so I is 62.5 nA in the dark and 312.5 nA at 2.5 iph.
+
+LOOP_GM, LOOP_RO, LOOP_C = 4e-6, 2.5e9, 1.5e-12 + 0.5e-12
+INJ_I0, INJ_NUT, INJ_V0 = 100e-9, 1.5 * 0.025852, 0.68
+RD, CD, IN_LEVEL = 4e5, 1e-12, 0.525
+LOOP_SETS = {name: ("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")}
+
+
+def injection_gm(current):
+    return INJ_I0 / INJ_NUT * (1 - math.exp(-current / INJ_I0))
+
+
+def loop_gain(frequency, photocurrent):
+    g = injection_gm((IN_LEVEL - 0.5) / RD + photocurrent)
+    s = 2j * math.pi * frequency
+    return LOOP_GM / (1 / LOOP_RO + s * LOOP_C) * g / (g + 1 / RD + s * CD)
+
+
+def crossover(photocurrent):
+    low, high = 1e3, 1e8
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, photocurrent)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("name", ["loop_wide", "loop_slew"])
+def test_loop_gain_phase_margin_and_crossover(run, name):
+    got = run("loop", *LOOP_SETS[name])
+    for photocurrent, pm, gain, fc in zip((0.0, 2.5e-7), got.series("pm_deg"), got.series("gain_db"),
+                                          got.series("fc_hz")):
+        hand_fc = crossover(photocurrent)
+        hand_pm = 180 + math.degrees(cmath.phase(loop_gain(hand_fc, photocurrent)))
+        hand_gain = 20 * math.log10(abs(loop_gain(10, photocurrent)))
+        print(f"loop: iph {photocurrent:g} A: fc {hand_fc:.5g} Hz, pm {hand_pm:.4g} deg, gain {hand_gain:.5g} dB")
+        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; at 2.5 iph: 155.1 kHz, 78.91 deg, 73.51 dB
+        assert fc == pytest.approx(hand_fc, rel=0.02)
+        assert pm == pytest.approx(hand_pm, abs=1.0)
+        assert gain == pytest.approx(hand_gain, abs=0.1)
+    assert len(got.series("fc_hz")) == 2
+
+
+def test_loop_step_is_well_damped(run):
+    got = run("loop", *LOOP_SETS["loop_wide"])
+    # phase margins near 80 deg: og rises to its lit level without overshoot, within 0.5 %
+    assert got["step_overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_loop_recovery_is_the_slew_time_plus_settling(run):
+    got = run("loop", *LOOP_SETS["loop_slew"])
+    slew_limit = 400e-9
+
+    # og lit: 0.525 V + 0.68 V + 38.778 mV x ln(exp(3.125) - 1) = 1.3244 V
+    og_lit = IN_LEVEL + INJ_V0 + INJ_NUT * math.log(math.exp(312.5e-9 / INJ_I0) - 1)
+
+    # The output slews at I_max / C until in is I_max / Gm = 0.1 V from its level,
+    # where og is 0.1 V over m_inj's linear share g / (g + 1/rd) = 0.508 above
+    # og_lit. From there in settles to 1 mV with tau = C / (Gm x 0.4966).
+    deviation = slew_limit / LOOP_GM
+    share = (INJ_I0 / INJ_NUT) / (INJ_I0 / INJ_NUT + 1 / RD)
+    g_lit = injection_gm(312.5e-9)
+    tau = LOOP_C / (LOOP_GM * g_lit / (g_lit + 1 / RD))
+    slew = LOOP_C * (got["og_rail"] - og_lit - deviation / share) / slew_limit
+    settling = tau * math.log(deviation / 1e-3)
+    print(f"loop: slew {slew * 1e6:.3g} us + settling {settling * 1e6:.3g} us from og_rail {got['og_rail']:.4g} V")
+    # about 4.79 us + 4.64 us = 9.43 us with og_rail at 2.479 V, within 25 %
+    assert got["recover_us"] == pytest.approx(1e6 * (slew + settling), rel=0.25)
+
+    # the unlimited output recovers sooner
+    assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
