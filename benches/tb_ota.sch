@@ -6,8 +6,8 @@ S {}
 E {}
 T {OTA bench: the OTA with its bias from ibias = 0.25 uA, trim code 16, inp at vref = 0.525 V, and out held by a level-shifting
 follower to inn through 1 MH (open above a millihertz). gain_db: out over inp at 10 Hz. idd_ua: vdd current with ibias.
-cm_low_v, cm_high_v: the inp levels where the gain falls under 60 dB (from two dc sweeps with out 10 mV apart).
-out_low_v, out_high_v: the out levels where the gain falls under 60 dB (dc sweep of the shift).
+cm_low_v, cm_high_v: the last inp levels, from vref outward, with at least 60 dB (two dc sweeps with out 10 mV apart).
+out_low_v, out_high_v: the last out levels, from 1.2 V outward, with at least 60 dB (dc sweep of the shift).
 margin_*_v: V_DS of the folding sinks' units (dn), the load's units (vdd - pb) and the tail's units (vdd - tm) less V_DSAT of
 a replica diode at the unit's size and current. sat_margin_v prints each of the three again.} -20 -360 0 0 0.3 0.3 {}
 C {ota.sym} 600 -200 0 0 {name=x1}
@@ -115,9 +115,10 @@ dc Vref -0.3 $&cmstop 0.005
 alter Vsh dc = 0.675
 let cm = dc2.v(inp)
 let gcm = 0.01 / abs(dc2.v(inn) - dc1.v(inn) + 1e-12)
+* scan out from vref to the last level that keeps 60 dB
 let k = 165
 while k gt 0
-  if gcm[k] lt 1000
+  if gcm[k-1] lt 1000
     break
   end
   let k = k - 1
@@ -126,7 +127,7 @@ let cm_low_v = cm[k]
 let k = 165
 let kmax = length(cm) - 1
 while k lt kmax
-  if gcm[k] lt 1000
+  if gcm[k+1] lt 1000
     break
   end
   let k = k + 1
@@ -144,22 +145,23 @@ while k lt kmax
   let gout[k] = abs(vo[k+1] - vo[k]) / abs(v(inn)[k+1] - v(inn)[k] + 1e-12)
   let k = k + 1
 end
+* gout[k] is the gain between points k and k+1
 let k = 112
 while k gt 0
-  if gout[k] lt 1000
+  if gout[k-1] lt 1000
     break
   end
   let k = k - 1
 end
 let out_low_v = vo[k]
 let k = 112
-while k lt kmax
-  if gout[k] lt 1000
+while k lt kmax - 1
+  if gout[k+1] lt 1000
     break
   end
   let k = k + 1
 end
-let out_high_v = vo[k]
+let out_high_v = vo[k+1]
 print out_low_v out_high_v
 .endc
 "}

@@ -167,9 +167,12 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        check`` on all fifteen cells); the 2-core run's gives spec 172.8 s and
        faults 33.6 s. Earlier figures: 247 s and 477 s for 441d69b (the OTA's
        cells and the trim DAC), 152 s and 264 s for 87742b7 (the pair and the
-       mirrors), 87 s and 134 s for the pair alone (e738bd3).
-     - open in part: timed for the OTA's first cells only, the trim searches
-       that carry the budget are not built
+       mirrors), 87 s and 134 s for the pair alone (e738bd3). With the
+       OTA's twenty cells, its four benches and its hand comparisons, a clean
+       clone took 511 s on 8 cores (437d55b: spec 127 s, faults 58 s, pytest
+       141 s) and 1004 s under ``taskset -c 0,1`` (2f07482: spec 506 s).
+     - open in part: timed up to the OTA, the trim searches that carry the
+       budget are not built
    * - B4
      - Detector resistor noise exceeds the noise row. The 400 kΩ rd alone is
        above the row at every corner, and the OTA's noise through rd adds to

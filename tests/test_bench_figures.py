@@ -475,15 +475,18 @@ def out_edge(floor, outside):
     return crossing(lambda level: ota_gain(0.525, level, floor), 1.2, outside)
 
 
-def assert_low_edge(got, edge, step):
-    # the first point under the threshold, one step and one window slope below the crossing at most
-    assert edge - step - SLOPE <= got <= edge + 1e-3, f"{got} against the crossing at {edge}"
+def assert_low_edge(got, edge, step, secant=False):
+    # The last point that keeps the threshold, at the crossing or up to one step
+    # above it. The output scan's gain is a secant over one step, which sits at
+    # the step's middle, so its edge may also fall half a step short.
+    slack = step / 2 if secant else 0.0
+    assert edge - slack - 1e-3 <= got <= edge + step + 1e-3, f"{got} against the crossing at {edge}"
 
 
-def assert_high_edge(got, edge, step):
-    # The output scan reads the lower point of the first step under the threshold,
-    # so its high edge may sit one step below the crossing.
-    assert edge - step - 1e-3 <= got <= edge + step + SLOPE, f"{got} against the crossing at {edge}"
+def assert_high_edge(got, edge, step, secant=False):
+    # the last point that keeps the threshold, at the crossing or up to one step below it
+    slack = step / 2 if secant else 0.0
+    assert edge - step - 1e-3 <= got <= edge + slack + 1e-3, f"{got} against the crossing at {edge}"
 
 
 @pytest.mark.parametrize("name,offset", [("ota_pos", 2e-3), ("ota_neg", -3e-3)])
@@ -508,9 +511,9 @@ def test_ota_ranges_at_the_window_edges(run, name, offset):
     # and at 1.6 V + 20 mV x ln 9.0: 1.6439 V
     assert_high_edge(got["cm_high_v"], cm_edge(offset, 1e-4, 3.0), CM_STEP)
     # gain 1000 at 0.6 V - 20 mV x ln 9.0: 0.5561 V
-    assert_low_edge(got["out_low_v"], out_edge(1e-4, 0.075), OUT_STEP)
+    assert_low_edge(got["out_low_v"], out_edge(1e-4, 0.075), OUT_STEP, secant=True)
     # and at 2.6 V + 20 mV x ln 9.0: 2.6439 V
-    assert_high_edge(got["out_high_v"], out_edge(1e-4, 3.275), OUT_STEP)
+    assert_high_edge(got["out_high_v"], out_edge(1e-4, 3.275), OUT_STEP, secant=True)
 
 
 def test_ota_gain_of_900_ends_the_scans(run):
@@ -520,9 +523,9 @@ def test_ota_gain_of_900_ends_the_scans(run):
     # 1.6 V + 90.2 mV: 1.6902 V
     assert_high_edge(got["cm_high_v"], cm_edge(2e-3, 0.09, 3.0), CM_STEP)
     # gain 1000 at 0.6 V - 20 mV x ln(9.0 / 0.1), 0.5100 V
-    assert_low_edge(got["out_low_v"], out_edge(0.09, 0.075), OUT_STEP)
+    assert_low_edge(got["out_low_v"], out_edge(0.09, 0.075), OUT_STEP, secant=True)
     # 2.6 V + 90.0 mV: 2.6900 V
-    assert_high_edge(got["out_high_v"], out_edge(0.09, 3.275), OUT_STEP)
+    assert_high_edge(got["out_high_v"], out_edge(0.09, 3.275), OUT_STEP, secant=True)
 
 
 def test_ota_gain_of_1100_runs_on(run):

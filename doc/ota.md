@@ -135,14 +135,16 @@ The OTA has no layout of its own yet, so its benches hold the drawn schematic
 with every cell's extracted netlist. The wiring between the cells is not in
 these figures.
 
-Results of the `signoff run --only spec` of commit 214bd33:
+Results of the `signoff run --only spec` of commit 214bd33. The four range
+rows were read again with the scans of the next commit, which report the last
+level that keeps 60 dB rather than the first that loses it:
 
 | row | limit | worst | corner |
 |---|---|---|---|
 | `ota_gain` | at least 60 dB | 100.87 dB | ss_hot |
-| `ota_cm_low` | at most 0.325 V | 0.015 V | sf |
-| `ota_cm_high` | at least 0.725 V | 2.065 V | ss_hot |
-| `ota_out_low` | at most 0.9 V | 0.525 V | ff_cold |
+| `ota_cm_low` | at most 0.325 V | 0.020 V | sf |
+| `ota_cm_high` | at least 0.725 V | 2.060 V | ss_hot |
+| `ota_out_low` | at most 0.9 V | 0.535 V | ff_cold |
 | `ota_out_high` | at least 2.0 V | 2.74 V | ss_hot |
 | `ota_sat_margin` | at least 0.1 V | 0.223 V (sinks) | ss_hot |
 | `ota_idd` | at most 1.61 uA | 1.429 uA | ss_hot |
@@ -197,22 +199,23 @@ reset for at least that long after a saturated frame.
 The ota, bias, loop and caps benches were run once outside CI at the
 crossings of `signoff/crossings.toml` with
 `signoff sim signoff/crossings.toml BENCH --corner C --samples 0` on the
-extracted cells of commit 214bd33. Every own row holds at each crossing but
+extracted cells of commit 214bd33, and the ota bench again with the range
+scans of the next commit. Every own row holds at each crossing but
 `bias_iref` at ff, 125 °C and 3.6 V, which reads 7.2825 nA against at most
 7.28 nA (finding A4, `todo:crossing:bias_iref_ff_hot_hv` in
 `signoff/pending`).
 
 | crossing | gain | sat. margin | out range | tail | iref | fsink | pm dark / lit | overshoot | recovery | C_comp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.61 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 68.0° / 70.0° | 0.34 % | 11.2 us | 2.536 pF |
-| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.33 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 73.3° / 75.6° | 0 % | 11.4 us | 2.537 pF |
-| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.41 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 72.2° / 74.6° | 0.03 % | 11.2 us | 2.290 pF |
-| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.52 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 68.8° / 70.9° | 0.18 % | 10.8 us | 2.783 pF |
-| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.33 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 73.1° / 75.4° | 0 % | 11.6 us | 2.537 pF |
+| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.62 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 68.0° / 70.0° | 0.34 % | 11.2 us | 2.536 pF |
+| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.34 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 73.3° / 75.6° | 0 % | 11.4 us | 2.537 pF |
+| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.42 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 72.2° / 74.6° | 0.03 % | 11.2 us | 2.290 pF |
+| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.53 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 68.8° / 70.9° | 0.18 % | 10.8 us | 2.783 pF |
+| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.34 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 73.1° / 75.4° | 0 % | 11.6 us | 2.537 pF |
 
 The saturation margin is smallest at ff and 125 °C, where the stack unit's
 V_GS, and so the sinks' V_DS, is lowest. The input range reaches from below
-0 V to at least 2.065 V at every crossing.
+0 V to at least 2.06 V at every crossing.
 
 ## Hand comparisons
 
