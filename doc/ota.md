@@ -136,8 +136,9 @@ with every cell's extracted netlist. The wiring between the cells is not in
 these figures.
 
 Results of the `signoff run --only spec` of commit 214bd33. The four range
-rows were read again with the scans of the next commit, which report the last
-level that keeps 60 dB rather than the first that loses it:
+rows were read again (`signoff sim`, every corner) after the scans were
+changed to report the last level that keeps 60 dB rather than the first that
+loses it:
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -199,8 +200,8 @@ reset for at least that long after a saturated frame.
 The ota, bias, loop and caps benches were run once outside CI at the
 crossings of `signoff/crossings.toml` with
 `signoff sim signoff/crossings.toml BENCH --corner C --samples 0` on the
-extracted cells of commit 214bd33, and the ota bench again with the range
-scans of the next commit. Every own row holds at each crossing but
+extracted cells of commit 214bd33, and the ota bench again after the range
+scans changed. Every own row holds at each crossing but
 `bias_iref` at ff, 125 °C and 3.6 V, which reads 7.2825 nA against at most
 7.28 nA (finding A4, `todo:crossing:bias_iref_ff_hot_hv` in
 `signoff/pending`).
