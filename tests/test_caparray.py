@@ -180,22 +180,18 @@ def test_half_dummy_on_the_source_side(builds):
     assert "name=MH1 model=sg13_hv_nmos w=0.3u l=0.5u" in text
 
 
-def test_lone_device_builds_and_checks(builds):
-    run = builds["good_switch_lone"]
+@pytest.mark.parametrize("cell, diode", [("good_switch_lone", False), ("good_switch_diode", True)])
+def test_lone_device_builds_and_checks(builds, cell, diode):
+    """good_switch_diode has its gate on its drain: a lone diode, whose one port is both."""
+    run = builds[cell]
     assert run.proc.returncode == 0, run.proc.stderr
-    proc, res = check("good_switch_lone", run.gds, own_desc("good_switch_lone"))
+    proc, res = check(cell, run.gds, own_desc(cell))
     assert proc.returncode == 0, proc.stdout
     assert "rows as built, bottom first: DAD" in res["dummies"][1]
     assert res["rings"][0] == "PASS"
-
-
-def test_lone_diode_builds_and_checks(builds):
-    run = builds["good_switch_diode"]
-    assert run.proc.returncode == 0, run.proc.stderr
-    proc, res = check("good_switch_diode", run.gds, own_desc("good_switch_diode"))
-    assert proc.returncode == 0, proc.stdout
-    text = (run.views / "good_switch_diode.sch").read_text()
-    assert "lab=d}" in text and "{name=p1 lab=d}" in text
+    if diode:
+        text = (run.views / f"{cell}.sch").read_text()
+        assert "{name=p1 lab=d}" in text and "lab=g}" not in text
 
 
 def test_half_dummy_on_the_wrong_side_fails(builds):

@@ -16,6 +16,15 @@ def _fail(param, message):
 
 # ---- run logs ---------------------------------------------------------------
 
+def positive(name, value):
+    """A finite, positive number as a float, else a one-line stop naming it."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(name, f"{name} = {value!r} is not a number")
+    if value <= 0:
+        _fail(name, f"{name} = {value!r} is not positive")
+    return float(value)
+
+
 def parse_log(text, where):
     """{figure: value} of every 'name = number' line that a run printed."""
     figures = {}

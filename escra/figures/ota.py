@@ -9,8 +9,8 @@ import sys
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
-from .measured import compare, log_figure
-from .sizing import _positive, cascode_rout
+from .measured import compare, log_figure, positive
+from .sizing import cascode_rout
 
 TOL = 0.25
 SPICEINIT = os.path.join("libs.tech", "ngspice", ".spiceinit")
@@ -23,7 +23,7 @@ CROSSOVER_FIGURES = ("fc_hz", "gm_loop", "c_comp_f", "gm_inj", "gmb_inj", "gds_i
 
 def parallel(r_one, r_two):
     """Two resistances (ohm) in parallel."""
-    a, b = _positive("r_one", r_one), _positive("r_two", r_two)
+    a, b = positive("r_one", r_one), positive("r_two", r_two)
     return a * b / (a + b)
 
 
@@ -34,8 +34,8 @@ def gain_terms(f):
     and the pair's B side both sit, so both drain conductances degenerate the
     cascodes. R_B is ota_pload's B cascodes over their units.
     """
-    _positive("gm_side", f["gm_side"])
-    _positive("gds_pair", f["gds_pair"])
+    positive("gm_side", f["gm_side"])
+    positive("gds_pair", f["gds_pair"])
     r_sink = cascode_rout(f["gm_nc"], f["gmb_nc"], f["gds_nc"], f["gds_nu"] + f["gds_pair"])
     r_sink_units = cascode_rout(f["gm_nc"], f["gmb_nc"], f["gds_nc"], f["gds_nu"])
     r_load = cascode_rout(f["gm_pc"], f["gmb_pc"], f["gds_pc"], f["gds_pu"])
@@ -54,12 +54,12 @@ def crossover_terms(f):
     gds_inj + 1/rd), since int is held and vdet is ac ground. The pole of in
     with cd is left out.
     """
-    gm = _positive("gm_loop", f["gm_loop"])
-    c_comp = _positive("c_comp_f", f["c_comp_f"])
-    gm_inj = _positive("gm_inj", f["gm_inj"])
-    gmb_inj = _positive("gmb_inj", f["gmb_inj"])
-    gds_inj = _positive("gds_inj", f["gds_inj"])
-    rd = _positive("rd", f["rd"])
+    gm = positive("gm_loop", f["gm_loop"])
+    c_comp = positive("c_comp_f", f["c_comp_f"])
+    gm_inj = positive("gm_inj", f["gm_inj"])
+    gmb_inj = positive("gmb_inj", f["gmb_inj"])
+    gds_inj = positive("gds_inj", f["gds_inj"])
+    rd = positive("rd", f["rd"])
     share = gm_inj / (gm_inj + gmb_inj + gds_inj + 1.0 / rd)
     unity = gm / (2.0 * math.pi * c_comp)
     return {"fc": unity * share, "share": share, "unity": unity}

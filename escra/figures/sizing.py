@@ -7,7 +7,7 @@ import sys
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
-from .measured import corner_of, measured_values
+from .measured import corner_of, measured_values, positive
 from .models import read_mismatch_params
 
 # device -> prefix of its parameters in the mismatch library
@@ -27,21 +27,13 @@ def _fail(param, message):
     raise EscraError("-", param, message)
 
 
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        _fail(name, f"{name} = {value!r} is not a number")
-    if value <= 0:
-        _fail(name, f"{name} = {value!r} is not positive")
-    return float(value)
-
-
 def pair_offset_terms(kit_path, device, w_um, l_um, units_per_side, gm_over_id):
     """The pair's offset sigma (mV) and its terms; see pair_offset_sigma_mv."""
     if device not in DEVICE_PREFIX:
         _fail("device", f"unknown device {device!r} (known: {', '.join(DEVICE_PREFIX)})")
-    w = _positive("w_um", w_um)
-    l = _positive("l_um", l_um)
-    gmid = _positive("gm_over_id", gm_over_id)
+    w = positive("w_um", w_um)
+    l = positive("l_um", l_um)
+    gmid = positive("gm_over_id", gm_over_id)
     if isinstance(units_per_side, bool) or not isinstance(units_per_side, int) or units_per_side < 1:
         _fail("units_per_side", f"units_per_side = {units_per_side!r} is not a positive whole number")
     n = units_per_side
@@ -154,7 +146,7 @@ def mirror_ratio_terms(kit_path, device, w_um, l_um, n_ref, n_out, gm_over_id):
             _fail(name, f"{name} = {n!r} is not a positive whole number")
     unit = pair_offset_terms(kit_path, device, w_um, l_um, 1, gm_over_id)
     side = math.sqrt(1.0 / n_ref + 1.0 / n_out)
-    vt = unit["unit_vt_mv"] * 1e-3 * _positive("gm_over_id", gm_over_id)
+    vt = unit["unit_vt_mv"] * 1e-3 * positive("gm_over_id", gm_over_id)
     beta = unit["unit_beta"]
     return {
         "sigma_pct": 100.0 * side * math.hypot(vt, beta),
@@ -177,7 +169,7 @@ def dac_step_terms(kit_path, device, w_um, l_um, units, gm_over_id):
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         _fail("units", f"units = {units!r} is not a positive whole number")
     unit = pair_offset_terms(kit_path, device, w_um, l_um, 1, gm_over_id)
-    vt = unit["unit_vt_mv"] * 1e-3 * _positive("gm_over_id", gm_over_id)
+    vt = unit["unit_vt_mv"] * 1e-3 * positive("gm_over_id", gm_over_id)
     beta = unit["unit_beta"]
     root = math.sqrt(units)
     return {"sigma_lsb": root * math.hypot(vt, beta), "vt_lsb": root * vt, "beta_lsb": root * beta,
@@ -191,7 +183,7 @@ def cascode_rout(gm_cascode, gmb_cascode, gds_cascode, gds_unit):
         R_out = r_c + r_u + (gm_c + gmb_c) * r_c * r_u,   r = 1/gds
     """
     for name, value in (("gm_cascode", gm_cascode), ("gds_cascode", gds_cascode), ("gds_unit", gds_unit)):
-        _positive(name, value)
+        positive(name, value)
     if isinstance(gmb_cascode, bool) or not isinstance(gmb_cascode, (int, float)) or gmb_cascode < 0:
         _fail("gmb_cascode", f"gmb_cascode = {gmb_cascode!r} is not a number of 0 or more")
     r_c, r_u = 1.0 / gds_cascode, 1.0 / gds_unit
