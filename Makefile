@@ -80,7 +80,7 @@ $(DRAWN:%=build/spice/%.spice): build/spice/%.spice: schematics/%.sch schematics
 	@! grep -n 'IS MISSING' $@ || { echo "xschem missed a symbol in $*"; rm -f $@; exit 1; }
 
 # testbench decks stay top level
-build/benches/%.spice: benches/tb_%.sch $(wildcard xschem/*.sym schematics/*.sym) xschemrc | xschem-home
+build/benches/%.spice: benches/tb_%.sch $(wildcard xschem/*.sym schematics/*.sym benches/frame.*) xschemrc | xschem-home
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.control' $@ || { echo "xschem wrote no .control for $*"; rm -f $@; exit 1; }
