@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {bus bench: the channel in its frame with the detector model (iph, rd, cd to vdet = 0.5 V) and the column bus (cbus). The bus starts at
-1.6 V, the opposite end of the swing, as the channel before left it; pch pulls it to vss and, after a gap, sel connects the follower.
-settle_ns runs from the 50 % point of sel's rising edge until the bus stays within 1 mV of its level 10 ns before sel falls. It is
-printed in the dark (the highest level) and at 2.5 iph (the integ sweep's top, the lowest level).} -20 -360 0 0 0.3 0.3 {}
+1.6 V, above the highest level, as a channel before might leave it. pch pulls it to vss (pch_end_v, read as pch opens) and, after a gap,
+sel connects the follower. settle_ns runs from the 50 % point of sel's rising edge until the bus stays within 1 mV of final_v, its level
+10 ns before sel falls; drift_mv is how far the bus moved in the microsecond before that. It is printed in the dark (the highest level)
+and at 2.5 iph (the integ sweep's top, the lowest level).} -20 -360 0 0 0.3 0.3 {}
 C {bdi_channel.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l2 sig_type=std_logic lab=vref}
@@ -80,16 +81,26 @@ while pass lt 2
   alterparam kph = $&kph
   reset
   tran 5n 19u
+
+  * read the bus as pch opens
   meas tran t_pch when v(pch) = vhalf fall = 1
-  meas tran bus_pch find v(bus) at = $&t_pch
+  meas tran pch_end_v find v(bus) at = $&t_pch
+
+  * take the final level 10 ns before sel falls, and its drift over the microsecond before
   meas tran t_sel when v(sel) = vhalf rise = 1
   meas tran t_off when v(sel) = vhalf fall = 1
   let t_final = t_off - 10n
-  meas tran bus_v find v(bus) at = $&t_final
-  let bus_dev = abs(v(bus) - bus_v)
+  let t_early = t_final - 1u
+  meas tran final_v find v(bus) at = $&t_final
+  meas tran early_v find v(bus) at = $&t_early
+  let drift_mv = (final_v - early_v) * 1e3
+
+  * The deviation is zero at t_final, so after its last 1 mV crossing the bus
+  * stays inside the band up to there.
+  let bus_dev = abs(v(bus) - final_v)
   meas tran t_in when bus_dev = 1m cross = last from = $&t_sel to = $&t_final
   let settle_ns = (t_in - t_sel) * 1e9
-  print settle_ns bus_v bus_pch
+  print settle_ns final_v pch_end_v drift_mv
   let kph = 2.5
   let pass = pass + 1
 end

@@ -77,4 +77,14 @@ step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --
 step trim_table "$PY" -m escra.figures.trim table
 step paper "$PY" -m escra.figures.sizing paper
 
+# The bus's dark settling at tt against the follower's charging current into
+# 2 pF, within 0.25 so a factor of 2 fails. The current is EKV's law set by
+# m_fol's gm + gmb and current at the settled level, with sel's on-resistance
+# in series, from a deck that puts the follower at the bench's dark level.
+BUSLOG=build/bus_figure/spec/bus/tt/run.log
+FOLLOWERLOG=build/bus_figures/follower/run.log
+step bus_sim signoff sim signoff/escra.toml bus --corner tt --samples 0 --out build/bus_figure
+step bus_follower_sim "$PY" -m escra.figures.bus run tests/cases/bus_follower.sp $BUSLOG $FOLLOWERLOG
+step bus_settling "$PY" -m escra.figures.bus compare $BUSLOG $FOLLOWERLOG --tol 0.25
+
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -100,7 +100,8 @@ def with_standins(deck, standins):
     assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
 
     # check that every name in a brace is a parameter that sign-off or the deck gives
-    defined = set(re.findall(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=", body, re.M | re.I))
+    defined = {name for line in re.findall(r"^\s*\.(?:param|csparam)\s+(.*)$", body, re.M | re.I)
+               for name in re.findall(r"(\w+)\s*=", line)}
     needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
               for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
     assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
@@ -212,6 +213,7 @@ STANDIN_SETS = {
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
+    "bus": [(f"{name}.sp",) for name in ("bus_dark_slow", "bus_low_slow", "bus_past_limit", "bus_pch_slow")],
 }
 
 
@@ -664,3 +666,65 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 
     # the unlimited output recovers sooner
     assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
+
+
+# ---- bus -----------------------------------------------------------------------
+# Each stand-in closes the bus onto a level through a resistance R (plus the
+# switch's 1 ohm) as sel crosses vdd/2, so from a start V0 the bus reaches 1 mV
+# of the level after R cbus ln(|level - V0| / 1 mV). The level is 1.5 V in the
+# dark and 0.1 V at 2.5 iph, where in sits 2.5 x 100 nA x 400 kohm lower.
+
+BUS_LEVELS = (1.5, 0.1)
+
+
+def bus_settle_ns(resistance, start, level):
+    return (resistance + 1) * PARAMS["cbus"] * math.log(abs(level - start) / 1e-3) * 1e9
+
+
+def test_bus_dark_level_settles_slowest(run):
+    got = run("bus", "bus_dark_slow.sp")
+    # 40 ns x ln(1500) = 292.5 ns in the dark, 40 ns x ln(100) = 184.2 ns at 2.5 iph, within 0.5 %
+    assert got.series("settle_ns") == pytest.approx([bus_settle_ns(20e3, 0, level) for level in BUS_LEVELS],
+                                                    rel=5e-3)
+    # each level, the precharge at vss and no drift, each within 0.1 mV
+    assert got.series("final_v") == pytest.approx(BUS_LEVELS, abs=1e-4)
+    assert max(abs(value) for value in got.series("pch_end_v")) < 1e-4
+    assert max(abs(value) for value in got.series("drift_mv")) < 0.1
+
+
+def test_bus_low_level_settles_slowest(run):
+    got = run("bus", "bus_low_slow.sp")
+    # 292.5 ns in the dark, then 215 ns x ln(100) = 990.1 ns at 2.5 iph, just inside 1000 ns, within 0.5 %
+    dark, low = got.series("settle_ns")
+    assert dark == pytest.approx(bus_settle_ns(20e3, 0, 1.5), rel=5e-3)
+    assert low == pytest.approx(bus_settle_ns(107.5e3, 0, 0.1), rel=5e-3)
+    assert low < 1000
+
+
+def test_bus_settling_just_past_the_limit(run):
+    got = run("bus", "bus_past_limit.sp")
+    # 138 ns x ln(1500) = 1009.2 ns in the dark, 138 ns x ln(100) = 635.5 ns at 2.5 iph, within 0.5 %
+    dark, low = got.series("settle_ns")
+    assert dark == pytest.approx(bus_settle_ns(69e3, 0, 1.5), rel=5e-3)
+    assert low == pytest.approx(bus_settle_ns(69e3, 0, 0.1), rel=5e-3)
+    assert dark > 1000
+
+
+def test_bus_unfinished_precharge_shows(run):
+    got = run("bus", "bus_pch_slow.sp")
+    # 200 ns of 100 kohm x 2 pF from 1.6 V: 1.6 V / e = 0.5886 V in both passes, within 1 %
+    start = 1.6 * math.exp(-200e-9 / ((100e3 + 1) * PARAMS["cbus"]))
+    assert got.series("pch_end_v") == pytest.approx([start, start], rel=0.01)
+    # 40 ns x ln(911.4) = 272.6 ns up to the dark level, 40 ns x ln(488.6) = 247.7 ns down to the low one, within 0.5 %
+    assert got.series("settle_ns") == pytest.approx([bus_settle_ns(20e3, start, level) for level in BUS_LEVELS],
+                                                    rel=5e-3)
+
+
+@pytest.mark.parametrize("log", [
+    "settle_ns = 355.8\nfinal_v = 1.45\ndrift_mv = 0\n",
+    "settle_ns = 355.8\nfinal_v = 1.45\npch_end_v = -1.2e-3.1\ndrift_mv = 0\n",
+    "settle_ns = nan\nfinal_v = 1.45\npch_end_v = 0\ndrift_mv = 0\n",
+])
+def test_bus_missing_or_garbled_figure_fails(log):
+    with pytest.raises(AssertionError, match="printed no"):
+        figures(log, bench_deck("bus"))
