@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bus bench: the channel in its frame with the detector model (iph, rd, cd to vdet = 0.5 V) and the column bus (cbus). The bus starts at
-1.6 V, above the highest level, as a channel before might leave it. pch pulls it to vss (pch_end_v, read as pch opens) and, after a gap,
+1.8 V, above the dark level at every corner, as a channel before might leave it. pch pulls it to vss (pch_end_v, read as pch opens) and, after a gap,
 sel connects the follower. settle_ns runs from the 50 % point of sel's rising edge until the bus stays within 1 mV of final_v, its level
 10 ns before sel falls; drift_mv is how far the bus moved in the microsecond before that. It is printed in the dark (the highest level)
 and at 2.5 iph (the integ sweep's top, the lowest level).} -20 -360 0 0 0.3 0.3 {}
@@ -73,7 +73,7 @@ C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value
 .option itl1=500 itl6=500
 .param kph=0
 .csparam vhalf=\{vdd/2\}
-.ic v(bus)=1.6
+.ic v(bus)=1.8
 .control
 let kph = 0
 let pass = 0

@@ -672,9 +672,11 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 # Each stand-in closes the bus onto a level through a resistance R (plus the
 # switch's 1 ohm) as sel crosses vdd/2, so from a start V0 the bus reaches 1 mV
 # of the level after R cbus ln(|level - V0| / 1 mV). The level is 1.5 V in the
-# dark and 0.1 V at 2.5 iph, where in sits 2.5 x 100 nA x 400 kohm lower.
+# dark and 0.1 V at 2.5 iph, where in sits 2.5 x 100 nA x 400 kohm lower. The
+# bench starts the bus at 1.8 V.
 
 BUS_LEVELS = (1.5, 0.1)
+BUS_START = 1.8
 
 
 def bus_settle_ns(resistance, start, level):
@@ -712,10 +714,10 @@ def test_bus_settling_just_past_the_limit(run):
 
 def test_bus_unfinished_precharge_shows(run):
     got = run("bus", "bus_pch_slow.sp")
-    # 200 ns of 100 kohm x 2 pF from 1.6 V: 1.6 V / e = 0.5886 V in both passes, within 1 %
-    start = 1.6 * math.exp(-200e-9 / ((100e3 + 1) * PARAMS["cbus"]))
+    # 200 ns of 100 kohm x 2 pF from 1.8 V: 1.8 V / e = 0.6622 V in both passes, within 1 %
+    start = BUS_START * math.exp(-200e-9 / ((100e3 + 1) * PARAMS["cbus"]))
     assert got.series("pch_end_v") == pytest.approx([start, start], rel=0.01)
-    # 40 ns x ln(911.4) = 272.6 ns up to the dark level, 40 ns x ln(488.6) = 247.7 ns down to the low one, within 0.5 %
+    # 40 ns x ln(837.8) = 269.2 ns up to the dark level, 40 ns x ln(562.2) = 253.3 ns down to the low one, within 0.5 %
     assert got.series("settle_ns") == pytest.approx([bus_settle_ns(20e3, start, level) for level in BUS_LEVELS],
                                                     rel=5e-3)
 
