@@ -35,11 +35,13 @@ def write_log(path, lines):
     return str(path)
 
 
-def bench_log(tmp_path, settle_ns, final_v=1.45, low_settle_ns=300.0):
-    # two passes as the bench prints them, the dark one first
+def bench_log(tmp_path, settle_ns, final_v=1.45, low_settle_ns=300.0, low_v=0.13):
+    # two passes as the bench prints them, the dark one first, with meas's echo of a level
     return write_log(tmp_path / "bench.log", [
+        ("final_v            ", final_v),
         ("settle_ns", settle_ns), ("final_v", final_v), ("pch_end_v", -1.2e-3), ("drift_mv", -1e-3),
-        ("settle_ns", low_settle_ns), ("final_v", 0.13), ("pch_end_v", -1.2e-3), ("drift_mv", -3e-4)])
+        ("final_v            ", low_v),
+        ("settle_ns", low_settle_ns), ("final_v", low_v), ("pch_end_v", -1.2e-3), ("drift_mv", -3e-4)])
 
 
 def hand_ns(figures=FOLLOWER, start=-1.2e-3):
@@ -123,6 +125,17 @@ def test_dark_pass_is_the_first_printed_either_order(tmp_path, dark, low):
     assert got == {"settle_ns": dark, "final_v": 1.45, "pch_end_v": -1.2e-3}
 
 
+def test_first_pass_below_the_other_is_refused(tmp_path):
+    with pytest.raises(EscraError, match="not the dark one"):
+        bus.dark_pass(bench_log(tmp_path, 355.8, final_v=0.13, low_v=1.45))
+
+
+def test_one_pass_only_is_refused(tmp_path):
+    path = write_log(tmp_path / "bench.log", [("settle_ns", 355.8), ("final_v", 1.45), ("pch_end_v", 0.0)])
+    with pytest.raises(EscraError, match="two passes"):
+        bus.dark_pass(path)
+
+
 # ---- against the tolerance ----------------------------------------------------------
 
 @pytest.mark.parametrize("ratio,rc", [(1.249, 0), (1.251, 1), (0.751, 0), (0.749, 1), (2.0, 1), (0.5, 1)])
@@ -182,7 +195,7 @@ def test_garbled_bench_line_fails(tmp_path, capsys, line):
 
 def test_bench_log_without_the_final_level_fails(tmp_path, capsys):
     follower = write_log(tmp_path / "follower.log", FOLLOWER.items())
-    path = write_log(tmp_path / "bench.log", [("settle_ns", 355.8), ("pch_end_v", 0.0)])
+    path = write_log(tmp_path / "bench.log", [("settle_ns", 355.8), ("pch_end_v", 0.0)] * 2)
     rc, out, err = run(capsys, "compare", path, follower)
     assert rc == 2
     assert "printed no final_v" in err

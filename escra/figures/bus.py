@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -96,7 +95,8 @@ def settling_terms(f, start_v, cbus=CBUS, band=BAND, temp_c=27.0):
     final = f["fo_v"]
     step = final - start_v
     if step <= band:
-        raise EscraError("-", "start", f"the bus starts {step * 1e3:.3g} mV below its level, inside the band")
+        raise EscraError("-", "start", f"the bus must start more than the {band * 1e3:g} mV band below its level, "
+                         f"and starts {step * 1e3:.4g} mV below it")
     cbus = positive("cbus", cbus)
     band = positive("band", band)
     r_sel = positive("r_sel", f["r_sel"])
@@ -157,33 +157,41 @@ def run_deck(deck, spice_dir, log, kit, level):
 
 
 def dark_pass(bench_log):
-    """(settle_ns, final_v, pch_end_v) of the bench's dark pass, the first that it prints."""
-    values = {}
-    for name in ("settle_ns", "final_v", "pch_end_v"):
-        values[name] = first_printed(bench_log, name)
-    return values
+    """(settle_ns, final_v, pch_end_v) of the bench's dark pass, the first that it prints.
+    Stops unless the dark pass ends at the highest level of all the passes."""
+    values = {name: printed(bench_log, name) for name in ("settle_ns", "final_v", "pch_end_v")}
+    levels = values["final_v"]
+    if len(levels) < 2 or any(len(series) != len(levels) for series in values.values()):
+        raise EscraError("-", "log", f"{bench_log}: settle_ns, final_v and pch_end_v are not printed "
+                         "once in each of two passes or more")
+    if levels[0] < max(levels):
+        raise EscraError("-", "log", f"{bench_log}: the first pass ends at {levels[0]:.4f} V, below "
+                         f"{max(levels):.4f} V, so it is not the dark one")
+    return {name: series[0] for name, series in values.items()}
 
 
-def first_printed(path, figure):
-    """The first value of a figure that a bench printed once per pass, after log_figure has checked its lines."""
+def printed(path, figure):
+    """Every value that a bench's print line gave a figure, in order. meas echoes its
+    figures in another spacing, so only the print form 'name = value' counts."""
     if not os.path.isfile(path):
         raise EscraError("-", "log", f"the run log {path} is missing")
     with open(path, encoding="utf-8", errors="replace") as fh:
         text = fh.read()
-    pattern = re.compile(re.escape(figure) + r"\s*=\s*(\S+)$")
+    values = []
     for line in text.splitlines():
-        m = pattern.fullmatch(line.strip())
-        if m:
-            try:
-                value = float(m.group(1))
-            except ValueError:
-                raise EscraError("-", "log", f"{path}: {line.strip()!r} is not {figure} = number")
-            if not math.isfinite(value):
-                raise EscraError("-", "log", f"{path}: {figure} = {m.group(1)} is not finite")
-            return value
-        if re.match(re.escape(figure) + r"\s*=", line.strip()):
+        if not line.startswith(figure + " = "):
+            continue
+        word = line[len(figure) + 3:].strip()
+        try:
+            value = float(word)
+        except ValueError:
             raise EscraError("-", "log", f"{path}: {line.strip()!r} is not {figure} = number")
-    raise EscraError("-", "log", f"{path} printed no {figure}")
+        if not math.isfinite(value):
+            raise EscraError("-", "log", f"{path}: {figure} = {word} is not finite")
+        values.append(value)
+    if not values:
+        raise EscraError("-", "log", f"{path} printed no {figure}")
+    return values
 
 
 def _compare(bench_log, follower_log, tol, cbus):
@@ -200,7 +208,7 @@ def _compare(bench_log, follower_log, tol, cbus):
                          f"but fo sees {f['g_fo'] * 1e6:.4g} uS")
     print(f"bus: I = {f['id_fol'] * 1e6:.4g} uA, g_s = {t['g_s'] * 1e6:.4g} uS, IC = {t['ic']:.3g}, "
           f"r_sel = {f['r_sel']:.4g} ohm, tau = cbus (1/g_s + r_sel) = {t['tau'] * 1e9:.4g} ns")
-    print(f"bus: {t['step']:.4f} V step: {t['slew'] * 1e9:.4g} ns down to 4 U_T, {t['tail'] * 1e9:.4g} ns of tail; "
+    print(f"bus: {t['step']:.4f} V step: {t['slew'] * 1e9:.4g} ns to come within 4 U_T, {t['tail'] * 1e9:.4g} ns from there; "
           f"tau ln(step / 1 mV) alone would be {t['small_signal'] * 1e9:.4g} ns")
     hand = t["settle"] * 1e9
     ok, ratio = compare(bench["settle_ns"], hand, tol)
