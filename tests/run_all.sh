@@ -77,4 +77,11 @@ step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --
 step trim_table "$PY" -m escra.figures.trim table
 step paper "$PY" -m escra.figures.sizing paper
 
+# The integrator's slope against 1/(C_int + C_hold) of the caps bench at tt,
+# within 5 %, so a missing C_hold (50 % high) fails. The caps bench reads the
+# extracted arrays (wiring included) and the integ bench the channel's
+# schematic, whose switches, m_inj's drain and follower gate add about 1.6 %.
+step integ_sim signoff sim signoff/escra.toml integ --corner tt --samples 0 --out build/integslope
+step integ_slope "$PY" -m escra.figures.integ slope build/integslope/spec/integ/tt/run.log $CAPLOG --tol 0.05
+
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -100,7 +100,9 @@ def with_standins(deck, standins):
     assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
 
     # check that every name in a brace is a parameter that sign-off or the deck gives
-    defined = set(re.findall(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=", body, re.M | re.I))
+    # a .param line may set several names (the frame's edges and gaps)
+    defined = {name for line in re.findall(r"^\s*\.(?:param|csparam)\s+(.*)$", body, re.M | re.I)
+               for name in re.findall(r"(\w+)\s*=", line)}
     needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
               for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
     assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
@@ -664,3 +666,122 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 
     # the unlimited output recovers sooner
     assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
+
+
+# ---- integ ---------------------------------------------------------------------
+# The stand-in channel (integ.sp) holds in at vref = 0.525 V less g I^2, so the
+# detector draws I = k iph + (25 mV - g I^2) / rd. Its int falls from 2.8 V by
+# a u + b u^2 + c max(u - uk, 0)^2, where u = I (theta - 10 ns) in pC is the
+# charge up to the read, 10 ns before th falls. The bench integrates I over
+# the whole window, I theta. k_top is 1.55 V over the drop at 1 iph, and the
+# seven points run from 0 to k_top in equal steps.
+
+INTEG_NAMES = ("bow_under", "bow_over", "sag_short", "sag_long", "kink", "loss", "flat")
+INTEG_SETS = {name: ("integ.sp", f"integ_{name}.sp") for name in INTEG_NAMES}
+STANDIN_SETS["integ"] = list(INTEG_SETS.values())
+INTEG_A = 0.666667
+
+
+def integ_current(k, g):
+    source = k * PARAMS["iph"] - PARAMS["vbias"] / PARAMS["rd"]
+    if g == 0:
+        return source
+    x = g / PARAMS["rd"]
+    return (math.sqrt(1 + 4 * x * source) - 1) / (2 * x)
+
+
+def integ_hand(a=INTEG_A, b=0.0, c=0.0, uk=100.0, g=0.0):
+    theta = PARAMS["theta"]
+
+    def level(k):
+        u = 1e12 * integ_current(k, g) * (theta - 10e-9)
+        return 2.8 - a * u - b * u * u - c * max(u - uk, 0) ** 2
+
+    k_top = 1.55 / (level(0) - level(1))
+    ks = [k_top * j / 6 for j in range(7)]
+    levels = [level(k) for k in ks]
+    charges = [integ_current(k, g) * theta for k in ks]
+    photo = [k * PARAMS["iph"] * theta for k in ks]
+    swing = levels[0] - levels[-1]
+
+    def deviations(x):
+        return [v - (levels[0] - swing * (xi - x[0]) / (x[-1] - x[0])) for v, xi in zip(levels, x)]
+
+    return {"k_top": k_top, "swing_v": swing, "int_low_v": levels[-1],
+            "slope_v_pc": swing / (1e12 * (charges[-1] - charges[0])),
+            "deviations": deviations(charges),
+            "nonlinearity_pct": 100 * max(abs(d) for d in deviations(charges)) / swing,
+            "photo_nonlinearity_pct": 100 * max(abs(d) for d in deviations(photo)) / swing}
+
+
+def assert_integ(got, hand):
+    for name in ("k_top", "swing_v", "int_low_v", "slope_v_pc"):
+        print(f"integ: {name} = {got[name]:.6g}, hand {hand[name]:.6g}")
+        assert got[name] == pytest.approx(hand[name], rel=2e-4), name
+    for name in ("nonlinearity_pct", "photo_nonlinearity_pct"):
+        print(f"integ: {name} = {got[name]:.6g}, hand {hand[name]:.6g}")
+        assert got[name] == pytest.approx(hand[name], abs=2e-3), name
+
+
+def test_integ_straight_line_hand_figures():
+    hand = integ_hand()
+    # 1.55 V / (0.1 x 9.99 pC x 0.666667 V/pC) = 2.3273
+    assert hand["k_top"] == pytest.approx(2.32733, rel=1e-5)
+    # 2.8 V - 0.666667 x (0.23273 + 0.0625) x 9.99 pC = 0.83375 V
+    assert hand["int_low_v"] == pytest.approx(0.83375, abs=1e-5)
+    # 0.666667 x 9.99 / 10 = 0.666 V/pC
+    assert hand["slope_v_pc"] == pytest.approx(0.666, rel=1e-5)
+    assert hand["nonlinearity_pct"] < 1e-9
+
+
+@pytest.mark.parametrize("name,b,nonlinearity", [("bow_under", 0.0059, 0.4891), ("bow_over", 0.0062, 0.5127)])
+def test_integ_bow_either_side_of_the_limit(run, name, b, nonlinearity):
+    got = run("integ", *INTEG_SETS[name])
+    hand = integ_hand(b=b)
+    # b (3 x 0.38 pC)^2 at the middle point over the 1.567 V swing
+    assert hand["nonlinearity_pct"] == pytest.approx(nonlinearity, abs=1e-4)
+    assert max(range(7), key=lambda j: abs(hand["deviations"][j])) == 3
+    assert_integ(got, hand)
+
+
+@pytest.mark.parametrize("name,b,swing", [("sag_short", -0.0166, 1.4902), ("sag_long", -0.0117, 1.5097)])
+def test_integ_sag_either_side_of_the_swing(run, name, b, swing):
+    got = run("integ", *INTEG_SETS[name])
+    hand = integ_hand(b=b)
+    # the line through 0 and 1 iph overshoots a level that flattens, and the
+    # deviations lie under the end-point line, so their size counts
+    assert hand["swing_v"] == pytest.approx(swing, abs=1e-4)
+    assert max(hand["deviations"]) < 1e-9
+    assert_integ(got, hand)
+
+
+def test_integ_kink_largest_next_to_the_end(run):
+    got = run("integ", *INTEG_SETS["kink"])
+    hand = integ_hand(c=0.1, uk=2.7)
+    # point 6 falls 0.1 x (2.949 - 2.7)^2 = 6.22 mV under the line through points 0 to 5,
+    # so point 5 lies 5/6 of that, 5.18 mV, from the end-point line: 0.333 % of 1.556 V
+    assert hand["nonlinearity_pct"] == pytest.approx(0.3330, abs=1e-4)
+    assert max(range(7), key=lambda j: abs(hand["deviations"][j])) == 5
+    assert_integ(got, hand)
+
+
+def test_integ_injection_loss_bends_only_the_photo_line(run):
+    got = run("integ", *INTEG_SETS["loss"])
+    hand = integ_hand(g=5e10)
+    # int is straight against the charge out of in, not against k iph theta
+    assert hand["nonlinearity_pct"] < 1e-9
+    assert hand["photo_nonlinearity_pct"] == pytest.approx(0.6854, abs=1e-4)
+    assert_integ(got, hand)
+
+
+def test_integ_flat_level_prints_no_figure(run):
+    with pytest.raises(AssertionError, match="printed no"):
+        run("integ", *INTEG_SETS["flat"])
+
+
+def test_integ_garbled_figure_fails():
+    deck = "print k_top swing_v nonlinearity_pct photo_nonlinearity_pct slope_v_pc int_low_v\n"
+    log = "k_top = 2.3\nswing_v = 1.5.5\nnonlinearity_pct = 0.1\nphoto_nonlinearity_pct = 0.1\n" \
+          "slope_v_pc = 0.66\nint_low_v = 0.83\n"
+    with pytest.raises(AssertionError, match="printed no.*swing_v"):
+        figures(log, deck)
