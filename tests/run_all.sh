@@ -87,4 +87,11 @@ step bus_sim signoff sim signoff/escra.toml bus --corner tt --samples 0 --out bu
 step bus_follower_sim "$PY" -m escra.figures.bus run tests/cases/bus_follower.sp $BUSLOG $FOLLOWERLOG
 step bus_settling "$PY" -m escra.figures.bus compare $BUSLOG $FOLLOWERLOG --tol 0.25
 
+# The integrator's slope against 1/(C_int + C_hold) of the caps bench at tt,
+# within 5 %, so a missing C_hold (50 % high) fails. The caps bench reads the
+# extracted arrays (wiring included) and the integ bench the channel's
+# schematic, whose switches, m_inj's drain and follower gate add about 1.6 %.
+step integ_sim signoff sim signoff/escra.toml integ --corner tt --samples 0 --out build/integslope
+step integ_slope "$PY" -m escra.figures.integ slope build/integslope/spec/integ/tt/run.log $CAPLOG --tol 0.05
+
 "$PY" tests/summary.py "$results" build/pytest.xml
