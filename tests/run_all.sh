@@ -77,4 +77,10 @@ step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --
 step trim_table "$PY" -m escra.figures.trim table
 step paper "$PY" -m escra.figures.sizing paper
 
+# The channel's phase means at tt, each less the static vdd current, against
+# the charge the phase carries over its length (C_int and C_hold from the caps
+# run above), within 20 %, so a factor of 2 or a swapped edge fails.
+step power_sim signoff sim signoff/escra.toml power --corner tt --samples 0 --out build/power_figures
+step power_charge "$PY" -m escra.figures.power compare build/power_figures/spec/power/tt_vdd_3.3/run.log $CAPLOG --tol 0.2
+
 "$PY" tests/summary.py "$results" build/pytest.xml

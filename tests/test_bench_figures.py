@@ -100,7 +100,8 @@ def with_standins(deck, standins):
     assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
 
     # check that every name in a brace is a parameter that sign-off or the deck gives
-    defined = set(re.findall(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=", body, re.M | re.I))
+    defined = {name for line in re.findall(r"^\s*\.(?:param|csparam)\s+(.*)$", body, re.M | re.I)
+               for name in re.findall(r"(\w+)\s*=", line)}
     needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
               for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
     assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
@@ -212,6 +213,7 @@ STANDIN_SETS = {
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
+    "power": [("power_slot.sp",), ("power_recharge.sp",)],
 }
 
 
@@ -664,3 +666,111 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 
     # the unlimited output recovers sooner
     assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
+
+
+# ---- power ---------------------------------------------------------------------
+# The stand-ins hold in at vref, so the detector draws 62.5 nA + k x 100 nA
+# from int (k = 0, 1, 2.5). Reset and track are 10 kohm switches that act at
+# the clocks' 50 % points; int carries 1 pF and hold 0.5 pF. A follower drives
+# the bus from vdd to hold less a fixed drop, the precharge empties it to vss,
+# and a fixed current runs from vdd to vss. Per level, with I_0 that current
+# plus ibias's 0.25 uA:
+#   integrate  I_0
+#   recharge   I_0 + I_det (10 us / 1.5 + 3 us) / 3 us (C_int from int at th's fall, then I_det)
+#   slot       I_0 + I_det + 2 pF x (held level - drop) / 4 us
+#   preset     I_0 + I_det + 0.5 pF x (vrst - held level) / 2 us
+# with the held level 2.8 V - I_det x 6.674 Mohm (10 us over 1.5 pF, 10 kohm of
+# reset, less two thirds of the track switch's lag). The 5 ns time step
+# leaves up to 0.15 % on the preset's spike, so the means are held within 0.2 %.
+
+POWER_LEVELS = (0.0, 1.0, 2.5)
+
+
+def power_row_limit():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "escra.limits.toml"), "rb") as fh:
+        rows = tomllib.load(fh)["spec"]
+    return next(row["max"] for row in rows if row["name"] == "channel_current")
+
+
+def power_series(got, name, count):
+    values = got.series(name)
+    assert len(values) == count, f"{name} was printed {len(values)} times, not {count}: {values}"
+    return values
+
+
+def test_power_slot_standin_phase_means(run):
+    got = run("power", "power_slot.sp")
+    # I_0 = 2.61 + 0.25 uA, drop 0.2 V. Dark: I_det 62.5 nA, held 2.38285 V
+    # 2.86 | 2.86 + 0.0625 x 3.2222 = 3.06139 | 2.86 + 0.0625 + 2 x 2.18285 / 4 = 4.01392 | 2.86 + 0.0625 x 2.66611 = 3.02663
+    # 1 iph: I_det 162.5 nA, held 1.71540 V
+    # 2.86 | 3.38361 | 2.86 + 0.1625 + 2 x 1.51540 / 4 = 3.78020 | 3.29324
+    # 2.5 iph: I_det 312.5 nA, held 0.71424 V
+    # 2.86 | 3.86694 | 2.86 + 0.3125 + 2 x 0.51424 / 4 = 3.42962 | 3.69316
+    hand = [2.86, 3.06139, 4.01392, 3.02663, 2.86, 3.38361, 3.78020, 3.29324, 2.86, 3.86694, 3.42962, 3.69316]
+    assert power_series(got, "idd_ua", 12) == pytest.approx(hand, rel=2e-3)
+    assert power_series(got, "idd_slot_ua", 3) == pytest.approx(hand[2::4], rel=2e-3)
+    assert power_series(got, "idd_recharge_ua", 3) == pytest.approx(hand[1::4], rel=2e-3)
+    assert power_series(got, "idd_preset_ua", 3) == pytest.approx(hand[3::4], rel=2e-3)
+    # every integrate mean is the same 2.86 uA, so the series merges to one
+    assert got.series("idd_integrate_ua") == pytest.approx([2.86], rel=2e-3)
+
+    # the largest is the dark slot, 13.9 nA past the row's 4 uA
+    values = got.series("idd_ua")
+    assert values.index(max(values)) == 2
+    assert max(values) > power_row_limit() == 4.0
+
+
+def test_power_recharge_standin_phase_means(run):
+    got = run("power", "power_recharge.sp")
+    # I_0 = 2.0 + 0.25 uA, drop 0.6 V
+    # dark: 2.25 | 2.45139 | 2.25 + 0.0625 + 2 x 1.78285 / 4 = 3.20392 | 2.41663
+    # 1 iph: 2.25 | 2.77361 | 2.25 + 0.1625 + 2 x 1.11540 / 4 = 2.97020 | 2.68324
+    # 2.5 iph: 2.25 | 3.25694 | 2.25 + 0.3125 + 2 x 0.11424 / 4 = 2.61962 | 3.08316
+    hand = [2.25, 2.45139, 3.20392, 2.41663, 2.25, 2.77361, 2.97020, 2.68324, 2.25, 3.25694, 2.61962, 3.08316]
+    assert power_series(got, "idd_ua", 12) == pytest.approx(hand, rel=2e-3)
+
+    # the largest is the recharge at 2.5 iph, under the row's 4 uA
+    values = got.series("idd_ua")
+    assert values.index(max(values)) == 9
+    assert max(values) <= power_row_limit()
+
+
+@pytest.mark.parametrize("standin,fixed", [("power_slot.sp", 2.61), ("power_recharge.sp", 2.0)])
+def test_power_static_counts_ibias(run, standin, fixed):
+    got = run("power", standin)
+    # the stand-in's own draw plus the 0.25 uA of Ibias, which hangs from vdd, within 0.01 %
+    assert got["idd_static_ua"] == pytest.approx(fixed + 0.25, rel=1e-4)
+    # vrst carries the detector current at the operating point: 62.5 nA + k x 100 nA, within 0.1 %
+    assert power_series(got, "irst_static_ua", 3) == pytest.approx([0.0625, 0.1625, 0.3125], rel=1e-3)
+    assert power_series(got, "iph_multiple", 3) == list(POWER_LEVELS)
+    assert got["cbus_pf"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_power_phase_lengths_and_levels(run):
+    got = run("power", "power_slot.sp")
+    # the frame's phases, from its 50 % points: 10, 3, 4 and 2 us; reset closes 55 ns into the recharge
+    for name, length in (("t_integrate_us", 10), ("t_recharge_us", 3), ("t_slot_us", 4), ("t_preset_us", 2),
+                         ("t_closed_us", 2.945)):
+        assert got[name] == pytest.approx(length, abs=1e-4), name
+    # int at th's fall: 2.8 V - I_det x (10 kohm + 6.6667 Mohm + 1.1 kohm), within 1 mV
+    assert power_series(got, "int_th_v", 3) == pytest.approx([2.38264, 1.71487, 0.71320], abs=1e-3)
+    # the held level, 10 ns before th rises, and the bus 0.2 V under it, within 1 mV
+    assert power_series(got, "hold_v", 3) == pytest.approx([2.38285, 1.71540, 0.71424], abs=1e-3)
+    assert power_series(got, "bus_end_v", 3) == pytest.approx([2.18285, 1.51540, 0.51424], abs=1e-3)
+
+
+def test_power_garbled_or_missing_figure_fails(run):
+    deck = bench_deck("power")
+    got = run("power", "power_slot.sp")
+    log = "".join(f"{name} = {value}\n" for name in ("idd_ua", "idd_slot_ua") for value in got.series(name))
+
+    # a garbled value drops out of its series, which then falls short
+    garbled = log.replace(f"idd_ua = {got.series('idd_ua')[2]}", "idd_ua = 4.0x", 1)
+    with pytest.raises(AssertionError, match="printed 11 times"):
+        power_series(figures(garbled, "print idd_ua\n"), "idd_ua", 12)
+
+    # a figure the deck prints and the log lacks
+    with pytest.raises(AssertionError, match="printed no"):
+        figures(log, deck)
+
