@@ -79,7 +79,7 @@ def test_detector_current_counts_only_while_reset_is_closed():
 
 def test_reset_closed_longer_than_the_recharge_fails():
     with pytest.raises(EscraError, match="t_closed_us"):
-        power.phase_terms(level_with(t_closed_us=3.1), C_INT, C_HOLD)
+        power.phase_terms(level_with(t_closed_us=3.001), C_INT, C_HOLD)
 
 
 @pytest.mark.parametrize("name", ["cbus_pf", "idd_static_ua", "irst_static_ua", "t_slot_us", "t_preset_us"])

@@ -1,6 +1,7 @@
 """Channel current per phase against its charge"""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -44,7 +45,7 @@ def log_series(path, names):
             value = float(m.group(2)) if m else None
         except ValueError:
             value = None
-        if value is None or value != value or value in (float("inf"), float("-inf")):
+        if value is None or not math.isfinite(value):
             _fail("log", f"{path}: {words!r} is not {name.group(1)} = number")
         found[name.group(1)].append(value)
 
