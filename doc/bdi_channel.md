@@ -1,30 +1,91 @@
-# bdi_channel: rules and floorplan of the part not built yet
+# bdi_channel: the readout channel
 
-The readout channel (`../shared/architecture.md` section 5 holds the plan) is
-not built: no schematic, layout or bench of it exists, and every row of the
-specification that names it stands in `signoff/pending`. Its parts are built
-(`doc/ota_inpair.md`, `doc/ota_mirrors.md`, `doc/trim_dac.md`,
-`doc/channel_parts.md`), except the OTA's tail and its cascode bias. This page
-holds the rules the channel must keep beyond the plan, each with where it
-came from, and the first floorplan.
+The channel reads one photodiode of a linear array by buffered direct
+injection. The OTA holds the detector's cathode (`in`) at `vref` through
+`M_inj`, whose drain carries the photocurrent onto the integration node
+`int`. `C_int` and `C_hold` integrate it together while the track-and-hold
+gate is closed, and the follower puts the held level on the column bus when
+the channel is selected. The channel is drawn in xschem from the cells only
+(`schematics/bdi_channel.sch`, symbol `schematics/bdi_channel.sym`), and
+`make` netlists it to `build/spice/bdi_channel.spice`. It has no layout yet,
+so signoff holds its rows on the schematic (the item `ROW/schematic`), and
+the extracted item of each row waits in `signoff/pending`.
 
-## Rules
+```
+ vdet (detector anode) ── iph, rd, cd ── in ── m_inj ── int ──┬── c_int (1 pF)
+                                          │       │           ├── sw_rst ── vrst
+                     vref ── ota (+)      │      og ── c_comp ├── sw_thn ∥ sw_thp ── hold ──┬── c_hold (0.5 pF)
+                              ota (−) ────┘       │ (2.5 pF)  │                           └── m_fol ── fo ── sw_sel ── bus
+                              ota out ────────────┘                                          │               │
+                              ota fbias ──────────────────────────────────────────────────── m_fsink       sw_pch ── vss
+```
 
-1. **Reset after hold, until the next integration.** From the end of
-   integration (hold opens) until the next integration starts, the reset
-   switch holds `C_int` at `vrst`. Otherwise `M_inj` drains `C_int` to `in`
-   within about 7 us, the loop loses control and the OTA winds up into the
-   next frame. The reset current in that phase counts in `power`. Bench row
-   to add: the frame after a 20 us select slot against a first frame.
-   (Second review, case 1: `doc/design_review.rst`.)
-2. **Lowest usable integration level from the follower.** The lowest usable
-   `int` level is where the follower's sink leaves saturation or the
-   follower's gain leaves its straight part, not where `M_inj` runs out. Size
-   the follower and its sink so that the 1.5 V sweep from the dark level stays
-   above it at every corner. Bench row to add: bus voltage against injected
-   charge over the 1.5 V swing, end-point nonlinearity, at every corner.
-   (Second review, case 2: `doc/design_review.rst`,
-   `doc/studies/follower_low_end.sp`.)
+## Ports
+
+| port | direction | what it is |
+|---|---|---|
+| `in` | inout | the detector's cathode |
+| `vref` | in | `vdet - vbias`, 25 mV above the detector's anode |
+| `vrst` | inout | reset level of `int` and `hold`, 2.8 V |
+| `rst`, `rstb` | in | reset clock and its complement (`sw_rst` closes while `rst` is high) |
+| `th`, `thb` | in | track clock and its complement (the gate tracks while `th` is high) |
+| `sel` | in | select: puts the follower on the bus |
+| `selb` | in | complement of `sel`; no device of this release uses it |
+| `pch` | in | precharge: pulls the bus to vss |
+| `d0` ... `d4`, `d0b` ... `d4b` | in | trim code and its complement; code 16 is mid-scale |
+| `ibias` | in | 0.25 uA, sunk by the OTA's sink reference |
+| `bus` | out | column bus (2 pF in the benches) |
+| `vdd`, `vss` | inout | supplies, 3.0 to 3.6 V |
+
+Every clock swings from vss to vdd. Every current of the channel is a ratio
+of `ibias` (`doc/ota.md`).
+
+## The frame
+
+A frame integrates for θ = 10 us with the gate tracking, so the held level
+has no memory of the frame before, and `C_hold` adds to `C_int`. Reset then
+holds `C_int` at `vrst` from the end of integration until the next one
+starts, because a floating `int` would be drained to `in` by `M_inj` within
+about 7 us and the OTA would wind up into the next frame (second review, case
+R2.1). The recharge of `C_int` has a phase of its own, so it never falls into
+a select slot (finding C2). In the slot, `pch` pulls the bus to vss, and after
+a gap `sel` connects the follower. Before the next integration the gate
+closes again with reset still closed, so `C_hold` starts from `vrst` too
+(finding L5).
+
+Every clock edge takes 5 ns, and every gap between two edges is 50 ns.
+
+| phase | length | clocks high | charge it carries (budget) |
+|---|---|---|---|
+| integrate | θ = 10 us, from `rst` falling to `th` falling | `th` | none from the supplies: `C_int + C_hold` discharge into `M_inj` |
+| recharge | 3.055 us, from `th` falling to `pch` rising | `rst` (from 55 ns after `th` falls) | `C_int` back to `vrst`: 1 pF × 1.08 V at iph (1.55 V at the integ sweep's top), and the detector's 0.16 uA from `vrst` |
+| select slot | 4 us, from `pch` rising to `th` rising | `rst`; `pch` for 200 ns; after a 55 ns gap, `sel` until 55 ns before the slot ends | the bus from vss to the held level: 2 pF × up to 1.5 V (dark), and the detector's current from `vrst` |
+| wait (a tile's other slots) | 4 us each | `rst` | the detector's current from `vrst` |
+| preset | 2 us, from `th` rising to `rst` falling | `rst`, `th` | `C_hold` back to `vrst`: 0.5 pF × up to 1.55 V, and the detector's current from `vrst` |
+
+No two clocks overlap at an edge where charge could pass between the held
+level and another node. The gate opens 55 ns before reset closes, `pch` falls
+55 ns before `sel` rises, and `sel` falls 55 ns before the gate closes again
+(finding C3 and the clock-overlap finding). The preset is the only phase with
+two switches closed on `int`, and both hold it at `vrst`.
+
+One channel's frame lasts 19.055 us. In a tile of 16 channels the other 15
+slots are wait phases, so the frame lasts 79.055 us. The benches drive the
+channel from `benches/frame.sch`, a bench-only subcircuit of pwl sources that
+makes one frame and the start of the next, and they find the phase boundaries
+from the clock edges. `frame.sch` is the one place that holds these times.
+
+## Using it
+
+The benches supply vdd, `vrst` at 2.8 V, `vref` at `vdet - vbias` with
+`vdet` at 0.5 V, 0.25 uA into `ibias` from vdd, and code 16. The detector is
+the specification's model (iph, rd and cd from `in` to `vdet`), and the bus
+carries cbus to ground. The lowest usable `int` level is set by the follower
+and its sink, not by `M_inj` (second review, case R2.2). At 2.5 iph and
+ff_cold the held level (0.54 V) is below the follower's range and the bus
+sits at 8 mV, so that level is past the end of the swing there.
+
+RESULTS_PLACEHOLDER
 
 ## Floorplan
 
