@@ -7,7 +7,8 @@ This table holds every finding of the plan's design review
 (issue 6, ids M1 to M5), of the trim DAC (issue 7, ids D1 to D3) and of the
 channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), of the
 review of the channel plan before the OTA step (ids C1 to C5 and the
-C-minor rows) and of the OTA step itself (ids A1 to A4), each
+C-minor rows), of the OTA step itself (ids A1 to A4) and of the channel's
+schematic step (ids K1 to K3), each
 with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
@@ -102,9 +103,15 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - The plan fixes the frame (select slot at least 3 us, bus precharged to
        vss, reset at least 1.5 us). Every phase is budgeted as static current
        plus C·ΔV/T, and the row text says the charge is counted.
-     - Power bench at 5 corners, bus preset to the far end, mean current per
-       phase.
-     - open: no channel (``escra:spec:channel_current*``)
+     - The frame of ``doc/bdi_channel.md`` names every phase with its
+       length and budgeted charge (slot 4 us, recharge 3 us, preset 2 us).
+       The ``power`` bench prints the mean current of vdd and ``vrst``
+       (``ibias`` hangs from vdd) over each phase, at 3.3 V and every
+       corner, with the bus started at the far end: @@POWER_WORST@@.
+       ``python -m escra.figures.power`` holds each phase's charge against
+       C·ΔV/T at tt in ``make test``.
+     - covered on the schematic; the extracted item waits for the layout
+       (``escra:spec:channel_current``)
    * - O5
      - Injection loop uncompensated. The OTA drives about 20 fF while ``in``
        carries the 1 pF detector capacitance, and the ringing reads as bias
@@ -126,9 +133,15 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious (L3)
      - Efficiency is the injected charge lit minus dark over iph·θ, and the
        lock text says so.
-     - Figure against g_in·rd/(1 + g_in·rd). Plain-DI case reading about
-       0.72.
-     - open: no channel (``escra:spec:injection_efficiency*``)
+     - The ``inject`` bench integrates the current into ``in`` over the
+       window, dark and lit: @@INJECT_WORST@@. Its loss (1 − efficiency) is
+       held against rd over rd + 1/g_in in ``make test``, where g_in is the
+       loop's conductance at ``in`` with the ramp of ``og`` that int's fall
+       asks through ``M_inj``'s drain conductance; the dc conductance alone
+       gives a loss about 700 times smaller. The plain-DI case is its own
+       bench (``plain``, finding C4).
+     - covered on the schematic; the extracted item waits for the layout
+       (``escra:spec:injection_efficiency``)
    * - L5
      - Sample switch shares charge with the last frame. ``C_hold`` meets
        ``C_int`` still holding the old value, and no binding row sees the
@@ -232,10 +245,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - From the end of integration until the next integration starts, reset
        holds ``C_int`` at ``vrst``. The reset current in that phase counts
        in ``power`` (rule 1 of ``doc/bdi_channel.md``).
-     - Held by hand calculation (below). Row to add with the channel: the
-       second frame after a 20 us select slot against a first frame, same
-       iph, at every corner.
-     - open: no channel (``todo:cell:bdi_channel``)
+     - The frame holds reset closed from 55 ns after the gate opens until
+       the next integration (``doc/bdi_channel.md``), and ``power`` counts
+       the reset current in each of those phases. Row to add: the second
+       frame after a 20 us select slot against a first frame, same iph, at
+       every corner.
+     - open in part: the frame is built, the long-slot row waits
+       (``todo:cell:bdi_channel``)
    * - R2.2
      - Follower cut-off at the low end of the integrator swing. The follower's
        sink leaves saturation and its gain falls, and the bus stops following
@@ -247,8 +263,12 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Held in part by a one-block run (``doc/studies/follower_low_end.sp``,
        below), which CI does not run. Row to add with the channel: bus
        voltage against injected charge over the 1.5 V swing, end-point
-       nonlinearity, at every corner.
-     - open: no channel follower is sized (``todo:cell:bdi_channel``)
+       nonlinearity, at every corner. The ``integ`` bench's top (1.55 V
+       below the dark level) takes ``int`` to 0.800 V at ff_cold and 0.805 V
+       at ss_hot_bcs, and 0.845 V at tt, below the 0.88 V where the
+       follower rows are taken, so the transfer row must reach that far.
+     - open: the follower is sized, the transfer row waits
+       (``todo:cell:bdi_channel``)
    * - M1
      - The folding sinks' mismatch swamps the offset budget. Each sink's
        current error divided by the pair's gm is input offset, and the sinks
@@ -434,19 +454,23 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        under 0.1 uA. The frame's phases are the channel's.
      - Rows ``bias_ref_max`` (0.0855 uA worst), ``ota_idd`` (1.429 uA
        against 1.61 uA) and ``bias_tail``, ``bias_iref``, ``bias_fsink``
-       at every corner. The frame and the per-phase power bench wait for the
-       channel.
-     - covered for the bias part; the frame and ``power`` are open
-       (``escra:spec:channel_current*``)
+       at every corner. The frame gives the recharge a phase of its own
+       (3 us, before the slot) and a 4 us slot. The ``power`` bench prints
+       each phase's mean, and the hand sum (static current plus C·ΔV/T)
+       holds it at tt (``doc/bdi_channel.md``).
+     - covered on the schematic; the extracted item waits for the layout
+       (``escra:spec:channel_current``)
    * - C3
      - Precharge overlaps select. The follower drives vss through ``sel``
        and ``pch``, 5 to 10 pC more, and the bus starts near 0.2 V.
      - serious
      - The frame puts ``pch``, a gap, then ``sel``. No two clocks overlap.
-     - ``bus`` and ``power`` benches with the frame's edges, and a case
-       with ``pch`` and ``sel`` overlapping that the power row must fail.
-     - open: no channel (``escra:spec:channel_current*``,
-       ``escra:spec:bus_settling*``)
+     - ``bus`` and ``power`` benches with the frame's edges. The fault
+       ``pch_sel_overlap`` (``tests/faults/pch_sel_overlap.patch``) raises
+       ``sel`` 50 ns before ``pch`` falls: the dark slot then draws 6.8 to
+       10.2 uA against 4 uA, about 21 pC at tt, so ``channel_current``
+       fails at every corner and the faults check catches it.
+     - covered on the schematic
    * - C4
      - The plain-DI check expects the small-signal figure. With the gate
        fixed the source moves by U_T ln(I_lit/I_dark), so the efficiency is
@@ -454,8 +478,11 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - The plain-DI case is compared with the large-signal form, solved at
        the bench's gate setting.
-     - ``inject`` bench's plain-DI case at tt and ss_hot.
-     - open: no channel (``escra:spec:injection_efficiency*``)
+     - The ``plain`` bench holds ``M_inj`` alone with its gate fixed where
+       the dark bias is vbias: @@PLAIN@@. ``python -m escra.figures.inject``
+       holds it within 0.03 of the large-signal figure at tt and ss_hot, so
+       the small-signal form (0.15 to 0.19 away) fails.
+     - covered
    * - C5
      - The OTA cannot reach 45 nV/√Hz. At 1.25 uA it gives about 95 nV/√Hz
        at tt, about 360 uV at the output of the 400 uV stretch row.
@@ -469,9 +496,12 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        ``hold`` by about 0.1 V; th closing before sel falls draws up to
        3.5 pC more.
      - minor
-     - Non-overlap in the frame (see C3).
-     - ``hold`` and ``power`` benches with the frame's edges.
-     - open: no channel (``todo:cell:bdi_channel``)
+     - Non-overlap in the frame: the gate opens 55 ns before reset closes,
+       and ``sel`` falls 55 ns before the gate closes (see C3).
+     - ``power`` and ``bus`` benches with the frame's edges
+       (``benches/frame.sch``). The two-frame ``hold`` bench is not built.
+     - open in part: the frame is built, the ``hold`` bench waits
+       (``todo:cell:bdi_channel``)
    * - C-minor
      - The range check used the 30-sample sigma, 18 % under the 300-sample
        figure. With population sigmas 4 sigma at ff_cold is 5.94 mV against
@@ -542,6 +572,37 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        runs of ``doc/ota.md``.
      - open: a listed miss at one crossing
        (``todo:crossing:bias_iref_ff_hot_hv``)
+   * - K1
+     - The loop was checked up to 2.5 iph, but the ``integ`` bench's top
+       (1.55 V below the dark level) is 2.606 iph at ss_hot and 2.602 iph at
+       ff_cold_wcs, where no phase margin was measured.
+     - minor
+     - The ``loop`` bench's lit pass and iph step go to 2.65 iph.
+     - Rows ``pm_deg``, ``loop_gain`` and ``loop_overshoot`` at every
+       corner: @@LOOP@@.
+     - covered
+   * - K2
+     - A fixed 2.5 iph takes the held level to about 0.55 V at ff_cold,
+       below the follower's range. The follower's sink leaves saturation and
+       its current falls by up to 1 uA, so ``power`` read a recharge lower
+       than the true worst case (2.545 uA), and the ``bus`` bench's low pass
+       settled onto 8 mV.
+     - minor
+     - ``power`` and ``bus`` take their top level from the swing's top that
+       each finds from its dark and 1 iph passes, as ``integ`` does.
+     - ``power`` and ``bus`` at every corner: @@K2@@.
+     - covered
+   * - K3
+     - The plain-DI case first shared the ``inject`` deck with the channel.
+       signoff gives a top-level cell its extracted netlist, and ngspice keeps
+       the first definition of a name, so the channel's ``M_inj`` was the
+       extracted one in a row held on the schematic (0.99554 against
+       0.99546 at tt).
+     - minor
+     - The plain case is a bench of its own (``plain``, cell ``m_inj``), and
+       ``inject`` holds the channel alone.
+     - The ``inject`` deck instantiates only ``bdi_channel``.
+     - covered
 
 Second review, case R2.1
 ------------------------

@@ -22,8 +22,10 @@ and the lone devices `m_inj`, `m_fol` and `m_fsink`
 (`doc/channel_parts.md`). The OTA's tail `ota_tail`, its bias cells
 `bias_feed`, `bias_ncas`, `m_tref` and `m_fbias`, and the OTA itself, a
 drawn schematic of these cells (`schematics/ota.sch`), are in `doc/ota.md`.
-The channel's first floorplan is in `doc/bdi_channel.md`. What is not built or not met yet stands in
-`signoff/pending`.
+The channel `bdi_channel` is drawn from the cells (`schematics/bdi_channel.sch`)
+and is not laid out yet. Its frame, its benches and their figures on the
+schematic, and its first floorplan are in `doc/bdi_channel.md`. What is not
+built or not met yet stands in `signoff/pending`.
 
 ## Tools it needs
 
@@ -66,7 +68,15 @@ model, and `python -m escra.figures.charge` a switch's injected charge
 against the channel charge and overlap of its device
 (`doc/channel_parts.md`). `python -m escra.figures.ota` holds the OTA's
 open-loop gain and the injection loop's crossover against their hand
-figures (`doc/ota.md`). `make test` runs all five.
+figures (`doc/ota.md`). `python -m escra.figures.inject`,
+`python -m escra.figures.integ`, `python -m escra.figures.power` and
+`python -m escra.figures.bus` hold the channel benches' figures against hand
+figures: the plain direct-injection case against the large-signal efficiency
+and the channel's loss against 1/(1 + g_in·rd), the integrator's slope
+against 1/(C_int + C_hold), each phase's mean current against the static
+current plus the charge the phase carries, and the bus settling against the
+follower's charging current into 2 pF (`doc/bdi_channel.md`). `make test`
+runs all nine.
 
 `python -m escra build CELL` builds one cell. Bad input stops with one line
 naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
