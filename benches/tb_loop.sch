@@ -6,8 +6,8 @@ S {}
 E {}
 T {injection loop bench: the OTA driving m_inj's gate and c_comp (2.5 pF), m_inj's source on in with the detector model
 (iph, rd, cd to vdet = 0.5 V), its drain on int. Loop gain by Tian's probe at m_inj's gate (Vz in series, Iz into og), first at
-iph = 0, then at 2.5 iph (the integ sweep's top: 1.5 V from the dark level on 1.5 pF). pm_deg and gain_db (at 10 Hz) are printed
-for both. Transient: iph steps from 0 to 2.5 iph at 5 us (step_overshoot_pct: og beyond its settled value, over the step);
+iph = 0, then at 2.65 iph, above the integ sweep's top (int 1.55 V under its dark level) at every corner and crossing. pm_deg and
+gain_db (at 10 Hz) are printed for both. Transient: iph steps from 0 to 2.65 iph at 5 us (step_overshoot_pct: og beyond its settled value, over the step);
 then int falls to 0.45 V at 35 us (a saturated pixel, og rails) and is reset to 2.8 V at 45.1 us (recover_us: until in is back
 within 1 mV).} -20 -360 0 0 0.3 0.3 {}
 C {ota.sym} 600 -200 0 0 {name=x1}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 160 730 0 1 {name=l42 sig_type=std_logic lab=og}
 C {devices/isource.sym} 320 700 0 0 {name=Iph value=\{kph*iph\}}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l43 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l44 sig_type=std_logic lab=vdet}
-C {devices/isource.sym} 480 700 0 0 {name=Istep value="pwl(0 0 5u 0 5.01u \{2.5*iph\})"}
+C {devices/isource.sym} 480 700 0 0 {name=Istep value="pwl(0 0 5u 0 5.01u \{2.65*iph\})"}
 C {devices/lab_pin.sym} 480 670 0 1 {name=l45 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 480 730 0 1 {name=l46 sig_type=std_logic lab=vdet}
 C {devices/res.sym} 640 700 0 0 {name=Rd value=\{rd\} m=1}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 800 730 0 1 {name=l50 sig_type=std_logic lab=vdet}
 C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value="
 .option itl1=500 itl6=500
 .param kph=0
-.csparam kmax=2.5
+.csparam kmax=2.65
 .control
 let kph = 0
 let pass = 0

@@ -594,7 +594,7 @@ def test_bias_currents_and_ratios(run):
 # m_inj (loop.sp) carries 100 nA x softplus((og - in - 0.68 V) / 38.778 mV), so
 # g_inj = 2.579 uS x (1 - exp(-I / 100 nA)). Its 0.5 pF of gate capacitance is
 # to vss, so T = Gm / (1/Ro + s (C_comp + C_g)) x g_inj / (g_inj + 1/rd + s cd).
-# In sits at 0.525 V, so I is 62.5 nA in the dark and 312.5 nA at 2.5 iph.
+# In sits at 0.525 V, so I is 62.5 nA in the dark and 327.5 nA at 2.65 iph.
 
 LOOP_GM, LOOP_RO, LOOP_C = 4e-6, 2.5e9, 1.5e-12 + 0.5e-12
 INJ_I0, INJ_NUT, INJ_V0 = 100e-9, 1.5 * 0.025852, 0.68
@@ -626,13 +626,13 @@ def crossover(photocurrent):
 @pytest.mark.parametrize("name", ["loop_wide", "loop_slew"])
 def test_loop_gain_phase_margin_and_crossover(run, name):
     got = run("loop", *LOOP_SETS[name])
-    for photocurrent, pm, gain, fc in zip((0.0, 2.5e-7), got.series("pm_deg"), got.series("gain_db"),
+    for photocurrent, pm, gain, fc in zip((0.0, 2.65e-7), got.series("pm_deg"), got.series("gain_db"),
                                           got.series("fc_hz")):
         hand_fc = crossover(photocurrent)
         hand_pm = 180 + math.degrees(cmath.phase(loop_gain(hand_fc, photocurrent)))
         hand_gain = 20 * math.log10(abs(loop_gain(10, photocurrent)))
         print(f"loop: iph {photocurrent:g} A: fc {hand_fc:.5g} Hz, pm {hand_pm:.4g} deg, gain {hand_gain:.5g} dB")
-        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; at 2.5 iph: 155.1 kHz, 78.91 deg, 73.51 dB
+        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; at 2.65 iph: 155.6 kHz, 78.91 deg, 73.54 dB
         assert fc == pytest.approx(hand_fc, rel=0.02)
         assert pm == pytest.approx(hand_pm, abs=1.0)
         assert gain == pytest.approx(hand_gain, abs=0.1)
@@ -649,20 +649,20 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
     got = run("loop", *LOOP_SETS["loop_slew"])
     slew_limit = 400e-9
 
-    # og lit: 0.525 V + 0.68 V + 38.778 mV x ln(exp(3.125) - 1) = 1.3244 V
-    og_lit = IN_LEVEL + INJ_V0 + INJ_NUT * math.log(math.exp(312.5e-9 / INJ_I0) - 1)
+    # og lit: 0.525 V + 0.68 V + 38.778 mV x ln(exp(3.275) - 1) = 1.3305 V
+    og_lit = IN_LEVEL + INJ_V0 + INJ_NUT * math.log(math.exp(327.5e-9 / INJ_I0) - 1)
 
     # The output slews at I_max / C until in is I_max / Gm = 0.1 V from its level,
     # where og is 0.1 V over m_inj's linear share g / (g + 1/rd) = 0.508 above
-    # og_lit. From there in settles to 1 mV with tau = C / (Gm x 0.4966).
+    # og_lit. From there in settles to 1 mV with tau = C / (Gm x 0.4981).
     deviation = slew_limit / LOOP_GM
     share = (INJ_I0 / INJ_NUT) / (INJ_I0 / INJ_NUT + 1 / RD)
-    g_lit = injection_gm(312.5e-9)
+    g_lit = injection_gm(327.5e-9)
     tau = LOOP_C / (LOOP_GM * g_lit / (g_lit + 1 / RD))
     slew = LOOP_C * (got["og_rail"] - og_lit - deviation / share) / slew_limit
     settling = tau * math.log(deviation / 1e-3)
     print(f"loop: slew {slew * 1e6:.3g} us + settling {settling * 1e6:.3g} us from og_rail {got['og_rail']:.4g} V")
-    # about 4.79 us + 4.64 us = 9.43 us with og_rail at 2.479 V, within 25 %
+    # about 4.81 us + 4.62 us = 9.43 us with og_rail at 2.489 V, within 25 %
     assert got["recover_us"] == pytest.approx(1e6 * (slew + settling), rel=0.25)
 
     # the unlimited output recovers sooner
