@@ -129,7 +129,7 @@ each other reference branch (finding C2). Every reference branch stays under
 | `ota` | `gain_db`, `cm_low_v`, `cm_high_v`, `out_low_v`, `out_high_v`, `idd_ua`, and `sat_margin_v`, each unit kind's margin |
 | `offset` | `offset_mv`, the input offset at code 16 with the output at 1.2 V |
 | `bias` | every branch current and its ratio error, and `ref_ua`, each reference branch again |
-| `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0 and 2.5 iph, `step_overshoot_pct`, `recover_us` |
+| `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0 and 2.65 iph, `step_overshoot_pct`, `recover_us` |
 
 The OTA has no layout of its own yet, so its benches hold the drawn schematic
 with every cell's extracted netlist. The wiring between the cells is not in
@@ -138,7 +138,9 @@ these figures.
 Results of the `signoff run --only spec` of commit 214bd33. The four range
 rows were read again (`signoff sim`, every corner) after the scans were
 changed to report the last level that keeps 60 dB rather than the first that
-loses it:
+loses it, and the three loop rows after the lit pass was raised to 2.65 iph
+(`signoff sim signoff/escra.toml loop --corner C`, every corner, commit
+955dee4):
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -156,7 +158,7 @@ loses it:
 | `bias_fsink` | 0.9 to 1.1 uA | 0.957 uA (1.012 most) | ss_hot (ff_cold) |
 | `pm_deg` | at least 60° | 65.0° | ff_cold, iph = 0 |
 | `loop_gain` | at least 60 dB | 78.95 dB | ss_hot, iph = 0 |
-| `loop_overshoot` | at most 10 % | 1.29 % | ff_cold |
+| `loop_overshoot` | at most 10 % | 1.21 % | ff_cold |
 | `c_comp_value` | 2.175 to 2.825 pF | 2.784 pF (2.289 least) | ss_hot (ff_cold) |
 | `c_comp_sigma` | at most 0.0024 | 0.000254 | ss_hot |
 
@@ -176,24 +178,35 @@ resized to 2.5 pF, 20 units in one array (finding C1). With 1 pF the dark case
 at ff_cold kept only 45.5° in a schematic run. With 2 pF (two 8-unit arrays)
 and the 0.6 uA tail the extracted cells kept 59.65°. One 20-unit array is
 119.96 um tall, shorter than two 8-unit arrays (123.82 um), so the capacitor
-column stays inside 250 um (`doc/bdi_channel.md`). The phase margin and
-crossover of the same run as above:
+column stays inside 250 um (`doc/bdi_channel.md`).
 
-| corner | iph = 0 | fc | iph = 2.5 iph | fc | overshoot | recovery |
-|---|---|---|---|---|---|---|
-| tt | 71.4° | 157 kHz | 71.3° | 261 kHz | 0.11 % | 11.1 us |
-| ss_hot | 77.2° | 90 kHz | 75.1° | 166 kHz | 0 % | 11.5 us |
-| ff_cold | 65.0° | 246 kHz | 67.3° | 382 kHz | 1.29 % | 10.5 us |
-| sf | 71.3° | 157 kHz | 71.3° | 262 kHz | 0.12 % | 11.0 us |
-| fs | 71.4° | 156 kHz | 71.4° | 261 kHz | 0.10 % | 11.1 us |
+The bench runs the loop in the dark and lit at 2.65 iph, and steps iph from 0
+to 2.65 iph in its transient. The lit level lies above the integ sweep's top
+(the multiple of iph that takes `int` 1.55 V under its dark level) at every
+corner and crossing. That top is 2.142 (ff_cold) to 2.606 iph (ss_hot) over
+the corners and 2.146 (ss_hot_bcs) to 2.602 iph (ff_cold_wcs) over the
+crossings, as `k_top` of `signoff sim signoff/escra.toml integ --corner C`
+and `signoff sim signoff/crossings.toml integ --corner C` on the channel's
+schematic at commit 955dee4. The figures below are from
+`signoff sim signoff/escra.toml loop --corner C` on the extracted cells of
+commit 955dee4:
 
-The dark case at ff_cold keeps the least margin, 5.0°, as finding C1
-predicted. The step from iph = 0 to 2.5 iph settles without ringing. In the
-recovery case `int` falls to 0.45 V for 9 us, so `M_inj` can no longer feed
-the detector and the output rails at 2.3 to 2.7 V. After `int` is reset to
-2.8 V, `in` is back within 1 mV of its level after 10.5 to 11.5 us. The OTA
-slews from the rail at the folding current into 2.5 pF. The frame must hold
-reset for at least that long after a saturated frame.
+| corner | pm, iph = 0 | fc | gain | pm, 2.65 iph | fc | gain | overshoot | recovery |
+|---|---|---|---|---|---|---|---|---|
+| tt | 71.4° | 157 kHz | 83.8 dB | 71.4° | 263 kHz | 88.3 dB | 0.10 % | 11.1 us |
+| ss_hot | 77.2° | 90 kHz | 79.0 dB | 75.1° | 168 kHz | 84.4 dB | 0 % | 11.5 us |
+| ff_cold | 65.0° | 246 kHz | 87.5 dB | 67.5° | 384 kHz | 91.3 dB | 1.21 % | 10.5 us |
+| sf | 71.3° | 157 kHz | 83.8 dB | 71.3° | 264 kHz | 88.3 dB | 0.11 % | 11.0 us |
+| fs | 71.4° | 156 kHz | 83.7 dB | 71.5° | 263 kHz | 88.3 dB | 0.09 % | 11.1 us |
+
+The gain is read at 10 Hz. The dark case at ff_cold keeps the least margin,
+5.0°, as finding C1 predicted. The step from iph = 0 to 2.65 iph settles
+without ringing. In the recovery case `int` falls to 0.45 V for 9 us, so
+`M_inj` can no longer feed the detector and the output rails at 2.3 to 2.7 V.
+After `int` is reset to 2.8 V, `in` is back within 1 mV of its level after
+10.5 to 11.5 us. The OTA slews from the rail at the folding current into
+2.5 pF. The frame must hold reset for at least that long after a saturated
+frame.
 
 ## Crossings
 
@@ -201,18 +214,25 @@ The ota, bias, loop and caps benches were run once outside CI at the
 crossings of `signoff/crossings.toml` with
 `signoff sim signoff/crossings.toml BENCH --corner C --samples 0` on the
 extracted cells of commit 214bd33, and the ota bench again after the range
-scans changed. Every own row holds at each crossing but
+scans changed. The loop columns are from
+`signoff sim signoff/crossings.toml loop --corner C` on commit 955dee4, lit
+at 2.65 iph. Every own row holds at each crossing but
 `bias_iref` at ff, 125 °C and 3.6 V, which reads 7.2825 nA against at most
 7.28 nA (finding A4, `todo:crossing:bias_iref_ff_hot_hv` in
 `signoff/pending`).
 
 | crossing | gain | sat. margin | out range | tail | iref | fsink | pm dark / lit | overshoot | recovery | C_comp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.62 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 68.0° / 70.0° | 0.34 % | 11.2 us | 2.536 pF |
-| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.34 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 73.3° / 75.6° | 0 % | 11.4 us | 2.537 pF |
-| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.42 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 72.2° / 74.6° | 0.03 % | 11.2 us | 2.290 pF |
-| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.53 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 68.8° / 70.9° | 0.18 % | 10.8 us | 2.783 pF |
-| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.34 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 73.1° / 75.4° | 0 % | 11.6 us | 2.537 pF |
+| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.62 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 68.0° / 70.2° | 0.31 % | 11.2 us | 2.536 pF |
+| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.34 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 75.6° / 73.3° | 0 % | 11.4 us | 2.537 pF |
+| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.42 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 74.6° / 72.2° | 0.03 % | 11.2 us | 2.290 pF |
+| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.53 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 68.8° / 71.0° | 0.15 % | 10.8 us | 2.783 pF |
+| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.34 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 75.4° / 73.2° | 0 % | 11.6 us | 2.537 pF |
+
+At the three hot crossings the loop keeps less margin lit than dark, as at
+ss_hot. The table of commit 214bd33 had those two figures the other way round.
+The loop gain at 10 Hz is 79.9 dB (ff, 125 °C, 3.0 V) to 86.4 dB
+(ss, -40 °C) dark and 85.3 to 90.3 dB lit.
 
 The saturation margin is smallest at ff and 125 °C, where the stack unit's
 V_GS, and so the sinks' V_DS, is lowest. The input range reaches from below
