@@ -119,11 +119,12 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - C_comp of about 1 pF (cmim) at the OTA output, with at least 60° of
        phase margin at every corner for iph from 0 to the largest sweep.
-     - ``loop`` bench (Tian probe at m_inj's gate) at 5 corners, iph = 0
-       and 2.5 iph: row ``pm_deg`` (at least 60°, 65.0° worst, ff_cold in
-       the dark). ``C_comp`` is 2.5 pF (finding C1). The bench's iph step
-       (row ``loop_overshoot``, 1.28 % worst) settles without ringing
-       (``doc/ota.md``).
+     - ``loop`` bench (Tian probe at m_inj's gate) at 5 corners, iph = 0,
+       1 iph and 2.65 iph, above the ``integ`` sweep's top at every corner
+       and crossing (2.61 iph at ss_hot, finding K1): row ``pm_deg`` (at
+       least 60°, 65.0° worst, ff_cold in the dark). ``C_comp`` is 2.5 pF
+       (finding C1). The bench's iph step (row ``loop_overshoot``, 1.21 %
+       worst) settles without ringing (``doc/ota.md``).
      - covered on the OTA's schematic with extracted cells; the channel's
        own layout waits (``todo:cell:bdi_channel``)
    * - L3, O-minor
@@ -438,9 +439,9 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - ``c_comp`` is resized to 2.5 pF, 20 units in one array (finding
        A1). With 1 pF a schematic run gave 45.5°, and with 2 pF in two
        8-unit arrays the extracted cells gave 59.65°.
-     - ``loop`` bench at every corner, iph = 0 and 2.5 iph: row ``pm_deg``
-       (65.0° worst, ff_cold, iph = 0), rows ``loop_gain`` and
-       ``loop_overshoot``. Recovery from a railed output: 10.5 to 11.7 us
+     - ``loop`` bench at every corner and crossing, iph = 0 and 2.65 iph:
+       row ``pm_deg`` (65.0° worst, ff_cold, iph = 0), rows ``loop_gain``
+       and ``loop_overshoot``. Recovery from a railed output: 10.5 to 11.6 us
        (``doc/ota.md``). The hand comparison of the crossover runs in
        ``make test``.
      - covered
@@ -579,7 +580,8 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - minor
      - The ``loop`` bench's lit pass and iph step go to 2.65 iph.
      - Rows ``pm_deg``, ``loop_gain`` and ``loop_overshoot`` at every
-       corner: @@LOOP@@.
+       corner: 64.98° in the dark and 67.47° at 2.65 iph, both at ff_cold
+       (the worst of each), 1.21 % of overshoot at ff_cold (``doc/ota.md``).
      - covered
    * - K2
      - A fixed 2.5 iph takes the held level to about 0.55 V at ff_cold,
