@@ -100,7 +100,9 @@ def with_standins(deck, standins):
     assert not re.search(r"sg13|cap_cmim", body, re.I), "a kit device is left outside the cells"
 
     # check that every name in a brace is a parameter that sign-off or the deck gives
-    defined = set(re.findall(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=", body, re.M | re.I))
+    # the frame gives several parameters on one .param line
+    defined = {name for line in re.findall(r"^\s*\.(?:param|csparam)\s+(.*)$", body, re.M | re.I)
+               for name in re.findall(r"(\w+)\s*=", line)}
     needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
               for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
     assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
@@ -212,6 +214,7 @@ STANDIN_SETS = {
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
+    "inject": [(f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981")],
 }
 
 
@@ -664,3 +667,98 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 
     # the unlimited output recovers sooner
     assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
+
+
+# ---- inject --------------------------------------------------------------------
+# The channel stand-ins carry 62.5 nA + g (vref - in) from int to in, so in
+# sits at vref in the dark and iph / (g + 1/rd) lower when lit, and the
+# injected current grows by iph g rd / (1 + g rd). int integrates that current
+# on 1.5 pF from vrst. The lone m_inj carries 100 nA exp((og - in - 0.675 V) / U),
+# U = 25.852 mV, with og at the channel's 1.2 V.
+
+INJECT_SETS = {share: (f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981")}
+INJECT_G = {"979": 0.979 / 0.021 / RD, "981": 0.981 / 0.019 / RD}
+PLAIN_I0, PLAIN_U, PLAIN_V0, PLAIN_GATE = 100e-9, 0.025852, 0.675, 1.2
+
+
+def plain_current(photocurrent):
+    """The lone m_inj's current, where its law meets the detector's 0.5 V + rd (I - iph)."""
+    def excess(current):
+        source = 0.5 + RD * (current - photocurrent)
+        return current - PLAIN_I0 * math.exp((PLAIN_GATE - source - PLAIN_V0) / PLAIN_U)
+    low, high = 0.0, 1e-6
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("share", ["979", "981"])
+def test_inject_efficiency_resolves_either_side_of_the_limit(run, share):
+    got = run("inject", *INJECT_SETS[share])
+    target = int(share) / 1000
+    # g rd / (1 + g rd) by construction: 0.979 and 0.981, within 1e-4
+    assert got["efficiency"] == pytest.approx(target, abs=1e-4)
+    assert (got["efficiency"] >= 0.98) == (share == "981")
+    # the operating points read the same, within 1e-4
+    assert got["op_efficiency"] == pytest.approx(target, abs=1e-4)
+    # rst's falling edge to th's, 50 % points: 10 us, within 1 ns
+    assert got["window_us"] == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("share", ["979", "981"])
+def test_inject_bias_and_integration_levels(run, share):
+    got = run("inject", *INJECT_SETS[share])
+    g = INJECT_G[share]
+    # -25 mV dark; lit, 100 nA / (g + 2.5 uS) higher: -24.160 and -24.240 mV, within 2 uV
+    assert got["bias_dark_mv"] == pytest.approx(-25.0, abs=2e-3)
+    assert got["bias_lit_mv"] == pytest.approx(-25.0 + 1e3 * 1e-7 / (g + 1 / RD), abs=2e-3)
+    # vrst less the reset's 1 kohm drop, within 0.5 mV
+    for name in ("int_start_dark_v", "int_start_lit_v"):
+        assert got[name] == pytest.approx(2.8, abs=5e-4), name
+    # 62.5 nA x 10 us / 1.5 pF = 0.41667 V below the start, within 1 mV
+    assert got["int_end_dark_v"] == pytest.approx(got["int_start_dark_v"] - 62.5e-9 * 1e-5 / 1.5e-12, abs=1e-3)
+    # (62.5 nA + 100 nA x 0.979 or 0.981) x 10 us / 1.5 pF: 1.06933 or 1.07067 V below, within 1 mV
+    lit = 62.5e-9 + 1e-7 * int(share) / 1000
+    assert got["int_end_lit_v"] == pytest.approx(got["int_start_lit_v"] - lit * 1e-5 / 1.5e-12, abs=1e-3)
+
+
+@pytest.mark.parametrize("share", ["979", "981"])
+def test_inject_conductance_and_ramp(run, share):
+    got = run("inject", *INJECT_SETS[share])
+    # g itself, dark and lit, within 0.01 %: 0.11655 and 0.12908 mS
+    assert got["g_in_dark_ms"] == pytest.approx(1e3 * INJECT_G[share], rel=1e-4)
+    assert got["g_in_lit_ms"] == pytest.approx(1e3 * INJECT_G[share], rel=1e-4)
+    # in does not follow int: 0 ns, within 1 fs
+    assert got["tau_dark_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert got["tau_lit_ns"] == pytest.approx(0.0, abs=1e-6)
+    # the bench conditions: 100 nA, 400 kohm, 1 pF
+    assert (got["iph_na"], got["rd_kohm"], got["cd_pf"]) == pytest.approx((100.0, 400.0, 1.0), rel=1e-9)
+
+
+def test_inject_plain_efficiency(run):
+    got = run("inject", *INJECT_SETS["979"])
+    dark, lit = plain_current(0.0), plain_current(1e-7)
+    eta = (lit - dark) / 1e-7
+    print(f"inject: plain dark {dark * 1e9:.5g} nA, lit {lit * 1e9:.5g} nA, efficiency {eta:.5g}")
+    # the large-signal form holds exactly for this law
+    assert eta == pytest.approx(1 - PLAIN_U / 0.04 * math.log(1 + 1e-7 * eta / dark), abs=1e-9)
+    # og at the channel's dark mean, 1.2 V, within 0.1 mV
+    assert got["plain_gate_v"] == pytest.approx(PLAIN_GATE, abs=1e-4)
+    # 78.31 nA dark, within 0.01 %
+    assert got["plain_dark_na"] == pytest.approx(1e9 * dark, rel=1e-4)
+    # 0.6221, within 1e-4
+    assert got["plain_efficiency"] == pytest.approx(eta, abs=1e-4)
+
+
+def test_inject_prints_efficiency_once():
+    assert printed_names(bench_deck("inject")).count("efficiency") == 1
+
+
+@pytest.mark.parametrize("line", ["efficiency = 0.99.5", "efficiency = ", None])
+def test_inject_garbled_or_missing_efficiency_fails(line):
+    deck = bench_deck("inject")
+    lines = [f"{name} = 1.0" for name in printed_names(deck) if name != "efficiency"]
+    log = "\n".join(lines + ([line] if line else [])) + "\n"
+    with pytest.raises(AssertionError, match=r"printed no \['efficiency'\]"):
+        figures(log, deck)
