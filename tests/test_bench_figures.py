@@ -214,7 +214,7 @@ STANDIN_SETS = {
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
-    "inject": [(f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981")],
+    "inject": [(f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981", "ramp")],
 }
 
 
@@ -676,7 +676,7 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 # on 1.5 pF from vrst. The lone m_inj carries 100 nA exp((og - in - 0.675 V) / U),
 # U = 25.852 mV, with og at the channel's 1.2 V.
 
-INJECT_SETS = {share: (f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981")}
+INJECT_SETS = {share: (f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981", "ramp")}
 INJECT_G = {"979": 0.979 / 0.021 / RD, "981": 0.981 / 0.019 / RD}
 PLAIN_I0, PLAIN_U, PLAIN_V0, PLAIN_GATE = 100e-9, 0.025852, 0.675, 1.2
 
@@ -762,3 +762,30 @@ def test_inject_garbled_or_missing_efficiency_fails(line):
     log = "\n".join(lines + ([line] if line else [])) + "\n"
     with pytest.raises(AssertionError, match=r"printed no \['efficiency'\]"):
         figures(log, deck)
+
+
+def test_inject_ramp(run, tmp_path):
+    """inject_channel_ramp.sp takes 1.19 pF x int's slope off the current, so
+    in falls by tau = 10 ns times the slope while int falls."""
+    got = run("inject", *INJECT_SETS["ramp"])
+    g = INJECT_G["979"]
+    tau = 1.19047619e-12 / (g + 1 / RD)
+    # 10 ns dark and lit, within 0.1 %
+    assert got["tau_dark_ns"] == pytest.approx(1e9 * tau, rel=1e-3)
+    assert got["tau_lit_ns"] == pytest.approx(1e9 * tau, rel=1e-3)
+
+    # In a steady ramp the current is the 979 stand-in's less 1.19 pF x I / 1.5 pF
+    # over G rd, so efficiency is 0.979 / (1 + tau / (1.5 pF x rd)) = 0.96295.
+    # cd gives back tau x its drop in slope as in falls, 1 pF x 10 ns x 64.2 kV/s,
+    # 0.64 fC of the 1 pC: 0.96231, within 2e-4.
+    steady = 0.979 / (1 + tau / (1.5e-12 * RD))
+    given_back = 1e-12 * tau * steady * 1e-7 / 1.5e-12 / 1e-12
+    print(f"inject: ramp stand-in, steady {steady:.5f}, less cd's {given_back:.5f}")
+    assert got["efficiency"] == pytest.approx(steady - given_back, abs=2e-4)
+
+    # and the hand figure of escra.figures.inject holds it within its 0.25
+    from escra.figures import inject
+    names = inject.CHANNEL_FIGURES
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{name} = {got[name]!r}\n" for name in names))
+    assert inject.main(["channel", str(log)]) == 0

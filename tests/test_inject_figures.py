@@ -205,7 +205,7 @@ def test_channel_above_one_fails(tmp_path, capsys):
     assert rc == 1, out + err
 
 
-# The tt run of commit 193f8a5's channel (signoff sim signoff/escra.toml inject
+# The tt run of the inject bench at commit 8f7ecf8 (signoff sim signoff/escra.toml inject
 # --corner tt --samples 0) read these figures.
 TT_RUN = {"efficiency": 0.9955408, "window_us": 10.0, "int_start_dark_v": 2.800241, "int_start_lit_v": 2.799472,
           "int_end_dark_v": 2.395415, "int_end_lit_v": 1.740785, "g_in_dark_ms": 251.77, "g_in_lit_ms": 620.43,
