@@ -6,11 +6,11 @@ S {}
 E {}
 T {inject bench: the channel in its frame with the detector model (iph, rd, cd to vdet = 0.5 V). Vinj (0 V) lies between in and the
 detector, so its current is m_inj's source current. The injected charge is its integral from rst's falling edge to th's (50 %
-points), dark (kph = 0) and lit (kph = 1), and efficiency is the difference over iph times that window. With reset closed, g_in is the loop's conductance at in at
-0.1 Hz, and tau is in's response to int at 1 kHz over j 2 pi f, so that in moves by tau times int's slope while int falls.
-x3 is a lone m_inj, plain direct injection on a detector of its own, its gate at the channel's dark og level (mean over the window)
-and its drain at 1.6 V, as in the minj bench. The drain is the same dark and lit, so only the source moves between the two
-operating points, and plain_efficiency is lit minus dark current over iph.} -20 -360 0 0 0.3 0.3 {}
+points), dark (kph = 0) and lit (kph = 1), and efficiency is the difference over iph times that window. With reset closed, g_in is
+the loop's conductance at in at 0.1 Hz, and tau is in's response to int at 1 kHz over j 2 pi f, so that in moves by tau times
+int's slope while int falls. x3 is a lone m_inj, plain direct injection on a detector of its own, its gate at the channel's dark
+og level (mean over the window) and its drain at 1.6 V, as in the minj bench. The drain is the same dark and lit, so only the
+source moves between the two operating points, and plain_efficiency is lit minus dark current over iph.} -20 -360 0 0 0.3 0.3 {}
 C {bdi_channel.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l2 sig_type=std_logic lab=vref}
