@@ -8,9 +8,7 @@ T {inject bench: the channel in its frame with the detector model (iph, rd, cd t
 detector, so its current is m_inj's source current. The injected charge is its integral from rst's falling edge to th's (50 %
 points), dark (kph = 0) and lit (kph = 1), and efficiency is the difference over iph times that window. With reset closed, g_in is
 the loop's conductance at in at 0.1 Hz, and tau is in's response to int at 1 kHz over j 2 pi f, so that in moves by tau times
-int's slope while int falls. x3 is a lone m_inj, plain direct injection on a detector of its own, its gate at the channel's dark
-og level (mean over the window) and its drain at 1.6 V, as in the minj bench. The drain is the same dark and lit, so only the
-source moves between the two operating points, and plain_efficiency is lit minus dark current over iph.} -20 -360 0 0 0.3 0.3 {}
+int's slope while int falls. Plain direct injection has a bench of its own (tb_plain.sch).} -20 -360 0 0 0.3 0.3 {}
 C {bdi_channel.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l2 sig_type=std_logic lab=vref}
@@ -74,26 +72,6 @@ C {devices/lab_pin.sym} 320 730 0 1 {name=l49 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 480 700 0 0 {name=Vinj value=0 savecurrent=false}
 C {devices/lab_pin.sym} 480 670 0 1 {name=l50 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 480 730 0 1 {name=l51 sig_type=std_logic lab=det}
-C {m_inj.sym} 600 400 0 0 {name=x3}
-C {devices/lab_pin.sym} 520 380 0 0 {name=l52 sig_type=std_logic lab=plain_og}
-C {devices/lab_pin.sym} 680 380 0 1 {name=l53 sig_type=std_logic lab=plain_int}
-C {devices/lab_pin.sym} 680 400 0 1 {name=l54 sig_type=std_logic lab=plain_in}
-C {devices/lab_pin.sym} 680 420 0 1 {name=l55 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 640 700 0 0 {name=Vplain_og value=1.0 savecurrent=false}
-C {devices/lab_pin.sym} 640 670 0 1 {name=l56 sig_type=std_logic lab=plain_og}
-C {devices/lab_pin.sym} 640 730 0 1 {name=l57 sig_type=std_logic lab=GND}
-C {devices/vsource.sym} 800 700 0 0 {name=Vplain_int value=1.6 savecurrent=false}
-C {devices/lab_pin.sym} 800 670 0 1 {name=l58 sig_type=std_logic lab=plain_int}
-C {devices/lab_pin.sym} 800 730 0 1 {name=l59 sig_type=std_logic lab=GND}
-C {devices/isource.sym} 0 900 0 0 {name=Iph_plain value=\{kph*iph\}}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l60 sig_type=std_logic lab=plain_in}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l61 sig_type=std_logic lab=vdet}
-C {devices/res.sym} 160 900 0 0 {name=Rd_plain value=\{rd\} m=1}
-C {devices/lab_pin.sym} 160 870 0 1 {name=l62 sig_type=std_logic lab=plain_in}
-C {devices/lab_pin.sym} 160 930 0 1 {name=l63 sig_type=std_logic lab=vdet}
-C {devices/capa.sym} 320 900 0 0 {name=Cd_plain value=\{cd\} m=1}
-C {devices/lab_pin.sym} 320 870 0 1 {name=l64 sig_type=std_logic lab=plain_in}
-C {devices/lab_pin.sym} 320 930 0 1 {name=l65 sig_type=std_logic lab=vdet}
 C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value="
 .option itl1=500 itl6=500
 .param kph=0
@@ -118,7 +96,6 @@ while pass lt 2
   meas tran q_window integ i(vinj) from = $&t_start to = $&t_end
   let bias = v(vdet) - v(in)
   meas tran bias_mean avg bias from = $&t_start to = $&t_end
-  meas tran og_mean avg v(x1.og) from = $&t_start to = $&t_end
   meas tran int_first find v(x1.int) at = $&t_start
   meas tran int_last find v(x1.int) at = $&t_end
   let i_reset = i(vinj)[0]
@@ -175,23 +152,5 @@ print efficiency
 print op_efficiency window_us bias_dark_mv bias_lit_mv
 print int_start_dark_v int_start_lit_v int_end_dark_v int_end_lit_v
 print g_in_dark_ms g_in_lit_ms tau_dark_ns tau_lit_ns iph_na rd_kohm cd_pf
-
-* plain injection: the lone m_inj's gate at the channel's dark og level
-let og_dark = \{$run0\}.og_mean
-set gate = \"$&og_dark\"
-alterparam kph = 0
-reset
-alter vplain_og dc = $gate
-op
-let plain_dark = -i(vplain_int)
-set plain0 = $curplot
-alterparam kph = 1
-reset
-alter vplain_og dc = $gate
-op
-let plain_efficiency = (-i(vplain_int) - \{$plain0\}.plain_dark) / iph_a
-let plain_dark_na = \{$plain0\}.plain_dark * 1e9
-let plain_gate_v = v(plain_og)
-print plain_efficiency plain_dark_na plain_gate_v
 .endc
 "}

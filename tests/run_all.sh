@@ -77,14 +77,16 @@ step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --
 step trim_table "$PY" -m escra.figures.trim table
 step paper "$PY" -m escra.figures.sizing paper
 
-# The inject bench at tt and ss_hot: the plain case within 0.03 of the
-# large-signal figure, which the small-signal one misses by about 0.17, and the
-# channel's loss within 0.25 of 1 / (1 + g_in rd) with in's ramp term, so a
-# factor of 2 fails.
+# The plain bench within 0.03 of the large-signal figure, which the
+# small-signal one misses by about 0.16, and the channel's loss within 0.25 of
+# 1 / (1 + g_in rd) with in's ramp term, so a factor of 2 fails. The channel
+# reads the inject logs that the signoff step left. No row reads the plain
+# bench, so signoff run does not simulate it and it runs here.
 for corner in tt ss_hot; do
-  INJECTLOG=build/inject/$corner/spec/inject/$corner/run.log
-  step inject_sim_$corner signoff sim signoff/escra.toml inject --corner $corner --samples 0 --out build/inject/$corner
-  step inject_plain_$corner "$PY" -m escra.figures.inject plain $INJECTLOG --tol 0.03
+  PLAINLOG=build/plain/$corner/spec/plain/$corner/run.log
+  INJECTLOG=build/signoff/escra/spec/inject/$corner/run.log
+  step plain_sim_$corner signoff sim signoff/escra.toml plain --corner $corner --samples 0 --out build/plain/$corner
+  step inject_plain_$corner "$PY" -m escra.figures.inject plain $PLAINLOG --tol 0.03
   step inject_channel_$corner "$PY" -m escra.figures.inject channel $INJECTLOG --tol 0.25
 done
 

@@ -214,7 +214,8 @@ STANDIN_SETS = {
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
-    "inject": [(f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981", "ramp")],
+    "inject": [(f"inject_channel_{share}.sp",) for share in ("979", "981", "ramp")],
+    "plain": [("plain.sp",), ("plain_slope_n.sp",)],
 }
 
 
@@ -673,24 +674,10 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 # The channel stand-ins carry 62.5 nA + g (vref - in) from int to in, so in
 # sits at vref in the dark and iph / (g + 1/rd) lower when lit, and the
 # injected current grows by iph g rd / (1 + g rd). int integrates that current
-# on 1.5 pF from vrst. The lone m_inj carries 100 nA exp((og - in - 0.675 V) / U),
-# U = 25.852 mV, with og at the channel's 1.2 V.
+# on 1.5 pF from vrst.
 
-INJECT_SETS = {share: (f"inject_channel_{share}.sp", "inject_plain.sp") for share in ("979", "981", "ramp")}
+INJECT_SETS = {share: (f"inject_channel_{share}.sp",) for share in ("979", "981", "ramp")}
 INJECT_G = {"979": 0.979 / 0.021 / RD, "981": 0.981 / 0.019 / RD}
-PLAIN_I0, PLAIN_U, PLAIN_V0, PLAIN_GATE = 100e-9, 0.025852, 0.675, 1.2
-
-
-def plain_current(photocurrent):
-    """The lone m_inj's current, where its law meets the detector's 0.5 V + rd (I - iph)."""
-    def excess(current):
-        source = 0.5 + RD * (current - photocurrent)
-        return current - PLAIN_I0 * math.exp((PLAIN_GATE - source - PLAIN_V0) / PLAIN_U)
-    low, high = 0.0, 1e-6
-    for _ in range(200):
-        middle = (low + high) / 2
-        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
-    return low
 
 
 @pytest.mark.parametrize("share", ["979", "981"])
@@ -736,21 +723,6 @@ def test_inject_conductance_and_ramp(run, share):
     assert (got["iph_na"], got["rd_kohm"], got["cd_pf"]) == pytest.approx((100.0, 400.0, 1.0), rel=1e-9)
 
 
-def test_inject_plain_efficiency(run):
-    got = run("inject", *INJECT_SETS["979"])
-    dark, lit = plain_current(0.0), plain_current(1e-7)
-    eta = (lit - dark) / 1e-7
-    print(f"inject: plain dark {dark * 1e9:.5g} nA, lit {lit * 1e9:.5g} nA, efficiency {eta:.5g}")
-    # the large-signal form holds exactly for this law
-    assert eta == pytest.approx(1 - PLAIN_U / 0.04 * math.log(1 + 1e-7 * eta / dark), abs=1e-9)
-    # og at the channel's dark mean, 1.2 V, within 0.1 mV
-    assert got["plain_gate_v"] == pytest.approx(PLAIN_GATE, abs=1e-4)
-    # 78.31 nA dark, within 0.01 %
-    assert got["plain_dark_na"] == pytest.approx(1e9 * dark, rel=1e-4)
-    # 0.6221, within 1e-4
-    assert got["plain_efficiency"] == pytest.approx(eta, abs=1e-4)
-
-
 def test_inject_prints_efficiency_once():
     assert printed_names(bench_deck("inject")).count("efficiency") == 1
 
@@ -789,3 +761,80 @@ def test_inject_ramp(run, tmp_path):
     log = tmp_path / "run.log"
     log.write_text("".join(f"{name} = {got[name]!r}\n" for name in names))
     assert inject.main(["channel", str(log)]) == 0
+
+
+def test_inject_holds_only_the_channel():
+    assert top_cells(bench_deck("inject")) == {"bdi_channel"}
+
+
+# ---- plain ---------------------------------------------------------------------
+# plain.sp carries 100 nA exp((og - in - 0.675 V) / U) and plain_slope_n.sp 100 nA
+# exp((og - in - 0.5 V) / (1.5 U)), U = 25.852 mV. With the gate held, the lit
+# source sits S ln(I_lit / I_dark) lower, S being U or 1.5 U, and rd carries
+# that drop less, so the efficiency is the root of 1 - (S / (iph rd)) ln(1 +
+# iph eta / I_dark). Their 100 mA limit moves it by about 1e-6.
+
+PLAIN_U = 0.025852
+PLAIN_LAWS = {"plain.sp": (0.675, PLAIN_U), "plain_slope_n.sp": (0.5, 1.5 * PLAIN_U)}
+
+
+def plain_root(slope, dark=62.5e-9, photo=1e-7):
+    """The root by halving [0, 1], where the left side less the right grows."""
+    low, high = 0.0, 1.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle - 1 + slope / (photo * RD) * math.log(1 + photo * middle / dark) < 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("standin", ["plain.sp", "plain_slope_n.sp"])
+def test_plain_dark_point(run, standin):
+    got = run("plain", standin)
+    offset, slope = PLAIN_LAWS[standin]
+    # vbias/rd = 62.5 nA and -25 mV, within 0.01 %
+    assert got["plain_dark_na"] == pytest.approx(62.5, rel=1e-4)
+    assert got["plain_bias_dark_mv"] == pytest.approx(-25.0, rel=1e-4)
+    assert got["vbias_mv"] == pytest.approx(-25.0, rel=1e-9)
+    # in at 0.525 V, where the law gives 62.5 nA: 1.187849 or 1.006773 V, within 10 uV
+    gate = 0.525 + offset + slope * math.log(0.625)
+    print(f"plain: {standin} holds its gate at {gate:.6f} V by hand")
+    assert got["plain_gate_v"] == pytest.approx(gate, abs=1e-5)
+
+
+@pytest.mark.parametrize("standin", ["plain.sp", "plain_slope_n.sp"])
+def test_plain_efficiency_is_the_large_signal_root(run, standin):
+    got = run("plain", standin)
+    slope = PLAIN_LAWS[standin][1]
+    eta = plain_root(slope)
+    print(f"plain: {standin}, source slope {slope * 1e3:.3f} mV, root {eta:.5f}")
+    # 0.57721 with U and 0.46278 with 1.5 U, within 1e-4
+    assert got["plain_efficiency"] == pytest.approx(eta, abs=1e-4)
+    # the lit source sits (1 - eta) iph rd lower, so the bias rises by 16.91 or 21.49 mV
+    assert got["plain_bias_lit_mv"] == pytest.approx(-25.0 + (1 - eta) * 40.0, abs=5e-3)
+    assert (got["iph_na"], got["rd_kohm"]) == pytest.approx((100.0, 400.0), rel=1e-9)
+
+
+def test_plain_figure_passes_only_the_device_whose_source_slope_is_u(run, tmp_path):
+    from escra.figures import inject
+    for standin, rc in (("plain.sp", 0), ("plain_slope_n.sp", 1)):
+        got = run("plain", standin)
+        folder = tmp_path / standin.split(".")[0]
+        folder.mkdir()
+        log = folder / "run.log"
+        log.write_text("".join(f"{name} = {got[name]!r}\n" for name in inject.PLAIN_FIGURES))
+        # the stand-ins are exact at U = 25.852 mV, kT/q at 26.85 C
+        assert inject.main(["plain", str(log), "--temp", "26.85"]) == rc, standin
+
+
+def test_plain_prints_no_row_figure():
+    with open(os.path.join(ROOT, "signoff", "escra.limits.toml")) as fh:
+        rows = set(re.findall(r'^figure\s*=\s*"[^".]+\.(\w+)"', fh.read(), re.M))
+    assert rows, "no row figure read from the limits"
+    assert not set(printed_names(bench_deck("plain"))) & rows
+
+
+def test_plain_holds_only_m_inj():
+    assert top_cells(bench_deck("plain")) == {"m_inj"}

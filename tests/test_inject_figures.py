@@ -14,8 +14,8 @@ from escra.figures import inject  # noqa: E402
 UT27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 UT125 = 1.380649e-23 * 398.15 / 1.602176634e-19
 
-# made-up plain case: 50 nA dark, 100 nA lit more, 400 kohm
-PLAIN = {"plain_dark_na": 50.0, "iph_na": 100.0, "rd_kohm": 400.0}
+# made-up plain case: vbias -20 mV over 400 kohm, so 50 nA dark, and 100 nA lit more
+PLAIN = {"vbias_mv": -20.0, "plain_bias_dark_mv": -20.0, "iph_na": 100.0, "rd_kohm": 400.0}
 
 # made-up channel figures
 CHANNEL = {"window_us": 10.0, "int_start_dark_v": 2.8, "int_start_lit_v": 2.8, "int_end_dark_v": 2.4,
@@ -42,12 +42,18 @@ def write_log(path, figures):
     return str(path)
 
 
-def plain_log(tmp_path, difference, temp=27.0, **changes):
+def plain_log(tmp_path, difference, temp=27.0, bias_difference=0.0, **changes):
+    """A log whose efficiency lies difference from the hand figure, and whose
+    lit bias gives bias_difference less than that efficiency."""
     figures = dict(PLAIN, **changes)
+    figures.setdefault("plain_dark_na", -figures["vbias_mv"] / figures["rd_kohm"] * 1e3)
     ut = inject.thermal_voltage(temp)
     hand = plain_hand(figures["plain_dark_na"] * 1e-9, figures["iph_na"] * 1e-9, figures["rd_kohm"] * 1e3, ut)
+    eta = hand + difference
+    rise_mv = (1 - eta + bias_difference) * figures["iph_na"] * figures["rd_kohm"] * 1e-3
+    figures.setdefault("plain_bias_lit_mv", figures["plain_bias_dark_mv"] + rise_mv)
     (tmp_path / "run.sp").write_text(f"* run at tt\n.temp {temp:g}\n.param vdd=3.3\n")
-    return write_log(tmp_path / "run.log", dict(figures, plain_efficiency=hand + difference))
+    return write_log(tmp_path / "run.log", dict(figures, plain_efficiency=eta))
 
 
 def channel_log(tmp_path, ratio, **changes):
@@ -146,17 +152,49 @@ def test_plain_reads_the_run_temperature(tmp_path, capsys):
 
 
 def test_plain_fails_the_small_signal_figure(tmp_path, capsys):
-    # a bench that computed g_s rd / (1 + g_s rd) would print about 0.69 here
-    log = plain_log(tmp_path, 0.0)
+    # a bench that read g_s rd / (1 + g_s rd), about 0.69 here, with its biases to match
+    hand = plain_hand(50e-9, 100e-9, 4e5, UT27)
     small = inject.small_signal_efficiency(50e-9, 100e-9, 4e5, UT27)
-    write_log(tmp_path / "run.log", dict(PLAIN, plain_efficiency=small))
+    rc, out, err = run(capsys, "plain", plain_log(tmp_path, small - hand))
+    assert rc == 1, out + err
+    assert "efficiency 0.69" in out and "through rd\n" in out
+
+
+@pytest.mark.parametrize("share,rc", [(0.9989, 1), (0.9991, 0), (1.0009, 0), (1.0011, 1)])
+def test_plain_dark_current_off_vbias_over_rd_fails(tmp_path, capsys, share, rc):
+    # 50 nA by vbias/rd; 0.1 % is 50 pA either way
+    got, out, err = run(capsys, "plain", plain_log(tmp_path, 0.0, plain_dark_na=50.0 * share))
+    assert got == rc, out + err
+    assert ("off the design point" in out) == (rc == 1)
+
+
+@pytest.mark.parametrize("difference,rc", [(0.0011, 1), (0.0009, 0), (-0.0009, 0), (-0.0011, 1)])
+def test_plain_bias_route_off_the_current_route_fails(tmp_path, capsys, difference, rc):
+    got, out, err = run(capsys, "plain", plain_log(tmp_path, 0.0, bias_difference=difference))
+    assert got == rc, out + err
+    assert ("unlike the drain current" in out) == (rc == 1)
+
+
+def test_plain_with_dark_and_lit_swapped_fails(tmp_path, capsys):
+    log = plain_log(tmp_path, 0.0)
+    figures = {name: inject.log_figure(log, name) for name in inject.PLAIN_FIGURES}
+    figures["plain_bias_dark_mv"], figures["plain_bias_lit_mv"] = figures["plain_bias_lit_mv"], -20.0
+    figures["plain_efficiency"] = -figures["plain_efficiency"]
+    write_log(tmp_path / "run.log", figures)
     rc, out, err = run(capsys, "plain", log)
     assert rc == 1, out + err
 
 
+def test_plain_with_vbias_forward_is_refused(tmp_path, capsys):
+    rc, out, err = run(capsys, "plain", plain_log(tmp_path, 0.0, vbias_mv=20.0, plain_dark_na=50.0))
+    assert rc == 2
+    assert "-vbias" in err
+
+
 def test_plain_fails_when_the_small_signal_figure_passes_too(tmp_path, capsys):
     # at 40 Mohm both figures lie near 1, so the check cannot tell them apart
-    rc, out, err = run(capsys, "plain", plain_log(tmp_path, 0.0, rd_kohm=4e4))
+    rc, out, err = run(capsys, "plain", plain_log(tmp_path, 0.0, rd_kohm=4e4, vbias_mv=-2000.0,
+                                                  plain_bias_dark_mv=-2000.0))
     assert rc == 1, out + err
     assert "passes too" in out
 
@@ -169,7 +207,8 @@ def test_plain_tolerance_out_of_range_is_refused(tmp_path, capsys, tol):
 
 
 def test_plain_without_a_temperature_fails(tmp_path, capsys):
-    log = write_log(tmp_path / "run.log", dict(PLAIN, plain_efficiency=0.55))
+    log = plain_log(tmp_path, 0.0)
+    (tmp_path / "run.sp").unlink()
     rc, out, err = run(capsys, "plain", log)
     assert rc == 2
     assert "--temp" in err
@@ -191,6 +230,34 @@ def test_plain_with_two_temperatures_in_the_deck_fails(tmp_path, capsys):
     assert "2 .temp lines" in err
 
 
+# The plain bench at tt and ss_hot (signoff sim signoff/escra.toml plain --corner C --samples 0)
+PLAIN_RUNS = {
+    27.0: {"plain_efficiency": 0.55886943, "plain_dark_na": 62.500012, "plain_bias_dark_mv": -25.000003,
+           "plain_bias_lit_mv": -7.3547804, "vbias_mv": -25.0, "iph_na": 100.0, "rd_kohm": 400.0},
+    125.0: {"plain_efficiency": 0.48258501, "plain_dark_na": 62.500272, "plain_bias_dark_mv": -25.000003,
+            "plain_bias_lit_mv": -4.3034038, "vbias_mv": -25.0, "iph_na": 100.0, "rd_kohm": 400.0},
+}
+
+
+@pytest.mark.parametrize("temp,hand", [(27.0, 0.5771), (125.0, 0.4976)])
+def test_plain_runs_against_the_large_signal_figure(tmp_path, capsys, temp, hand):
+    # 0.5589 against 0.5771 and 0.4826 against 0.4976
+    log = write_log(tmp_path / "run.log", PLAIN_RUNS[temp])
+    (tmp_path / "run.sp").write_text(f".temp {temp:g}\n")
+    rc, out, err = run(capsys, "plain", log)
+    assert rc == 0, out + err
+    assert f"large-signal hand {hand:.4f}" in out
+
+
+@pytest.mark.parametrize("temp", [27.0, 125.0])
+def test_plain_runs_miss_the_small_signal_figure(temp):
+    # 0.7153 and 0.6545, 0.16 and 0.17 above the runs
+    f = PLAIN_RUNS[temp]
+    small = inject.small_signal_efficiency(f["plain_dark_na"] * 1e-9, 1e-7, 4e5, inject.thermal_voltage(temp))
+    print(f"plain at {temp:g} C: small-signal {small:.4f}, measured {f['plain_efficiency']:.4f}")
+    assert small - f["plain_efficiency"] > 2 * inject.PLAIN_TOL
+
+
 # ---- channel against the tolerance ---------------------------------------------------
 
 @pytest.mark.parametrize("ratio,rc", [(1.249, 0), (1.251, 1), (0.751, 0), (0.749, 1), (2.0, 1), (0.5, 1)])
@@ -205,11 +272,11 @@ def test_channel_above_one_fails(tmp_path, capsys):
     assert rc == 1, out + err
 
 
-# The tt run of the inject bench at commit 8f7ecf8 (signoff sim signoff/escra.toml inject
-# --corner tt --samples 0) read these figures.
-TT_RUN = {"efficiency": 0.9955408, "window_us": 10.0, "int_start_dark_v": 2.800241, "int_start_lit_v": 2.799472,
-          "int_end_dark_v": 2.395415, "int_end_lit_v": 1.740785, "g_in_dark_ms": 251.77, "g_in_lit_ms": 620.43,
-          "tau_dark_ns": 2.5567, "tau_lit_ns": 2.6193, "iph_na": 100.0, "rd_kohm": 400.0, "cd_pf": 1.0}
+# The tt figures of the inject bench with the channel alone at the top, all on
+# the schematic (signoff run signoff/escra.toml --only spec -j 2).
+TT_RUN = {"efficiency": 0.995461, "window_us": 10.0, "int_start_dark_v": 2.800242, "int_start_lit_v": 2.799473,
+          "int_end_dark_v": 2.395276, "int_end_lit_v": 1.740475, "g_in_dark_ms": 251.76855, "g_in_lit_ms": 620.43519,
+          "tau_dark_ns": 2.6065141, "tau_lit_ns": 2.6691672, "iph_na": 100.0, "rd_kohm": 400.0, "cd_pf": 1.0}
 
 
 def test_tt_run_against_the_hand_figure(tmp_path, capsys):
@@ -218,7 +285,7 @@ def test_tt_run_against_the_hand_figure(tmp_path, capsys):
 
 
 def test_tt_run_misses_the_operating_point_figure():
-    # g_in at dc alone leaves a loss of 6.1e-6 against the 4.46e-3 measured
+    # g_in at dc alone leaves a loss of 6.1e-6 against the 4.54e-3 measured
     t = inject.channel_terms(TT_RUN)
     ok, ratio = inject.compare(1 - TT_RUN["efficiency"], t["loss_dc"], inject.LOSS_TOL)
     print(f"loss against the operating point's: ratio {ratio:.4g}")
@@ -242,6 +309,7 @@ def test_channel_tolerance_that_cannot_fail_a_factor_of_2_is_refused(tmp_path, c
 # ---- bad logs -------------------------------------------------------------------------
 
 @pytest.mark.parametrize("command,name", [("plain", "plain_dark_na"), ("plain", "plain_efficiency"),
+                                          ("plain", "plain_bias_lit_mv"), ("plain", "vbias_mv"),
                                           ("channel", "tau_lit_ns"), ("channel", "efficiency")])
 def test_missing_line_fails(tmp_path, capsys, command, name):
     log = plain_log(tmp_path, 0.0) if command == "plain" else channel_log(tmp_path, 1.0)
@@ -255,6 +323,7 @@ def test_missing_line_fails(tmp_path, capsys, command, name):
 @pytest.mark.parametrize("command,line", [
     ("plain", "plain_efficiency = 0.5.5"),
     ("plain", "iph_na = nan"),
+    ("plain", "plain_bias_dark_mv = -25.0.1"),
     ("channel", "g_in_lit_ms = 6.2e+0.2"),
     ("channel", "efficiency = -"),
 ])

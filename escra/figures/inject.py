@@ -19,7 +19,14 @@ PLAIN_TOL = 0.03
 PLAIN_TOL_MAX = 0.05
 LOSS_TOL = 0.25
 
-PLAIN_FIGURES = ("plain_efficiency", "plain_dark_na", "iph_na", "rd_kohm")
+# The plain bench sets its gate so that the dark current is vbias/rd, and the
+# lit bias gives the efficiency a second way, through rd's current. Both hold
+# to 0.1 %, so a gate left off its level or dark and lit swapped fail.
+DARK_TOL = 1e-3
+BIAS_TOL = 1e-3
+
+PLAIN_FIGURES = ("plain_efficiency", "plain_dark_na", "plain_bias_dark_mv", "plain_bias_lit_mv", "vbias_mv",
+                 "iph_na", "rd_kohm")
 CHANNEL_FIGURES = ("efficiency", "window_us", "int_start_dark_v", "int_start_lit_v", "int_end_dark_v",
                    "int_end_lit_v", "g_in_dark_ms", "g_in_lit_ms", "tau_dark_ns", "tau_lit_ns", "iph_na",
                    "rd_kohm", "cd_pf")
@@ -147,25 +154,45 @@ def temperature(log, given):
     return found if found is not None else given
 
 
+def plain_terms(f):
+    """The design point's dark current, vbias/rd, and the efficiency that the
+    biases give, because the lit source sits (1 - eta) iph rd lower."""
+    rd = positive("rd", f["rd_kohm"]) * 1e3
+    photo = positive("iph", f["iph_na"]) * 1e-9
+    design_dark = positive("-vbias", -f["vbias_mv"]) * 1e-3 / rd
+    rise = (f["plain_bias_lit_mv"] - f["plain_bias_dark_mv"]) * 1e-3
+    return {"design_dark": design_dark, "bias_efficiency": 1.0 - rise / (photo * rd)}
+
+
 def _plain(log, tol, temp_c):
     if not 0 < tol <= PLAIN_TOL_MAX:
         raise ValueError(f"tol = {tol!r} must lie in (0, {PLAIN_TOL_MAX:g}]")
     f = read_figures(log, PLAIN_FIGURES)
     temp_c = temperature(log, temp_c)
     ut = thermal_voltage(temp_c)
-    dark, photo, rd = f["plain_dark_na"] * 1e-9, f["iph_na"] * 1e-9, f["rd_kohm"] * 1e3
+    dark, photo, rd = positive("plain_dark", f["plain_dark_na"]) * 1e-9, f["iph_na"] * 1e-9, f["rd_kohm"] * 1e3
+    t = plain_terms(f)
     hand = plain_efficiency(dark, photo, rd, ut)
     small = small_signal_efficiency(dark, photo, rd, ut)
     measured = f["plain_efficiency"]
+
+    # check the bench's own operating point first
+    dark_ok = abs(dark / t["design_dark"] - 1.0) <= DARK_TOL
+    bias_ok = abs(t["bias_efficiency"] - measured) <= BIAS_TOL
+    print(f"inject: {temp_c:g} C, U_T = {ut * 1e3:.3f} mV, I_dark = {dark * 1e9:.5g} nA "
+          f"(vbias/rd = {t['design_dark'] * 1e9:.5g} nA{'' if dark_ok else ', off the design point'}), "
+          f"iph = {photo * 1e9:.4g} nA, rd = {rd * 1e-3:.4g} kohm")
+    print(f"inject: bias {f['plain_bias_dark_mv']:.4f} mV dark, {f['plain_bias_lit_mv']:.4f} mV lit, so "
+          f"efficiency {t['bias_efficiency']:.5f} through rd{'' if bias_ok else ', unlike the drain current'}")
+
     ok = abs(measured - hand) <= tol
     small_passes = abs(measured - small) <= tol
-    print(f"inject: {temp_c:g} C, U_T = {ut * 1e3:.3f} mV, I_dark = {dark * 1e9:.4g} nA, iph = {photo * 1e9:.4g} nA, "
-          f"rd = {rd * 1e-3:.4g} kohm")
     print(f"inject: small-signal g_s rd / (1 + g_s rd) = {small:.4f}, {measured - small:+.4f} from the measured figure"
           f"{': it passes too, so the check proves nothing' if small_passes else ''}")
+    passed = ok and not small_passes and dark_ok and bias_ok
     print(f"inject: plain injection of {log}: measured {measured:.4f}, large-signal hand {hand:.4f}, "
-          f"difference {measured - hand:+.4f}, tolerance {tol:g}: {'PASS' if ok and not small_passes else 'FAIL'}")
-    return ok and not small_passes
+          f"difference {measured - hand:+.4f}, tolerance {tol:g}: {'PASS' if passed else 'FAIL'}")
+    return passed
 
 
 def _channel(log, tol):
@@ -187,7 +214,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m escra.figures.inject")
     sub = ap.add_subparsers(dest="command", required=True)
     p = sub.add_parser("plain", help="plain injection against the large-signal figure")
-    p.add_argument("log", help="the inject bench's run log")
+    p.add_argument("log", help="the plain bench's run log")
     p.add_argument("--tol", type=float, default=PLAIN_TOL, help=f"allowed |measured - hand| (default {PLAIN_TOL:g})")
     p.add_argument("--temp", type=float, help="the run's temperature in C, when no run.sp lies beside the log")
     c = sub.add_parser("channel", help="the channel's loss against 1 / (1 + g_in rd)")
