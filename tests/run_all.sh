@@ -100,4 +100,17 @@ step integ_slope "$PY" -m escra.figures.integ slope build/integslope/spec/integ/
 step power_sim signoff sim signoff/escra.toml power --corner tt --samples 0 --out build/power_figures
 step power_charge "$PY" -m escra.figures.power compare build/power_figures/spec/power/tt_vdd_3.3/run.log $CAPLOG --tol 0.2
 
+# The plain bench within 0.03 of the large-signal figure, which the
+# small-signal one misses by about 0.16, and the channel's loss within 0.25 of
+# 1 / (1 + g_in rd) with in's ramp term, so a factor of 2 fails. The channel
+# reads the inject logs that the signoff step left. No row reads the plain
+# bench, so signoff run does not simulate it and it runs here.
+for corner in tt ss_hot; do
+  PLAINLOG=build/plain/$corner/spec/plain/$corner/run.log
+  INJECTLOG=build/signoff/escra/spec/inject/$corner/run.log
+  step plain_sim_$corner signoff sim signoff/escra.toml plain --corner $corner --samples 0 --out build/plain/$corner
+  step inject_plain_$corner "$PY" -m escra.figures.inject plain $PLAINLOG --tol 0.03
+  step inject_channel_$corner "$PY" -m escra.figures.inject channel $INJECTLOG --tol 0.25
+done
+
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -216,6 +216,8 @@ STANDIN_SETS = {
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
     "bus": [(f"{name}.sp",) for name in ("bus_dark_slow", "bus_low_slow", "bus_past_limit", "bus_pch_slow")],
     "power": [("power_slot.sp",), ("power_recharge.sp",)],
+    "inject": [(f"inject_channel_{share}.sp",) for share in ("979", "981", "ramp")],
+    "plain": [("plain.sp",), ("plain_slope_n.sp",)],
 }
 
 
@@ -959,3 +961,173 @@ def test_power_garbled_or_missing_figure_fails(run):
     with pytest.raises(AssertionError, match="printed no"):
         figures(log, deck)
 
+
+
+# ---- inject --------------------------------------------------------------------
+# The channel stand-ins carry 62.5 nA + g (vref - in) from int to in, so in
+# sits at vref in the dark and iph / (g + 1/rd) lower when lit, and the
+# injected current grows by iph g rd / (1 + g rd). int integrates that current
+# on 1.5 pF from vrst.
+
+INJECT_SETS = {share: (f"inject_channel_{share}.sp",) for share in ("979", "981", "ramp")}
+INJECT_G = {"979": 0.979 / 0.021 / RD, "981": 0.981 / 0.019 / RD}
+
+
+@pytest.mark.parametrize("share", ["979", "981"])
+def test_inject_efficiency_resolves_either_side_of_the_limit(run, share):
+    got = run("inject", *INJECT_SETS[share])
+    target = int(share) / 1000
+    # g rd / (1 + g rd) by construction: 0.979 and 0.981, within 1e-4
+    assert got["efficiency"] == pytest.approx(target, abs=1e-4)
+    assert (got["efficiency"] >= 0.98) == (share == "981")
+    # the operating points read the same, within 1e-4
+    assert got["op_efficiency"] == pytest.approx(target, abs=1e-4)
+    # rst's falling edge to th's, 50 % points: 10 us, within 1 ns
+    assert got["window_us"] == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("share", ["979", "981"])
+def test_inject_bias_and_integration_levels(run, share):
+    got = run("inject", *INJECT_SETS[share])
+    g = INJECT_G[share]
+    # -25 mV dark; lit, 100 nA / (g + 2.5 uS) higher: -24.160 and -24.240 mV, within 2 uV
+    assert got["bias_dark_mv"] == pytest.approx(-25.0, abs=2e-3)
+    assert got["bias_lit_mv"] == pytest.approx(-25.0 + 1e3 * 1e-7 / (g + 1 / RD), abs=2e-3)
+    # vrst less the reset's 1 kohm drop, within 0.5 mV
+    for name in ("int_start_dark_v", "int_start_lit_v"):
+        assert got[name] == pytest.approx(2.8, abs=5e-4), name
+    # 62.5 nA x 10 us / 1.5 pF = 0.41667 V below the start, within 1 mV
+    assert got["int_end_dark_v"] == pytest.approx(got["int_start_dark_v"] - 62.5e-9 * 1e-5 / 1.5e-12, abs=1e-3)
+    # (62.5 nA + 100 nA x 0.979 or 0.981) x 10 us / 1.5 pF: 1.06933 or 1.07067 V below, within 1 mV
+    lit = 62.5e-9 + 1e-7 * int(share) / 1000
+    assert got["int_end_lit_v"] == pytest.approx(got["int_start_lit_v"] - lit * 1e-5 / 1.5e-12, abs=1e-3)
+
+
+@pytest.mark.parametrize("share", ["979", "981"])
+def test_inject_conductance_and_ramp(run, share):
+    got = run("inject", *INJECT_SETS[share])
+    # g itself, dark and lit, within 0.01 %: 0.11655 and 0.12908 mS
+    assert got["g_in_dark_ms"] == pytest.approx(1e3 * INJECT_G[share], rel=1e-4)
+    assert got["g_in_lit_ms"] == pytest.approx(1e3 * INJECT_G[share], rel=1e-4)
+    # in does not follow int: 0 ns, within 1 fs
+    assert got["tau_dark_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert got["tau_lit_ns"] == pytest.approx(0.0, abs=1e-6)
+    # the bench conditions: 100 nA, 400 kohm, 1 pF
+    assert (got["iph_na"], got["rd_kohm"], got["cd_pf"]) == pytest.approx((100.0, 400.0, 1.0), rel=1e-9)
+
+
+def test_inject_prints_efficiency_once():
+    assert printed_names(bench_deck("inject")).count("efficiency") == 1
+
+
+@pytest.mark.parametrize("line", ["efficiency = 0.99.5", "efficiency = ", None])
+def test_inject_garbled_or_missing_efficiency_fails(line):
+    deck = bench_deck("inject")
+    lines = [f"{name} = 1.0" for name in printed_names(deck) if name != "efficiency"]
+    log = "\n".join(lines + ([line] if line else [])) + "\n"
+    with pytest.raises(AssertionError, match=r"printed no \['efficiency'\]"):
+        figures(log, deck)
+
+
+def test_inject_ramp(run, tmp_path):
+    """inject_channel_ramp.sp takes 1.19 pF x int's slope off the current, so
+    in falls by tau = 10 ns times the slope while int falls."""
+    got = run("inject", *INJECT_SETS["ramp"])
+    g = INJECT_G["979"]
+    tau = 1.19047619e-12 / (g + 1 / RD)
+    # 10 ns dark and lit, within 0.1 %
+    assert got["tau_dark_ns"] == pytest.approx(1e9 * tau, rel=1e-3)
+    assert got["tau_lit_ns"] == pytest.approx(1e9 * tau, rel=1e-3)
+
+    # In a steady ramp the current is the 979 stand-in's less 1.19 pF x I / 1.5 pF
+    # over G rd, so efficiency is 0.979 / (1 + tau / (1.5 pF x rd)) = 0.96295.
+    # cd gives back tau x its drop in slope as in falls, 1 pF x 10 ns x 64.2 kV/s,
+    # 0.64 fC of the 1 pC: 0.96231, within 2e-4.
+    steady = 0.979 / (1 + tau / (1.5e-12 * RD))
+    given_back = 1e-12 * tau * steady * 1e-7 / 1.5e-12 / 1e-12
+    print(f"inject: ramp stand-in, steady {steady:.5f}, less cd's {given_back:.5f}")
+    assert got["efficiency"] == pytest.approx(steady - given_back, abs=2e-4)
+
+    # and the hand figure of escra.figures.inject holds it within its 0.25
+    from escra.figures import inject
+    names = inject.CHANNEL_FIGURES
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{name} = {got[name]!r}\n" for name in names))
+    assert inject.main(["channel", str(log)]) == 0
+
+
+def test_inject_holds_only_the_channel():
+    assert top_cells(bench_deck("inject")) == {"bdi_channel"}
+
+
+# ---- plain ---------------------------------------------------------------------
+# plain.sp carries 100 nA exp((og - in - 0.675 V) / U) and plain_slope_n.sp 100 nA
+# exp((og - in - 0.5 V) / (1.5 U)), U = 25.852 mV. With the gate held, the lit
+# source sits S ln(I_lit / I_dark) lower, S being U or 1.5 U, and rd carries
+# that drop less, so the efficiency is the root of 1 - (S / (iph rd)) ln(1 +
+# iph eta / I_dark). Their 100 mA limit moves it by about 1e-6.
+
+PLAIN_U = 0.025852
+PLAIN_LAWS = {"plain.sp": (0.675, PLAIN_U), "plain_slope_n.sp": (0.5, 1.5 * PLAIN_U)}
+
+
+def plain_root(slope, dark=62.5e-9, photo=1e-7):
+    """The root by halving [0, 1], where the left side less the right grows."""
+    low, high = 0.0, 1.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle - 1 + slope / (photo * RD) * math.log(1 + photo * middle / dark) < 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("standin", ["plain.sp", "plain_slope_n.sp"])
+def test_plain_dark_point(run, standin):
+    got = run("plain", standin)
+    offset, slope = PLAIN_LAWS[standin]
+    # vbias/rd = 62.5 nA and -25 mV, within 0.01 %
+    assert got["plain_dark_na"] == pytest.approx(62.5, rel=1e-4)
+    assert got["plain_bias_dark_mv"] == pytest.approx(-25.0, rel=1e-4)
+    assert got["vbias_mv"] == pytest.approx(-25.0, rel=1e-9)
+    # in at 0.525 V, where the law gives 62.5 nA: 1.187849 or 1.006773 V, within 10 uV
+    gate = 0.525 + offset + slope * math.log(0.625)
+    print(f"plain: {standin} holds its gate at {gate:.6f} V by hand")
+    assert got["plain_gate_v"] == pytest.approx(gate, abs=1e-5)
+
+
+@pytest.mark.parametrize("standin", ["plain.sp", "plain_slope_n.sp"])
+def test_plain_efficiency_is_the_large_signal_root(run, standin):
+    got = run("plain", standin)
+    slope = PLAIN_LAWS[standin][1]
+    eta = plain_root(slope)
+    print(f"plain: {standin}, source slope {slope * 1e3:.3f} mV, root {eta:.5f}")
+    # 0.57721 with U and 0.46278 with 1.5 U, within 1e-4
+    assert got["plain_efficiency"] == pytest.approx(eta, abs=1e-4)
+    # the lit source sits (1 - eta) iph rd lower, so the bias rises by 16.91 or 21.49 mV
+    assert got["plain_bias_lit_mv"] == pytest.approx(-25.0 + (1 - eta) * 40.0, abs=5e-3)
+    assert (got["iph_na"], got["rd_kohm"]) == pytest.approx((100.0, 400.0), rel=1e-9)
+
+
+def test_plain_figure_passes_only_the_device_whose_source_slope_is_u(run, tmp_path):
+    from escra.figures import inject
+    for standin, rc in (("plain.sp", 0), ("plain_slope_n.sp", 1)):
+        got = run("plain", standin)
+        folder = tmp_path / standin.split(".")[0]
+        folder.mkdir()
+        log = folder / "run.log"
+        log.write_text("".join(f"{name} = {got[name]!r}\n" for name in inject.PLAIN_FIGURES))
+        # the stand-ins are exact at U = 25.852 mV, kT/q at 26.85 C
+        assert inject.main(["plain", str(log), "--temp", "26.85"]) == rc, standin
+
+
+def test_plain_prints_no_row_figure():
+    with open(os.path.join(ROOT, "signoff", "escra.limits.toml")) as fh:
+        rows = set(re.findall(r'^figure\s*=\s*"[^".]+\.(\w+)"', fh.read(), re.M))
+    assert rows, "no row figure read from the limits"
+    assert not set(printed_names(bench_deck("plain"))) & rows
+
+
+def test_plain_holds_only_m_inj():
+    assert top_cells(bench_deck("plain")) == {"m_inj"}
