@@ -135,12 +135,14 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Efficiency is the injected charge lit minus dark over iph·θ, and the
        lock text says so.
      - The ``inject`` bench integrates the current into ``in`` over the
-       window, dark and lit: @@INJECT_WORST@@. Its loss (1 − efficiency) is
-       held against rd over rd + 1/g_in in ``make test``, where g_in is the
-       loop's conductance at ``in`` with the ramp of ``og`` that int's fall
-       asks through ``M_inj``'s drain conductance; the dc conductance alone
-       gives a loss about 700 times smaller. The plain-DI case is its own
-       bench (``plain``, finding C4).
+       window, dark and lit: 0.99418 at ss_hot, the worst corner, against
+       at least 0.98. ``make test`` holds its loss (1 − efficiency) against
+       1/(1 + g_in·rd) at tt and ss_hot. Here g_in is the loop's
+       conductance at ``in`` in series with a ramp term: as ``int`` falls,
+       ``M_inj``'s drain conductance makes ``og`` ramp, and the OTA, an
+       integrator at 1/θ, needs an error at ``in`` for that. The dc
+       conductance alone gives a loss about 700 times smaller. The plain-DI
+       case is a bench of its own (``plain``, finding C4).
      - covered on the schematic; the extracted item waits for the layout
        (``escra:spec:injection_efficiency``)
    * - L5
@@ -480,8 +482,9 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - The plain-DI case is compared with the large-signal form, solved at
        the bench's gate setting.
      - The ``plain`` bench holds ``M_inj`` alone with its gate fixed where
-       the dark bias is vbias: @@PLAIN@@. ``python -m escra.figures.inject``
-       holds it within 0.03 of the large-signal figure at tt and ss_hot, so
+       the dark bias is vbias: 0.559 at tt and 0.483 at ss_hot, against
+       large-signal figures of 0.577 and 0.498 and small-signal ones of
+       0.715 and 0.655. ``python -m escra.figures.inject`` holds it within 0.03 of the large-signal figure at tt and ss_hot, so
        the small-signal form (0.15 to 0.19 away) fails.
      - covered
    * - C5
