@@ -1,5 +1,6 @@
 """Bench figures against ideal stand-ins"""
 import cmath
+import collections
 import math
 import os
 import re
@@ -595,49 +596,165 @@ def test_bias_currents_and_ratios(run):
 # m_inj (loop.sp) carries 100 nA x softplus((og - in - 0.68 V) / 38.778 mV), so
 # g_inj = 2.579 uS x (1 - exp(-I / 100 nA)). Its 0.5 pF of gate capacitance is
 # to vss, so T = Gm / (1/Ro + s (C_comp + C_g)) x g_inj / (g_inj + 1/rd + s cd).
-# In sits at 0.525 V, so I is 62.5 nA in the dark and 327.5 nA at 2.65 iph.
+# In sits at 0.525 V, so I is 62.5 nA in the dark, 162.5 nA at 1 iph and
+# 327.5 nA at 2.65 iph. loop_shaped.sp takes the device's scale, slope,
+# threshold, an extra capacitance on in and C_comp from each case's parameters.
+# Well above the Ro pole the in pole's lag goes with g_inj / (g_inj + 1/rd)^2,
+# which peaks at 2.5 uS, so the pass whose g_inj lies nearest 2.5 uS in ratio keeps
+# the least margin.
 
 LOOP_GM, LOOP_RO, LOOP_C = 4e-6, 2.5e9, 1.5e-12 + 0.5e-12
 INJ_I0, INJ_NUT, INJ_V0 = 100e-9, 1.5 * 0.025852, 0.68
 RD, CD, IN_LEVEL = 4e5, 1e-12, 0.525
+LOOP_LEVELS = (0.0, 1.0, 2.65)
 LOOP_SETS = {name: ("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")}
 
+Injection = collections.namedtuple("Injection", "i0 nut cin c")
+LOOP_PLAIN = Injection(INJ_I0, INJ_NUT, 0.0, LOOP_C)
+LOOP_SHAPED = {
+    # 3 uA over 25.852 mV and 2 pF on in: g_inj 2.39, 6.12 and 12.0 uS
+    "loop_pm_dark_under": Injection(3e-6, 0.025852, 2e-12, 1.27e-12 + 0.5e-12),
+    "loop_pm_dark_over": Injection(3e-6, 0.025852, 2e-12, 1.33e-12 + 0.5e-12),
+    # 1 uA over 51.704 mV and 1 pF on in: g_inj 1.17, 2.90 and 5.40 uS
+    "loop_pm_mid_under": Injection(1e-6, 0.051704, 1e-12, 0.675e-12 + 0.5e-12),
+    "loop_pm_mid_over": Injection(1e-6, 0.051704, 1e-12, 0.711e-12 + 0.5e-12),
+    # 1 uA over 150 mV and 1 pF on in: g_inj 0.40, 1.00 and 1.86 uS
+    "loop_pm_lit_under": Injection(1e-6, 0.15, 1e-12, 0.656e-12 + 0.5e-12),
+    "loop_pm_lit_over": Injection(1e-6, 0.15, 1e-12, 0.691e-12 + 0.5e-12),
+    # 2.5 nA over 1 mV: a linear 2.5 uS, with 2.6 pF on in
+    "loop_step_under": Injection(2.5e-9, 1e-3, 2.6e-12, 1.54e-12 + 0.5e-12),
+    "loop_step_over": Injection(2.5e-9, 1e-3, 2.6e-12, 1.48e-12 + 0.5e-12),
+}
+STANDIN_SETS["loop"] += [("ota.sp", "fsink.sp", "loop_shaped.sp", f"{name}.sp") for name in LOOP_SHAPED]
 
-def injection_gm(current):
-    return INJ_I0 / INJ_NUT * (1 - math.exp(-current / INJ_I0))
+
+def injection_gm(current, model=LOOP_PLAIN):
+    return model.i0 / model.nut * (1 - math.exp(-current / model.i0))
 
 
-def loop_gain(frequency, photocurrent):
-    g = injection_gm((IN_LEVEL - 0.5) / RD + photocurrent)
+def injection_current(level):
+    return (IN_LEVEL - 0.5) / RD + level * PARAMS["iph"]
+
+
+def loop_gain(frequency, level, model=LOOP_PLAIN):
+    g = injection_gm(injection_current(level), model)
     s = 2j * math.pi * frequency
-    return LOOP_GM / (1 / LOOP_RO + s * LOOP_C) * g / (g + 1 / RD + s * CD)
+    return LOOP_GM / (1 / LOOP_RO + s * model.c) * g / (g + 1 / RD + s * (CD + model.cin))
 
 
-def crossover(photocurrent):
+def crossover(level, model=LOOP_PLAIN):
     low, high = 1e3, 1e8
     for _ in range(100):
         middle = math.sqrt(low * high)
-        if abs(loop_gain(middle, photocurrent)) > 1:
+        if abs(loop_gain(middle, level, model)) > 1:
             low = middle
         else:
             high = middle
     return low
 
 
+def loop_hand(level, model=LOOP_PLAIN):
+    fc = crossover(level, model)
+    pm = 180 + math.degrees(cmath.phase(loop_gain(fc, level, model)))
+    gain = 20 * math.log10(abs(loop_gain(10, level, model)))
+    print(f"loop: {level:g} iph: fc {fc:.6g} Hz, pm {pm:.5g} deg, gain {gain:.5g} dB")
+    return fc, pm, gain
+
+
+def loop_series(got, name):
+    values = got.series(name)
+    assert len(values) == len(LOOP_LEVELS), f"{name} was printed {len(values)} times, not {len(LOOP_LEVELS)}: {values}"
+    return values
+
+
+def project_row(name):
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "escra.toml"), "rb") as fh:
+        rows = tomllib.load(fh)["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
 @pytest.mark.parametrize("name", ["loop_wide", "loop_slew"])
 def test_loop_gain_phase_margin_and_crossover(run, name):
     got = run("loop", *LOOP_SETS[name])
-    for photocurrent, pm, gain, fc in zip((0.0, 2.65e-7), got.series("pm_deg"), got.series("gain_db"),
-                                          got.series("fc_hz")):
-        hand_fc = crossover(photocurrent)
-        hand_pm = 180 + math.degrees(cmath.phase(loop_gain(hand_fc, photocurrent)))
-        hand_gain = 20 * math.log10(abs(loop_gain(10, photocurrent)))
-        print(f"loop: iph {photocurrent:g} A: fc {hand_fc:.5g} Hz, pm {hand_pm:.4g} deg, gain {hand_gain:.5g} dB")
-        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; at 2.65 iph: 155.6 kHz, 78.91 deg, 73.54 dB
+    passes = zip(LOOP_LEVELS, loop_series(got, "pm_deg"), loop_series(got, "gain_db"), loop_series(got, "fc_hz"))
+    for level, pm, gain, fc in passes:
+        hand_fc, hand_pm, hand_gain = loop_hand(level)
+        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; 1 iph: 141.6 kHz, 79.00 deg, 72.71 dB;
+        # 2.65 iph: 155.6 kHz, 78.91 deg, 73.54 dB
         assert fc == pytest.approx(hand_fc, rel=0.02)
         assert pm == pytest.approx(hand_pm, abs=1.0)
         assert gain == pytest.approx(hand_gain, abs=0.1)
-    assert len(got.series("fc_hz")) == 2
+
+
+@pytest.mark.parametrize("name,least,margins", [
+    ("loop_pm_dark_under", 0, (59.689, 63.463, 70.025)),
+    ("loop_pm_dark_over", 0, (60.351, 64.097, 70.569)),
+    ("loop_pm_mid_under", 1, (62.360, 59.704, 62.438)),
+    ("loop_pm_mid_over", 1, (62.942, 60.303, 63.020)),
+    ("loop_pm_lit_under", 2, (72.503, 63.257, 59.703)),
+    ("loop_pm_lit_over", 2, (72.949, 63.826, 60.295)),
+])
+def test_loop_every_pass_is_printed_and_judged(run, name, least, margins):
+    got = run("loop", "ota.sp", "fsink.sp", "loop_shaped.sp", f"{name}.sp")
+    model = LOOP_SHAPED[name]
+    hand = [loop_hand(level, model) for level in LOOP_LEVELS]
+
+    # the closed form's margins at 0, 1 and 2.65 iph, to 1 mdeg
+    assert [pm for _, pm, _ in hand] == pytest.approx(margins, abs=1e-3)
+
+    # each pass against its closed form: fc within 2 %, pm within 0.05 deg, gain within 0.1 dB
+    for (hand_fc, hand_pm, hand_gain), fc, pm, gain in zip(hand, loop_series(got, "fc_hz"),
+                                                           loop_series(got, "pm_deg"), loop_series(got, "gain_db")):
+        assert fc == pytest.approx(hand_fc, rel=0.02)
+        assert pm == pytest.approx(hand_pm, abs=0.05)
+        assert gain == pytest.approx(hand_gain, abs=0.1)
+
+    # The bench picks no worst pass, so sign-off judges all three values. Only
+    # the least one may sit on the wrong side of 60 deg, and only in an under case.
+    margins_got = loop_series(got, "pm_deg")
+    limit = project_row("pm_deg")["min"]
+    assert limit == 60.0
+    assert margins_got.index(min(margins_got)) == least
+    held = [value >= limit for value in margins_got]
+    assert held == [j != least or name.endswith("_over") for j in range(len(LOOP_LEVELS))]
+    print(f"loop: {name}: pm_deg {' '.join(f'{value:.4f}' for value in margins_got)}, held {held}")
+
+
+def step_overshoot(model):
+    """Overshoot in % of og after a current step into in, for a linear m_inj.
+
+    og / step = Gm / (s (cd' C s^2 + (cd'/Ro + C (1/rd + g)) s + (1/rd + g)/Ro + g Gm)),
+    two poles and no zero, with cd' = cd + cin and C at og."""
+    dark, lit = (injection_gm(injection_current(level), model) for level in (0.0, 2.65))
+    assert lit == pytest.approx(dark, rel=1e-9), "m_inj is not linear"
+    capacitance = CD + model.cin
+    a = capacitance * model.c
+    b = capacitance / LOOP_RO + model.c * (1 / RD + dark)
+    c = (1 / RD + dark) / LOOP_RO + dark * LOOP_GM
+    zeta = b / (2 * math.sqrt(a * c))
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+@pytest.mark.parametrize("name,overshoot", [("loop_step_under", 9.7627), ("loop_step_over", 10.2913)])
+def test_loop_step_either_side_of_the_limit(run, name, overshoot):
+    got = run("loop", "ota.sp", "fsink.sp", "loop_shaped.sp", f"{name}.sp")
+    model = LOOP_SHAPED[name]
+
+    # zeta 0.5951 with 2.04 pF at og, 0.5863 with 1.98 pF: 9.7627 % and 10.2913 %
+    hand = step_overshoot(model)
+    assert hand == pytest.approx(overshoot, abs=1e-4)
+    print(f"loop: {name}: overshoot {got['step_overshoot_pct']:.5g} %, hand {hand:.5g} %")
+    # within 0.01 % of the step
+    assert got["step_overshoot_pct"] == pytest.approx(hand, abs=0.01)
+
+    # a linear m_inj gives every pass the same margin: 58.87 deg just under 10 %, 58.27 deg just over
+    hand_pm = loop_hand(0.0, model)[1]
+    assert all(pm == pytest.approx(hand_pm, abs=0.05) for pm in got.series("pm_deg"))
+
+    limit = project_row("loop_overshoot")["max"]
+    assert limit == 10.0
+    assert (got["step_overshoot_pct"] <= limit) == name.endswith("_under")
 
 
 def test_loop_step_is_well_damped(run):
@@ -668,6 +785,40 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 
     # the unlimited output recovers sooner
     assert run("loop", *LOOP_SETS["loop_wide"])["recover_us"] < got["recover_us"]
+
+
+LOOP_LOG = ("pm_deg = 80.22\ngain_db = 69.80\nfc_hz = 101642\n"
+            "pm_deg = 79.00\ngain_db = 72.71\nfc_hz = 141562\n"
+            "pm_deg = 78.91\ngain_db = 73.54\nfc_hz = 155588\n"
+            "step_overshoot_pct = 0\nog_rail = 2.49\nrecover_us = 9.43\n")
+
+
+def read_loop_log(log):
+    got = figures(log, bench_deck("loop"))
+    return {name: loop_series(got, name) for name in ("pm_deg", "gain_db", "fc_hz")}
+
+
+def test_loop_log_reads_three_passes():
+    assert read_loop_log(LOOP_LOG)["pm_deg"] == [80.22, 79.0, 78.91]
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("pm_deg = 79.00\n", "pm_deg = 79.0.0\n", "pm_deg was printed 2 times"),
+    ("gain_db = 73.54\n", "gain_db = nan\n", "gain_db was printed 2 times"),
+    ("fc_hz = 101642\n", "", "fc_hz was printed 2 times"),
+    ("recover_us = 9.43\n", "", "printed no"),
+    ("step_overshoot_pct = 0\n", "step_overshoot_pct = -\n", "printed no"),
+])
+def test_loop_missing_or_garbled_figure_fails(old, new, message):
+    assert old in LOOP_LOG
+    with pytest.raises(AssertionError, match=message):
+        read_loop_log(LOOP_LOG.replace(old, new))
+
+
+def test_loop_pass_missing_altogether_fails():
+    log = re.sub(r"^pm_deg = .*\n", "", LOOP_LOG, flags=re.M)
+    with pytest.raises(AssertionError, match=r"printed no \['pm_deg'\]"):
+        read_loop_log(log)
 
 
 # ---- bus -----------------------------------------------------------------------

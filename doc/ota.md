@@ -129,7 +129,7 @@ each other reference branch (finding C2). Every reference branch stays under
 | `ota` | `gain_db`, `cm_low_v`, `cm_high_v`, `out_low_v`, `out_high_v`, `idd_ua`, and `sat_margin_v`, each unit kind's margin |
 | `offset` | `offset_mv`, the input offset at code 16 with the output at 1.2 V |
 | `bias` | every branch current and its ratio error, and `ref_ua`, each reference branch again |
-| `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0 and 2.65 iph, `step_overshoot_pct`, `recover_us` |
+| `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0, 1 iph and 2.65 iph, `step_overshoot_pct`, `recover_us` |
 
 The OTA has no layout of its own yet, so its benches hold the drawn schematic
 with every cell's extracted netlist. The wiring between the cells is not in
@@ -138,9 +138,9 @@ these figures.
 Results of the `signoff run --only spec` of commit 214bd33. The four range
 rows were read again (`signoff sim`, every corner) after the scans were
 changed to report the last level that keeps 60 dB rather than the first that
-loses it, and the three loop rows after the lit pass was raised to 2.65 iph
+loses it, and the three loop rows after the pass at 1 iph was added
 (`signoff sim signoff/escra.toml loop --corner C`, every corner, commit
-955dee4):
+ec52edf):
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -180,8 +180,10 @@ and the 0.6 uA tail the extracted cells kept 59.65°. One 20-unit array is
 119.96 um tall, shorter than two 8-unit arrays (123.82 um), so the capacitor
 column stays inside 250 um (`doc/bdi_channel.md`).
 
-The bench runs the loop in the dark and lit at 2.65 iph, and steps iph from 0
-to 2.65 iph in its transient. The lit level lies above the integ sweep's top
+The bench runs the loop in the dark, at the specification's operating point
+of 1 iph and lit at 2.65 iph, and steps iph from 0 to 2.65 iph in its
+transient. The bench picks no worst pass, and sign-off judges each of the
+three values of `pm_deg` and `gain_db`. The lit level lies above the integ sweep's top
 (the multiple of iph that takes `int` 1.55 V under its dark level) at every
 corner and crossing. That top is 2.142 (ff_cold) to 2.606 iph (ss_hot) over
 the corners and 2.146 (ss_hot_bcs) to 2.602 iph (ff_cold_wcs) over the
@@ -189,24 +191,46 @@ crossings, as `k_top` of `signoff sim signoff/escra.toml integ --corner C`
 and `signoff sim signoff/crossings.toml integ --corner C` on the channel's
 schematic at commit 955dee4. The figures below are from
 `signoff sim signoff/escra.toml loop --corner C` on the extracted cells of
-commit 955dee4:
+commit ec52edf:
 
-| corner | pm, iph = 0 | fc | gain | pm, 2.65 iph | fc | gain | overshoot | recovery |
-|---|---|---|---|---|---|---|---|---|
-| tt | 71.4° | 157 kHz | 83.8 dB | 71.4° | 263 kHz | 88.3 dB | 0.10 % | 11.1 us |
-| ss_hot | 77.2° | 90 kHz | 79.0 dB | 75.1° | 168 kHz | 84.4 dB | 0 % | 11.5 us |
-| ff_cold | 65.0° | 246 kHz | 87.5 dB | 67.5° | 384 kHz | 91.3 dB | 1.21 % | 10.5 us |
-| sf | 71.3° | 157 kHz | 83.8 dB | 71.3° | 264 kHz | 88.3 dB | 0.11 % | 11.0 us |
-| fs | 71.4° | 156 kHz | 83.7 dB | 71.5° | 263 kHz | 88.3 dB | 0.09 % | 11.1 us |
+| corner | pm, iph = 0 | pm, 1 iph | pm, 2.65 iph | fc, iph = 0 | fc, 1 iph | fc, 2.65 iph |
+|---|---|---|---|---|---|---|
+| tt | 71.4° | 70.3° | 71.4° | 157 kHz | 226 kHz | 263 kHz |
+| ss_hot | 77.2° | 74.9° | 75.1° | 90 kHz | 139 kHz | 168 kHz |
+| ff_cold | 65.0° | 65.4° | 67.5° | 246 kHz | 337 kHz | 384 kHz |
+| sf | 71.3° | 70.2° | 71.3° | 157 kHz | 226 kHz | 264 kHz |
+| fs | 71.4° | 70.3° | 71.5° | 156 kHz | 225 kHz | 263 kHz |
 
-The gain is read at 10 Hz. The dark case at ff_cold keeps the least margin,
-5.0°, as finding C1 predicted. The step from iph = 0 to 2.65 iph settles
-without ringing. In the recovery case `int` falls to 0.45 V for 9 us, so
-`M_inj` can no longer feed the detector and the output rails at 2.3 to 2.7 V.
-After `int` is reset to 2.8 V, `in` is back within 1 mV of its level after
-10.5 to 11.5 us. The OTA slews from the rail at the folding current into
-2.5 pF. The frame must hold reset for at least that long after a saturated
-frame.
+| corner | gain, iph = 0 | gain, 1 iph | gain, 2.65 iph | overshoot | recovery |
+|---|---|---|---|---|---|
+| tt | 83.8 dB | 87.0 dB | 88.3 dB | 0.10 % | 11.1 us |
+| ss_hot | 79.0 dB | 82.7 dB | 84.4 dB | 0 % | 11.5 us |
+| ff_cold | 87.5 dB | 90.2 dB | 91.3 dB | 1.21 % | 10.5 us |
+| sf | 83.8 dB | 87.0 dB | 88.3 dB | 0.11 % | 11.0 us |
+| fs | 83.7 dB | 87.0 dB | 88.3 dB | 0.09 % | 11.1 us |
+
+The gain is read at 10 Hz. The dark and 2.65 iph passes read as they did
+before the 1 iph pass was added. The dark case at ff_cold keeps the least
+margin, 5.0° over the row, as finding C1 predicted. At the other four corners
+the pass at 1 iph keeps less margin than either end, by 1.1° against the
+nearer end at tt, sf and fs and by 0.17° at ss_hot.
+
+The three passes only sample the range from 0 to 2.65 iph, and the least
+margin lies between them at every corner. A scan in steps of 0.25 iph was run
+once outside CI, with the deck of commit ec52edf given the levels 0, 0.25, ...
+2.5 and 2.65 in its `foreach` line and `signoff sim CONFIG loop --corner C` on
+a copy of `signoff/escra.toml` that points at that deck. It found 64.56° at
+0.25 iph at ff_cold (0.42° under the dark pass), 70.16° at 0.75 iph at tt,
+74.86° at 1.25 to 1.5 iph at ss_hot, and 70.09° and 70.23° at 0.75 iph at sf
+and fs. The scan's least loop gain is the dark pass's at every corner. No row
+holds the levels between the passes.
+
+The step from iph = 0 to 2.65 iph settles without ringing. In the recovery
+case `int` falls to 0.45 V for 9 us, so `M_inj` can no longer feed the
+detector and the output rails at 2.3 to 2.7 V. After `int` is reset to 2.8 V,
+`in` is back within 1 mV of its level after 10.5 to 11.5 us. The OTA slews
+from the rail at the folding current into 2.5 pF. The frame must hold reset
+for at least that long after a saturated frame.
 
 ## Crossings
 
@@ -216,7 +240,9 @@ crossings of `signoff/crossings.toml` with
 extracted cells of commit 214bd33, and the ota bench again after the range
 scans changed. The loop columns are from
 `signoff sim signoff/crossings.toml loop --corner C` on commit 955dee4, lit
-at 2.65 iph. Every own row holds at each crossing but
+at 2.65 iph. The pass at 1 iph came later (commit ec52edf), and the crossings
+were not run again for it, so their loop columns hold the dark and 2.65 iph
+passes only. Every own row holds at each crossing but
 `bias_iref` at ff, 125 °C and 3.6 V, which reads 7.2825 nA against at most
 7.28 nA (finding A4, `todo:crossing:bias_iref_ff_hot_hv` in
 `signoff/pending`).
