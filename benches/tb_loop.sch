@@ -6,8 +6,8 @@ S {}
 E {}
 T {injection loop bench: the OTA driving m_inj's gate and c_comp (2.5 pF), m_inj's source on in with the detector model
 (iph, rd, cd to vdet = 0.5 V), its drain on int. Loop gain by Tian's probe at m_inj's gate (Vz in series, Iz into og), at iph = 0,
-at 1 iph and at 2.65 iph, above the integ sweep's top (int 1.55 V under its dark level) at every corner and crossing. pm_deg,
-gain_db (at 10 Hz) and fc_hz are printed for each pass. Transient: iph steps from 0 to 2.65 iph at 5 us (step_overshoot_pct: og beyond its settled value, over the step);
+0.25, 0.5, 0.75, 1, 1.25, 1.5 and 2 iph and at 2.65 iph, above the integ sweep's top (int 1.55 V under its dark level) at every corner and
+crossing. pm_deg, gain_db (at 10 Hz) and fc_hz are printed for each pass. Transient: iph steps from 0 to 2.65 iph at 5 us (step_overshoot_pct: og beyond its settled value, over the step);
 then int falls to 0.45 V at 35 us (a saturated pixel, og rails) and is reset to 2.8 V at 45.1 us (recover_us: until in is back
 within 1 mV).} -20 -360 0 0 0.3 0.3 {}
 C {ota.sym} 600 -200 0 0 {name=x1}
@@ -81,7 +81,7 @@ C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value
 .param kph=0
 .csparam kmax=2.65
 .control
-foreach level 0 1 $&kmax
+foreach level 0 0.25 0.5 0.75 1 1.25 1.5 2 $&kmax
   alterparam kph = $level
   reset
   op

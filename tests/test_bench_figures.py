@@ -599,8 +599,9 @@ def test_bias_currents_and_ratios(run):
 # g_inj = 2.579 uS x (1 - exp(-I / 100 nA)). Its 0.5 pF of gate capacitance is
 # to vss, so T = Gm / (1/Ro + s (C_comp + C_g)) x g_inj / (g_inj + 1/rd + s cd).
 # In sits at 0.525 V, so I is 62.5 nA in the dark, 162.5 nA at 1 iph and
-# 327.5 nA at 2.65 iph. loop_shaped.sp takes the device's scale, slope,
-# threshold, an extra capacitance on in and C_comp from each case's parameters.
+# 327.5 nA at 2.65 iph, the last of the bench's nine passes. loop_shaped.sp
+# takes the device's scale, slope, threshold, an extra capacitance on in and
+# C_comp from each case's parameters.
 # Well above the Ro pole the in pole's lag goes with g_inj / (g_inj + 1/rd)^2,
 # which peaks at 2.5 uS, so the pass whose g_inj lies nearest 2.5 uS in ratio keeps
 # the least margin.
@@ -608,19 +609,20 @@ def test_bias_currents_and_ratios(run):
 LOOP_GM, LOOP_RO, LOOP_C = 4e-6, 2.5e9, 1.5e-12 + 0.5e-12
 INJ_I0, INJ_NUT, INJ_V0 = 100e-9, 1.5 * 0.025852, 0.68
 RD, CD, IN_LEVEL = 4e5, 1e-12, 0.525
-LOOP_LEVELS = (0.0, 1.0, 2.65)
+LOOP_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.65)
 LOOP_SETS = {name: ("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")}
 
 Injection = collections.namedtuple("Injection", "i0 nut cin c")
 LOOP_PLAIN = Injection(INJ_I0, INJ_NUT, 0.0, LOOP_C)
 LOOP_SHAPED = {
-    # 3 uA over 25.852 mV and 2 pF on in: g_inj 2.39, 6.12 and 12.0 uS
+    # 3 uA over 25.852 mV and 2 pF on in: g_inj 2.39 uS dark, 3.34 at 0.25 iph, 12.0 lit
     "loop_pm_dark_under": Injection(3e-6, 0.025852, 2e-12, 1.27e-12 + 0.5e-12),
     "loop_pm_dark_over": Injection(3e-6, 0.025852, 2e-12, 1.33e-12 + 0.5e-12),
-    # 1 uA over 51.704 mV and 1 pF on in: g_inj 1.17, 2.90 and 5.40 uS
-    "loop_pm_mid_under": Injection(1e-6, 0.051704, 1e-12, 0.675e-12 + 0.5e-12),
-    "loop_pm_mid_over": Injection(1e-6, 0.051704, 1e-12, 0.711e-12 + 0.5e-12),
-    # 1 uA over 150 mV and 1 pF on in: g_inj 0.40, 1.00 and 1.86 uS
+    # 100 uA over 64 mV and 1 pF on in, exponential: g_inj 2.15, 2.54 and 2.93 uS at
+    # 0.75, 1 and 1.25 iph, so the neighbours keep only 0.115 deg more than 1 iph
+    "loop_pm_mid_under": Injection(100e-6, 0.064, 1e-12, 0.696e-12 + 0.5e-12),
+    "loop_pm_mid_over": Injection(100e-6, 0.064, 1e-12, 0.703e-12 + 0.5e-12),
+    # 1 uA over 150 mV and 1 pF on in: g_inj 0.40 uS dark, 1.54 at 2 iph, 1.86 lit
     "loop_pm_lit_under": Injection(1e-6, 0.15, 1e-12, 0.656e-12 + 0.5e-12),
     "loop_pm_lit_over": Injection(1e-6, 0.15, 1e-12, 0.691e-12 + 0.5e-12),
     # 2.5 nA over 1 mV: a linear 2.5 uS, with 2.6 pF on in
@@ -682,27 +684,28 @@ def test_loop_gain_phase_margin_and_crossover(run, name):
     passes = zip(LOOP_LEVELS, loop_series(got, "pm_deg"), loop_series(got, "gain_db"), loop_series(got, "fc_hz"))
     for level, pm, gain, fc in passes:
         hand_fc, hand_pm, hand_gain = loop_hand(level)
-        # dark: 101.6 kHz, 80.22 deg, 69.80 dB; 1 iph: 141.6 kHz, 79.00 deg, 72.71 dB;
-        # 2.65 iph: 155.6 kHz, 78.91 deg, 73.54 dB
+        # fc 101.6, 117.6, 128.4, 136.0, 141.6, 145.6, 148.7, 152.7 and 155.6 kHz,
+        # pm 80.22, 79.56, 79.25, 79.09, 79.00, 78.96, 78.93, 78.91 and 78.91 deg,
+        # gain 69.80, 71.09, 71.86, 72.37, 72.71, 72.96, 73.14, 73.38 and 73.54 dB
         assert fc == pytest.approx(hand_fc, rel=0.02)
         assert pm == pytest.approx(hand_pm, abs=1.0)
         assert gain == pytest.approx(hand_gain, abs=0.1)
 
 
 @pytest.mark.parametrize("name,least,margins", [
-    ("loop_pm_dark_under", 0, (59.689, 63.463, 70.025)),
-    ("loop_pm_dark_over", 0, (60.351, 64.097, 70.569)),
-    ("loop_pm_mid_under", 1, (62.360, 59.704, 62.438)),
-    ("loop_pm_mid_over", 1, (62.942, 60.303, 63.020)),
-    ("loop_pm_lit_under", 2, (72.503, 63.257, 59.703)),
-    ("loop_pm_lit_over", 2, (72.949, 63.826, 60.295)),
+    ("loop_pm_dark_under", 0, (59.689, 60.089, 61.078, 62.254, 63.463, 64.641, 65.759, 67.789, 70.025)),
+    ("loop_pm_dark_over", 0, (60.351, 60.749, 61.732, 62.899, 64.097, 65.262, 66.368, 68.370, 70.569)),
+    ("loop_pm_mid_under", 4, (64.102, 61.722, 60.563, 60.063, 59.948, 60.069, 60.340, 61.136, 62.398)),
+    ("loop_pm_mid_over", 4, (64.212, 61.836, 60.678, 60.179, 60.064, 60.185, 60.456, 61.251, 62.511)),
+    ("loop_pm_lit_under", 8, (72.503, 68.950, 66.434, 64.609, 63.257, 62.241, 61.471, 60.431, 59.703)),
+    ("loop_pm_lit_over", 8, (72.949, 69.454, 66.971, 65.165, 63.826, 62.818, 62.053, 61.020, 60.295)),
 ])
 def test_loop_every_pass_is_printed_and_judged(run, name, least, margins):
     got = run("loop", "ota.sp", "fsink.sp", "loop_shaped.sp", f"{name}.sp")
     model = LOOP_SHAPED[name]
     hand = [loop_hand(level, model) for level in LOOP_LEVELS]
 
-    # the closed form's margins at 0, 1 and 2.65 iph, to 1 mdeg
+    # the closed form's margins at each level, to 1 mdeg
     assert [pm for _, pm, _ in hand] == pytest.approx(margins, abs=1e-3)
 
     # each pass against its closed form: fc within 2 %, pm within 0.05 deg, gain within 0.1 dB
@@ -712,7 +715,7 @@ def test_loop_every_pass_is_printed_and_judged(run, name, least, margins):
         assert pm == pytest.approx(hand_pm, abs=0.05)
         assert gain == pytest.approx(hand_gain, abs=0.1)
 
-    # The bench picks no worst pass, so sign-off judges all three values. Only
+    # The bench picks no worst pass, so sign-off judges all nine values. Only
     # the least one may sit on the wrong side of 60 deg, and only in an under case.
     margins_got = loop_series(got, "pm_deg")
     limit = project_row("pm_deg")["min"]
@@ -790,8 +793,14 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 
 
 LOOP_LOG = ("pm_deg = 80.22\ngain_db = 69.80\nfc_hz = 101642\n"
+            "pm_deg = 79.56\ngain_db = 71.09\nfc_hz = 117570\n"
+            "pm_deg = 79.25\ngain_db = 71.86\nfc_hz = 128395\n"
+            "pm_deg = 79.09\ngain_db = 72.37\nfc_hz = 136033\n"
             "pm_deg = 79.00\ngain_db = 72.71\nfc_hz = 141562\n"
-            "pm_deg = 78.91\ngain_db = 73.54\nfc_hz = 155588\n"
+            "pm_deg = 78.96\ngain_db = 72.96\nfc_hz = 145639\n"
+            "pm_deg = 78.93\ngain_db = 73.14\nfc_hz = 148685\n"
+            "pm_deg = 78.914\ngain_db = 73.38\nfc_hz = 152730\n"
+            "pm_deg = 78.908\ngain_db = 73.54\nfc_hz = 155588\n"
             "step_overshoot_pct = 0\nog_rail = 2.49\nrecover_us = 9.43\n")
 
 
@@ -800,14 +809,14 @@ def read_loop_log(log):
     return {name: loop_series(got, name) for name in ("pm_deg", "gain_db", "fc_hz")}
 
 
-def test_loop_log_reads_three_passes():
-    assert read_loop_log(LOOP_LOG)["pm_deg"] == [80.22, 79.0, 78.91]
+def test_loop_log_reads_nine_passes():
+    assert read_loop_log(LOOP_LOG)["pm_deg"] == [80.22, 79.56, 79.25, 79.09, 79.0, 78.96, 78.93, 78.914, 78.908]
 
 
 @pytest.mark.parametrize("old,new,message", [
-    ("pm_deg = 79.00\n", "pm_deg = 79.0.0\n", "pm_deg was printed 2 times"),
-    ("gain_db = 73.54\n", "gain_db = nan\n", "gain_db was printed 2 times"),
-    ("fc_hz = 101642\n", "", "fc_hz was printed 2 times"),
+    ("pm_deg = 79.00\n", "pm_deg = 79.0.0\n", "pm_deg was printed 8 times"),
+    ("gain_db = 73.54\n", "gain_db = nan\n", "gain_db was printed 8 times"),
+    ("fc_hz = 101642\n", "", "fc_hz was printed 8 times"),
     ("recover_us = 9.43\n", "", "printed no"),
     ("step_overshoot_pct = 0\n", "step_overshoot_pct = -\n", "printed no"),
 ])

@@ -1,3 +1,3 @@
 * loop_pm_mid_over: the least margin at 1 iph, just over 60 degrees
 .param ota_vos=0 ota_cm_floor=1e-4 ota_out_floor=1e-4 ota_imax=1m
-.param inj_i0=1u inj_nut=51.704m inj_v0=0.68 inj_cin=1p comp_c=0.711p
+.param inj_i0=100u inj_nut=64m inj_v0=1.0 inj_cin=1p comp_c=0.703p
