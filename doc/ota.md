@@ -129,7 +129,7 @@ each other reference branch (finding C2). Every reference branch stays under
 | `ota` | `gain_db`, `cm_low_v`, `cm_high_v`, `out_low_v`, `out_high_v`, `idd_ua`, and `sat_margin_v`, each unit kind's margin |
 | `offset` | `offset_mv`, the input offset at code 16 with the output at 1.2 V |
 | `bias` | every branch current and its ratio error, and `ref_ua`, each reference branch again |
-| `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0, 1 iph and 2.65 iph, `step_overshoot_pct`, `recover_us` |
+| `loop` | `pm_deg`, `gain_db` and `fc_hz` at iph = 0, 0.25, 0.5, 0.75, 1, 1.25, 1.5, 2 and 2.65 iph, `step_overshoot_pct`, `recover_us` |
 
 The OTA has no layout of its own yet, so its benches hold the drawn schematic
 with every cell's extracted netlist. The wiring between the cells is not in
@@ -138,9 +138,9 @@ these figures.
 Results of the `signoff run --only spec` of commit 214bd33. The four range
 rows were read again (`signoff sim`, every corner) after the scans were
 changed to report the last level that keeps 60 dB rather than the first that
-loses it, and the three loop rows after the pass at 1 iph was added
+loses it, and the three loop rows after the ac pass was given nine levels
 (`signoff sim signoff/escra.toml loop --corner C`, every corner, commit
-ec52edf):
+2ad87db):
 
 | row | limit | worst | corner |
 |---|---|---|---|
@@ -156,7 +156,7 @@ ec52edf):
 | `bias_tail` | 0.54 to 0.66 uA | 0.573 uA (0.599 most) | ff_cold (ss_hot) |
 | `bias_iref` | 6.72 to 7.28 nA | 6.84 nA (7.13 most) | ff_cold (ss_hot) |
 | `bias_fsink` | 0.9 to 1.1 uA | 0.957 uA (1.012 most) | ss_hot (ff_cold) |
-| `pm_deg` | at least 60° | 65.0° | ff_cold, iph = 0 |
+| `pm_deg` | at least 60° | 64.56° | ff_cold, 0.25 iph |
 | `loop_gain` | at least 60 dB | 78.95 dB | ss_hot, iph = 0 |
 | `loop_overshoot` | at most 10 % | 1.21 % | ff_cold |
 | `c_comp_value` | 2.175 to 2.825 pF | 2.784 pF (2.289 least) | ss_hot (ff_cold) |
@@ -180,50 +180,54 @@ and the 0.6 uA tail the extracted cells kept 59.65°. One 20-unit array is
 119.96 um tall, shorter than two 8-unit arrays (123.82 um), so the capacitor
 column stays inside 250 um (`doc/bdi_channel.md`).
 
-The bench runs the loop in the dark, at the specification's operating point
-of 1 iph and lit at 2.65 iph, and steps iph from 0 to 2.65 iph in its
-transient. The bench picks no worst pass, and sign-off judges each of the
-three values of `pm_deg` and `gain_db`. The lit level lies above the integ sweep's top
-(the multiple of iph that takes `int` 1.55 V under its dark level) at every
-corner and crossing. That top is 2.142 (ff_cold) to 2.606 iph (ss_hot) over
-the corners and 2.146 (ss_hot_bcs) to 2.602 iph (ff_cold_wcs) over the
-crossings, as `k_top` of `signoff sim signoff/escra.toml integ --corner C`
-and `signoff sim signoff/crossings.toml integ --corner C` on the channel's
-schematic at commit 955dee4. The figures below are from
+The bench runs the loop at nine levels of iph: 0, 0.25, 0.5, 0.75, 1, 1.25,
+1.5, 2 and 2.65 iph, and steps iph from 0 to 2.65 iph in its transient. The
+bench picks no worst pass, and sign-off judges each of the nine values of
+`pm_deg` and `gain_db`, so the rows hold the range from the dark to the top of
+the integ sweep and not only its ends. The last level lies above the integ
+sweep's top (the multiple of iph that takes `int` 1.55 V under its dark level)
+at every corner and crossing. That top is 2.142 (ff_cold) to 2.606 iph
+(ss_hot) over the corners and 2.146 (ss_hot_bcs) to 2.602 iph (ff_cold_wcs)
+over the crossings, as `k_top` of `signoff sim signoff/escra.toml integ
+--corner C` and `signoff sim signoff/crossings.toml integ --corner C` on the
+channel's schematic at commit 955dee4. The figures below are from
 `signoff sim signoff/escra.toml loop --corner C` on the extracted cells of
-commit ec52edf:
+commit 2ad87db:
 
-| corner | pm, iph = 0 | pm, 1 iph | pm, 2.65 iph | fc, iph = 0 | fc, 1 iph | fc, 2.65 iph |
+| corner | least pm | at | pm, iph = 0 | pm, 2.65 iph | fc, iph = 0 | fc, 2.65 iph |
 |---|---|---|---|---|---|---|
-| tt | 71.4° | 70.3° | 71.4° | 157 kHz | 226 kHz | 263 kHz |
-| ss_hot | 77.2° | 74.9° | 75.1° | 90 kHz | 139 kHz | 168 kHz |
-| ff_cold | 65.0° | 65.4° | 67.5° | 246 kHz | 337 kHz | 384 kHz |
-| sf | 71.3° | 70.2° | 71.3° | 157 kHz | 226 kHz | 264 kHz |
-| fs | 71.4° | 70.3° | 71.5° | 156 kHz | 225 kHz | 263 kHz |
+| tt | 70.16° | 0.75 iph | 71.38° | 71.43° | 157 kHz | 263 kHz |
+| ss_hot | 74.86° | 1.5 iph | 77.19° | 75.09° | 90 kHz | 168 kHz |
+| ff_cold | 64.56° | 0.25 iph | 64.98° | 67.47° | 246 kHz | 384 kHz |
+| sf | 70.09° | 0.75 iph | 71.32° | 71.35° | 157 kHz | 264 kHz |
+| fs | 70.23° | 0.75 iph | 71.44° | 71.50° | 156 kHz | 263 kHz |
 
-| corner | gain, iph = 0 | gain, 1 iph | gain, 2.65 iph | overshoot | recovery |
-|---|---|---|---|---|---|
-| tt | 83.8 dB | 87.0 dB | 88.3 dB | 0.10 % | 11.1 us |
-| ss_hot | 79.0 dB | 82.7 dB | 84.4 dB | 0 % | 11.5 us |
-| ff_cold | 87.5 dB | 90.2 dB | 91.3 dB | 1.21 % | 10.5 us |
-| sf | 83.8 dB | 87.0 dB | 88.3 dB | 0.11 % | 11.0 us |
-| fs | 83.7 dB | 87.0 dB | 88.3 dB | 0.09 % | 11.1 us |
+| corner | gain, iph = 0 | gain, 2.65 iph | overshoot | recovery |
+|---|---|---|---|---|
+| tt | 83.8 dB | 88.3 dB | 0.10 % | 11.1 us |
+| ss_hot | 79.0 dB | 84.4 dB | 0 % | 11.5 us |
+| ff_cold | 87.5 dB | 91.3 dB | 1.21 % | 10.5 us |
+| sf | 83.8 dB | 88.3 dB | 0.11 % | 11.0 us |
+| fs | 83.7 dB | 88.3 dB | 0.09 % | 11.1 us |
 
-The gain is read at 10 Hz. The dark and 2.65 iph passes read as they did
-before the 1 iph pass was added. The dark case at ff_cold keeps the least
-margin, 5.0° over the row, as finding C1 predicted. At the other four corners
-the pass at 1 iph keeps less margin than either end, by 1.1° against the
-nearer end at tt, sf and fs and by 0.17° at ss_hot.
+The gain is read at 10 Hz and rises with iph, so the dark pass holds the
+least gain at every corner. The margin falls from the dark level to a minimum
+and rises again towards 2.65 iph. The minimum lies at 0.25 iph at ff_cold,
+4.56° over the row and 0.42° under the dark pass, at 0.75 iph at tt, sf and
+fs, and at 1.25 to 1.5 iph at ss_hot (74.860° and 74.856°). These match the
+one-off scan in steps of 0.25 iph on commit ec52edf, and the dark and 2.65 iph
+passes read as they did on that commit. Between two levels the margin can
+fall slightly below the least pass. A parabola through the least pass and its
+two neighbours puts the minimum at most 0.021° lower (ff_cold, near
+0.32 iph). The steps above 1.5 iph are coarser (0.5 and 0.65 iph), because
+the margin only rises over them at every corner and crossing.
 
-The three passes only sample the range from 0 to 2.65 iph, and the least
-margin lies between them at every corner. A scan in steps of 0.25 iph was run
-once outside CI, with the deck of commit ec52edf given the levels 0, 0.25, ...
-2.5 and 2.65 in its `foreach` line and `signoff sim CONFIG loop --corner C` on
-a copy of `signoff/escra.toml` that points at that deck. It found 64.56° at
-0.25 iph at ff_cold (0.42° under the dark pass), 70.16° at 0.75 iph at tt,
-74.86° at 1.25 to 1.5 iph at ss_hot, and 70.09° and 70.23° at 0.75 iph at sf
-and fs. The scan's least loop gain is the dark pass's at every corner. No row
-holds the levels between the passes.
+The nine passes double the bench's run time. Its ngspice run takes 48 to
+57 s a corner (50.4 s at tt, 56.9 s at ff_cold), against 24 to 27 s with the
+three passes of commit 068f649, about 4.3 s for each added pass. These are
+wall times of `ngspice -b run.sp` with one thread, rerun in the folders that
+`signoff sim signoff/escra.toml loop --corner C` wrote. The three-pass times
+at sf and fs are from the nine-pass `run.sp` with the old `foreach` line.
 
 The step from iph = 0 to 2.65 iph settles without ringing. In the recovery
 case `int` falls to 0.45 V for 9 us, so `M_inj` can no longer feed the
@@ -234,31 +238,40 @@ for at least that long after a saturated frame.
 
 ## Crossings
 
-The ota, bias, loop and caps benches were run once outside CI at the
-crossings of `signoff/crossings.toml` with
+The ota, bias and caps benches were run once outside CI at the crossings of
+`signoff/crossings.toml` with
 `signoff sim signoff/crossings.toml BENCH --corner C --samples 0` on the
 extracted cells of commit 214bd33, and the ota bench again after the range
-scans changed. The loop columns are from
-`signoff sim signoff/crossings.toml loop --corner C` on commit 955dee4, lit
-at 2.65 iph. The pass at 1 iph came later (commit ec52edf), and the crossings
-were not run again for it, so their loop columns hold the dark and 2.65 iph
-passes only. Every own row holds at each crossing but
-`bias_iref` at ff, 125 °C and 3.6 V, which reads 7.2825 nA against at most
-7.28 nA (finding A4, `todo:crossing:bias_iref_ff_hot_hv` in
-`signoff/pending`).
+scans changed. Every own row holds at each crossing but `bias_iref` at ff,
+125 °C and 3.6 V, which reads 7.2825 nA against at most 7.28 nA (finding A4,
+`todo:crossing:bias_iref_ff_hot_hv` in `signoff/pending`).
 
-| crossing | gain | sat. margin | out range | tail | iref | fsink | pm dark / lit | overshoot | recovery | C_comp |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.62 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 68.0° / 70.2° | 0.31 % | 11.2 us | 2.536 pF |
-| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.34 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 75.6° / 73.3° | 0 % | 11.4 us | 2.537 pF |
-| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.42 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 74.6° / 72.2° | 0.03 % | 11.2 us | 2.290 pF |
-| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.53 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 68.8° / 71.0° | 0.15 % | 10.8 us | 2.783 pF |
-| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.34 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 75.4° / 73.2° | 0 % | 11.6 us | 2.537 pF |
+| crossing | gain | sat. margin | out range | tail | iref | fsink | C_comp |
+|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 3.0 V | 102.4 dB | 0.498 V | 0.62 to 2.82 V | 0.566 uA | 6.74 nA | 0.983 uA | 2.536 pF |
+| ff, 125 °C, 3.0 V | 99.7 dB | 0.139 V | 0.34 to 2.74 V | 0.601 uA | 7.17 nA | 0.971 uA | 2.537 pF |
+| ss, 125 °C, 3.0 V, bcs | 100.9 dB | 0.223 V | 0.42 to 2.74 V | 0.599 uA | 7.13 nA | 0.957 uA | 2.290 pF |
+| ff, -40 °C, 3.6 V, wcs | 102.4 dB | 0.412 V | 0.53 to 3.41 V | 0.573 uA | 6.84 nA | 1.012 uA | 2.783 pF |
+| ff, 125 °C, 3.6 V | 99.7 dB | 0.140 V | 0.34 to 3.28 V | 0.604 uA | 7.28 nA | 0.976 uA | 2.537 pF |
 
-At the three hot crossings the loop keeps less margin lit than dark, as at
-ss_hot. The table of commit 214bd33 had those two figures the other way round.
-The loop gain at 10 Hz is 79.9 dB (ff, 125 °C, 3.0 V) to 86.4 dB
-(ss, -40 °C) dark and 85.3 to 90.3 dB lit.
+The loop bench was run at the crossings with
+`signoff sim signoff/crossings.toml loop --corner C` on the extracted cells of
+commit 2ad87db, at the nine levels of iph. Its three rows hold at each
+crossing.
+
+| crossing | least pm | at | pm, iph = 0 | pm, 2.65 iph | gain, iph = 0 | gain, 2.65 iph | overshoot | recovery |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 3.0 V | 67.62° | 0.25 iph | 68.00° | 70.16° | 86.4 dB | 90.3 dB | 0.31 % | 11.2 us |
+| ff, 125 °C, 3.0 V | 73.02° | 1.25 iph | 75.58° | 73.31° | 79.9 dB | 85.3 dB | 0 % | 11.4 us |
+| ss, 125 °C, 3.0 V, bcs | 71.91° | 1.5 iph | 74.64° | 72.21° | 80.5 dB | 85.9 dB | 0.03 % | 11.2 us |
+| ff, -40 °C, 3.6 V, wcs | 68.47° | 0.25 iph | 68.82° | 70.98° | 86.1 dB | 89.9 dB | 0.15 % | 10.8 us |
+| ff, 125 °C, 3.6 V | 72.87° | 1.5 iph | 75.44° | 73.15° | 79.9 dB | 85.4 dB | 0 % | 11.6 us |
+
+The cold crossings keep their least margin at 0.25 iph, as ff_cold does, and
+the hot ones at 1.25 to 1.5 iph, as ss_hot does. At the three hot crossings
+the passes at 1.25 and 1.5 iph differ by less than 0.003°. The least loop
+gain is the dark pass's at every crossing, 79.9 dB at ff and 125 °C. The dark
+and 2.65 iph passes read as they did on commit 955dee4.
 
 The saturation margin is smallest at ff and 125 °C, where the stack unit's
 V_GS, and so the sinks' V_DS, is lowest. The input range reaches from below
