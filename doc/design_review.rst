@@ -119,12 +119,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - C_comp of about 1 pF (cmim) at the OTA output, with at least 60° of
        phase margin at every corner for iph from 0 to the largest sweep.
-     - ``loop`` bench (Tian probe at m_inj's gate) at 5 corners, iph = 0,
-       1 iph and 2.65 iph, above the ``integ`` sweep's top at every corner
-       and crossing (2.61 iph at ss_hot, finding K1): row ``pm_deg`` (at
-       least 60°, 65.0° worst, ff_cold in the dark). ``C_comp`` is 2.5 pF
-       (finding C1). The bench's iph step (row ``loop_overshoot``, 1.21 %
-       worst) settles without ringing (``doc/ota.md``).
+     - ``loop`` bench (Tian probe at m_inj's gate) at 5 corners, at nine
+       levels from iph = 0 to 2.65 iph, the last above the ``integ``
+       sweep's top at every corner and crossing (2.61 iph at ss_hot,
+       finding K1): row ``pm_deg`` (at least 60°, 64.56° worst, ff_cold at
+       0.25 iph). ``C_comp`` is 2.5 pF (finding C1). The bench's iph step
+       (row ``loop_overshoot``, 1.21 % worst) settles without ringing
+       (``doc/ota.md``).
      - covered on the OTA's schematic with extracted cells; the channel's
        own layout waits (``todo:cell:bdi_channel``)
    * - L3, O-minor
@@ -441,9 +442,11 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - ``c_comp`` is resized to 2.5 pF, 20 units in one array (finding
        A1). With 1 pF a schematic run gave 45.5°, and with 2 pF in two
        8-unit arrays the extracted cells gave 59.65°.
-     - ``loop`` bench at every corner and crossing, iph = 0 and 2.65 iph:
-       row ``pm_deg`` (65.0° worst, ff_cold, iph = 0), rows ``loop_gain``
-       and ``loop_overshoot``. Recovery from a railed output: 10.5 to 11.6 us
+     - ``loop`` bench at every corner and crossing, nine levels from
+       iph = 0 to 2.65 iph: row ``pm_deg`` (64.56° worst, ff_cold at
+       0.25 iph, 0.42° under its dark pass), rows ``loop_gain`` (78.95 dB
+       worst, ss_hot, dark) and ``loop_overshoot``. Recovery from a railed
+       output: 10.5 to 11.6 us
        (``doc/ota.md``). The hand comparison of the crossover runs in
        ``make test``.
      - covered
@@ -581,10 +584,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        (1.55 V below the dark level) is 2.606 iph at ss_hot and 2.602 iph at
        ff_cold_wcs, where no phase margin was measured.
      - minor
-     - The ``loop`` bench's lit pass and iph step go to 2.65 iph.
+     - The ``loop`` bench's last ac pass and its iph step go to 2.65 iph,
+       and the ac pass runs at nine levels from 0 to 2.65 iph, because a
+       scan found the least margin between the dark and 1 iph passes.
      - Rows ``pm_deg``, ``loop_gain`` and ``loop_overshoot`` at every
-       corner: 64.98° in the dark and 67.47° at 2.65 iph, both at ff_cold
-       (the worst of each), 1.21 % of overshoot at ff_cold (``doc/ota.md``).
+       corner: 64.56° at 0.25 iph at ff_cold (the least), 64.98° in the
+       dark and 67.47° at 2.65 iph there, and 1.21 % of overshoot at
+       ff_cold (``doc/ota.md``, commit 2ad87db).
      - covered
    * - K2
      - A fixed 2.5 iph takes the held level to about 0.55 V at ff_cold,
