@@ -7,8 +7,9 @@ E {}
 T {bus bench: the channel in its frame with the detector model (iph, rd, cd to vdet = 0.5 V) and the column bus (cbus). The bus starts at
 1.8 V, above the dark level at every corner, as a channel before might leave it. pch pulls it to vss (pch_end_v, read as pch opens) and, after a gap,
 sel connects the follower. settle_ns runs from the 50 % point of sel's rising edge until the bus stays within 1 mV of final_v, its level
-10 ns before sel falls; drift_mv is how far the bus moved in the microsecond before that. It is printed in the dark (the highest level)
-and at 2.5 iph (the integ sweep's top, the lowest level).} -20 -360 0 0 0.3 0.3 {}
+10 ns before sel falls; drift_mv is how far the bus moved in the microsecond before that. It is printed in the dark (the highest level),
+at 1 iph and at k_top (the lowest level), the multiple of iph that takes int 1.55 V below its dark level, from int 10 ns
+before th falls in the first two.} -20 -360 0 0 0.3 0.3 {}
 C {bdi_channel.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l2 sig_type=std_logic lab=vref}
@@ -75,34 +76,75 @@ C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value
 .csparam vhalf=\{vdd/2\}
 .ic v(bus)=1.8
 .control
-let kph = 0
+let target = 1.55
 let pass = 0
-while pass lt 2
+let kph = 0
+setplot new
+set sweep = $curplot
+let int_read = vector(2)
+let k_top = 0
+set runs = ( )
+
+* run the dark level and 1 iph, then k_top
+while pass lt 3
   alterparam kph = $&kph
   reset
   tran 5n 19u
+  set runs = ( $runs $curplot )
+  let iph_multiple = kph
 
   * read the bus as pch opens
   meas tran t_pch when v(pch) = vhalf fall = 1
-  meas tran pch_end_v find v(bus) at = $&t_pch
+  meas tran bus_pch find v(bus) at = $&t_pch
+  let pch_end_v = bus_pch
 
   * take the final level 10 ns before sel falls, and its drift over the microsecond before
   meas tran t_sel when v(sel) = vhalf rise = 1
   meas tran t_off when v(sel) = vhalf fall = 1
   let t_final = t_off - 10n
   let t_early = t_final - 1u
-  meas tran final_v find v(bus) at = $&t_final
-  meas tran early_v find v(bus) at = $&t_early
-  let drift_mv = (final_v - early_v) * 1e3
+  meas tran bus_final find v(bus) at = $&t_final
+  meas tran bus_early find v(bus) at = $&t_early
+  let final_v = bus_final
+  let drift_mv = (bus_final - bus_early) * 1e3
 
   * The deviation is zero at t_final, so after its last 1 mV crossing the bus
   * stays inside the band up to there.
-  let bus_dev = abs(v(bus) - final_v)
+  let bus_dev = abs(v(bus) - bus_final)
   meas tran t_in when bus_dev = 1m cross = last from = $&t_sel to = $&t_final
   let settle_ns = (t_in - t_sel) * 1e9
-  print settle_ns final_v pch_end_v drift_mv
-  let kph = 2.5
+
+  * take k_top from int 10 ns before th falls, and stop when int does not fall at 1 iph
+  meas tran t_th when v(th) = vhalf fall = 1
+  let t_read = t_th - 10n
+  meas tran int_read_v find v(x1.int) at = $&t_read
+  if pass lt 2
+    let \{$sweep\}.int_read[pass] = int_read_v
+  end
+  if pass eq 1
+    let probe = \{$sweep\}.int_read[0] - int_read_v
+    if probe gt 0
+      let \{$sweep\}.k_top = target / probe
+    else
+      echo bus: int does not fall from the dark level at 1 iph, no figures
+      let pass = 3
+    end
+  end
   let pass = pass + 1
+  let kph = pass
+  if pass eq 2
+    let kph = \{$sweep\}.k_top
+  end
+end
+
+* print every level once k_top is known
+setplot $sweep
+if k_top gt 0
+  print k_top
+  foreach run $runs
+    setplot $run
+    print iph_multiple settle_ns final_v pch_end_v drift_mv
+  end
 end
 .endc
 "}

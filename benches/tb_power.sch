@@ -8,7 +8,8 @@ T {power bench: the channel in its frame with the detector model (iph, rd, cd to
 idd_ua is the mean over one phase of the current drawn from Vdd (Ibias hangs from vdd, so its 0.25 uA is in it) plus the current
 drawn from Vrst. The phases run between 50 % points of the clocks: integrate (rst falls to th falls), recharge (th falls to pch rises),
 select slot (pch rises to th rises) and preset (th rises to the next rst fall). The clock sources' gate charge belongs to the clock
-drivers and is not counted. Levels: dark (the highest bus level), 1 iph and 2.5 iph (the deepest recharge). The bus starts at 1.6 V.} -20 -360 0 0 0.3 0.3 {}
+drivers and is not counted. Levels: dark (the highest bus level), 1 iph and k_top (the deepest recharge), the multiple of iph that takes int 1.55 V below
+its dark level, from int 10 ns before th falls in the first two. The bus starts at 1.6 V.} -20 -360 0 0 0.3 0.3 {}
 C {bdi_channel.sym} 600 -200 0 0 {name=x1}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l2 sig_type=std_logic lab=vref}
@@ -76,15 +77,21 @@ C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value
 .csparam cbus_farad=\{cbus\}
 .ic v(bus)=1.6
 .control
-let levels = vector(3)
-let levels[1] = 1
-let levels[2] = 2.5
+let target = 1.55
 let pass = 0
+let kph = 0
+setplot new
+set sweep = $curplot
+let int_read = vector(2)
+let k_top = 0
+set runs = ( )
+
+* run the dark level and 1 iph, then k_top
 while pass lt 3
-  let kph = levels[pass]
   alterparam kph = $&kph
   reset
   tran 5n 21.5u
+  set runs = ( $runs $curplot )
   let iph_multiple = kph
   let cbus_pf = cbus_farad * 1e12
 
@@ -100,10 +107,13 @@ while pass lt 3
   let isupply = -(vdd#branch + vrst#branch)
   let idd_static_ua = -vdd#branch[0] * 1e6
   let irst_static_ua = -vrst#branch[0] * 1e6
-  meas tran i_integrate avg isupply from = $&t_int to = $&t_rc
-  meas tran i_recharge avg isupply from = $&t_rc to = $&t_slot
-  meas tran i_slot avg isupply from = $&t_slot to = $&t_pre
-  meas tran i_preset avg isupply from = $&t_pre to = $&t_next
+
+  * Take each mean as the charge over the length, because meas avg drops part
+  * of the preset's first time step, where hold starts to charge.
+  meas tran q_integrate integ isupply from = $&t_int to = $&t_rc
+  meas tran q_recharge integ isupply from = $&t_rc to = $&t_slot
+  meas tran q_slot integ isupply from = $&t_slot to = $&t_pre
+  meas tran q_preset integ isupply from = $&t_pre to = $&t_next
 
   * levels for the hand sum
   let t_held = t_pre - 10n
@@ -120,23 +130,52 @@ while pass lt 3
   let t_closed_us = (t_slot - t_close) * 1e6
   let t_slot_us = (t_pre - t_slot) * 1e6
   let t_preset_us = (t_next - t_pre) * 1e6
-  print iph_multiple cbus_pf idd_static_ua irst_static_ua vrst_v int_th_v hold_v bus_end_v
-  print t_integrate_us t_recharge_us t_closed_us t_slot_us t_preset_us
+  let idd_integrate_ua = q_integrate / (t_rc - t_int) * 1e6
+  let idd_recharge_ua = q_recharge / (t_slot - t_rc) * 1e6
+  let idd_slot_ua = q_slot / (t_pre - t_slot) * 1e6
+  let idd_preset_ua = q_preset / (t_next - t_pre) * 1e6
 
-  * phase means
-  let idd_ua = i_integrate * 1e6
-  let idd_integrate_ua = idd_ua
-  print idd_ua idd_integrate_ua
-  let idd_ua = i_recharge * 1e6
-  let idd_recharge_ua = idd_ua
-  print idd_ua idd_recharge_ua
-  let idd_ua = i_slot * 1e6
-  let idd_slot_ua = idd_ua
-  print idd_ua idd_slot_ua
-  let idd_ua = i_preset * 1e6
-  let idd_preset_ua = idd_ua
-  print idd_ua idd_preset_ua
+  * take k_top from int 10 ns before th falls, and stop when int does not fall at 1 iph
+  let t_read = t_rc - 10n
+  meas tran int_read_v find v(x1.int) at = $&t_read
+  if pass lt 2
+    let \{$sweep\}.int_read[pass] = int_read_v
+  end
+  if pass eq 1
+    let probe = \{$sweep\}.int_read[0] - int_read_v
+    if probe gt 0
+      let \{$sweep\}.k_top = target / probe
+    else
+      echo power: int does not fall from the dark level at 1 iph, no figures
+      let pass = 3
+    end
+  end
   let pass = pass + 1
+  let kph = pass
+  if pass eq 2
+    let kph = \{$sweep\}.k_top
+  end
+end
+
+* print every level once k_top is known
+setplot $sweep
+if k_top gt 0
+  print k_top
+  foreach run $runs
+    setplot $run
+    print iph_multiple cbus_pf idd_static_ua irst_static_ua vrst_v int_th_v hold_v bus_end_v
+    print t_integrate_us t_recharge_us t_closed_us t_slot_us t_preset_us
+
+    * phase means
+    let idd_ua = idd_integrate_ua
+    print idd_ua idd_integrate_ua
+    let idd_ua = idd_recharge_ua
+    print idd_ua idd_recharge_ua
+    let idd_ua = idd_slot_ua
+    print idd_ua idd_slot_ua
+    let idd_ua = idd_preset_ua
+    print idd_ua idd_preset_ua
+  end
 end
 .endc
 "}

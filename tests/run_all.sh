@@ -77,13 +77,17 @@ step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --
 step trim_table "$PY" -m escra.figures.trim table
 step paper "$PY" -m escra.figures.sizing paper
 
+# The channel benches' hand figures read the tt logs of the signoff step
+# above, which empties its folder first, so a log it did not write is missing
+# and the step fails.
+SPECLOGS=build/signoff/escra/spec
+
 # The bus's dark settling at tt against the follower's charging current into
 # 2 pF, within 0.25 so a factor of 2 fails. The current is EKV's law set by
 # m_fol's gm + gmb and current at the settled level, with sel's on-resistance
 # in series, from a deck that puts the follower at the bench's dark level.
-BUSLOG=build/bus_figure/spec/bus/tt/run.log
+BUSLOG=$SPECLOGS/bus/tt/run.log
 FOLLOWERLOG=build/bus_figures/follower/run.log
-step bus_sim signoff sim signoff/escra.toml bus --corner tt --samples 0 --out build/bus_figure
 step bus_follower_sim "$PY" -m escra.figures.bus run tests/cases/bus_follower.sp $BUSLOG $FOLLOWERLOG
 step bus_settling "$PY" -m escra.figures.bus compare $BUSLOG $FOLLOWERLOG --tol 0.25
 
@@ -91,13 +95,16 @@ step bus_settling "$PY" -m escra.figures.bus compare $BUSLOG $FOLLOWERLOG --tol 
 # within 5 %, so a missing C_hold (50 % high) fails. The caps bench reads the
 # extracted arrays (wiring included) and the integ bench the channel's
 # schematic, whose switches, m_inj's drain and follower gate add about 1.6 %.
-step integ_sim signoff sim signoff/escra.toml integ --corner tt --samples 0 --out build/integslope
-step integ_slope "$PY" -m escra.figures.integ slope build/integslope/spec/integ/tt/run.log $CAPLOG --tol 0.05
+step integ_slope "$PY" -m escra.figures.integ slope $SPECLOGS/integ/tt/run.log $CAPLOG --tol 0.05
 
-# The channel's phase means at tt, each less the static vdd current, against
-# the charge the phase carries over its length (C_int and C_hold from the caps
-# run above), within 20 %, so a factor of 2 or a swapped edge fails.
-step power_sim signoff sim signoff/escra.toml power --corner tt --samples 0 --out build/power_figures
-step power_charge "$PY" -m escra.figures.power compare build/power_figures/spec/power/tt_vdd_3.3/run.log $CAPLOG --tol 0.2
+# The channel's phase means at each corner, each less the static vdd current,
+# against the charge the phase carries over its length, within 20 %, so a
+# factor of 2 or a swapped edge fails. C_int and C_hold come from the caps run
+# above at tt and from the signoff step's caps runs at the other corners.
+step power_charge "$PY" -m escra.figures.power compare $SPECLOGS/power/tt_vdd_3.3/run.log $CAPLOG --tol 0.2
+for corner in ss_hot ff_cold sf fs; do
+  step power_charge_$corner "$PY" -m escra.figures.power compare $SPECLOGS/power/${corner}_vdd_3.3/run.log \
+    $SPECLOGS/caps/$corner/run.log --tol 0.2
+done
 
 "$PY" tests/summary.py "$results" build/pytest.xml

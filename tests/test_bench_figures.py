@@ -214,8 +214,9 @@ STANDIN_SETS = {
     "offset": [("ota.sp", "fsink.sp", f"{name}.sp") for name in ("ota_pos", "ota_neg")],
     "bias": [("bias.sp", "fsink.sp")],
     "loop": [("ota.sp", "fsink.sp", "loop.sp", f"{name}.sp") for name in ("loop_wide", "loop_slew")],
-    "bus": [(f"{name}.sp",) for name in ("bus_dark_slow", "bus_low_slow", "bus_past_limit", "bus_pch_slow")],
-    "power": [("power_slot.sp",), ("power_recharge.sp",)],
+    "bus": [(f"{name}.sp",) for name in
+            ("bus_dark_slow", "bus_low_slow", "bus_past_limit", "bus_pch_slow", "bus_flat")],
+    "power": [("power_slot.sp",), ("power_recharge.sp",), ("power_flat.sp",)],
 }
 
 
@@ -673,11 +674,13 @@ def test_loop_recovery_is_the_slew_time_plus_settling(run):
 # ---- bus -----------------------------------------------------------------------
 # Each stand-in closes the bus onto a level through a resistance R (plus the
 # switch's 1 ohm) as sel crosses vdd/2, so from a start V0 the bus reaches 1 mV
-# of the level after R cbus ln(|level - V0| / 1 mV). The level is 1.5 V in the
-# dark and 0.1 V at 2.5 iph, where in sits 2.5 x 100 nA x 400 kohm lower. The
-# bench starts the bus at 1.8 V.
+# of the level after R cbus ln(|level - V0| / 1 mV). in sits k x 100 nA x
+# 400 kohm below 0.5 V. The level falls 14 V and int 16 V per volt of in, so
+# int falls 0.64 V at 1 iph, k_top is 1.55 / 0.64 = 2.421875, and the levels
+# are 1.5 V, 0.94 V and 0.14375 V. The bench starts the bus at 1.8 V.
 
-BUS_LEVELS = (1.5, 0.1)
+BUS_K_TOP = 1.55 / (16 * 0.04)
+BUS_LEVELS = (1.5, 1.5 - 14 * 0.04, 1.5 - 14 * 0.04 * BUS_K_TOP)
 BUS_START = 1.8
 
 
@@ -685,9 +688,18 @@ def bus_settle_ns(resistance, start, level):
     return (resistance + 1) * PARAMS["cbus"] * math.log(abs(level - start) / 1e-3) * 1e9
 
 
+def test_bus_levels_hand_figures():
+    assert BUS_K_TOP == pytest.approx(2.421875, rel=1e-12)
+    assert BUS_LEVELS == pytest.approx((1.5, 0.94, 0.14375), rel=1e-12)
+
+
 def test_bus_dark_level_settles_slowest(run):
     got = run("bus", "bus_dark_slow.sp")
-    # 40 ns x ln(1500) = 292.5 ns in the dark, 40 ns x ln(100) = 184.2 ns at 2.5 iph, within 0.5 %
+    # k_top from int's drop at 1 iph, within 0.02 %
+    assert got["k_top"] == pytest.approx(BUS_K_TOP, rel=2e-4)
+    assert got.series("iph_multiple") == pytest.approx([0, 1, BUS_K_TOP], rel=2e-4)
+    # 40 ns x ln(1500) = 292.5 ns in the dark, 40 ns x ln(940) = 273.8 ns at 1 iph
+    # and 40 ns x ln(143.75) = 198.7 ns at k_top, within 0.5 %
     assert got.series("settle_ns") == pytest.approx([bus_settle_ns(20e3, 0, level) for level in BUS_LEVELS],
                                                     rel=5e-3)
     # each level, the precharge at vss and no drift, each within 0.1 mV
@@ -698,36 +710,45 @@ def test_bus_dark_level_settles_slowest(run):
 
 def test_bus_low_level_settles_slowest(run):
     got = run("bus", "bus_low_slow.sp")
-    # 292.5 ns in the dark, then 215 ns x ln(100) = 990.1 ns at 2.5 iph, just inside 1000 ns, within 0.5 %
-    dark, low = got.series("settle_ns")
-    assert dark == pytest.approx(bus_settle_ns(20e3, 0, 1.5), rel=5e-3)
-    assert low == pytest.approx(bus_settle_ns(107.5e3, 0, 0.1), rel=5e-3)
-    assert low < 1000
+    # 292.5 ns in the dark, 105.6 ns x ln(940) = 722.9 ns at 1 iph, then
+    # 198.9 ns x ln(143.75) = 988.0 ns at k_top, just inside 1000 ns, within 0.5 %
+    dark, middle, low = got.series("settle_ns")
+    assert dark == pytest.approx(bus_settle_ns(20e3, 0, BUS_LEVELS[0]), rel=5e-3)
+    assert middle == pytest.approx(bus_settle_ns(52.8e3, 0, BUS_LEVELS[1]), rel=5e-3)
+    assert low == pytest.approx(bus_settle_ns(99.4375e3, 0, BUS_LEVELS[2]), rel=5e-3)
+    assert max(dark, middle) < low < 1000
 
 
 def test_bus_settling_just_past_the_limit(run):
     got = run("bus", "bus_past_limit.sp")
-    # 138 ns x ln(1500) = 1009.2 ns in the dark, 138 ns x ln(100) = 635.5 ns at 2.5 iph, within 0.5 %
-    dark, low = got.series("settle_ns")
-    assert dark == pytest.approx(bus_settle_ns(69e3, 0, 1.5), rel=5e-3)
-    assert low == pytest.approx(bus_settle_ns(69e3, 0, 0.1), rel=5e-3)
-    assert dark > 1000
+    # 138 ns x ln(1500) = 1009.2 ns in the dark, 138 ns x ln(940) = 944.7 ns at
+    # 1 iph, 138 ns x ln(143.75) = 685.6 ns at k_top, within 0.5 %
+    dark, middle, low = got.series("settle_ns")
+    assert [dark, middle, low] == pytest.approx([bus_settle_ns(69e3, 0, level) for level in BUS_LEVELS], rel=5e-3)
+    assert dark > 1000 > max(middle, low)
 
 
 def test_bus_unfinished_precharge_shows(run):
     got = run("bus", "bus_pch_slow.sp")
-    # 200 ns of 100 kohm x 2 pF from 1.8 V: 1.8 V / e = 0.6622 V in both passes, within 1 %
+    # 200 ns of 100 kohm x 2 pF from 1.8 V: 1.8 V / e = 0.6622 V in every pass, within 1 %
     start = BUS_START * math.exp(-200e-9 / ((100e3 + 1) * PARAMS["cbus"]))
-    assert got.series("pch_end_v") == pytest.approx([start, start], rel=0.01)
-    # 40 ns x ln(837.8) = 269.2 ns up to the dark level, 40 ns x ln(562.2) = 253.3 ns down to the low one, within 0.5 %
+    assert got.series("pch_end_v") == pytest.approx([start] * 3, rel=0.01)
+    # 40 ns x ln(837.8) = 269.2 ns up to the dark level, 40 ns x ln(277.8) = 225.1 ns
+    # up to 1 iph's and 40 ns x ln(518.4) = 250.0 ns down to k_top's, within 0.5 %
     assert got.series("settle_ns") == pytest.approx([bus_settle_ns(20e3, start, level) for level in BUS_LEVELS],
                                                     rel=5e-3)
 
 
+def test_bus_flat_int_prints_no_figure(run):
+    with pytest.raises(AssertionError, match="printed no"):
+        run("bus", "bus_flat.sp")
+
+
 @pytest.mark.parametrize("log", [
-    "settle_ns = 355.8\nfinal_v = 1.45\ndrift_mv = 0\n",
-    "settle_ns = 355.8\nfinal_v = 1.45\npch_end_v = -1.2e-3.1\ndrift_mv = 0\n",
-    "settle_ns = nan\nfinal_v = 1.45\npch_end_v = 0\ndrift_mv = 0\n",
+    "k_top = 2.37\niph_multiple = 0\nsettle_ns = 355.8\nfinal_v = 1.45\ndrift_mv = 0\n",
+    "k_top = 2.37\niph_multiple = 0\nsettle_ns = 355.8\nfinal_v = 1.45\npch_end_v = -1.2e-3.1\ndrift_mv = 0\n",
+    "k_top = 2.37\niph_multiple = 0\nsettle_ns = nan\nfinal_v = 1.45\npch_end_v = 0\ndrift_mv = 0\n",
+    "iph_multiple = 0\nsettle_ns = 355.8\nfinal_v = 1.45\npch_end_v = 0\ndrift_mv = 0\n",
 ])
 def test_bus_missing_or_garbled_figure_fails(log):
     with pytest.raises(AssertionError, match="printed no"):
@@ -855,20 +876,23 @@ def test_integ_garbled_figure_fails():
 
 # ---- power ---------------------------------------------------------------------
 # The stand-ins hold in at vref, so the detector draws 62.5 nA + k x 100 nA
-# from int (k = 0, 1, 2.5). Reset and track are 10 kohm switches that act at
-# the clocks' 50 % points; int carries 1 pF and hold 0.5 pF. A follower drives
-# the bus from vdd to hold less a fixed drop, the precharge empties it to vss,
-# and a fixed current runs from vdd to vss. Per level, with I_0 that current
-# plus ibias's 0.25 uA:
+# from int. Reset and track are 10 kohm switches that act at the clocks' 50 %
+# points; int carries 1 pF and hold 0.5 pF. A follower drives the bus from vdd
+# to hold less a fixed drop, the precharge empties it to vss, and a fixed
+# current runs from vdd to vss. int at th's fall is 2.8 V less I_det x
+# (10 kohm + 6.6667 Mohm + 1.1 kohm), and 10 ns earlier 6.667 kohm less, so
+# k_top = 1.55 V / (100 nA x 6.6711 Mohm) = 2.32345 and the levels are k = 0,
+# 1 and 2.32345. Per level, with I_0 that current plus ibias's 0.25 uA:
 #   integrate  I_0
 #   recharge   I_0 + I_det (10 us / 1.5 + 3 us) / 3 us (C_int from int at th's fall, then I_det)
 #   slot       I_0 + I_det + 2 pF x (held level - drop) / 4 us
 #   preset     I_0 + I_det + 0.5 pF x (vrst - held level) / 2 us
 # with the held level 2.8 V - I_det x 6.674 Mohm (10 us over 1.5 pF, 10 kohm of
-# reset, less two thirds of the track switch's lag). The 5 ns time step
-# leaves up to 0.15 % on the preset's spike, so the means are held within 0.2 %.
+# reset, less two thirds of the track switch's lag). The runs come within
+# 0.14 % of these figures (the recharge at k_top), so the means are held within 0.2 %.
 
-POWER_LEVELS = (0.0, 1.0, 2.5)
+POWER_K_TOP = 1.55 / (100e-9 * (10e3 + 10e-6 / 1.5e-12 + 1.1e3 - 10e-9 / 1.5e-12))
+POWER_LEVELS = (0.0, 1.0, POWER_K_TOP)
 
 
 def power_row_limit():
@@ -884,21 +908,27 @@ def power_series(got, name, count):
     return values
 
 
+def test_power_k_top_hand_figure():
+    assert POWER_K_TOP == pytest.approx(2.32345, rel=1e-5)
+
+
 def test_power_slot_standin_phase_means(run):
     got = run("power", "power_slot.sp")
     # I_0 = 2.61 + 0.25 uA, drop 0.2 V. Dark: I_det 62.5 nA, held 2.38285 V
     # 2.86 | 2.86 + 0.0625 x 3.2222 = 3.06139 | 2.86 + 0.0625 + 2 x 2.18285 / 4 = 4.01392 | 2.86 + 0.0625 x 2.66611 = 3.02663
     # 1 iph: I_det 162.5 nA, held 1.71540 V
     # 2.86 | 3.38361 | 2.86 + 0.1625 + 2 x 1.51540 / 4 = 3.78020 | 3.29324
-    # 2.5 iph: I_det 312.5 nA, held 0.71424 V
-    # 2.86 | 3.86694 | 2.86 + 0.3125 + 2 x 0.51424 / 4 = 3.42962 | 3.69316
-    hand = [2.86, 3.06139, 4.01392, 3.02663, 2.86, 3.38361, 3.78020, 3.29324, 2.86, 3.86694, 3.42962, 3.69316]
+    # k_top: I_det 294.845 nA, held 0.83208 V
+    # 2.86 | 3.81006 | 2.86 + 0.294845 + 2 x 0.63208 / 4 = 3.47088 | 3.64609
+    hand = [2.86, 3.06139, 4.01392, 3.02663, 2.86, 3.38361, 3.78020, 3.29324, 2.86, 3.81006, 3.47088, 3.64609]
     assert power_series(got, "idd_ua", 12) == pytest.approx(hand, rel=2e-3)
     assert power_series(got, "idd_slot_ua", 3) == pytest.approx(hand[2::4], rel=2e-3)
     assert power_series(got, "idd_recharge_ua", 3) == pytest.approx(hand[1::4], rel=2e-3)
     assert power_series(got, "idd_preset_ua", 3) == pytest.approx(hand[3::4], rel=2e-3)
-    # every integrate mean is the same 2.86 uA, so the series merges to one
-    assert got.series("idd_integrate_ua") == pytest.approx([2.86], rel=2e-3)
+    # every integrate mean is 2.86 uA, and equal neighbours merge in the series
+    integrate = got.series("idd_integrate_ua")
+    assert 1 <= len(integrate) <= 3
+    assert integrate == pytest.approx([2.86] * len(integrate), rel=2e-3)
 
     # the largest is the dark slot, 13.9 nA past the row's 4 uA
     values = got.series("idd_ua")
@@ -908,14 +938,14 @@ def test_power_slot_standin_phase_means(run):
 
 def test_power_recharge_standin_phase_means(run):
     got = run("power", "power_recharge.sp")
-    # I_0 = 2.0 + 0.25 uA, drop 0.6 V
-    # dark: 2.25 | 2.45139 | 2.25 + 0.0625 + 2 x 1.78285 / 4 = 3.20392 | 2.41663
-    # 1 iph: 2.25 | 2.77361 | 2.25 + 0.1625 + 2 x 1.11540 / 4 = 2.97020 | 2.68324
-    # 2.5 iph: 2.25 | 3.25694 | 2.25 + 0.3125 + 2 x 0.11424 / 4 = 2.61962 | 3.08316
-    hand = [2.25, 2.45139, 3.20392, 2.41663, 2.25, 2.77361, 2.97020, 2.68324, 2.25, 3.25694, 2.61962, 3.08316]
+    # I_0 = 2.0 + 0.25 uA, drop 0.7 V
+    # dark: 2.25 | 2.45139 | 2.25 + 0.0625 + 2 x 1.68285 / 4 = 3.15392 | 2.41663
+    # 1 iph: 2.25 | 2.77361 | 2.25 + 0.1625 + 2 x 1.01540 / 4 = 2.92020 | 2.68324
+    # k_top: 2.25 | 3.20006 | 2.25 + 0.294845 + 2 x 0.13208 / 4 = 2.61088 | 3.03609
+    hand = [2.25, 2.45139, 3.15392, 2.41663, 2.25, 2.77361, 2.92020, 2.68324, 2.25, 3.20006, 2.61088, 3.03609]
     assert power_series(got, "idd_ua", 12) == pytest.approx(hand, rel=2e-3)
 
-    # the largest is the recharge at 2.5 iph, under the row's 4 uA
+    # the largest is the recharge at k_top, 46 nA over the dark slot and under the row's 4 uA
     values = got.series("idd_ua")
     assert values.index(max(values)) == 9
     assert max(values) <= power_row_limit()
@@ -927,8 +957,10 @@ def test_power_static_counts_ibias(run, standin, fixed):
     # the stand-in's own draw plus the 0.25 uA of Ibias, which hangs from vdd, within 0.01 %
     assert got["idd_static_ua"] == pytest.approx(fixed + 0.25, rel=1e-4)
     # vrst carries the detector current at the operating point: 62.5 nA + k x 100 nA, within 0.1 %
-    assert power_series(got, "irst_static_ua", 3) == pytest.approx([0.0625, 0.1625, 0.3125], rel=1e-3)
-    assert power_series(got, "iph_multiple", 3) == list(POWER_LEVELS)
+    assert power_series(got, "irst_static_ua", 3) == pytest.approx([0.0625, 0.1625, 0.294845], rel=1e-3)
+    # k_top from int's drop at 1 iph, within 0.02 %
+    assert got["k_top"] == pytest.approx(POWER_K_TOP, rel=2e-4)
+    assert power_series(got, "iph_multiple", 3) == pytest.approx(POWER_LEVELS, rel=2e-4)
     assert got["cbus_pf"] == pytest.approx(2.0, rel=1e-9)
 
 
@@ -939,10 +971,15 @@ def test_power_phase_lengths_and_levels(run):
                          ("t_closed_us", 2.945)):
         assert got[name] == pytest.approx(length, abs=1e-4), name
     # int at th's fall: 2.8 V - I_det x (10 kohm + 6.6667 Mohm + 1.1 kohm), within 1 mV
-    assert power_series(got, "int_th_v", 3) == pytest.approx([2.38264, 1.71487, 0.71320], abs=1e-3)
+    assert power_series(got, "int_th_v", 3) == pytest.approx([2.38264, 1.71487, 0.83111], abs=1e-3)
     # the held level, 10 ns before th rises, and the bus 0.2 V under it, within 1 mV
-    assert power_series(got, "hold_v", 3) == pytest.approx([2.38285, 1.71540, 0.71424], abs=1e-3)
-    assert power_series(got, "bus_end_v", 3) == pytest.approx([2.18285, 1.51540, 0.51424], abs=1e-3)
+    assert power_series(got, "hold_v", 3) == pytest.approx([2.38285, 1.71540, 0.83208], abs=1e-3)
+    assert power_series(got, "bus_end_v", 3) == pytest.approx([2.18285, 1.51540, 0.63208], abs=1e-3)
+
+
+def test_power_flat_int_prints_no_figure(run):
+    with pytest.raises(AssertionError, match="printed no"):
+        run("power", "power_flat.sp")
 
 
 def test_power_garbled_or_missing_figure_fails(run):

@@ -15,8 +15,8 @@ Btrack int hold I = 0.5 * (1 + tanh((v(th) - {vdd/2}) / 0.05)) * (v(int) - v(hol
 Cint int vss 1p
 Chold hold vss 0.5p
 
-* follower 0.6 V under hold, fed from vdd, and the precharge
-Bfollow vdd bus I = 0.5 * (1 + tanh((v(sel) - {vdd/2}) / 0.05)) * (v(hold) - 0.6 - v(bus)) / 1e4
+* follower 0.7 V under hold, fed from vdd, and the precharge
+Bfollow vdd bus I = 0.5 * (1 + tanh((v(sel) - {vdd/2}) / 0.05)) * (v(hold) - 0.7 - v(bus)) / 1e4
 Bprecharge bus vss I = 0.5 * (1 + tanh((v(pch) - {vdd/2}) / 0.05)) * v(bus) / 1e3
 Rbus bus vss 1T
 .ends

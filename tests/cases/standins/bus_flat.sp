@@ -1,0 +1,13 @@
+* channel for the bus bench: int stays at 2.8 V whatever the photocurrent
+
+.model swn_bus sw vt={vdd/2} vh=0 ron=1 roff=1e12
+
+* ibias needs a path to vss, because a current into an open node stops ngspice
+.subckt bdi_channel in vref vrst rst rstb th thb sel selb pch d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b ibias bus vdd vss
+B1 level vss v = 1.5 - 14 * (0.5 - v(in, vss))
+R0 ibias vss 1meg
+B0 int vss v = 2.8
+S1 bus mid sel vss swn_bus
+R1 mid level 20k
+S2 bus vss pch vss swn_bus
+.ends
