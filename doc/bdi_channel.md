@@ -58,10 +58,10 @@ Every clock edge takes 5 ns, and every gap between two edges is 50 ns.
 | phase | length | clocks high | charge it carries (budget) |
 |---|---|---|---|
 | integrate | θ = 10 us, from `rst` falling to `th` falling | `th` | none from the supplies: `C_int + C_hold` discharge into `M_inj` |
-| recharge | 3.055 us, from `th` falling to `pch` rising | `rst` (from 55 ns after `th` falls) | `C_int` back to `vrst`: 1 pF × 1.08 V at iph (1.55 V at the integ sweep's top), and the detector's 0.16 uA from `vrst` |
+| recharge | 3.055 us, from `th` falling to `pch` rising | `rst` (from 55 ns after `th` falls) | `C_int` back to `vrst`: 1 pF × 1.06 V at iph and up to 1.95 V at the top of the swing, and the detector's current (62.5 nA plus iph) from `vrst` |
 | select slot | 4 us, from `pch` rising to `th` rising | `rst`; `pch` for 200 ns; after a 55 ns gap, `sel` until 55 ns before the slot ends | the bus from vss to the held level: 2 pF × up to 1.5 V (dark), and the detector's current from `vrst` |
 | wait (a tile's other slots) | 4 us each | `rst` | the detector's current from `vrst` |
-| preset | 2 us, from `th` rising to `rst` falling | `rst`, `th` | `C_hold` back to `vrst`: 0.5 pF × up to 1.55 V, and the detector's current from `vrst` |
+| preset | 2 us, from `th` rising to `rst` falling | `rst`, `th` | `C_hold` back to `vrst`: 0.5 pF × up to 1.95 V, and the detector's current from `vrst` |
 
 No two clocks overlap at an edge where charge could pass between the held
 level and another node. The gate opens 55 ns before reset closes, `pch` falls
@@ -80,12 +80,194 @@ from the clock edges. `frame.sch` is the one place that holds these times.
 The benches supply vdd, `vrst` at 2.8 V, `vref` at `vdet - vbias` with
 `vdet` at 0.5 V, 0.25 uA into `ibias` from vdd, and code 16. The detector is
 the specification's model (iph, rd and cd from `in` to `vdet`), and the bus
-carries cbus to ground. The lowest usable `int` level is set by the follower
-and its sink, not by `M_inj` (second review, case R2.2). At 2.5 iph and
-ff_cold the held level (0.54 V) is below the follower's range and the bus
-sits at 8 mV, so that level is past the end of the swing there.
+carries cbus to ground. The top of the swing is the multiple of iph
+(`k_top`) that takes `int` 1.55 V below its dark level. The `integ`, `power`
+and `bus` benches each find it from their own dark pass and a pass at 1 iph:
+2.374 at tt, 2.606 at ss_hot and 2.142 at ff_cold, because it follows
+`C_int + C_hold` over the capacitor corners. The lowest usable `int` level is
+set by the follower and its sink, not by `M_inj` (second review, case R2.2).
 
-RESULTS_PLACEHOLDER
+## Benches
+
+Every channel bench holds the channel in its frame with the detector model
+and reads `iph`, `rd`, `cd`, `vbias`, `theta` and `cbus` from signoff.
+
+| bench | row | what it does |
+|---|---|---|
+| `inject` | `injection_efficiency` | A 0 V source between the detector and `in` measures the current into `M_inj`, the only path into `in`. Its integral over the window (from `rst` falling to `th` falling), lit minus dark, over iph·θ is the efficiency. An ac run gives the loop's conductance at `in` for the hand figure. |
+| `plain` | none | `M_inj` alone on the detector, with its drain at 1.6 V and its gate fixed where the dark bias is vbias (62.5 nA through rd). It prints the plain direct-injection efficiency from two operating points. |
+| `integ` | `integrator_swing`, `integrator_nonlinearity` | From a dark pass and a 1 iph pass it finds the top of the swing, the multiple of iph (`k_top`) that takes `int` 1.55 V below its dark level. It then sweeps seven equal steps from dark to the top and reads `int` 10 ns before `th` falls against the injected charge. The nonlinearity is the largest deviation from the line through the end points, over the swing. |
+| `power` | `channel_current` | The mean of the vdd and `vrst` currents over each phase, dark, at 1 iph and at the swing's top, at 3.3 V, with the bus started at 1.8 V. Every phase's mean is printed and judged. `ibias` hangs from vdd, so its 0.25 uA is counted. The clock drivers' gate charge is not. |
+| `bus` | `bus_settling` | The bus starts at 1.8 V, above the dark level at every corner, as the channel before left it. `pch` pulls it to vss and `sel` connects the follower. The figure runs from the 50 % point of `sel`'s rising edge until the bus stays within 1 mV of its level 10 ns before `sel` falls, in the dark, at 1 iph and at the swing's top. |
+
+## Results
+
+The rows hold on the schematic at every corner. The figures below are from
+`signoff sim signoff/escra.toml BENCH --corner C` on the schematic netlists,
+at the commits named under each table.
+
+| row | limit | tt | ss_hot | ff_cold | sf | fs | worst, margin |
+|---|---|---|---|---|---|---|---|
+| `injection_efficiency` | at least 0.98 | 0.99546 | 0.99418 | 0.99627 | 0.99549 | 0.99544 | 0.99418 at ss_hot, 0.0142 |
+| `integrator_swing` | at least 1.5 V | 1.5495 | 1.5484 | 1.5500 | 1.5494 | 1.5496 | 1.5484 V at ss_hot, 48 mV |
+| `integrator_nonlinearity` | at most 0.5 % | 0.0206 | 0.0211 | 0.0325 | 0.0179 | 0.0228 | 0.0325 % at ff_cold, 0.47 points |
+| `channel_current` | at most 4.0 uA | 3.341 | 3.405 | 3.273 | 3.334 | 3.346 | 3.405 uA at ss_hot, 0.595 uA |
+| `bus_settling` | at most 1000 ns | 356.1 | 501.4 | 281.6 | 359.3 | 352.2 | 501.4 ns at ss_hot, 499 ns |
+
+The inject figures are from 3479db8, the integ figures from b05124e, and
+the power and bus figures from a30dd07. At every corner the dark pass gives the
+longest bus settling, and the recharge at the top of the swing the largest
+current.
+
+### Injection
+
+The loop holds `in` within 0.34 mV of its dark bias when lit (−24.663 mV
+dark and −24.489 mV lit at tt), so nearly the whole photocurrent reaches
+`int`. The loss that remains comes from the window itself. As `int` falls,
+`M_inj`'s drain conductance makes `og` ramp, and at 1/θ the OTA acts as an
+integrator, so `in` must sit a little lower for the ramp. The lit ramp is
+steeper, and rd takes about 0.45 % of iph at tt. With `int` held, the
+loop's conductance at `in` (252 mS dark, 620 mS lit at tt) would leave a loss
+of about 6·10⁻⁶. `python -m escra.figures.inject channel` holds the loss
+against 1/(1 + g_in·rd), with g_in the loop's dc conductance in series with
+this ramp term, within 25 % at tt and ss_hot (ratios 0.989 and 0.961, commit
+3479db8).
+
+Plain direct injection, `M_inj` alone with its gate fixed, shows what the
+loop buys. With the gate fixed, the lit source falls by U_T·ln(I_lit/I_dark),
+because the source drives the device, and the efficiency is the root of
+η = 1 − (U_T/(iph·rd))·ln(1 + iph·η/I_dark) with I_dark = 62.5 nA. The
+`plain` bench reads 0.559 at tt and 0.483 at ss_hot, against large-signal
+figures of 0.577 and 0.498 (`python -m escra.figures.inject plain`, within
+0.03). The small-signal figure g_s·rd/(1 + g_s·rd), 0.715 and 0.655, does
+not apply, and the comparison fails a bench that reads it. The bench reads
+0.014 to 0.024 below the large-signal figure at every corner and crossing,
+because `M_inj` is in moderate inversion at 62.5 to 162.5 nA.
+
+| corner | plain efficiency | large-signal | small-signal |
+|---|---|---|---|
+| tt | 0.5589 | 0.5771 | 0.7153 |
+| ss_hot | 0.4826 | 0.4976 | 0.6545 |
+| ff_cold | 0.6220 | 0.6442 | 0.7639 |
+| sf | 0.5585 | 0.5771 | 0.7153 |
+| fs | 0.5592 | 0.5771 | 0.7153 |
+
+### Integrator
+
+`C_int` and `C_hold` integrate together, and the slope of `int` against the
+injected charge is 0.656 V/pC at tt (1.524 pF). It follows the capacitor
+corner, from 0.598 V/pC at cap wcs to 0.727 V/pC at cap bcs, so the top of
+the swing moves from 2.14 iph (ff_cold) to 2.61 iph (ss_hot).
+`python -m escra.figures.integ slope` holds the slope within 5 % of
+1/(C_int + C_hold) from the caps bench (0.65483 V/pC, ratio 1.0018 at tt).
+The caps bench reads the extracted arrays with their wiring, while the
+channel is on its schematic, where the switches, `M_inj`'s drain and the
+follower's gate add about 24 fF (1.6 %), so the close agreement is partly
+coincidence. The nonlinearity comes from the junction capacitance on `int`
+and `hold`, which changes by 0.23 % over the swing at tt.
+
+| corner | top (× iph) | dark level | lowest `int` | `M_inj` V_DS − V_DSAT at the lowest level |
+|---|---|---|---|---|
+| tt | 2.374 | 2.395 V | 0.845 V | 0.211 V |
+| ss_hot | 2.606 | 2.433 V | 0.884 V | 0.217 V |
+| ff_cold | 2.142 | 2.350 V | 0.800 V | 0.189 V |
+| sf | 2.374 | 2.395 V | 0.846 V | 0.211 V |
+| fs | 2.374 | 2.395 V | 0.845 V | 0.212 V |
+
+Note that the lowest `int` level lies below 0.88 V, where the follower rows
+are taken, at every corner but ss_hot. The transfer row (bus against charge)
+must reach that far.
+
+### Supply current per phase
+
+While the channel integrates it draws about 2.42 uA from vdd at 3.3 V: the
+OTA with its bias and the 0.25 uA of `ibias` take 1.43 uA (row `ota_idd`),
+and the follower's sink 0.98 uA. Each other phase adds the charge it moves
+over its length, as the frame's table budgets it. The table gives the largest
+mean of each phase over the three levels (a30dd07, 3.3 V).
+
+| corner | integrate | recharge | select slot | preset |
+|---|---|---|---|---|
+| tt | 2.415 | 3.341 | 3.196 | 3.261 |
+| ss_hot | 2.395 | 3.405 | 3.205 | 3.297 |
+| ff_cold | 2.437 | 3.273 | 3.212 | 3.226 |
+| sf | 2.412 | 3.334 | 3.184 | 3.258 |
+| fs | 2.418 | 3.346 | 3.214 | 3.264 |
+
+`python -m escra.figures.power compare` holds each phase's mean, less the
+static current, against the charge the phase carries over its length:
+C_int·(vrst − `int` at the end of integration) plus the detector's current
+from `vrst` in the recharge, cbus times the bus level in the slot, and
+C_hold·(vrst − held level) in the preset, with C_int and C_hold from the caps
+bench. `make test` runs it at every corner within 20 %. At tt:
+
+@@HANDSUM@@
+
+The preset reads about 5 % above its hand figure, because the hand sum leaves
+out the follower's source node and the junctions on `hold`.
+
+Precharge and select must not overlap (finding C3). The fault
+`pch_sel_overlap` raises `sel` 50 ns before `pch` falls, and the follower
+then drives vss through both switches. The dark slot draws 8.43 uA at tt and
+6.81 to 10.18 uA over the corners (about 21 pC more at tt), so
+`channel_current` fails, and signoff's faults check holds that it does.
+
+### Bus settling
+
+When `sel` rises, the follower lifts the bus from vss. The rise starts as a
+slew, limited by the follower's own V_GS and by `sw_sel`'s on-resistance,
+and ends as a tail with the time constant cbus·(1/g_s + R_sel), where g_s is
+the follower's source conductance at the sink's 1 uA (27.97 uS at tt in the
+dark). The follower is driven at its source, so in weak inversion g_s is
+I/U_T, not I/(n·U_T). `python -m escra.figures.bus` computes the settling
+time from those figures, taken from `tests/cases/bus_follower.sp` at the
+bench's dark level, and holds it within 25 % of the bench at tt: 319.1 ns
+against 356.1 ns (ratio 1.116). The hand figure leaves out the capacitance of
+`fo` and the kick onto `hold` at `sel`'s edge (about 44 mV at tt), so it reads
+fast. The drift over the last microsecond before `sel` falls is at most
+0.028 mV, and `pch` leaves the bus within 1.5 mV of vss.
+
+| corner | dark | 1 iph | top of the swing | dark level of the bus |
+|---|---|---|---|---|
+| tt | 356.1 ns | 342.1 ns | 328.6 ns | 1.455 V |
+| ss_hot | 501.4 ns | 470.4 ns | 443.7 ns | 1.501 V |
+| ff_cold | 281.6 ns | 272.8 ns | 264.1 ns | 1.432 V |
+| sf | 359.3 ns | 345.0 ns | 333.4 ns | |
+| fs | 352.2 ns | 339.1 ns | 322.8 ns | |
+
+## Crossings
+
+Each bench was run once outside CI at the crossings of
+`signoff/crossings.toml` (`signoff sim signoff/crossings.toml BENCH --corner
+X`), on the schematic. `channel_current` is run at 3.3 V there too, as its
+row asks.
+
+| crossing | efficiency | swing | nonlinearity | current | bus settling |
+|---|---|---|---|---|---|
+| ss_cold (ss, -40 °C, 3.0 V) | 0.99625 | 1.5490 V | 0.0155 % | 3.310 uA | 305.0 ns |
+| ff_hot (ff, 125 °C, 3.0 V) | 0.99433 | 1.5487 V | 0.0177 % | 3.346 uA | 478.9 ns |
+| ff_hot_hv (ff, 125 °C, 3.6 V) | 0.99435 | 1.5494 V | 0.0163 % | 3.346 uA | 458.5 ns |
+| ss_hot_bcs (ss, 125 °C, 3.0 V, bcs) | 0.99410 | 1.5489 V | 0.0169 % | 3.250 uA | 498.5 ns |
+| ff_cold_wcs (ff, -40 °C, 3.6 V, wcs) | 0.99643 | 1.5497 V | 0.0241 % | 3.429 uA | 279.9 ns |
+
+Every row holds at every crossing. The efficiency at the crossings comes from
+4a4957e, where the `inject` deck still held the plain case and so gave the
+channel the extracted `M_inj` (0.99554 against 0.99546 at tt, finding K3).
+The swing and nonlinearity come from b05124e, and the current and settling
+from a30dd07. With the current row at 3.3 V, ff_hot_hv reads as ff_hot; at
+3.6 V it reads 3.399 uA (db948d0, `--at vdd=3.6`, with the top at 2.5 iph).
+
+## What is open
+
+- The channel has no layout, so each row's extracted item waits in
+  `signoff/pending`, and `channel_width` and `channel_height` are not
+  measured.
+- The top of the swing takes `int` to 0.80 to 0.88 V, and the held level
+  with it, below the 0.88 V where the follower rows are taken at every corner
+  but ss_hot. No row holds the bus against the charge yet (the transfer row
+  of case R2.2), nor the frame after a long select slot (case R2.1), nor the
+  two-frame `hold` bench (finding L5).
+- `selb` is a pin of the plan that no device uses.
 
 ## Floorplan
 
