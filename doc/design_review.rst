@@ -465,7 +465,7 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        at every corner. The frame gives the recharge a phase of its own
        (3 us, before the slot) and a 4 us slot. The ``power`` bench prints
        each phase's mean, and the hand sum (static current plus C·ΔV/T)
-       holds it at tt (``doc/bdi_channel.md``).
+       holds it at every corner (``doc/bdi_channel.md``).
      - covered on the schematic; the extracted item waits for the layout
        (``escra:spec:channel_current``)
    * - C3

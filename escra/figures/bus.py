@@ -3,14 +3,12 @@
 import argparse
 import math
 import os
-import shutil
-import subprocess
 import sys
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
 from .measured import compare, log_figure, positive
-from .ota import SPICEINIT
+from . import ota
 
 TOL = 0.25
 CBUS = 2e-12
@@ -125,35 +123,8 @@ def read_figures(log, names):
 
 def run_deck(deck, spice_dir, log, kit, level):
     """Run the follower deck at the level (V) on the netlists in spice_dir and write ngspice's output to log."""
-    if not os.path.isfile(deck):
-        raise EscraError("-", "deck", f"no deck at {deck}")
-    if not os.path.isdir(spice_dir):
-        raise EscraError("-", "spice", f"no netlists at {spice_dir}: run make first")
     level = positive("level", level)
-    folder = os.path.dirname(os.path.abspath(log))
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(kit, SPICEINIT), os.path.join(folder, ".spiceinit"))
-    name = os.path.basename(deck)
-    with open(deck) as fh:
-        text = fh.read()
-    if "LEVEL" not in text:
-        raise EscraError("-", "deck", f"{deck} has no LEVEL to set")
-    text = text.replace("SPICEDIR", os.path.abspath(spice_dir)).replace("LEVEL", f"{level:.6g}")
-    with open(os.path.join(folder, name), "w") as fh:
-        fh.write(text)
-
-    # run on one thread
-    env = dict(os.environ, PDK=os.path.basename(kit), OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as exc:
-        raise EscraError("-", "ngspice", f"{name} did not run: {exc}")
-    with open(log, "w") as fh:
-        fh.write(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise EscraError("-", "ngspice", f"{name} ended with exit code {proc.returncode}; see {log}")
-    return log
+    return ota.run_deck(deck, spice_dir, log, kit, {"LEVEL": f"{level:.6g}"})
 
 
 def dark_pass(bench_log):

@@ -70,9 +70,10 @@ def read_figures(log, names):
     return {name: log_figure(log, name) for name in names}
 
 
-def run_deck(deck, spice_dir, log, kit):
+def run_deck(deck, spice_dir, log, kit, values=None):
     """Run a deck at its own corner on the netlists in spice_dir, beside a copy of the kit's
-    .spiceinit, and write ngspice's output to log."""
+    .spiceinit, and write ngspice's output to log. Each word of values that the deck holds
+    is replaced by its value first, and a word it lacks is an error."""
     if not os.path.isfile(deck):
         raise EscraError("-", "deck", f"no deck at {deck}")
     if not os.path.isdir(spice_dir):
@@ -83,6 +84,10 @@ def run_deck(deck, spice_dir, log, kit):
     name = os.path.basename(deck)
     with open(deck) as fh:
         text = fh.read().replace("SPICEDIR", os.path.abspath(spice_dir))
+    for word, value in (values or {}).items():
+        if word not in text:
+            raise EscraError("-", "deck", f"{deck} has no {word} to set")
+        text = text.replace(word, value)
     with open(os.path.join(folder, name), "w") as fh:
         fh.write(text)
 

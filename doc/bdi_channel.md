@@ -121,7 +121,7 @@ current.
 
 ### Injection
 
-The loop holds `in` within 0.34 mV of its dark bias when lit (−24.663 mV
+The loop holds `in` within 0.18 mV of its dark bias when lit (−24.663 mV
 dark and −24.489 mV lit at tt), so nearly the whole photocurrent reaches
 `int`. The loss that remains comes from the window itself. As `int` falls,
 `M_inj`'s drain conductance makes `og` ramp, and at 1/θ the OTA acts as an
@@ -161,10 +161,12 @@ the swing moves from 2.14 iph (ff_cold) to 2.61 iph (ss_hot).
 `python -m escra.figures.integ slope` holds the slope within 5 % of
 1/(C_int + C_hold) from the caps bench (0.65483 V/pC, ratio 1.0018 at tt).
 The caps bench reads the extracted arrays with their wiring, while the
-channel is on its schematic, where the switches, `M_inj`'s drain and the
-follower's gate add about 24 fF (1.6 %), so the close agreement is partly
-coincidence. The nonlinearity comes from the junction capacitance on `int`
-and `hold`, which changes by 0.23 % over the swing at tt.
+channel is on its schematic. Against the schematic's arrays (the caps bench
+with `--schematic`, run once outside CI) the ratio is 0.984: the switches,
+`M_inj`'s drain and the follower's gate add about 24 fF (1.6 %), so the close
+agreement at tt is partly coincidence. An ac run at tt on a copy of the deck,
+also outside CI, showed the capacitance on `int` changing by 0.23 % over the
+swing. That change bows the line by about 0.03 %, against 0.021 % measured.
 
 | corner | top (× iph) | dark level | lowest `int` | `M_inj` V_DS − V_DSAT at the lowest level |
 |---|---|---|---|---|
@@ -232,8 +234,8 @@ fast. The drift over the last microsecond before `sel` falls is at most
 | tt | 356.1 ns | 342.1 ns | 328.6 ns | 1.455 V |
 | ss_hot | 501.4 ns | 470.4 ns | 443.7 ns | 1.501 V |
 | ff_cold | 281.6 ns | 272.8 ns | 264.1 ns | 1.432 V |
-| sf | 359.3 ns | 345.0 ns | 333.4 ns | |
-| fs | 352.2 ns | 339.1 ns | 322.8 ns | |
+| sf | 359.3 ns | 345.0 ns | 333.4 ns | 1.432 V |
+| fs | 352.2 ns | 339.1 ns | 322.8 ns | 1.479 V |
 
 ## Crossings
 
