@@ -97,7 +97,7 @@ and reads `iph`, `rd`, `cd`, `vbias`, `theta` and `cbus` from signoff.
 | `inject` | `injection_efficiency` | A 0 V source between the detector and `in` measures the current into `M_inj`, the only path into `in`. Its integral over the window (from `rst` falling to `th` falling), lit minus dark, over iph·θ is the efficiency. An ac run gives the loop's conductance at `in` for the hand figure. |
 | `plain` | none | `M_inj` alone on the detector, with its drain at 1.6 V and its gate fixed where the dark bias is vbias (62.5 nA through rd). It prints the plain direct-injection efficiency from two operating points. |
 | `integ` | `integrator_swing`, `integrator_nonlinearity` | From a dark pass and a 1 iph pass it finds the top of the swing, the multiple of iph (`k_top`) that takes `int` 1.55 V below its dark level. It then sweeps seven equal steps from dark to the top and reads `int` 10 ns before `th` falls against the injected charge. The nonlinearity is the largest deviation from the line through the end points, over the swing. |
-| `power` | `channel_current` | The mean of the vdd and `vrst` currents over each phase, dark, at 1 iph and at the swing's top, at 3.3 V, with the bus started at 1.8 V. Every phase's mean is printed and judged. `ibias` hangs from vdd, so its 0.25 uA is counted. The clock drivers' gate charge is not. |
+| `power` | `channel_current` | The mean of the vdd and `vrst` currents over each phase, dark, at 1 iph and at the swing's top, at 3.3 V, with the bus started at 1.6 V, above the dark level. Every phase's mean is printed and judged. `ibias` hangs from vdd, so its 0.25 uA is counted. The clock drivers' gate charge is not. |
 | `bus` | `bus_settling` | The bus starts at 1.8 V, above the dark level at every corner, as the channel before left it. `pch` pulls it to vss and `sel` connects the follower. The figure runs from the 50 % point of `sel`'s rising edge until the bus stays within 1 mV of its level 10 ns before `sel` falls, in the dark, at 1 iph and at the swing's top. |
 
 ## Results
@@ -203,7 +203,15 @@ from `vrst` in the recharge, cbus times the bus level in the slot, and
 C_hold·(vrst − held level) in the preset, with C_int and C_hold from the caps
 bench. `make test` runs it at every corner within 20 %. At tt:
 
-@@HANDSUM@@
+| level | recharge | select slot | preset |
+|---|---|---|---|
+| dark | 0.1919 / 0.1980 uA (0.969) | 0.7787 / 0.7878 uA (0.988) | 0.1733 / 0.1654 uA (1.047) |
+| 1 iph | 0.4999 / 0.5181 uA (0.965) | 0.6079 / 0.6174 uA (0.985) | 0.4547 / 0.4321 uA (1.052) |
+| top (2.374 iph) | 0.9230 / 0.9576 uA (0.964) | 0.3758 / 0.3951 uA (0.951) | 0.8432 / 0.7985 uA (1.056) |
+
+Each cell gives the phase's mean less the static current (2.4177 uA), the
+hand figure, and their ratio, from the `.ci/run` of 80661ac. The
+integrate phase reads within 0.5 % of the static current at every level.
 
 The preset reads about 5 % above its hand figure, because the hand sum leaves
 out the follower's source node and the junctions on `hold`.
