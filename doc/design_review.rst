@@ -190,8 +190,11 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        OTA's twenty cells, its four benches and its hand comparisons, a clean
        clone took 511 s on 8 cores (437d55b: spec 127 s, faults 58 s, pytest
        141 s) and 1004 s under ``taskset -c 0,1`` (2f07482: spec 506 s).
-     - open in part: timed up to the OTA, the trim searches that carry the
-       budget are not built
+       With the channel's schematic, its five benches and their hand
+       comparisons, a clean clone took 687 s on 8 cores (80661ac: spec
+       245 s, faults 109 s with the overlap fault, pytest 147 s).
+     - open in part: timed up to the channel's schematic, the trim searches
+       that carry the budget are not built
    * - B4
      - Detector resistor noise exceeds the noise row. The 400 kΩ rd alone is
        above the row at every corner, and the OTA's noise through rd adds to
