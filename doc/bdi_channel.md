@@ -254,17 +254,15 @@ row asks.
 
 | crossing | efficiency | swing | nonlinearity | current | bus settling |
 |---|---|---|---|---|---|
-| ss_cold (ss, -40 °C, 3.0 V) | 0.99625 | 1.5490 V | 0.0155 % | 3.310 uA | 305.0 ns |
-| ff_hot (ff, 125 °C, 3.0 V) | 0.99433 | 1.5487 V | 0.0177 % | 3.346 uA | 478.9 ns |
-| ff_hot_hv (ff, 125 °C, 3.6 V) | 0.99435 | 1.5494 V | 0.0163 % | 3.346 uA | 458.5 ns |
-| ss_hot_bcs (ss, 125 °C, 3.0 V, bcs) | 0.99410 | 1.5489 V | 0.0169 % | 3.250 uA | 498.5 ns |
-| ff_cold_wcs (ff, -40 °C, 3.6 V, wcs) | 0.99643 | 1.5497 V | 0.0241 % | 3.429 uA | 279.9 ns |
+| ss_cold (ss, -40 °C, 3.0 V) | 0.99619 | 1.5490 V | 0.0155 % | 3.310 uA | 305.0 ns |
+| ff_hot (ff, 125 °C, 3.0 V) | 0.99422 | 1.5487 V | 0.0177 % | 3.346 uA | 478.9 ns |
+| ff_hot_hv (ff, 125 °C, 3.6 V) | 0.99425 | 1.5494 V | 0.0163 % | 3.346 uA | 458.5 ns |
+| ss_hot_bcs (ss, 125 °C, 3.0 V, bcs) | 0.99399 | 1.5489 V | 0.0169 % | 3.250 uA | 498.5 ns |
+| ff_cold_wcs (ff, -40 °C, 3.6 V, wcs) | 0.99638 | 1.5497 V | 0.0241 % | 3.429 uA | 279.9 ns |
 
 Every row holds at every crossing. The efficiency at the crossings comes from
-4a4957e, where the `inject` deck still held the plain case and so gave the
-channel the extracted `M_inj` (0.99554 against 0.99546 at tt, finding K3).
-The swing and nonlinearity come from b05124e, and the current and settling
-from a30dd07. With the current row at 3.3 V, ff_hot_hv reads as ff_hot; at
+5fe2daa, the swing and nonlinearity from b05124e, and the current and
+settling from a30dd07. With the current row at 3.3 V, ff_hot_hv reads as ff_hot; at
 3.6 V it reads 3.399 uA (db948d0, `--at vdd=3.6`, with the top at 2.5 iph).
 
 ## What is open
