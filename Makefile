@@ -22,7 +22,7 @@ $(if $(filter escra,$(CELLS)),$(error cells/escra.toml: escra is the library GDS
 GDS := $(CELLS:%=build/gds/%.gds)
 VIEWS := $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 SPICE := $(CELLS:%=build/spice/%.spice) $(DRAWN:%=build/spice/%.spice)
-DECKS := $(BENCHES:%=build/benches/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice) build/spice/frame.spice
 LEF := $(CELLS:%=build/lef/%.lef)
 LIBRARY := build/gds/escra.gds
 
@@ -85,6 +85,12 @@ build/benches/%.spice: benches/tb_%.sch $(wildcard xschem/*.sym schematics/*.sym
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.control' $@ || { echo "xschem wrote no .control for $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "xschem missed a symbol in $*"; rm -f $@; exit 1; }
+
+# the frame's clocks as a subckt, for the calibration's own decks
+build/spice/frame.spice: benches/frame.sch benches/frame.sym xschemrc | xschem-home
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt frame ' $@ || { echo "xschem wrote no .subckt for frame"; rm -f $@; exit 1; }
 
 venv: $(PY)
 $(PY):

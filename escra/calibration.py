@@ -1,0 +1,349 @@
+"""Trim calibration of the channel"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+from .errors import EscraError
+
+BITS = 5
+TOP = (1 << BITS) - 1
+
+# The bias rises with the code, by about 0.43 mV a code at tt.
+FALLS_WITH_CODE = False
+
+FRAME = "build/spice/frame.spice"
+# The frame's phase lengths, here only to know where a transient may stop; the
+# windows themselves are found from the clocks' edges.
+PRESET = 2e-6
+RECHARGE = 3e-6
+SLOT = 4e-6
+STEP = "50n"
+KIT = "ihp-sg13g2"
+PDK_ROOT = "/opt/pdk"
+TABLE_FIELDS = ("corner", "sample", "code", "offset_pre_mv", "error_op_mv", "neighbour", "neighbour_mv",
+                "step_mv", "bias_error_mv", "verdict")
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + _NUMBER + r")\s*$")
+_TROUBLE = re.compile(r"error|abort|singular|timestep too small|no convergence|not found|unknown",
+                      re.IGNORECASE)
+
+
+def _fail(param, message):
+    raise EscraError("bdi_channel", param, message)
+
+
+# ---- the search ---------------------------------------------------------------
+
+class Search:
+    """Successive approximation on the code, then the nearer of the last code
+    and its upper neighbour. `measure(code)` gives the bias error in mV at
+    that code; each code is measured once."""
+
+    def __init__(self, measure, falls_with_code=FALLS_WITH_CODE):
+        self.measure_at = measure
+        self.sense = 1.0 if falls_with_code else -1.0
+        self.errors = {}
+        self.trail = []
+
+    def error(self, code):
+        if code not in self.errors:
+            value = self.measure_at(code)
+            if not isinstance(value, float) or not math.isfinite(value):
+                _fail("search", f"code {code} gave no bias error ({value!r})")
+            self.errors[code] = value
+            self.trail.append((code, value))
+        return self.errors[code]
+
+    def above(self, code):
+        """True while the bias error still lies on the side that a higher code lowers."""
+        return self.sense * self.error(code) >= 0.0
+
+    def run(self):
+        code = 0
+        for bit in reversed(range(BITS)):
+            trial = code | (1 << bit)
+            if self.above(trial):
+                code = trial
+
+        # nearer of code and code + 1
+        pair = (code, code + 1) if code < TOP else (TOP - 1, TOP)
+        errors = [self.error(c) for c in pair]
+        best = 0 if abs(errors[0]) <= abs(errors[1]) else 1
+        chosen, other = pair[best], pair[1 - best]
+        step = abs(errors[0] - errors[1])
+        if step == 0.0:
+            _fail("search", f"codes {pair[0]} and {pair[1]} give the same bias error {errors[0]:.4f} mV")
+        bracketed = self.above(pair[0]) and not self.above(pair[1])
+        at_end = (chosen == 0 and not self.above(0)) or (chosen == TOP and self.above(TOP))
+        return {"code": chosen, "error_op_mv": self.errors[chosen], "neighbour": other,
+                "neighbour_mv": self.errors[other], "step_mv": step,
+                "converged": bracketed or at_end, "at_end": at_end}
+
+
+def offset_pre(search):
+    """The offset before trim: the bias error at mid-scale, between codes 15 and 16."""
+    low, high = (TOP - 1) // 2, (TOP + 1) // 2
+    return 0.5 * (search.error(low) + search.error(high))
+
+
+def verdict(result):
+    """'pass', or what makes the sample fail the row."""
+    if not result["converged"]:
+        return "not converged"
+    if result["at_end"] and abs(result["error_op_mv"]) > 0.5 * result["step_mv"]:
+        return f"range end {result['code']} with {result['error_op_mv']:+.3f} mV left"
+    return "pass"
+
+
+# ---- ngspice in pipe mode ---------------------------------------------------
+
+class Session:
+    """One ngspice process, driven line by line, so that every analysis sees
+    the same mismatch draw."""
+
+    def __init__(self, deck, folder, log):
+        if shutil.which("ngspice") is None:
+            _fail("ngspice", "ngspice is not on PATH")
+        self.log = log
+        self.count = 0
+        env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
+        env.setdefault("PDK_ROOT", PDK_ROOT)
+        self.proc = subprocess.Popen(["ngspice", "-p", os.path.basename(deck)], cwd=folder, env=env,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.send("set numdgt = 10")
+        except EscraError:
+            self.close()
+            raise
+
+    def send(self, command):
+        """Run one command and return its output lines; stop on any sign of trouble."""
+        self.count += 1
+        mark = f"@@done{self.count}"
+        self.log.write(f"> {command}\n")
+        try:
+            self.proc.stdin.write(f"{command}\necho {mark}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as exc:
+            _fail("ngspice", f"ngspice stopped before {command!r}: {exc}")
+        lines = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line.rstrip("\n"))
+        else:
+            _fail("ngspice", f"ngspice ended during {command!r}")
+        said = [ln for ln in lines if _TROUBLE.search(ln) and not ln.lstrip().startswith(">")]
+        if said:
+            _fail("ngspice", f"{command!r}: {said[0].strip()}")
+        return lines
+
+    def value(self, expression):
+        """One real number that ngspice prints for an expression."""
+        self.send(f"let calval = {expression}")
+        lines = self.send("print calval")
+        found = [m.group(2) for m in map(_PRINTED.match, lines) if m]
+        if len(found) != 1:
+            _fail("ngspice", f"print {expression} gave {lines!r}, not one number")
+        number = float(found[0])
+        if not math.isfinite(number):
+            _fail("ngspice", f"print {expression} gave {found[0]}")
+        return number
+
+    def close(self):
+        # quit, then end its input too, so that nothing waits on a line
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        self.proc.stdout.read()
+        self.proc.wait()
+
+
+# ---- the deck ---------------------------------------------------------------
+
+def deck_text(header, netlist, frame, vdd, shift_mv):
+    """The channel at its frame's preset, trim code 0, the detector model at iph."""
+    lines = [
+        "* trim calibration of bdi_channel",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {frame}",
+        "x1 in vref vrst rst rstb th thb sel selb pch d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b ibias bus vdd 0 "
+        "bdi_channel",
+        "x2 rst rstb th thb sel selb pch frame",
+        "Vdd vdd 0 {vdd}",
+        "Ibias vdd ibias 0.25u",
+        "Vdet vdet 0 0.5",
+        f"Vref vref 0 {{0.5 - vbias + {shift_mv:.6g}m}}",
+        "Vrst vrst 0 2.8",
+        "Iph det vdet {iph}",
+        "Rd det vdet {rd}",
+        "Cd det vdet {cd}",
+        "Vinj in det 0",
+        "Cbus bus 0 {cbus}",
+    ]
+    for bit in range(BITS):
+        lines.append(f"Vd{bit} d{bit} 0 0")
+        lines.append(f"Vd{bit}b d{bit}b 0 {vdd:.6g}")
+    lines += [".option itl1=500 itl6=500", ".end", ""]
+    return "\n".join(lines)
+
+
+def set_code(session, code, vdd):
+    for bit in range(BITS):
+        high = (code >> bit) & 1
+        session.send(f"alter vd{bit} dc = {vdd * high:.6g}")
+        session.send(f"alter vd{bit}b dc = {vdd * (1 - high):.6g}")
+
+
+def bias_at(session, code, vdd, vbias):
+    """The bias error at the operating point, preset closed, in mV."""
+    set_code(session, code, vdd)
+    session.send("op")
+    return (session.value("v(vdet) - v(in)") - vbias) * 1e3
+
+
+def worst_over_theta(session, theta, vdd):
+    """The two extremes of the bias over the integration window, from reset
+    opening to track opening, in V, and the window's length."""
+    stop = PRESET + theta + 0.2e-6
+    session.send(f"tran {STEP} {stop:.6g}")
+    session.send("let bias = v(vdet) - v(in)")
+    session.send(f"meas tran t_open when v(rst)={vdd / 2:.6g} fall=1")
+    session.send(f"meas tran t_close when v(th)={vdd / 2:.6g} fall=1")
+    session.send("meas tran bias_high max bias from=t_open to=t_close")
+    session.send("meas tran bias_low min bias from=t_open to=t_close")
+    return session.value("bias_high"), session.value("bias_low"), session.value("t_close - t_open")
+
+
+def dark_level(session, theta, vdd):
+    """The bus at the end of select after one dark frame, in V."""
+    session.send("alter iph dc = 0")
+    stop = PRESET + theta + RECHARGE + SLOT
+    session.send(f"tran {STEP} {stop:.6g}")
+    session.send(f"meas tran t_done when v(sel)={vdd / 2:.6g} fall=1")
+    session.send("meas tran level find v(bus) at=t_done")
+    return session.value("level")
+
+
+# ---- signoff's environment ----------------------------------------------------
+
+def environment(env):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_VBIAS", "SIGNOFF_THETA")
+    missing = [n for n in names if not env.get(n)]
+    if missing:
+        _fail("environment", f"{', '.join(missing)} not set: run this under signoff's trim bench")
+    got = {n: env[n] for n in names}
+    # a nominal run has no seed
+    got["SIGNOFF_SEED"] = env.get("SIGNOFF_SEED") or "nominal"
+    for n in ("SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_THETA"):
+        try:
+            got[n] = float(got[n])
+        except ValueError:
+            _fail("environment", f"{n} = {env[n]!r} is not a number")
+    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(got[n]):
+            _fail("environment", f"{n} names no file ({got[n]})")
+    return got
+
+
+def calibrate(env, mode="trim", shift_mv=0.0, frame=FRAME):
+    """Search one sample's code and keep it. Then the trim bench measures the
+    bias over theta, and the dark bench the output after a dark frame."""
+    got = environment(env)
+    folder = got["SIGNOFF_DIR"]
+    frame = os.path.abspath(frame)
+    if not os.path.isfile(frame):
+        _fail("frame", f"no frame netlist at {frame}: run make first")
+    deck = os.path.join(folder, f"{mode}.sp")
+    with open(deck, "w", encoding="utf-8") as fh:
+        fh.write(deck_text(got["SIGNOFF_HEADER"], got["SIGNOFF_NETLIST"], frame, got["SIGNOFF_VDD"], shift_mv))
+    spiceinit = os.path.join(os.environ.get("PDK_ROOT", PDK_ROOT), KIT, "libs.tech", "ngspice", ".spiceinit")
+    # one thread a run: the OSDI models otherwise evaluate in parallel
+    with open(spiceinit, encoding="utf-8") as src, open(os.path.join(folder, ".spiceinit"), "w") as dst:
+        dst.write(src.read() + "\nset num_threads=1\n")
+
+    vdd, vbias, theta = got["SIGNOFF_VDD"], got["SIGNOFF_VBIAS"], got["SIGNOFF_THETA"]
+    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
+        session = Session(deck, folder, log)
+        try:
+            search = Search(lambda code: bias_at(session, code, vdd, vbias))
+            result = search.run()
+            result["offset_pre_mv"] = offset_pre(search)
+            result["trail"] = search.trail
+            result["corner"] = got["SIGNOFF_CORNER"]
+            result["sample"] = got["SIGNOFF_SEED"]
+            result["verdict"] = verdict(result)
+
+            # a failed search gets no transient: its figure is the residual at the operating point
+            if result["verdict"] == "pass":
+                set_code(session, result["code"], vdd)
+                if mode == "trim":
+                    high, low, window = worst_over_theta(session, theta, vdd)
+                    errors = ((high - vbias) * 1e3, (low - vbias) * 1e3)
+                    result["bias_error_mv"] = max(errors, key=abs)
+                    result["window_us"] = window * 1e6
+                else:
+                    result["level_mv"] = dark_level(session, theta, vdd) * 1e3
+        finally:
+            session.close()
+    return result
+
+
+def write_table(result, path):
+    with open(path, "w", newline="", encoding="utf-8") as fh:
+        writer = csv.writer(fh)
+        writer.writerow(TABLE_FIELDS)
+        cells = []
+        for field in TABLE_FIELDS:
+            value = result.get(field, "")
+            cells.append(f"{value:.5f}" if isinstance(value, float) else value)
+        writer.writerow(cells)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m escra.calibration")
+    parser.add_argument("mode", choices=("trim", "dark"))
+    parser.add_argument("--shift-mv", type=float, default=0.0,
+                        help="offset added to vref, for the forced-offset cases")
+    args = parser.parse_args(argv)
+    try:
+        result = calibrate(os.environ, args.mode, args.shift_mv)
+    except EscraError as exc:
+        print(exc.line(), file=sys.stderr)
+        return exc.exit_code
+
+    for code, error in result["trail"]:
+        print(f"trim: code {code:2d}: {error:+.4f} mV")
+    write_table(result, os.path.join(os.environ["SIGNOFF_DIR"], "trim_table.csv"))
+    print(f"code = {result['code']}")
+    print(f"error_op_mv = {result['error_op_mv']:.5f}")
+    print(f"step_mv = {result['step_mv']:.5f}")
+    if args.mode == "trim":
+        print(f"offset_pre_mv = {result['offset_pre_mv']:.5f}")
+    if result["verdict"] != "pass":
+        print(f"trim: sample {result['sample']} at {result['corner']} fails: {result['verdict']}; "
+              f"{result['error_op_mv']:+.4f} mV left at the operating point", flush=True)
+        return 1
+    if args.mode == "trim":
+        print(f"window_us = {result['window_us']:.4f}")
+        print(f"bias_error_mv = {result['bias_error_mv']:.5f}")
+    else:
+        print(f"level_mv = {result['level_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
