@@ -120,4 +120,9 @@ for corner in tt ss_hot; do
   step inject_channel_$corner "$PY" -m escra.figures.inject channel $INJECTLOG --tol 0.25
 done
 
+# Hold the 16 dark levels at tt against a normal spread by theta/sigma. The
+# dark bench writes one command.log a sample in the signoff step; without them
+# the pattern stays unexpanded and the script stops with exit 2.
+step dark_normality "$PY" -m escra.figures.normality $SPECLOGS/dark/tt_sample_*/command.log
+
 "$PY" tests/summary.py "$results" build/pytest.xml

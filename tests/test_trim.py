@@ -16,8 +16,8 @@ PAIR = {"gm_us": 7.2, "gm_over_id": 24.0}
 DAC = {"lsb_na": 3.6, "dnl_max": 0.004}
 REACH = {"range_low_mv": 7.75, "range_high_mv": -7.75, "halved_a_mv": 29.0, "halved_b_mv": -29.0,
          "shift_c7_mv": 4.25, "step_c7_mv": -0.5, "shift_c24_mv": -4.25, "step_c24_mv": -0.5}
-SIGMAS = {"pair_offset_sigma": {"tt": 0.93}, "nsink_match_sigma": {"tt": 1.34},
-          "pload_ratio_b_sigma": {"tt": 1.0}, "dac_step_sigma": {"tt": 0.15}, "dac_step_sigma_hot": {}}
+POPULATION = {"pair_offset_sigma": 0.93, "nsink_match_sigma": 1.34, "pload_ratio_b_sigma": 1.0}
+SIGMAS = {"dac_step_sigma": {"tt": 0.15}, "dac_step_sigma_hot": {}}
 
 
 def checks_of(row):
@@ -142,7 +142,7 @@ def test_reach_checks_pass_and_catch_a_swapped_sign():
 # ---- the LSB table's budget ----------------------------------------------------
 
 def test_corner_row_meets_every_budget():
-    row = trim.corner_row("tt", PAIR, DAC, REACH, SIGMAS)
+    row = trim.corner_row("tt", PAIR, DAC, REACH, POPULATION, SIGMAS)
     assert row["lsb_mv"] == pytest.approx(0.5)
     assert all(ok for _, ok in row["checks"]), row["checks"]
     assert "| tt |" in trim.table([row])
@@ -151,8 +151,8 @@ def test_corner_row_meets_every_budget():
 def test_residual_just_past_its_limit_fails():
     # 0.5 * L + (0.004 + 0.45) * L + 0.05 = 0.8 at L = 0.78616 mV
     lsb_na = 0.786164 * PAIR["gm_us"]
-    inside = trim.corner_row("tt", PAIR, dict(DAC, lsb_na=lsb_na * 0.999), REACH, SIGMAS)
-    past = trim.corner_row("tt", PAIR, dict(DAC, lsb_na=lsb_na * 1.001), REACH, SIGMAS)
+    inside = trim.corner_row("tt", PAIR, dict(DAC, lsb_na=lsb_na * 0.999), REACH, POPULATION, SIGMAS)
+    past = trim.corner_row("tt", PAIR, dict(DAC, lsb_na=lsb_na * 1.001), REACH, POPULATION, SIGMAS)
     assert checks_of(inside)["residual"] is True
     assert checks_of(past)["residual"] is False
 
@@ -162,32 +162,33 @@ def test_range_just_under_four_sigma_fails():
     for scale, ok in ((1.001, True), (0.999, False)):
         end = 4 * sigma * scale
         reach = dict(REACH, range_low_mv=end, range_high_mv=-end - 1.0)
-        assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, SIGMAS))["range"] is ok
+        assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, POPULATION, SIGMAS))["range"] is ok
         reach = dict(REACH, range_low_mv=end + 1.0, range_high_mv=-end)
-        assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, SIGMAS))["range"] is ok
+        assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, POPULATION, SIGMAS))["range"] is ok
 
 
 def test_one_sided_range_fails():
     with pytest.raises(EscraError):
-        trim.corner_row("tt", PAIR, DAC, dict(REACH, range_high_mv=0.5), SIGMAS)
+        trim.corner_row("tt", PAIR, DAC, dict(REACH, range_high_mv=0.5), POPULATION, SIGMAS)
 
 
 def test_halved_offset_at_the_range_is_no_catch():
     reach = dict(REACH, halved_a_mv=7.75)
-    assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, SIGMAS))["halved"] is False
+    assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, POPULATION, SIGMAS))["halved"] is False
     reach = dict(REACH, halved_b_mv=-7.76)
-    assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, SIGMAS))["halved"] is True
+    assert checks_of(trim.corner_row("tt", PAIR, DAC, reach, POPULATION, SIGMAS))["halved"] is True
 
 
 def test_corner_row_needs_exactly_one_step_sigma():
     both = dict(SIGMAS, dac_step_sigma_hot={"tt": 0.1})
     with pytest.raises(EscraError):
-        trim.corner_row("tt", PAIR, DAC, REACH, both)
+        trim.corner_row("tt", PAIR, DAC, REACH, POPULATION, both)
     none = dict(SIGMAS, dac_step_sigma={})
     with pytest.raises(EscraError):
-        trim.corner_row("tt", PAIR, DAC, REACH, none)
+        trim.corner_row("tt", PAIR, DAC, REACH, POPULATION, none)
+    partial = {k: v for k, v in POPULATION.items() if k != "pload_ratio_b_sigma"}
     with pytest.raises(EscraError, match="pload_ratio_b_sigma"):
-        trim.corner_row("tt", PAIR, DAC, REACH, dict(SIGMAS, pload_ratio_b_sigma={}))
+        trim.corner_row("tt", PAIR, DAC, REACH, partial, SIGMAS)
 
 
 def test_dac_checks_against_two_units():
@@ -213,3 +214,88 @@ def test_read_sigmas_refuses_a_row_that_is_not_there(tmp_path):
                     'pair_offset_sigma,"tt, sigma of 30 samples",0.93,mV,layout\n')
     with pytest.raises(EscraError, match="dac_step_sigma"):
         trim.read_sigmas(str(path), ("pair_offset_sigma", "dac_step_sigma"))
+
+
+# ---- population sigmas -----------------------------------------------------------
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
+GM_OVER_ID_TT = {"pair": 23.7, "nsink": 16.66, "pload": 10.05}
+
+
+def population(gm_over_id):
+    assert os.path.isdir(KIT), f"no kit at {KIT}"
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        return trim.population_sigmas(KIT, trim.load_cells(KIT), gm_over_id)
+    finally:
+        os.chdir(cwd)
+
+
+def test_population_sigmas_at_tt_against_the_hand_figures():
+    # sqrt(2/n) sqrt(sigma_VT^2 + (sigma_beta / gm/Id)^2) for the pair's 4 units a side,
+    # sqrt(1/n_out + 1/n_ref) sqrt((gm/Id sigma_VT)^2 + sigma_beta^2) for a mirror:
+    # sinks B 4 against C 4 at 16.66 /V, load B 2 against A 2 at 10.05 /V
+    got = population(GM_OVER_ID_TT)
+    assert got["pair_offset_sigma"] == pytest.approx(1.1294, abs=1e-3)
+    assert got["nsink_match_sigma"] == pytest.approx(1.4603, abs=1e-3)
+    assert got["pload_ratio_b_sigma"] == pytest.approx(1.1455, abs=1e-3)
+    # the offset before trim at gm 7.12 uS a side
+    hand = math.sqrt(1.1294 ** 2 + (0.014603 * 500 / 7.12) ** 2 + (0.011455 * 200 / 7.12) ** 2)
+    assert hand == pytest.approx(1.5596, abs=1e-3)
+
+
+def test_population_sigmas_take_each_bench_its_own_gm_over_id():
+    swapped = population(dict(GM_OVER_ID_TT, nsink=10.05, pload=16.66))
+    good = population(GM_OVER_ID_TT)
+    assert swapped["nsink_match_sigma"] < 0.75 * good["nsink_match_sigma"]
+    assert swapped["pload_ratio_b_sigma"] > 1.4 * good["pload_ratio_b_sigma"]
+
+
+def rows_of(ratios):
+    return [{"corner": c, "range_over_four": r} for c, r in ratios]
+
+
+@pytest.mark.parametrize("ratios,short", [
+    ([("tt", 1.24), ("ff_cold", 0.999)], ["ff_cold"]),
+    ([("ff_cold", 0.999), ("tt", 1.24)], ["ff_cold"]),
+    ([("tt", 1.24), ("ff_cold", 1.001)], []),
+    ([("ff_cold", 1.001), ("tt", 0.98)], ["tt"]),
+])
+def test_short_corners_in_both_orders(ratios, short):
+    assert trim.short_corners(rows_of(ratios)) == short
+
+
+def test_range_over_four_sigma_in_the_row():
+    sigma = trim.pretrim_sigma_mv(0.93, 1.34, 1.0, PAIR["gm_us"])
+    end = 4 * sigma * 0.999
+    row = trim.corner_row("tt", PAIR, DAC, dict(REACH, range_low_mv=end, range_high_mv=-end - 1.0),
+                          POPULATION, SIGMAS)
+    assert row["range_over_four"] == pytest.approx(0.999)
+    assert trim.short_corners([row]) == ["tt"]
+    assert "| 0.999 |" in trim.table([row])
+
+
+def read_population300():
+    with open(os.path.join(ROOT, "tests", "cases", "trim_population300.csv")) as fh:
+        lines = [line.strip().split(",") for line in fh if line.strip()]
+    head = lines[0]
+    return [dict(zip(head, [row[0]] + [float(v) for v in row[1:]])) for row in lines[1:]]
+
+
+def test_population_sigmas_against_300_samples():
+    # The sigmas of 300 samples (signoff sim ... --samples 300, extracted
+    # netlists, seeds 1 to 300) and the nominal gm/Id of the pair, nsink and
+    # pload benches at each corner, from commit fad25a7. A 300-sample sigma
+    # scatters by about 4 %, so 0.12 holds them and still fails a factor of
+    # sqrt(2), a per-device sigma taken for the pair's.
+    recorded = read_population300()
+    assert [r["corner"] for r in recorded] == list(trim.CORNERS)
+    for r in recorded:
+        gmids = {b: r[f"gm_over_id_{b}"] for b in ("pair", "nsink", "pload")}
+        hand = population(gmids)
+        for row in ("pair_offset_sigma", "nsink_match_sigma", "pload_ratio_b_sigma"):
+            ok, ratio = compare(r[row], hand[row], 0.12)
+            print(f"{r['corner']} {row}: 300 samples {r[row]:.4f}, Pelgrom {hand[row]:.4f}, ratio {ratio:.3f}")
+            assert ok, (r["corner"], row, ratio)
+            assert not compare(r[row] * math.sqrt(2.0), hand[row], 0.12)[0]

@@ -7,7 +7,9 @@ import subprocess
 import sys
 
 from ..errors import EscraError
+from ..kit import KIT_NAME
 from .measured import compare, corner_of, measured_values, parse_log
+from .sizing import mirror_ratio_terms, pair_offset_terms
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 CONFIG = "signoff/escra.toml"
@@ -25,6 +27,13 @@ SINK_NA = 500.0
 LOAD_NA = 200.0
 UNITS = 31
 STEP_ROWS = ("dac_step_sigma", "dac_step_sigma_hot")
+# The offset before trim takes population sigmas from Pelgrom's law at each
+# corner's gm/Id, because 30 samples read the pair's sigma 18 % low. A
+# mirror's pair of sides is output/reference, as its sigma row measures it.
+PAIR_CELL = "cells/ota_inpair.toml"
+MIRRORS = {"nsink_match_sigma": ("cells/ota_nsink.toml", "nsink", "B", "C"),
+           "pload_ratio_b_sigma": ("cells/ota_pload.toml", "pload", "B", "A")}
+BENCHES = ("pair", "nsink", "pload", "dac", "reach")
 
 
 def _fail(param, message):
@@ -69,6 +78,39 @@ def read_sigmas(path, rows):
     return out
 
 
+def unit_counts(desc):
+    """Units of each side of a pair's or mirror's pattern."""
+    letters = "".join(desc["rows"])
+    return {x: letters.count(x) for x in set(letters)}
+
+
+def population_sigmas(kit, cells, gm_over_id):
+    """Pelgrom sigmas of the pair (mV), the sinks' match and the load's ratio (%),
+    each at its own units' gm/Id: {row: sigma}."""
+    pair = cells["pair_offset_sigma"]
+    out = {"pair_offset_sigma": pair_offset_terms(kit, pair["device"], pair["w"], pair["l"],
+                                                  unit_counts(pair)["A"], gm_over_id["pair"])["sigma_mv"]}
+    for row, (_, bench, side_out, side_ref) in MIRRORS.items():
+        desc = cells[row]
+        count = unit_counts(desc)
+        if side_out not in count or side_ref not in count:
+            _fail(row, f"{desc['name']} has no sides {side_out} and {side_ref}")
+        out[row] = mirror_ratio_terms(kit, desc["device"], desc["w"], desc["l"], count[side_ref],
+                                      count[side_out], gm_over_id[bench])["sigma_pct"]
+    return out
+
+
+def load_cells(kit):
+    """The descriptions that the population sigmas read, as the build reads them."""
+    from .. import celldesc
+    from ..kit import Kit
+    cells = {}
+    for row, path in [("pair_offset_sigma", PAIR_CELL)] + [(r, m[0]) for r, m in MIRRORS.items()]:
+        name = os.path.splitext(os.path.basename(path))[0]
+        cells[row] = celldesc.load(path, Kit(kit, name), name)
+    return cells
+
+
 # ---- figures ---------------------------------------------------------------
 
 def lsb_mv(lsb_na, gm_us):
@@ -106,34 +148,35 @@ def past_range(halved, low, high):
     return abs(halved) / abs(ends[0])
 
 
-def corner_row(corner, pair, dac, reach, sigmas):
-    """Every figure of one corner's line of the LSB table, with its budget checks."""
+def corner_row(corner, pair, dac, reach, population, sigmas):
+    """Every figure of one corner's line of the LSB table, with its budget checks.
+    population holds the corner's pair, sinks and load sigmas, sigmas the
+    step sigma rows of signoff's values.csv."""
     gm, gmid = need(pair, ("gm_us", "gm_over_id"), f"pair at {corner}")
     lsb_na, dnl_max = need(dac, ("lsb_na", "dnl_max"), f"dac at {corner}")
     low, high, ha, hb = need(reach, ("range_low_mv", "range_high_mv", "halved_a_mv", "halved_b_mv"),
                              f"reach at {corner}")
-    got = {}
-    for row in ("pair_offset_sigma", "nsink_match_sigma", "pload_ratio_b_sigma"):
-        if corner not in sigmas.get(row, {}):
-            _fail("values", f"no {row} at {corner}")
-        got[row] = sigmas[row][corner]
+    pair_mv, sink_pct, load_pct = need(population, ("pair_offset_sigma", "nsink_match_sigma",
+                                                    "pload_ratio_b_sigma"), f"population sigmas at {corner}")
     steps = [sigmas[r][corner] for r in STEP_ROWS if corner in sigmas.get(r, {})]
     if len(steps) != 1:
         _fail("values", f"{len(steps)} step sigma rows at {corner}; one is needed")
     lsb = lsb_mv(lsb_na, gm)
-    sigma = pretrim_sigma_mv(got["pair_offset_sigma"], got["nsink_match_sigma"], got["pload_ratio_b_sigma"], gm)
+    sigma = pretrim_sigma_mv(pair_mv, sink_pct, load_pct, gm)
     res = residual_mv(lsb, dnl_max, steps[0])
     reach_min = min(abs(low), abs(high))
     halved_ratio = min(past_range(ha, low, high), past_range(hb, low, high))
+    four = SIGMAS_OF_RANGE * sigma
     checks = [
         (f"residual {res:.3f} mV <= {RESIDUAL_MAX_MV} mV", res <= RESIDUAL_MAX_MV),
-        (f"range {reach_min:.2f} mV >= {SIGMAS_OF_RANGE:g} sigma = {SIGMAS_OF_RANGE * sigma:.2f} mV",
-         reach_min >= SIGMAS_OF_RANGE * sigma),
+        (f"range {reach_min:.2f} mV >= {SIGMAS_OF_RANGE:g} population sigma = {four:.2f} mV "
+         f"({reach_min - four:+.2f} mV)", reach_min >= four),
         (f"both signs: code 0 at {low:+.2f} mV, code 31 at {high:+.2f} mV", low * high < 0),
         (f"halved pair {halved_ratio:.2f} times past the range", halved_ratio > 1.0),
     ]
     return {"corner": corner, "gm_over_id": gmid, "gm_us": gm, "lsb_na": lsb_na, "lsb_mv": lsb,
-            "step_sigma": steps[0], "residual_mv": res, "sigma_mv": sigma, "range_mv": reach_min,
+            "step_sigma": steps[0], "residual_mv": res, "pair_mv": pair_mv, "sink_pct": sink_pct,
+            "load_pct": load_pct, "sigma_mv": sigma, "range_mv": reach_min, "range_over_four": reach_min / four,
             "halved_a_mv": ha, "halved_b_mv": hb, "halved_ratio": halved_ratio, "checks": checks}
 
 
@@ -142,13 +185,20 @@ def corner_row(corner, pair, dac, reach, sigmas):
 def table(rows):
     """The datasheet's LSB table, in Markdown."""
     head = ("| corner | gm/Id of the pair (/V) | gm (uS) | LSB (nA) | LSB (mV) | MSB step sigma (LSB) "
-            "| residual (mV) | offset sigma before trim (mV) | range a side (mV) | halved pair A / B (mV) |")
+            "| residual (mV) | pair sigma (mV) | sinks' match sigma (%) | load's ratio sigma (%) "
+            "| offset sigma before trim (mV) | range a side (mV) | range over 4 sigma | halved pair A / B (mV) |")
     out = [head, "|" + "---|" * head.count(" | ") + "---|"]
     for r in rows:
         out.append(f"| {r['corner']} | {r['gm_over_id']:.2f} | {r['gm_us']:.3f} | {r['lsb_na']:.3f} "
-                   f"| {r['lsb_mv']:.3f} | {r['step_sigma']:.3f} | {r['residual_mv']:.3f} | {r['sigma_mv']:.3f} "
-                   f"| {r['range_mv']:.2f} | {r['halved_a_mv']:+.1f} / {r['halved_b_mv']:+.1f} |")
+                   f"| {r['lsb_mv']:.3f} | {r['step_sigma']:.3f} | {r['residual_mv']:.3f} | {r['pair_mv']:.3f} "
+                   f"| {r['sink_pct']:.3f} | {r['load_pct']:.3f} | {r['sigma_mv']:.3f} | {r['range_mv']:.2f} "
+                   f"| {r['range_over_four']:.3f} | {r['halved_a_mv']:+.1f} / {r['halved_b_mv']:+.1f} |")
     return "\n".join(out)
+
+
+def short_corners(rows):
+    """Corners whose range holds less than 4 population sigmas."""
+    return [r["corner"] for r in rows if r["range_over_four"] < 1.0]
 
 
 def reach_checks(corner, pair, dac, reach, tol):
@@ -200,6 +250,7 @@ def main(argv=None):
     t.add_argument("--values", default=VALUES)
     t.add_argument("--tol", type=float, default=0.05)
     t.add_argument("--cell", default="cells/trim_dac.toml")
+    t.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), KIT_NAME))
     r = sub.add_parser("reach", help="the reach bench against the LSB over gm, at given corners")
     r.add_argument("--corner", action="append", required=True, choices=CORNERS)
     r.add_argument("--tol", type=float, default=0.05)
@@ -210,16 +261,25 @@ def main(argv=None):
     results = []
     try:
         if args.command == "table":
-            sigmas = read_sigmas(args.values, ("pair_offset_sigma", "nsink_match_sigma", "pload_ratio_b_sigma")
-                                 + STEP_ROWS)
+            sigmas = read_sigmas(args.values, STEP_ROWS)
             unit_na = unit_current_na(args.cell)
+            cells = load_cells(args.kit)
             rows = []
             for corner in CORNERS:
-                sims = {b: simulate(b, corner, args.config) for b in ("pair", "dac", "reach")}
-                rows.append(corner_row(corner, sims["pair"], sims["dac"], sims["reach"], sigmas))
+                sims = {b: simulate(b, corner, args.config) for b in BENCHES}
+                gmids = {b: need(sims[b], ("gm_over_id",), f"{b} at {corner}")[0] for b in ("pair", "nsink", "pload")}
+                population = population_sigmas(args.kit, cells, gmids)
+                print(f"trim: {corner} population sigmas at gm/Id {gmids['pair']:.2f}, {gmids['nsink']:.2f} and "
+                      f"{gmids['pload']:.2f} /V: pair {population['pair_offset_sigma']:.4f} mV, sinks' match "
+                      f"{population['nsink_match_sigma']:.4f} %, "
+                      f"load's ratio {population['pload_ratio_b_sigma']:.4f} %", flush=True)
+                rows.append(corner_row(corner, sims["pair"], sims["dac"], sims["reach"], population, sigmas))
                 results += dac_checks(corner, sims["dac"], unit_na, args.tol)
                 results += reach_checks(corner, sims["pair"], sims["dac"], sims["reach"], args.tol)
             print(table(rows))
+            short = short_corners(rows)
+            print("trim: the range holds 4 population sigmas at every corner" if not short else
+                  f"trim: the range falls short of 4 population sigmas at {', '.join(short)}")
             for row in rows:
                 results += [(f"{row['corner']} {text}", ok) for text, ok in row["checks"]]
         else:
