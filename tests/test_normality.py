@@ -150,6 +150,14 @@ def test_sets_far_from_normal_fail(tmp_path, capsys, values, ratio):
     assert f"theta/sigma {ratio} outside the band: FAIL" in out
 
 
+def test_uniform_set_of_16_is_not_told_apart(tmp_path, capsys):
+    # a uniform spread reads sqrt(3)/2 = 0.866 for large n (0.840 here), inside the band of 16
+    uniform = [(i - 0.5) / 16 for i in range(1, 17)]
+    rc, out, _ = run(capsys, *write_logs(tmp_path, levels(uniform, scale=10.0)))
+    assert rc == 0
+    assert "theta/sigma 0.8402 inside the band" in out
+
+
 def test_just_past_each_end_of_the_band(tmp_path, capsys):
     low, high = normality.band(16)
 
