@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname stretch=@stretch"
+template="name=x1 stretch=1"
 }
 V {}
 S {}
@@ -34,3 +34,4 @@ B 5 77.5 57.5 82.5 62.5 {name=pch dir=out}
 T {pch} 55 56 0 1 0.2 0.2 {}
 T {@symname} -60 -100 0 0 0.25 0.25 {}
 T {@name} -60 85 0 0 0.2 0.2 {}
+T {stretch=@stretch} -60 100 0 0 0.2 0.2 {}

@@ -120,4 +120,14 @@ for corner in tt ss_hot; do
   step inject_channel_$corner "$PY" -m escra.figures.inject channel $INJECTLOG --tol 0.25
 done
 
+# The hold bench's memory at each corner against the share of the last
+# frame's step that a hold without tracking keeps, C_hold / (C_int + C_hold)
+# (finding L5): the tracked hold keeps under 1 % of it. The caps come from the
+# caps run above at tt and from the signoff step's caps runs elsewhere.
+step hold_share "$PY" -m escra.figures.hold compare $SPECLOGS/hold/tt/run.log $CAPLOG --ratio 0.01
+for corner in ss_hot ff_cold sf fs; do
+  step hold_share_$corner "$PY" -m escra.figures.hold compare $SPECLOGS/hold/$corner/run.log \
+    $SPECLOGS/caps/$corner/run.log --ratio 0.01
+done
+
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -104,6 +104,9 @@ def with_standins(deck, standins):
     # a .param line may set several names (the frame's edges and gaps)
     defined = {name for line in re.findall(r"^\s*\.(?:param|csparam)\s+(.*)$", body, re.M | re.I)
                for name in re.findall(r"(\w+)\s*=", line)}
+    # and on a bench subcircuit's own line (the frame's stretch)
+    defined |= {name for line in re.findall(r"^\.subckt\s+\S+(.*)$", body, re.M | re.I)
+                for name in re.findall(r"(\w+)\s*=", line)}
     needed = {name for expression in re.findall(r"\{([^{}]*)\}", body)
               for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
     assert needed <= set(PARAMS) | defined, f"the deck needs {sorted(needed - set(PARAMS) - defined)}"
@@ -220,6 +223,8 @@ STANDIN_SETS = {
     "power": [("power_slot.sp",), ("power_recharge.sp",), ("power_flat.sp",)],
     "inject": [(f"inject_channel_{share}.sp",) for share in ("979", "981", "ramp")],
     "plain": [("plain.sp",), ("plain_slope_n.sp",)],
+    "hold": [("hold_tracked.sp",), ("hold_lag.sp",), ("hold_sampled.sp",), ("power_flat.sp",)],
+    "frame_long": [("hold_tracked.sp",), ("frame_drift.sp",)],
 }
 
 
@@ -1328,3 +1333,252 @@ def test_plain_prints_no_row_figure():
 
 def test_plain_holds_only_m_inj():
     assert top_cells(bench_deck("plain")) == {"m_inj"}
+
+
+# ---- hold ----------------------------------------------------------------------
+# The stand-ins hold in at vref, so the detector draws I = 62.5 nA + k x 100 nA
+# from int, and reset (10 kohm) leaves int at vrst - I x 10 kohm in the preset.
+# Tracked (hold_tracked.sp, 5 kohm; hold_lag.sp, 7.63 kohm): int and hold fall
+# together on 1.5 pF and hold lags by I R C_hold / 1.5 pF, so int at the read,
+# 10 ns before th falls, is vrst - I (10 kohm + (theta - 10 ns) / 1.5 pF + R / 9).
+# th couples 1.65 fC out of hold as it opens: a kick of -3.29 mV. Sampled
+# (hold_sampled.sp, finding L5): int falls on 1 pF alone until th falls, then
+# hold meets it with the last frame's level and keeps a third of it. In the
+# tracked stand-ins the kick's 1 fF adds to C_hold.
+
+HOLD_I0 = -PARAMS["vbias"] / PARAMS["rd"]
+HOLD_C = 0.5e-12 + 1e-15
+HOLD_KICK = -1e-15 * PARAMS["vdd"] / 2 / HOLD_C
+HOLD_LIMIT_MV = 0.73
+
+
+def hold_current(k):
+    return HOLD_I0 + k * PARAMS["iph"]
+
+
+def tracked_read(current, track):
+    total = 1e-12 + HOLD_C
+    return 2.8 - current * (1e4 + (PARAMS["theta"] - 10e-9) / total + track * (HOLD_C / total) ** 2)
+
+
+def tracked_lag(current, track):
+    return current * track * HOLD_C / (1e-12 + HOLD_C)
+
+
+def tracked_held(current, track):
+    return tracked_read(current, track) + tracked_lag(current, track) - current * 10e-9 / (1e-12 + HOLD_C) + HOLD_KICK
+
+
+def hold_tracked(track):
+    """Figures of the two passes with a tracking switch of `track` ohm."""
+    def read(current):
+        return tracked_read(current, track)
+
+    def held(current):
+        return tracked_held(current, track)
+
+    k_top = 1.55 / (read(hold_current(0)) - read(hold_current(1)))
+    frames = ((1.0, 0.0), (0.0, k_top))
+    return {"k_top": k_top, "history_mv": 0.0,
+            "first_multiple": [first for first, _ in frames], "iph_multiple": [last for _, last in frames],
+            "int_first_v": [read(hold_current(first)) for first, _ in frames],
+            "int_v": [read(hold_current(last)) for _, last in frames],
+            "held_v": [held(hold_current(last)) for _, last in frames],
+            "step_v": [held(hold_current(first)) - read(hold_current(last)) for first, last in frames],
+            "first_mv": [1e3 * tracked_lag(hold_current(first), track) for first, _ in frames],
+            "memory_mv": [1e3 * tracked_lag(hold_current(last), track) for _, last in frames],
+            "kick_mv": [1e3 * HOLD_KICK] * 2}
+
+
+def hold_sampled():
+    theta = PARAMS["theta"]
+
+    def read(current):
+        return 2.8 - current * (1e4 + (theta - 10e-9) / 1e-12)
+
+    def end(current):
+        return read(current) - current * 10e-9 / 1e-12
+
+    def sample(current, before):
+        return (2 * end(current) + before) / 3
+
+    k_top = 1.55 / (read(hold_current(0)) - read(hold_current(1)))
+    figures = {name: [] for name in ("int_first_v", "int_v", "held_v", "step_v", "first_mv", "memory_mv",
+                                     "kick_mv")}
+    held_dark = []
+    for first, last in ((1.0, 0.0), (0.0, k_top)):
+        first_current, last_current = hold_current(first), hold_current(last)
+        held_first = sample(first_current, 2.8)
+        held_last = sample(last_current, held_first)
+        held_dark.append(held_last if last == 0 else held_first)
+        figures["int_first_v"].append(read(first_current))
+        figures["int_v"].append(read(last_current))
+        figures["held_v"].append(held_last)
+        figures["step_v"].append(held_first - read(last_current))
+        figures["first_mv"].append(1e3 * (2.8 - read(first_current)))
+        figures["memory_mv"].append(1e3 * (held_first - read(last_current)))
+        figures["kick_mv"].append(1e3 * (held_last - held_first + last_current * 10e-9 / 1e-12))
+    figures.update(k_top=k_top, history_mv=1e3 * (held_dark[0] - held_dark[1]),
+                   first_multiple=[1.0, 0.0], iph_multiple=[0.0, k_top])
+    return figures
+
+
+def assert_hold(got, hand):
+    assert got["k_top"] == pytest.approx(hand["k_top"], rel=2e-4)
+    assert got["history_mv"] == pytest.approx(hand["history_mv"], rel=2e-4, abs=0.01)
+    for name in ("first_multiple", "iph_multiple"):
+        assert hold_series(got, name) == pytest.approx(hand[name], rel=2e-4, abs=1e-9), name
+    # levels within 0.1 mV, millivolt figures within 0.02 mV or 0.02 %
+    for name in ("int_first_v", "int_v", "held_v", "step_v"):
+        print(f"hold: {name} = {hold_series(got, name)}, hand {hand[name]}")
+        assert hold_series(got, name) == pytest.approx(hand[name], abs=1e-4), name
+    for name in ("first_mv", "memory_mv", "kick_mv"):
+        print(f"hold: {name} = {hold_series(got, name)}, hand {hand[name]}")
+        assert hold_series(got, name) == pytest.approx(hand[name], rel=2e-4, abs=0.02), name
+
+
+def hold_series(got, name):
+    # equal neighbours merge in a series, so take each pass's value from the log in full
+    values = dict.__getitem__(got, name)
+    assert len(values) in (1, 2), f"{name} was printed {len(values)} times: {values}"
+    return values if len(values) == 2 else values * 2
+
+
+def test_hold_hand_figures():
+    tracked = hold_tracked(5e3)
+    # 1.55 V / (100 nA x (10 kohm + 9.99 us / 1.501 pF + 0.557 kohm)) = 2.32519
+    assert tracked["k_top"] == pytest.approx(2.32519, rel=1e-5)
+    # lag at k_top: 295.02 nA x 5 kohm x 0.501 / 1.501 = 0.4924 mV
+    assert tracked["memory_mv"][1] == pytest.approx(0.49235, abs=1e-5)
+    # 7.63 kohm puts it at 0.7513 mV, 2.9 % past the row's 0.73 mV
+    assert hold_tracked(7.63e3)["memory_mv"][1] == pytest.approx(0.75131, abs=1e-5)
+    assert HOLD_KICK == pytest.approx(-3.29341e-3, rel=1e-5)
+    sampled = hold_sampled()
+    # 1.55 V / (100 nA x (10 kohm + 9.99 Mohm)) = 1.55
+    assert sampled["k_top"] == pytest.approx(1.55, rel=1e-9)
+    # the dark held level of 2.3 V less a third of the third of 1.627 V that the 1 iph frame left
+    assert sampled["history_mv"] == pytest.approx(-361.47, abs=0.01)
+
+
+def test_hold_tracked_memory_is_the_lag(run):
+    got = run("hold", "hold_tracked.sp")
+    hand = hold_tracked(5e3)
+    assert_hold(got, hand)
+    # dark 0.104 mV, k_top 0.492 mV, both inside the row
+    assert max(hold_series(got, "memory_mv")) < HOLD_LIMIT_MV == project_hold_limit()
+
+
+def test_hold_lag_just_past_the_limit(run):
+    got = run("hold", "hold_lag.sp")
+    hand = hold_tracked(7.63e3)
+    assert_hold(got, hand)
+    # the dark frame's 0.159 mV passes and k_top's 0.751 mV does not
+    dark, low = hold_series(got, "memory_mv")
+    assert dark < HOLD_LIMIT_MV < low
+
+
+def test_hold_sampled_shows_the_charge_share(run):
+    got = run("hold", "hold_sampled.sp")
+    hand = hold_sampled()
+    assert_hold(got, hand)
+    # Without tracking, hold still carries the first frame at the read, so
+    # memory_mv is the whole step, and once th opens the held value keeps
+    # C_hold / (C_int + C_hold) of it, less int's last 10 ns on 1 pF.
+    step = hold_series(got, "step_v")
+    share = [value / 3 - 2 / 3 * hold_current(last) * 10e-9 / 1e-12
+             for value, last in zip(step, hand["iph_multiple"])]
+    held_error = [held - level for held, level in zip(hold_series(got, "held_v"), hold_series(got, "int_v"))]
+    print(f"hold: sampled stand-in, held minus int {held_error}, charge share {share}")
+    assert held_error == pytest.approx(share, abs=1e-4)
+    # within 0.05 mV, because hold creeps 41 uV towards vrst through 1 Tohm between the frames
+    assert hold_series(got, "memory_mv") == pytest.approx([1e3 * value for value in step], abs=0.05)
+    # the dark frame's held 2.383 V over k_top's 0.625 V: 1758 mV at the read, and 584.5 mV held
+    assert hold_series(got, "memory_mv")[1] > 1000 * HOLD_LIMIT_MV
+
+
+def test_hold_flat_int_prints_no_figure(run):
+    with pytest.raises(AssertionError, match="printed no"):
+        run("hold", "power_flat.sp")
+
+
+@pytest.mark.parametrize("old,new", [("memory_mv = 0.39", "memory_mv = 0.3.9"), ("memory_mv = 0.39", ""),
+                                     ("kick_mv = -1.4", "kick_mv = nan")])
+def test_hold_missing_or_garbled_figure_fails(old, new):
+    deck = bench_deck("hold")
+    log = "".join(f"{name} = 1.0\n" for name in printed_names(deck) if name not in ("memory_mv", "kick_mv"))
+    log += "memory_mv = 0.39\nkick_mv = -1.4\n"
+    figures(log, deck)
+    with pytest.raises(AssertionError, match="printed no"):
+        figures(log.replace(old, new), deck)
+
+
+def project_hold_limit():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "escra.toml"), "rb") as fh:
+        rows = tomllib.load(fh)["spec"]
+    row = next(row for row in rows if row["figure"] == "hold.memory_mv")
+    assert row["min"] == -row["max"], row
+    return row["max"]
+
+
+# ---- frame ---------------------------------------------------------------------
+# The bench's deck is frame_long.spice. With hold_tracked.sp every frame at
+# 1 iph ends at the same level. frame_drift.sp lowers the reset level by
+# 10 uV for every microsecond that sel is high at 3.3 V. sel is high for
+# 4 us - 200 ns - 2 x 5 ns - 2 x 50 ns = 3.69 us in the first slot and
+# 20 us - 310 ns = 19.69 us in the long one, so the integration after the
+# long slot starts 196.9 uV lower, 7.6 % past the row's 0.18 mV.
+
+FRAME_LIMIT_MV = 0.18
+
+
+def test_frame_slots_and_levels(run):
+    got = run("frame_long", "hold_tracked.sp")
+    # slots from pch rising to th rising, within 1 ns
+    assert got["slot_us"] == pytest.approx(4.0, abs=1e-3)
+    assert got["long_us"] == pytest.approx(20.0, abs=1e-3)
+    assert got["iph_multiple"] == 1.0
+    # 2.8 V - 162.5 nA x (10 kohm + 9.99 us / 1.501 pF + 0.557 kohm) = 1.71676 V, within 0.1 mV
+    level = tracked_read(hold_current(1.0), 5e3)
+    assert level == pytest.approx(1.71676, abs=1e-5)
+    for name in ("int_first_v", "int_v", "int_long_v"):
+        assert got[name] == pytest.approx(level, abs=1e-4), name
+    # the held level: the lag of 0.271 mV, 10 ns of ramp and the kick
+    assert got["held_v"] == pytest.approx(tracked_held(hold_current(1.0), 5e3), abs=1e-4)
+    for name in ("first_slot_mv", "long_slot_mv", "held_slot_mv"):
+        assert got[name] == pytest.approx(0.0, abs=2e-3), name
+
+
+def test_frame_drift_just_past_the_limit(run):
+    got = run("frame_long", "frame_drift.sp")
+    # -36.9 uV after the first slot, -196.9 uV more after the long one, within 2 uV
+    assert got["first_slot_mv"] == pytest.approx(-0.0369, abs=2e-3)
+    assert got["long_slot_mv"] == pytest.approx(-0.1969, abs=2e-3)
+    assert got["held_slot_mv"] == pytest.approx(-0.1969, abs=2e-3)
+    assert got["long_slot_mv"] < -FRAME_LIMIT_MV == -project_frame_limit()
+    assert abs(got["first_slot_mv"]) < FRAME_LIMIT_MV
+
+
+@pytest.mark.parametrize("line", ["long_slot_mv = 0.1.2", "long_slot_mv = ", None])
+def test_frame_garbled_or_missing_figure_fails(line):
+    deck = bench_deck("frame_long")
+    lines = [f"{name} = 1.0" for name in printed_names(deck) if name != "long_slot_mv"]
+    log = "\n".join(lines + ([line] if line else [])) + "\n"
+    with pytest.raises(AssertionError, match=r"printed no \['long_slot_mv'\]"):
+        figures(log, deck)
+
+
+def test_frame_stretch_only_in_the_frame_bench():
+    # every channel bench takes the frame with one-slot frames, and the frame bench stretches the second
+    for bench in ("bus", "integ", "power", "inject", "hold", "frame_long"):
+        found = re.findall(r"^x\S* rst rstb th thb sel selb pch frame stretch=(\S+)$", bench_deck(bench), re.M)
+        assert found == (["5"] if bench == "frame_long" else ["1"]), (bench, found)
+
+
+def project_frame_limit():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "escra.toml"), "rb") as fh:
+        rows = tomllib.load(fh)["spec"]
+    row = next(row for row in rows if row["figure"] == "frame.long_slot_mv")
+    assert row["min"] == -row["max"], row
+    return row["max"]
