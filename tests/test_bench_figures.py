@@ -1440,8 +1440,8 @@ def assert_hold(got, hand):
 def hold_series(got, name):
     # equal neighbours merge in a series, so take each pass's value from the log in full
     values = dict.__getitem__(got, name)
-    assert len(values) in (1, 2), f"{name} was printed {len(values)} times: {values}"
-    return values if len(values) == 2 else values * 2
+    assert len(values) == 2, f"{name} was printed {len(values)} times, not once a pass: {values}"
+    return values
 
 
 def test_hold_hand_figures():
@@ -1510,6 +1510,12 @@ def test_hold_missing_or_garbled_figure_fails(old, new):
     figures(log, deck)
     with pytest.raises(AssertionError, match="printed no"):
         figures(log.replace(old, new), deck)
+
+
+def test_hold_one_pass_missing_fails():
+    got = figures("memory_mv = 0.2\n", "print memory_mv\n")
+    with pytest.raises(AssertionError, match="not once a pass"):
+        hold_series(got, "memory_mv")
 
 
 def project_hold_limit():
