@@ -120,4 +120,11 @@ for corner in tt ss_hot; do
   step inject_channel_$corner "$PY" -m escra.figures.inject channel $INJECTLOG --tol 0.25
 done
 
+# The bus's slope against the injected charge at tt, within 5 % of the
+# follower's mean gain over the follower bench's hold range, 0.88 to 2.38 V,
+# over C_int + C_hold of the caps run above. A missing C_hold (50 % high), a
+# follower taken as unity (23 % high) or a factor of 2 fails.
+step transfer_slope "$PY" -m escra.figures.transfer slope $SPECLOGS/transfer/tt/run.log \
+  $SPECLOGS/follower/tt/run.log $CAPLOG --tol 0.05
+
 "$PY" tests/summary.py "$results" build/pytest.xml

@@ -1328,3 +1328,157 @@ def test_plain_prints_no_row_figure():
 
 def test_plain_holds_only_m_inj():
     assert top_cells(bench_deck("plain")) == {"m_inj"}
+
+
+# ---- transfer ------------------------------------------------------------------
+# The stand-in channel (transfer.sp) holds in at vref, so the detector draws
+# I = k iph + 62.5 nA, and counts the charge u = I t (pC) from rst's fall to
+# th's. int and hold sit at 2.8 V less a u + e u^2, so int, read 10 ns before
+# th falls, has seen I (theta - 10 ns) and hold, frozen as th falls, I theta.
+# The bus settles through 1 kohm onto v0 - g d - b d^2 - c max(d - dk, 0)^2,
+# d = 2.8 V - hold. k_top is 1.55 V over int's drop at 1 iph, and the nine
+# points run from 0 to k_top in equal steps.
+
+TRANSFER_NAMES = ("line", "bow_under", "bow_over", "knee_under", "knee_over", "int_bow", "flat")
+TRANSFER_SETS = {name: ("transfer.sp", f"transfer_{name}.sp") for name in TRANSFER_NAMES}
+STANDIN_SETS["transfer"] = list(TRANSFER_SETS.values())
+TRANSFER_POINTS = 9
+
+
+def transfer_hand(a=0.666667, e=0.0, v0=1.8, g=0.8, b=0.0, c=0.0, dk=100.0):
+    theta = PARAMS["theta"]
+
+    def current(k):
+        return k * PARAMS["iph"] - PARAMS["vbias"] / PARAMS["rd"]
+
+    def drop(u):
+        return a * u + e * u * u
+
+    def level(k):
+        return 2.8 - drop(1e12 * current(k) * (theta - 10e-9))
+
+    k_top = 1.55 / (level(0) - level(1))
+    ks = [k_top * j / (TRANSFER_POINTS - 1) for j in range(TRANSFER_POINTS)]
+    charges = [current(k) * theta for k in ks]
+    drops = [drop(1e12 * q) for q in charges]
+    held = [2.8 - d for d in drops]
+    bus = [v0 - g * d - b * d * d - c * max(d - dk, 0) ** 2 for d in drops]
+    levels = [level(k) for k in ks]
+
+    def deviations(y, x, cut):
+        return [y[j] - (y[0] + (y[cut] - y[0]) * (x[j] - x[0]) / (x[cut] - x[0])) for j in range(cut + 1)]
+
+    def percent(y, x, cut=TRANSFER_POINTS - 1):
+        return 100 * max(abs(d) for d in deviations(y, x, cut)) / abs(y[0] - y[cut])
+
+    last = TRANSFER_POINTS - 1
+    return {"k_top": k_top, "bus_swing_v": bus[0] - bus[last], "bus_high_v": bus[0], "bus_low_v": bus[last],
+            "int_low_v": levels[last], "hold_low_v": held[last],
+            "bus_slope_v_pc": (bus[0] - bus[last]) / (1e12 * (charges[last] - charges[0])),
+            "follower_gain": (bus[0] - bus[last]) / (held[0] - held[last]),
+            "bus_nonlinearity_pct": percent(bus, charges), "int_nonlinearity_pct": percent(levels, charges),
+            "follower_nonlinearity_pct": percent(bus, held),
+            "worst": max(range(TRANSFER_POINTS), key=lambda j: abs(deviations(bus, charges, last)[j])),
+            "span_int_v": levels[2:], "span_nonlinearity_pct": [percent(bus, charges, cut)
+                                                                for cut in range(2, TRANSFER_POINTS)]}
+
+
+def assert_transfer(got, hand):
+    for name in ("k_top", "bus_swing_v", "bus_high_v", "bus_low_v", "int_low_v", "hold_low_v", "bus_slope_v_pc",
+                 "follower_gain"):
+        print(f"transfer: {name} = {got[name]:.6g}, hand {hand[name]:.6g}")
+        assert got[name] == pytest.approx(hand[name], rel=2e-4), name
+    for name in ("bus_nonlinearity_pct", "int_nonlinearity_pct", "follower_nonlinearity_pct"):
+        print(f"transfer: {name} = {got[name]:.6g}, hand {hand[name]:.6g}")
+        assert got[name] == pytest.approx(hand[name], abs=2e-3), name
+
+    # one span figure for each cut from the third point on; equal neighbours merge in a series
+    levels = got.series("span_int_v")
+    assert levels == pytest.approx(hand["span_int_v"], rel=2e-4)
+    spans = dict.__getitem__(got, "span_nonlinearity_pct")
+    assert len(spans) >= TRANSFER_POINTS - 2
+    assert spans[-(TRANSFER_POINTS - 2):] == pytest.approx(hand["span_nonlinearity_pct"], abs=2e-3)
+
+
+def transfer_row_limit():
+    return project_row("bus_nonlinearity")["max"]
+
+
+def test_transfer_straight_line_hand_figures():
+    hand = transfer_hand()
+    # 1.55 V / (0.1 x 9.99 pC x 0.666667 V/pC) = 2.32733
+    assert hand["k_top"] == pytest.approx(2.32733, rel=1e-5)
+    # hold falls 0.666667 x (0.232733 + 0.0625) x 10 pC = 1.96822 V, so the bus
+    # ends at 1.8 - 0.8 x 1.96822 = 0.22543 V
+    assert hand["bus_low_v"] == pytest.approx(0.22543, abs=1e-5)
+    # 0.8 x 0.666667 = 0.53333 V/pC
+    assert hand["bus_slope_v_pc"] == pytest.approx(0.533334, rel=1e-5)
+    assert hand["bus_nonlinearity_pct"] < 1e-9
+
+
+def test_transfer_line(run):
+    got = run("transfer", *TRANSFER_SETS["line"])
+    assert_transfer(got, transfer_hand())
+
+
+@pytest.mark.parametrize("name,b,nonlinearity", [("bow_under", 0.0104, 0.4891), ("bow_over", 0.0109, 0.5119)])
+def test_transfer_bow_either_side_of_the_limit(run, name, b, nonlinearity):
+    got = run("transfer", *TRANSFER_SETS[name])
+    hand = transfer_hand(b=b)
+    # b (4 x 0.194 V)^2 at the middle point over the 1.28 V swing
+    assert hand["bus_nonlinearity_pct"] == pytest.approx(nonlinearity, abs=1e-4)
+    assert hand["worst"] == 4
+    assert_transfer(got, hand)
+    assert (got["bus_nonlinearity_pct"] <= transfer_row_limit()) == (name == "bow_under")
+
+
+@pytest.mark.parametrize("name,c,nonlinearity", [("knee_under", 0.2, 0.3971), ("knee_over", 0.3, 0.5944)])
+def test_transfer_knee_largest_next_to_the_end(run, name, c, nonlinearity):
+    got = run("transfer", *TRANSFER_SETS[name])
+    hand = transfer_hand(c=c, dk=1.8)
+    # the last point falls c (1.96822 - 1.8)^2 under the line through points 0
+    # to 7, so point 7 lies 7/8 of that from the end-point line
+    assert hand["bus_nonlinearity_pct"] == pytest.approx(nonlinearity, abs=1e-4)
+    assert hand["worst"] == 7
+    assert_transfer(got, hand)
+    assert (got["bus_nonlinearity_pct"] <= transfer_row_limit()) == (name == "knee_under")
+
+    # every cut short of the last point is straight, so the lowest usable int
+    # level is the last point's for the under case and point 7's for the over case
+    spans = got.series("span_nonlinearity_pct")
+    assert max(spans[:-1]) < 1e-3 and spans[-1] == pytest.approx(nonlinearity, abs=2e-3)
+
+
+def test_transfer_int_bow_is_the_integrators_not_the_followers(run):
+    got = run("transfer", *TRANSFER_SETS["int_bow"])
+    hand = transfer_hand(e=0.01)
+    # int bows 0.80 % against the charge and the bus follows hold on a line,
+    # so the bus carries int's bend and the follower's figure stays at zero
+    assert hand["int_nonlinearity_pct"] == pytest.approx(0.8014, abs=1e-4)
+    assert hand["bus_nonlinearity_pct"] == pytest.approx(0.8022, abs=1e-4)
+    assert hand["follower_nonlinearity_pct"] < 1e-9
+    assert_transfer(got, hand)
+
+
+def test_transfer_flat_int_prints_no_figure(run):
+    with pytest.raises(AssertionError, match="printed no"):
+        run("transfer", *TRANSFER_SETS["flat"])
+
+
+def test_transfer_row_is_the_projects():
+    row = project_row("bus_nonlinearity")
+    assert row["figure"] == "transfer.bus_nonlinearity_pct" and row["cell"] == "bdi_channel"
+    assert printed_names(bench_deck("transfer")).count("bus_nonlinearity_pct") == 1
+
+
+@pytest.mark.parametrize("line", ["bus_nonlinearity_pct = 0.8.1", "bus_nonlinearity_pct = ", None])
+def test_transfer_garbled_or_missing_figure_fails(line):
+    deck = bench_deck("transfer")
+    lines = [f"{name} = 1.0" for name in printed_names(deck) if name != "bus_nonlinearity_pct"]
+    log = "\n".join(lines + ([line] if line else [])) + "\n"
+    with pytest.raises(AssertionError, match=r"printed no \['bus_nonlinearity_pct'\]"):
+        figures(log, deck)
+
+
+def test_transfer_holds_only_the_channel():
+    assert top_cells(bench_deck("transfer")) == {"bdi_channel"}

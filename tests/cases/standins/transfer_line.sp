@@ -1,0 +1,2 @@
+* transfer_line: the bus falls 0.8 V for each volt that hold falls
+.param transfer_a=0.666667 transfer_e=0 transfer_v0=1.8 transfer_g=0.8 transfer_b=0 transfer_c=0 transfer_dk=100
