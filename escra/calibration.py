@@ -31,6 +31,7 @@ TABLE_FIELDS = ("corner", "sample", "code", "offset_pre_mv", "error_op_mv", "nei
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + _NUMBER + r")\s*$")
+_QUESTION = re.compile(r"[^\n]*\? *y/n *\?", re.IGNORECASE)
 _TROUBLE = re.compile(r"error|abort|singular|timestep too small|no convergence|not found|unknown",
                       re.IGNORECASE)
 
@@ -117,7 +118,7 @@ class Session:
         env.setdefault("PDK_ROOT", PDK_ROOT)
         self.proc = subprocess.Popen(["ngspice", "-p", os.path.basename(deck)], cwd=folder, env=env,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                     stderr=subprocess.STDOUT, bufsize=0)
         try:
             self.send("set numdgt = 10")
         except EscraError:
@@ -130,21 +131,28 @@ class Session:
         mark = f"@@done{self.count}"
         self.log.write(f"> {command}\n")
         try:
-            self.proc.stdin.write(f"{command}\necho {mark}\n")
-            self.proc.stdin.flush()
+            self.proc.stdin.write(f"{command}\necho {mark}\n".encode())
         except (BrokenPipeError, OSError) as exc:
             _fail("ngspice", f"ngspice stopped before {command!r}: {exc}")
-        lines = []
-        for line in self.proc.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line.rstrip("\n"))
-        else:
-            _fail("ngspice", f"ngspice ended during {command!r}")
-        said = [ln for ln in lines if _TROUBLE.search(ln) and not ln.lstrip().startswith(">")]
-        if said:
-            _fail("ngspice", f"{command!r}: {said[0].strip()}")
+
+        # Read what is there, not whole lines: a question such as numparam's
+        # "Run Spice anyway? y/n ?" ends in no newline and would take the
+        # next command as its answer.
+        said = ""
+        while not re.search(rf"^{mark}$", said, re.M):
+            chunk = os.read(self.proc.stdout.fileno(), 65536)
+            if not chunk:
+                self.log.write(said)
+                _fail("ngspice", f"ngspice ended during {command!r}")
+            said += chunk.decode(errors="replace")
+            if _QUESTION.search(said):
+                self.log.write(said)
+                _fail("ngspice", f"{command!r}: ngspice asks {_QUESTION.search(said).group(0)!r}")
+        self.log.write(said)
+        lines = said[:re.search(rf"^{mark}$", said, re.M).start()].splitlines()
+        trouble = [ln for ln in lines if _TROUBLE.search(ln)]
+        if trouble:
+            _fail("ngspice", f"{command!r}: {trouble[0].strip()}")
         return lines
 
     def value(self, expression):
@@ -162,11 +170,11 @@ class Session:
     def close(self):
         # quit, then end its input too, so that nothing waits on a line
         try:
-            self.proc.stdin.write("quit\n")
+            self.proc.stdin.write(b"quit\n")
             self.proc.stdin.close()
         except (BrokenPipeError, OSError):
             pass
-        self.proc.stdout.read()
+        self.log.write(self.proc.stdout.read().decode(errors="replace"))
         self.proc.wait()
 
 
@@ -179,6 +187,8 @@ def deck_text(header, netlist, frame, vdd, shift_mv):
         f".include {header}",
         f".include {netlist}",
         f".include {frame}",
+        "* every select slot of the usual length",
+        ".param stretch = 1",
         "x1 in vref vrst rst rstb th thb sel selb pch d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b ibias bus vdd 0 "
         "bdi_channel",
         "x2 rst rstb th thb sel selb pch frame",

@@ -169,6 +169,26 @@ def test_session_stops_on_garbled_output(tmp_path, monkeypatch, said):
             session.close()
 
 
+def test_session_stops_on_a_question(tmp_path, monkeypatch):
+    # numparam asks this, with no newline, when a deck holds an undefined parameter
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\nprintf 'Numparam expansion errors: Run Spice anyway? y/n ? '\n"
+                      "while read -r line; do printf 'Run Spice anyway? y/n ? '; done\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
+    with open(tmp_path / "ngspice.log", "w") as log:
+        with pytest.raises(EscraError, match="asks"):
+            calibration.Session(str(tmp_path / "any.sp"), str(tmp_path), log)
+
+
+def test_session_stops_on_an_undefined_parameter(tmp_path):
+    (tmp_path / "bad.sp").write_text("* undefined parameter\nV1 a 0 {nowhere}\nR1 a 0 1k\n.end\n")
+    with open(tmp_path / "ngspice.log", "w") as log:
+        with pytest.raises(EscraError):
+            session = calibration.Session(str(tmp_path / "bad.sp"), str(tmp_path), log)
+            session.close()
+
+
 def test_session_stops_when_ngspice_ends(tmp_path, monkeypatch):
     script = tmp_path / "ngspice"
     script.write_text("#!/bin/sh\nexit 0\n")
