@@ -94,6 +94,29 @@ def offset_pre(search):
     return 0.5 * (search.error(low) + search.error(high))
 
 
+def over_theta(result, window):
+    """Of the last pair of codes, keep the one whose bias stays nearer the
+    target over theta. `window(code)` gives the bias error's highest and
+    lowest values over the window, in mV. The bias drifts over theta much
+    alike at both codes, so the other code is simulated only where the first
+    one's drift says that it could do better."""
+    code, other = result["code"], result["neighbour"]
+    high, low = window(code)
+    result["windows"] = [(code, high, low)]
+    worst = max((high, low), key=abs)
+    up, down = high - result["error_op_mv"], low - result["error_op_mv"]
+    guess = max(abs(result["neighbour_mv"] + up), abs(result["neighbour_mv"] + down))
+    if guess < abs(worst):
+        high, low = window(other)
+        result["windows"].append((other, high, low))
+        if abs(max((high, low), key=abs)) < abs(worst):
+            worst = max((high, low), key=abs)
+            result["code"], result["neighbour"] = other, code
+            result["error_op_mv"], result["neighbour_mv"] = result["neighbour_mv"], result["error_op_mv"]
+    result["bias_error_mv"] = worst
+    return result
+
+
 def verdict(result):
     """'pass', or what makes the sample fail the row."""
     if not result["converged"]:
@@ -299,13 +322,15 @@ def calibrate(env, mode="trim", shift_mv=0.0, frame=FRAME):
 
             # a failed search gets no transient: its figure is the residual at the operating point
             if result["verdict"] == "pass":
-                set_code(session, result["code"], vdd)
-                if mode == "trim":
-                    high, low, window = worst_over_theta(session, theta, vdd)
-                    errors = ((high - vbias) * 1e3, (low - vbias) * 1e3)
-                    result["bias_error_mv"] = max(errors, key=abs)
-                    result["window_us"] = window * 1e6
-                else:
+                def window(code):
+                    set_code(session, code, vdd)
+                    high, low, length = worst_over_theta(session, theta, vdd)
+                    result["window_us"] = length * 1e6
+                    return (high - vbias) * 1e3, (low - vbias) * 1e3
+
+                over_theta(result, window)
+                if mode == "dark":
+                    set_code(session, result["code"], vdd)
                     result["level_mv"] = dark_level(session, theta, vdd) * 1e3
         finally:
             session.close()
@@ -323,12 +348,134 @@ def write_table(result, path):
         writer.writerow(cells)
 
 
+# ---- the trim table over every sample --------------------------------------
+
+SUMMARY_FIELDS = ("corner", "sample", "code", "offset_pre_mv", "error_op_mv", "bias_error_mv", "verdict")
+# The 30-sample sigma before trim against the LSB table's population figure:
+# a factor of 2 either way fails.
+SIGMA_RATIO = (0.67, 1.5)
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        _fail("summary", f"{where}: {text!r} is not a number")
+    if not math.isfinite(value):
+        _fail("summary", f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_tables(folder):
+    """{corner: [row]} of every run's trim_table.csv under a trim bench's folder."""
+    if not os.path.isdir(folder):
+        _fail("summary", f"no trim runs at {folder}")
+    out = {}
+    for name in sorted(os.listdir(folder)):
+        path = os.path.join(folder, name, "trim_table.csv")
+        if not os.path.isfile(path):
+            _fail("summary", f"{os.path.join(folder, name)} holds no trim_table.csv")
+        with open(path, newline="", encoding="utf-8") as fh:
+            rows = list(csv.reader(fh))
+        if len(rows) != 2 or tuple(rows[0]) != TABLE_FIELDS or len(rows[1]) != len(TABLE_FIELDS):
+            _fail("summary", f"{path} is not one row under the header {','.join(TABLE_FIELDS)}")
+        row = dict(zip(TABLE_FIELDS, rows[1]))
+        for field in ("offset_pre_mv", "error_op_mv"):
+            row[field] = _number(row[field], f"{path} {field}")
+        row["code"] = int(_number(row["code"], f"{path} code"))
+        row["bias_error_mv"] = (_number(row["bias_error_mv"], f"{path} bias_error_mv")
+                                if row["verdict"] == "pass" else None)
+        out.setdefault(row["corner"], []).append(row)
+    if not out:
+        _fail("summary", f"no trim runs at {folder}")
+    return out
+
+
+def read_lsb_table(path):
+    """{corner: (lsb_mv, sigma_mv)} that the LSB table step wrote."""
+    if not os.path.isfile(path):
+        _fail("summary", f"no LSB table at {path}: run python -m escra.figures.trim table first")
+    with open(path, newline="", encoding="utf-8") as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows or any(set(r) != {"corner", "lsb_mv", "sigma_mv", "range_mv"} for r in rows):
+        _fail("summary", f"{path} is not the LSB table's corner,lsb_mv,sigma_mv,range_mv")
+    return {r["corner"]: (_number(r["lsb_mv"], f"{path} lsb_mv"), _number(r["sigma_mv"], f"{path} sigma_mv"))
+            for r in rows}
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+def summarize(tables, population, samples):
+    """Per corner: the codes used, the worst residual with its sample, and the
+    sigma before trim against the population figure, with the checks."""
+    lines, checks = [], []
+    for corner in population:
+        rows = tables.get(corner, [])
+        checks.append((f"{corner}: {len(rows)} samples, {samples} expected", len(rows) == samples))
+        if len(rows) < 2:
+            continue
+        failed = [r["sample"] for r in rows if r["verdict"] != "pass"]
+        checks.append((f"{corner}: every search passed" + (f" but samples {', '.join(failed)}" if failed else ""),
+                       not failed))
+        codes = sorted(r["code"] for r in rows)
+        done = [r for r in rows if r["bias_error_mv"] is not None]
+        worst = max(done, key=lambda r: abs(r["bias_error_mv"])) if done else None
+        spread = sigma([r["offset_pre_mv"] for r in rows])
+        expected = population[corner][1]
+        ratio = spread / expected
+        checks.append((f"{corner}: sigma before trim {spread:.3f} mV over the population's {expected:.3f} mV "
+                       f"= {ratio:.3f}, within {SIGMA_RATIO[0]} to {SIGMA_RATIO[1]}",
+                       SIGMA_RATIO[0] <= ratio <= SIGMA_RATIO[1]))
+        worst_text = (f"{worst['bias_error_mv']:+.3f} mV (sample {worst['sample']})" if worst else "none")
+        lines.append(f"| {corner} | {len(rows)} | {codes[0]} to {codes[-1]} ({len(set(codes))} codes) "
+                     f"| {worst_text} | {max(abs(r['error_op_mv']) for r in rows):.3f} mV "
+                     f"| {spread:.3f} mV | {expected:.3f} mV |")
+    head = ["| corner | samples | codes used | worst bias error over theta | worst at the operating point "
+            "| sigma before trim | population sigma |", "|---|---|---|---|---|---|---|"]
+    return head + lines, checks
+
+
+def write_summary_table(tables, path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w", newline="", encoding="utf-8") as fh:
+        writer = csv.writer(fh)
+        writer.writerow(SUMMARY_FIELDS)
+        for corner in sorted(tables):
+            for row in sorted(tables[corner], key=lambda r: (len(r["sample"]), r["sample"])):
+                writer.writerow(["" if row[f] is None else row[f] for f in SUMMARY_FIELDS])
+
+
+def summary_main(args):
+    try:
+        tables = read_tables(args.folder)
+        population = read_lsb_table(args.lsb)
+        lines, checks = summarize(tables, population, args.samples)
+        write_summary_table(tables, args.out)
+    except EscraError as exc:
+        print(exc.line(), file=sys.stderr)
+        return exc.exit_code
+    print("\n".join(lines))
+    print(f"trim: every sample's row in {args.out}")
+    for text, ok in checks:
+        print(f"trim: {text}: {'PASS' if ok else 'FAIL'}")
+    return 0 if all(ok for _, ok in checks) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m escra.calibration")
-    parser.add_argument("mode", choices=("trim", "dark"))
+    parser.add_argument("mode", choices=("trim", "dark", "summary"))
     parser.add_argument("--shift-mv", type=float, default=0.0,
                         help="offset added to vref, for the forced-offset cases")
+    parser.add_argument("--folder", default="build/signoff/escra/spec/trim", help="summary: the trim runs")
+    parser.add_argument("--lsb", default="build/trim/lsb_table.csv", help="summary: the LSB table's figures")
+    parser.add_argument("--samples", type=int, default=30, help="summary: samples a corner")
+    parser.add_argument("--out", default="build/trim/trim_table.csv", help="summary: every sample's row")
     args = parser.parse_args(argv)
+    if args.mode == "summary":
+        return summary_main(args)
     try:
         result = calibrate(os.environ, args.mode, args.shift_mv)
     except EscraError as exc:
@@ -336,7 +483,9 @@ def main(argv=None):
         return exc.exit_code
 
     for code, error in result["trail"]:
-        print(f"trim: code {code:2d}: {error:+.4f} mV")
+        print(f"trim: code {code:2d}: {error:+.4f} mV at the operating point")
+    for code, high, low in result.get("windows", []):
+        print(f"trim: code {code:2d}: {low:+.4f} to {high:+.4f} mV over theta")
     write_table(result, os.path.join(os.environ["SIGNOFF_DIR"], "trim_table.csv"))
     print(f"code = {result['code']}")
     print(f"error_op_mv = {result['error_op_mv']:.5f}")

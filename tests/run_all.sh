@@ -75,6 +75,10 @@ step ota_crossover "$PY" -m escra.figures.ota crossover $OTALOGS/loop/run.log --
 
 # the LSB table and its budgets, and the DAC and reach benches against hand figures
 step trim_table "$PY" -m escra.figures.trim table
+
+# Every trim sample of the signoff step in one table (build/trim/trim_table.csv),
+# with the sigma before trim held against the LSB table's population figure.
+step trim_summary "$PY" -m escra.calibration summary
 step paper "$PY" -m escra.figures.sizing paper
 
 # The channel benches' hand figures read the tt logs of the signoff step

@@ -313,3 +313,134 @@ def test_just_inside_a_range_end_passes(forced, bench, code):
     assert "fails" not in log
     assert abs(figure(log, "bias_error_mv")) < 1.0
     assert math.isfinite(figure(log, "window_us"))
+
+
+# ---- the summary over every sample ----------------------------------------------------
+
+def write_run(folder, corner, sample, offset, error, bias, verdict="pass", code=15):
+    run = folder / f"{corner}_sample_{sample}"
+    run.mkdir()
+    row = {"corner": corner, "sample": str(sample), "code": code, "offset_pre_mv": offset, "error_op_mv": error,
+           "neighbour": code + 1, "neighbour_mv": error + 0.5, "step_mv": 0.5,
+           "bias_error_mv": bias if verdict == "pass" else "", "verdict": verdict}
+    calibration.write_table(row, str(run / "trim_table.csv"))
+
+
+def lsb_file(tmp_path, sigma_mv):
+    path = tmp_path / "lsb_table.csv"
+    path.write_text(f"corner,lsb_mv,sigma_mv,range_mv\ntt,0.497,{sigma_mv},7.72\n")
+    return str(path)
+
+
+def runs(tmp_path, offsets, biases):
+    folder = tmp_path / "trim"
+    folder.mkdir()
+    for k, (offset, bias) in enumerate(zip(offsets, biases), start=1):
+        write_run(folder, "tt", k, offset, 0.1, bias, code=15 + k % 3)
+    return str(folder)
+
+
+def summary(tmp_path, folder, sigma_mv, samples):
+    return calibration.summarize(calibration.read_tables(folder),
+                                 calibration.read_lsb_table(lsb_file(tmp_path, sigma_mv)), samples)
+
+
+@pytest.mark.parametrize("biases, worst", [((0.2, -0.7, 0.5), "-0.700 mV (sample 2)"),
+                                           ((-0.2, 0.7, -0.5), "+0.700 mV (sample 2)"),
+                                           ((0.7, 0.2, -0.5), "+0.700 mV (sample 1)")])
+def test_summary_names_the_worst_sample(tmp_path, biases, worst):
+    lines, checks = summary(tmp_path, runs(tmp_path, (1.0, -1.0, 0.0), biases), 1.0, 3)
+    assert worst in lines[-1] and "15 to 17 (3 codes)" in lines[-1]
+    assert all(ok for _, ok in checks)
+
+
+@pytest.mark.parametrize("population, passes", [(1.0 / 0.66, False), (1.0 / 0.68, True),
+                                                (1.0 / 1.49, True), (1.0 / 1.51, False)])
+def test_summary_sigma_against_the_population(tmp_path, population, passes):
+    # offsets -1, 0, +1: a sigma of exactly 1 mV
+    _, checks = summary(tmp_path, runs(tmp_path, (1.0, -1.0, 0.0), (0.1, 0.1, 0.1)), population, 3)
+    assert dict(checks)[next(t for t, _ in checks if "sigma before trim" in t)] == passes
+
+
+def test_summary_counts_samples_and_failed_searches(tmp_path):
+    folder = tmp_path / "trim"
+    folder.mkdir()
+    write_run(folder, "tt", 1, 1.0, 0.1, 0.2)
+    write_run(folder, "tt", 2, -1.0, 3.0, None, verdict="range end 31 with +3.000 mV left")
+    _, checks = summary(tmp_path, str(folder), 1.4, 3)
+    failed = [text for text, ok in checks if not ok]
+    assert any("2 samples, 3 expected" in t for t in failed)
+    assert any("but samples 2" in t for t in failed)
+
+
+@pytest.mark.parametrize("text", ["corner,sample\ntt,1\n", "", None])
+def test_summary_refuses_a_garbled_table(tmp_path, text):
+    folder = tmp_path / "trim"
+    (folder / "tt_sample_1").mkdir(parents=True)
+    if text is not None:
+        (folder / "tt_sample_1" / "trim_table.csv").write_text(text)
+    with pytest.raises(EscraError):
+        calibration.read_tables(str(folder))
+
+
+def test_summary_refuses_a_garbled_figure(tmp_path):
+    folder = tmp_path / "trim"
+    folder.mkdir()
+    write_run(folder, "tt", 1, 1.0, 0.1, 0.2)
+    path = folder / "tt_sample_1" / "trim_table.csv"
+    path.write_text(path.read_text().replace("1.00000", "1.0.0"))
+    with pytest.raises(EscraError, match="not a number"):
+        calibration.read_tables(str(folder))
+
+
+@pytest.mark.parametrize("text", [None, "corner,lsb_mv\ntt,0.5\n", "corner,lsb_mv,sigma_mv,range_mv\ntt,0.5,x,7\n"])
+def test_summary_refuses_a_missing_or_garbled_lsb_table(tmp_path, text):
+    path = tmp_path / "lsb.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(EscraError):
+        calibration.read_lsb_table(str(path))
+
+
+# ---- the code kept over theta ----------------------------------------------------------
+
+def drifting(drift, errors):
+    """A window in which the bias rises by `drift` mV from its operating point."""
+    seen = []
+
+    def window(code):
+        seen.append(code)
+        return errors[code] + drift, errors[code]
+    return window, seen
+
+
+def pair(code, error, neighbour, neighbour_error):
+    return {"code": code, "error_op_mv": error, "neighbour": neighbour, "neighbour_mv": neighbour_error}
+
+
+def test_the_drift_moves_the_code_to_the_lower_neighbour():
+    # at 13: +0.1 to +0.5 mV; at 12: -0.4 to 0.0 mV, so 12 stays nearer
+    window, seen = drifting(0.4, {13: 0.1, 12: -0.4})
+    result = calibration.over_theta(pair(13, 0.1, 12, -0.4), window)
+    assert seen == [13, 12]
+    assert (result["code"], result["neighbour"]) == (12, 13)
+    assert result["error_op_mv"] == -0.4 and result["neighbour_mv"] == 0.1
+    assert result["bias_error_mv"] == pytest.approx(-0.4)
+
+
+def test_a_small_drift_keeps_the_nearer_code_without_a_second_run():
+    # at 13: +0.1 to +0.15 mV; 12 would reach -0.4 mV, so it is not simulated
+    window, seen = drifting(0.05, {13: 0.1, 12: -0.4})
+    result = calibration.over_theta(pair(13, 0.1, 12, -0.4), window)
+    assert seen == [13]
+    assert result["code"] == 13 and result["bias_error_mv"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("first, second, kept", [(0.30, 0.25, 12), (0.25, 0.30, 13)])
+def test_the_second_run_decides_in_both_orders(first, second, kept):
+    # the guess favours 12 both times; the simulated windows decide
+    def window(code):
+        return {13: (first, 0.0), 12: (0.0, -second)}[code]
+    result = calibration.over_theta(pair(13, 0.0, 12, -0.1), window)
+    assert result["code"] == kept
+    assert abs(result["bias_error_mv"]) == pytest.approx(min(first, second))

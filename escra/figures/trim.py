@@ -14,6 +14,7 @@ from .sizing import mirror_ratio_terms, pair_offset_terms
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 CONFIG = "signoff/escra.toml"
 VALUES = "build/signoff/escra/spec/values.csv"
+LSB_TABLE = "build/trim/lsb_table.csv"
 
 # the budget of the nearest-code residual (the 1.0 mV of bias_error less 20 %)
 RESIDUAL_MAX_MV = 0.8
@@ -196,6 +197,16 @@ def table(rows):
     return "\n".join(out)
 
 
+def write_lsb_table(rows, path):
+    """The LSB and the population sigma before trim of each corner, for the
+    calibration's summary."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", encoding="utf-8") as fh:
+        fh.write("corner,lsb_mv,sigma_mv,range_mv\n")
+        for r in rows:
+            fh.write(f"{r['corner']},{r['lsb_mv']:.5f},{r['sigma_mv']:.5f},{r['range_mv']:.4f}\n")
+
+
 def short_corners(rows):
     """Corners whose range holds less than 4 population sigmas."""
     return [r["corner"] for r in rows if r["range_over_four"] < 1.0]
@@ -277,6 +288,7 @@ def main(argv=None):
                 results += dac_checks(corner, sims["dac"], unit_na, args.tol)
                 results += reach_checks(corner, sims["pair"], sims["dac"], sims["reach"], args.tol)
             print(table(rows))
+            write_lsb_table(rows, LSB_TABLE)
             short = short_corners(rows)
             print("trim: the range holds 4 population sigmas at every corner" if not short else
                   f"trim: the range falls short of 4 population sigmas at {', '.join(short)}")
