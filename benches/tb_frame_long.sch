@@ -75,7 +75,7 @@ C {devices/code_shown.sym} 1900 -300 0 0 {name=CONTROL only_toplevel=false value
 .csparam vhalf=\{vdd/2\}
 .csparam kph_deck=\{kph\}
 .control
-tran 5n 66.2u
+tran 20n 66.2u
 let iph_multiple = kph_deck
 
 * slot lengths, from pch rising to th rising

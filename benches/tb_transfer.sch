@@ -95,7 +95,7 @@ let k_top = 0
 while pass le points
   alterparam kph = $&kph
   reset
-  tran 5n 19u
+  tran 20n 19u
   meas tran t_rst when v(rst) = vhalf fall = 1
   meas tran t_th when v(th) = vhalf fall = 1
   meas tran t_off when v(sel) = vhalf fall = 1

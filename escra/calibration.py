@@ -229,7 +229,9 @@ def deck_text(header, netlist, frame, vdd, shift_mv):
     for bit in range(BITS):
         lines.append(f"Vd{bit} d{bit} 0 0")
         lines.append(f"Vd{bit}b d{bit}b 0 {vdd:.6g}")
-    lines += [".option itl1=500 itl6=500", ".end", ""]
+    # Skip the plain Newton run that starts every operating point: from
+    # scratch it fails on this circuit, and gmin stepping has to finish it.
+    lines += [".option itl1=500 itl6=500 noopiter", ".end", ""]
     return "\n".join(lines)
 
 
