@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 from .errors import EscraError
 
@@ -203,8 +204,9 @@ class Session:
 
 # ---- the deck ---------------------------------------------------------------
 
-def deck_text(header, netlist, frame, vdd, shift_mv):
-    """The channel at its frame's preset, trim code 0, the detector model at iph."""
+def deck_text(header, netlist, frame, vdd, shift_mv, nodesets=None):
+    """The channel at its frame's preset, trim code 0, the detector model at iph,
+    with nodesets when they are given."""
     lines = [
         "* trim calibration of bdi_channel",
         f".include {header}",
@@ -229,10 +231,37 @@ def deck_text(header, netlist, frame, vdd, shift_mv):
     for bit in range(BITS):
         lines.append(f"Vd{bit} d{bit} 0 0")
         lines.append(f"Vd{bit}b d{bit}b 0 {vdd:.6g}")
-    # Skip the plain Newton run that starts every operating point: from
-    # scratch it fails on this circuit, and gmin stepping has to finish it.
-    lines += [".option itl1=500 itl6=500 noopiter", ".end", ""]
+    # From scratch the plain Newton run that starts an operating point fails on
+    # this circuit and gmin stepping has to finish it, so it is skipped. From
+    # nodesets it converges in some 50 iterations, within 1 uV at reltol 1e-4.
+    if nodesets is None:
+        lines.append(".option itl1=500 itl6=500 noopiter reltol=1e-4")
+    else:
+        lines += [f".nodeset v({node})={value:.9g}" for node, value in nodesets.items()]
+        lines.append(".option itl1=500 itl6=500 reltol=1e-4")
+    lines += [".end", ""]
     return "\n".join(lines)
+
+
+# nodes that a source drives, and the frame's own
+DRIVEN = {"vdd", "vdet", "vref", "vrst", "ibias", "rst", "rstb", "th", "thb", "sel", "selb", "pch"}
+DRIVEN |= {f"d{bit}" for bit in range(BITS)} | {f"d{bit}b" for bit in range(BITS)}
+_NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*(" + _NUMBER + r")\s*$", re.IGNORECASE)
+
+
+def preset_nodes(session):
+    """Every node voltage of the operating point at the preset, code 0, but
+    those that a source drives and the frame's, as nodesets for the search."""
+    session.send("op")
+    nodes = {}
+    for line in session.send("print all"):
+        m = _NODE.match(line)
+        if m and m.group(1).lower() not in DRIVEN and not m.group(1).lower().startswith("x2."):
+            nodes[m.group(1)] = float(m.group(2))
+    for node in ("in", "x1.og", "x1.int"):
+        if node not in nodes:
+            _fail("ngspice", f"the preset's operating point holds no {node}")
+    return nodes
 
 
 def set_code(session, code, vdd):
@@ -302,9 +331,7 @@ def calibrate(env, mode="trim", shift_mv=0.0, frame=FRAME):
     frame = os.path.abspath(frame)
     if not os.path.isfile(frame):
         _fail("frame", f"no frame netlist at {frame}: run make first")
-    deck = os.path.join(folder, f"{mode}.sp")
-    with open(deck, "w", encoding="utf-8") as fh:
-        fh.write(deck_text(got["SIGNOFF_HEADER"], got["SIGNOFF_NETLIST"], frame, got["SIGNOFF_VDD"], shift_mv))
+    frame_args = (got["SIGNOFF_HEADER"], got["SIGNOFF_NETLIST"], frame, got["SIGNOFF_VDD"], shift_mv)
     spiceinit = os.path.join(os.environ.get("PDK_ROOT", PDK_ROOT), KIT, "libs.tech", "ngspice", ".spiceinit")
     # one thread a run: the OSDI models otherwise evaluate in parallel
     with open(spiceinit, encoding="utf-8") as src, open(os.path.join(folder, ".spiceinit"), "w") as dst:
@@ -312,6 +339,19 @@ def calibrate(env, mode="trim", shift_mv=0.0, frame=FRAME):
 
     vdd, vbias, theta = got["SIGNOFF_VDD"], got["SIGNOFF_VBIAS"], got["SIGNOFF_THETA"]
     with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
+        # one run from scratch for the nodesets, then the search from them
+        preset = os.path.join(folder, "preset.sp")
+        with open(preset, "w", encoding="utf-8") as fh:
+            fh.write(deck_text(*frame_args))
+        session = Session(preset, folder, log)
+        try:
+            nodesets = preset_nodes(session)
+        finally:
+            session.close()
+
+        deck = os.path.join(folder, f"{mode}.sp")
+        with open(deck, "w", encoding="utf-8") as fh:
+            fh.write(deck_text(*frame_args, nodesets=nodesets))
         session = Session(deck, folder, log)
         try:
             search = Search(lambda code: bias_at(session, code, vdd, vbias))
@@ -322,8 +362,9 @@ def calibrate(env, mode="trim", shift_mv=0.0, frame=FRAME):
             result["sample"] = got["SIGNOFF_SEED"]
             result["verdict"] = verdict(result)
 
-            # a failed search gets no transient: its figure is the residual at the operating point
-            if result["verdict"] == "pass":
+            # A failed search still gets its window, so that it prints what the
+            # sample's bias does; the dark bench needs a trimmed channel.
+            if result["verdict"] == "pass" or mode == "trim":
                 def window(code):
                     set_code(session, code, vdd)
                     high, low, length = worst_over_theta(session, theta, vdd)
@@ -331,7 +372,7 @@ def calibrate(env, mode="trim", shift_mv=0.0, frame=FRAME):
                     return (high - vbias) * 1e3, (low - vbias) * 1e3
 
                 over_theta(result, window)
-                if mode == "dark":
+                if mode == "dark" and result["verdict"] == "pass":
                     set_code(session, result["code"], vdd)
                     result["level_mv"] = dark_level(session, theta, vdd) * 1e3
         finally:
@@ -348,6 +389,32 @@ def write_table(result, path):
             value = result.get(field, "")
             cells.append(f"{value:.5f}" if isinstance(value, float) else value)
         writer.writerow(cells)
+
+
+# ---- a failed search ---------------------------------------------------------
+
+LIMITS = "signoff/escra.limits.toml"
+FIGURE = "trim.bias_error_mv"
+
+
+def row_limits(path=LIMITS, figure=FIGURE):
+    """(min, max) of the specification's row on the trim bench's figure."""
+    try:
+        with open(path, "rb") as fh:
+            rows = tomllib.load(fh).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        _fail("limits", f"{path} is not readable: {exc}")
+    found = [r for r in rows if r.get("figure") == figure and not r.get("stretch")]
+    if len(found) != 1 or not all(isinstance(found[0].get(k), (int, float)) for k in ("min", "max")):
+        _fail("limits", f"{path} holds no single row on {figure} with a min and a max")
+    return float(found[0]["min"]), float(found[0]["max"])
+
+
+def failed_search_exit(figure, limits):
+    """A failed search fails its row either way: through its own figure where
+    that already lies outside the limits (0), else as a run in error (1)."""
+    low, high = limits
+    return 0 if not low <= figure <= high else 1
 
 
 # ---- the trim table over every sample --------------------------------------
@@ -494,16 +561,25 @@ def main(argv=None):
     print(f"step_mv = {result['step_mv']:.5f}")
     if args.mode == "trim":
         print(f"offset_pre_mv = {result['offset_pre_mv']:.5f}")
-    if result["verdict"] != "pass":
-        print(f"trim: sample {result['sample']} at {result['corner']} fails: {result['verdict']}; "
-              f"{result['error_op_mv']:+.4f} mV left at the operating point", flush=True)
-        return 1
     if args.mode == "trim":
         print(f"window_us = {result['window_us']:.4f}")
         print(f"bias_error_mv = {result['bias_error_mv']:.5f}")
-    else:
-        print(f"level_mv = {result['level_mv']:.4f}")
-    return 0
+    if result["verdict"] == "pass":
+        if args.mode == "dark":
+            print(f"level_mv = {result['level_mv']:.4f}")
+        return 0
+
+    print(f"trim: sample {result['sample']} at {result['corner']} fails: {result['verdict']}", flush=True)
+    if args.mode == "dark":
+        return 1
+    try:
+        status = failed_search_exit(result["bias_error_mv"], row_limits())
+    except EscraError as exc:
+        print(exc.line(), file=sys.stderr)
+        return exc.exit_code
+    if status:
+        print("trim: its bias error lies within the row's limits, so the run ends in error", flush=True)
+    return status
 
 
 if __name__ == "__main__":

@@ -303,7 +303,9 @@ def test_just_past_a_range_end_fails(forced, bench, code):
     log = forced[bench]
     assert figure(log, "code") == code
     assert "fails: range end" in log
-    assert "bias_error_mv" not in log
+    # its bias error lies inside 1 mV, so the run itself must end in error
+    assert abs(figure(log, "bias_error_mv")) < 1.0
+    assert "ends in error" in log
 
 
 @pytest.mark.parametrize("bench, code", [("trim_inside_high", 31), ("trim_inside_low", 0)])
@@ -444,3 +446,24 @@ def test_the_second_run_decides_in_both_orders(first, second, kept):
     result = calibration.over_theta(pair(13, 0.0, 12, -0.1), window)
     assert result["code"] == kept
     assert abs(result["bias_error_mv"]) == pytest.approx(min(first, second))
+
+
+# ---- a failed search fails its row ------------------------------------------------------
+
+@pytest.mark.parametrize("figure, status", [(-1.01, 0), (1.01, 0), (-0.99, 1), (0.99, 1), (0.0, 1)])
+def test_a_failed_search_fails_through_its_figure_or_as_an_error(figure, status):
+    assert calibration.failed_search_exit(figure, (-1.0, 1.0)) == status
+
+
+def test_row_limits_read_the_specification():
+    assert calibration.row_limits(os.path.join(ROOT, calibration.LIMITS)) == (-1.0, 1.0)
+
+
+@pytest.mark.parametrize("text", [None, "kind = 'analog'\n", "[[spec]]\nfigure = 'trim.bias_error_mv'\nmax = 1.0\n",
+                                  "[[spec\nfigure = 1\n"])
+def test_row_limits_refuse_a_missing_or_garbled_file(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(EscraError):
+        calibration.row_limits(str(path))
