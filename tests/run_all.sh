@@ -9,11 +9,12 @@ results=build/test-steps
 
 step() {  # step NAME COMMAND...
   local name=$1; shift
+  local began=$(date +%s)
   echo "=== $name: $*"
   "$@"
   local rc=$?
   echo "$name $rc" >> "$results"
-  echo "=== $name: exit $rc"
+  echo "=== $name: exit $rc, $(( $(date +%s) - began )) s"
 }
 
 # The Pelgrom comparisons read the sigma rows that signoff just measured. The
@@ -32,7 +33,13 @@ DAC="cells/trim_dac.toml --gm-over-id"
 # run the tests, the checks and the sign-off
 step pytest "$PY" -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml tests
 step check make --no-print-directory check
-step signoff signoff run signoff/escra.toml
+# signoff's faults check gives each fault an equal share of -j, so with five
+# faults on eight cores every fault would run its simulations one at a time,
+# and the pair-halved fault's 150 trim runs alone took 701 s (.ci/run of
+# 0b96877). With -j at the cores times the faults each fault may run as wide
+# as the machine, and the runs share its cores.
+FAULTS=$(grep -c '^\[\[fault\]\]' signoff/escra.toml)
+step signoff signoff run signoff/escra.toml -j $(( $(nproc) * FAULTS ))
 
 # hold the measured sigmas against the hand figures
 step pelgrom30 "$PY" -m escra.figures.sizing compare-values $VALUES cells/ota_inpair.toml --tol 0.25

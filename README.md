@@ -24,7 +24,8 @@ and the lone devices `m_inj`, `m_fol` and `m_fsink`
 drawn schematic of these cells (`schematics/ota.sch`), are in `doc/ota.md`.
 The channel `bdi_channel` is drawn from the cells (`schematics/bdi_channel.sch`)
 and is not laid out yet. Its frame, its benches and their figures on the
-schematic, and its first floorplan are in `doc/bdi_channel.md`. What is not
+schematic, its trim calibration, and its first floorplan are in
+`doc/bdi_channel.md`. What is not
 built or not met yet stands in `signoff/pending`.
 
 ## Tools it needs
@@ -75,8 +76,20 @@ figures: the plain direct-injection case against the large-signal efficiency
 and the channel's loss against 1/(1 + g_in·rd), the integrator's slope
 against 1/(C_int + C_hold), each phase's mean current against the static
 current plus the charge the phase carries, and the bus settling against the
-follower's charging current into 2 pF (`doc/bdi_channel.md`). `make test`
-runs all nine.
+follower's charging current into 2 pF (`doc/bdi_channel.md`).
+`python -m escra.figures.hold` holds the hold bench's memory against the
+share of the last frame that a hold without tracking keeps, and
+`python -m escra.figures.transfer` the transfer bench's bus slope against the
+follower's gain over C_int + C_hold. `python -m escra.figures.normality`
+holds the dark levels of the dark bench's 16 samples against a normal spread
+by their mean absolute deviation over sigma. `make test` runs all twelve.
+
+`python -m escra.calibration trim` is the channel's trim calibration, which
+signoff runs as the `trim` bench once per corner and mismatch sample: it
+searches the 5-bit code on the operating point, keeps it, and prints the bias
+error over θ. `python -m escra.calibration dark` does the same and prints the
+dark output level, and `python -m escra.calibration summary` gathers every
+sample's row into `build/trim/trim_table.csv` (`doc/bdi_channel.md`).
 
 `python -m escra build CELL` builds one cell. Bad input stops with one line
 naming the cell and the parameter, exit code 2, and leaves no GDS. Bad input
