@@ -7,8 +7,9 @@ This table holds every finding of the plan's design review
 (issue 6, ids M1 to M5), of the trim DAC (issue 7, ids D1 to D3) and of the
 channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), of the
 review of the channel plan before the OTA step (ids C1 to C5 and the
-C-minor rows), of the OTA step itself (ids A1 to A4) and of the channel's
-schematic step (ids K1 to K3), each
+C-minor rows), of the OTA step itself (ids A1 to A4), of the channel's
+schematic step (ids K1 to K3) and of the trim calibration step (ids T1 to
+T4), each
 with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
@@ -32,39 +33,35 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - Bipolar trim: a fixed mid-scale counter-current from the same unit
        array, or each unit steered left or right. The net imbalance stays
        within half of full scale.
-     - ``trim_dac`` steers each bit's units to one folding node or the
-       other, so the net output is (2c - 31) units at code c
-       (``doc/trim_dac.md``). Rows ``trim_range_pos`` and
-       ``trim_range_neg`` (reach bench: the pair with the DAC on its drains)
-       need at least +5.7 mV at code 0 and -5.7 mV at code 31 at every
-       corner (5.96 and -5.96 mV worst, ff_cold, ``.ci/run`` of d878f62).
-       ``python -m escra.figures.trim table`` in ``make test`` holds the reach bench's offsets at codes 7
-       and 24 against the LSB over gm, so both signs, at every corner. Row
-       ``trim_halved_past_range`` holds both halved pairs (A's units or B's
-       at half width) past the range on their own side (3.75 times, worst).
-       The trim bench with forced offsets of +10 and -10 mV waits for the
-       channel.
-     - open in part: the DAC is bipolar and both signs are tested, the trim
-       bench and the pair-halved fault wait for the channel
-       (``escra:spec:bias_error*``, ``todo:fault:input_pair_halved``)
+     - ``trim_dac`` steers each bit's units to one folding node or the other, so the
+       net output is (2c - 31) units at code c (``doc/trim_dac.md``). Rows
+       ``trim_range_pos`` and ``trim_range_neg`` need at least +5.7 mV at code
+       0 and -5.7 mV at code 31 at every corner (5.96 and -5.96 mV worst,
+       ff_cold). On the channel, the trim bench with ``vref`` moved by +10 and
+       -10 mV at ss_hot ends at codes 29 and 1 with -0.454 and -0.282 mV left
+       (``tests/test_calibration.py``, ``tests/cases/trim_forced.toml``), and
+       the 150 samples of the ``.ci/run`` of 0b96877 use codes 6 to 19 on both
+       sides of mid-scale. The fault ``input_pair_halved`` (A's units at half
+       width in both views) leaves -11.7 to -31.5 mV at code 31 in every
+       sample, and ``bias_error`` fails (signoff's faults check).
+     - covered on the schematic; the extracted item waits for the layout (``escra:spec:bias_error``)
    * - O2, L2, B2
      - The search leaves up to a whole LSB. A sign-decided successive
        approximation ends anywhere in [0, 1 LSB).
      - serious
      - After five steps the code is compared with its neighbour and the
        smaller error is kept. The LSB is reduced to 6.5 nA.
-     - Case with an offset of (k + 0.9) LSB. Trim bench at ss_hot printing
-       err(c) and err(c+1). The budget that the nearest code needs is built:
-       half an LSB, plus the largest step's excess (DNL and 3 sigma of the
-       MSB step), plus 0.05 mV of drift, at most 0.8 mV. The LSB table
-       (``doc/trim_dac.md``, ``python -m escra.figures.trim table`` in
-       ``make test``)
-       meets it at every corner (0.586 mV worst, ss_hot, ``.ci/run`` of
-       d878f62), and rows
-       ``dac_full_scale``, ``dac_dnl_max``, ``dac_step_sigma`` and
-       ``dac_step_sigma_hot`` hold its parts.
-     - open in part: the residual budget is covered, the search itself is
-       not built (``todo:study:trim_calibration``)
+     - Cases with an offset of (k + 0.9) and (k + 0.1) steps for every k end at the
+       nearer code (``tests/test_calibration.py``). The trim bench prints each
+       step's error, the last pair's errors and the kept code for every sample,
+       and keeps the code whose bias stays nearer the target over theta where
+       the drift calls for it. Row ``bias_error`` at every corner, 30 samples:
+       0.535 mV worst (ss_hot, ``.ci/run`` of 0b96877). The LSB table's
+       residual budget holds at every corner with its 0.05 mV drift estimate
+       (0.586 mV worst, ss_hot); with the 0.22 to 0.40 mV drift that the trim
+       bench measures it reaches about 0.94 mV at ss_hot, over the budget's 0.8
+       mV and within the row.
+     - covered on the schematic; the extracted item waits (``escra:spec:bias_error``); the budget's drift estimate is low
    * - B2
      - LSB planned from a gm/Id that the kit's HV PMOS does not reach at
        0.3 uA, so the planned 11 nA step is too coarse.
@@ -90,11 +87,14 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - The lock comment now reads anode minus cathode, negative for reverse
        bias. The plan states ``V(vdet) - V(in)``.
-     - One bench figure against a hand calculation with a known forced
-       offset, both signs. The pair bench's own sign is held by
+     - The trim bench on the channel with ``vref`` moved by +10 and -10 mV at ss_hot:
+       the offset before trim reads -10.01 and +9.99 mV and the codes land at
+       29 and 1, where the LSB table predicts 30 and 1
+       (``tests/test_calibration.py``). Every channel bench computes the bias
+       as ``V(vdet) - V(in)``. The pair bench's own sign is held by
        ``tests/test_views.py::test_bench_reads_forced_offset`` (forced +5 and
        -5 mV).
-     - open: no channel bench
+     - covered
    * - O4, L4, B1
      - Bus and reset charge missing from the current budget. Lifting the
        2 pF bus each select and refilling ``C_int`` draws charge from vdd
@@ -155,20 +155,18 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - serious
      - Track-and-hold through reset and integration (``C_hold`` adds to
        ``C_int``), or ``C_hold`` reset each frame.
-     - ``hold`` bench: two frames, high then low. The parts are built
-       (``doc/channel_parts.md``): ``C_hold`` tracks ``int`` through the
-       transmission gate ``sw_thn`` with ``sw_thp``, whose half dummies sit on
-       ``hold``. The switch bench shows the gate's side of the case. On
-       opening it leaves at most 0.078 fC on 1 pF (0.154 fC of spread over the
-       hold range, ff_cold), and the gate conducts with at most 13.1 kohm over
-       0.88 to 2.8 V. Over a 20 us select slot the held level moves by at
-       most 0.381 mV at the five corners (ss_hot, row ``th_droop``) and by
-       0.580 mV at ff, 125 °C and 3.6 V (crossing ``ff_hot_hv``, run outside
-       CI), where the p+ diffusions on ``hold`` leak most into their n-well.
-       That bench also shows the step that reset puts on the held level
-       through the open gate (finding S2).
-     - open in part: the switch and the capacitors are built, the two-frame
-       ``hold`` bench waits for the channel (``todo:cell:bdi_channel``)
+     - ``hold`` bench, stretch row ``hold_memory`` (within ±0.73 mV, half an LSB of a
+       10-bit readout of 1.5 V): two frames back to back, 1 iph then dark and
+       dark then the top of the swing, ``hold`` minus ``int`` 10 ns before
+       ``th`` falls in the second frame. Worst 0.392 mV (ss_hot), 0.071 to
+       0.319 mV at the crossings (ea78256, ``signoff sim``; the ``.ci/run`` of
+       0b96877 gives the same). ``make test`` holds it under 1 % of the share
+       that a hold without tracking keeps, C_hold/(C_int + C_hold) of the step:
+       0.392 mV against 517.5 mV at ss_hot (``python -m escra.figures.hold
+       compare``). Stand-in tests run the bench on a hold that samples ``int``
+       only after ``th`` falls and show it reading the whole step. The switch
+       bench's figures stand as written.
+     - covered on the schematic; the row is a stretch row until the layout exists, so it gates nothing yet
    * - B3
      - CI time. The 466 trim searches (clean, pair-halved fault, MSB fault,
        dark) run far beyond the CI budget.
@@ -212,8 +210,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - None in the circuit, because the row is a stretch goal. The plan
        states the need (residual sigma of 0.2 to 0.3 mV, follower W·L of at
        least 12 um²) as a study.
-     - Dark bench, 16 samples, sigma and MAD/sigma.
-     - open: no channel (``todo:stretch:dark_spread``)
+     - ``dark`` bench, 16 samples at tt, each trimmed first: sigma 2.742 mV against
+       the stretch row's 5 mV, and Θ/σ 0.733 (0.757 with σ over N), inside the
+       0.683 to 0.871 band of normal sets of 16 (``python -m
+       escra.figures.normality``, step ``dark_normality``, ``.ci/run`` of
+       0b96877). The residual sigma is 0.15 to 0.2 mV at tt, inside the 0.2 to
+       0.3 mV that the plan asked of the study.
+     - covered on the schematic (stretch row)
    * - L-minor
      - A/B swap patch could stay centred. Swapping every letter (ABBA to
        BAAB) keeps the centroid, and the check passes.
@@ -254,13 +257,17 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - From the end of integration until the next integration starts, reset
        holds ``C_int`` at ``vrst``. The reset current in that phase counts
        in ``power`` (rule 1 of ``doc/bdi_channel.md``).
-     - The frame holds reset closed from 55 ns after the gate opens until
-       the next integration (``doc/bdi_channel.md``), and ``power`` counts
-       the reset current in each of those phases. Row to add: the second
-       frame after a 20 us select slot against a first frame, same iph, at
-       every corner.
-     - open in part: the frame is built, the long-slot row waits
-       (``todo:cell:bdi_channel``)
+     - The frame holds reset closed from 55 ns after the gate opens until the next
+       integration, and ``power`` counts the reset current in each of those
+       phases. The ``frame`` bench, stretch row ``long_slot`` (within ±0.18 mV,
+       half an LSB of a 12-bit readout of 1.5 V), compares ``int`` at the end
+       of the integration after a 20 us select slot with the same after a 4 us
+       slot, at 1 iph: 0.000 mV at every corner, at most 0.002 mV at the
+       crossings (ea78256; the ``.ci/run`` of 0b96877 gives the same). A copy
+       with reset left open through that slot reads -1281 mV at tt (``signoff
+       sim`` on a patched copy of ea78256, run once; no fault entry, because a
+       stretch row cannot catch one).
+     - covered on the schematic; the row is a stretch row until the layout exists
    * - R2.2
      - Follower cut-off at the low end of the integrator swing. The follower's
        sink leaves saturation and its gain falls, and the bus stops following
@@ -269,15 +276,19 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - The lowest usable ``int`` level is set by the follower and its sink.
        Both are sized so that the 1.5 V sweep from the dark level stays above
        it at every corner (rule 2 of ``doc/bdi_channel.md``).
-     - Held in part by a one-block run (``doc/studies/follower_low_end.sp``,
-       below), which CI does not run. Row to add with the channel: bus
-       voltage against injected charge over the 1.5 V swing, end-point
-       nonlinearity, at every corner. The ``integ`` bench's top (1.55 V
-       below the dark level) takes ``int`` to 0.800 V at ff_cold and 0.805 V
-       at ss_hot_bcs, and 0.845 V at tt, below the 0.88 V where the
-       follower rows are taken, so the transfer row must reach that far.
-     - open: the follower is sized, the transfer row waits
-       (``todo:cell:bdi_channel``)
+     - The ``transfer`` bench, stretch row ``bus_nonlinearity`` (at most 0.5 %): 0.739
+       to 0.922 % at the corners (``.ci/run`` of 0b96877) and 0.695 to 0.996 %
+       at the crossings (ef7b38a), so it is not met. The bus bows over the
+       whole swing, not only at the bottom, because the follower's body effect
+       lowers its gain from about 0.83 to 0.78 as ``hold`` falls; the sink's
+       knee adds little. A study on copies of the run netlists (not kept) puts
+       the follower's bulk on its source in an isolated p-well and reads 0.012
+       to 0.026 % at every corner and crossing; a doubled sink (0.825 %) or
+       ``vrst`` at 3.0 V (0.699 %) does not mend it. The bus slope against the
+       follower's gain over C_int + C_hold (step ``transfer_slope``, ratio
+       1.0017 at tt). The lowest usable ``int`` level for 0.5 % is 1.16 to 1.39
+       V.
+     - open: the row misses at every corner until the follower is moved to an isolated well (a new primitive); ``todo:crossing:fol_sink_knee_ss_cold`` stays, because the transfer row at ss_cold also misses (0.810 %)
    * - M1
      - The folding sinks' mismatch swamps the offset budget. Each sink's
        current error divided by the pair's gm is input offset, and the sinks
@@ -510,10 +521,11 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - minor
      - Non-overlap in the frame: the gate opens 55 ns before reset closes,
        and ``sel`` falls 55 ns before the gate closes (see C3).
-     - ``power`` and ``bus`` benches with the frame's edges
-       (``benches/frame.sch``). The two-frame ``hold`` bench is not built.
-     - open in part: the frame is built, the ``hold`` bench waits
-       (``todo:cell:bdi_channel``)
+     - ``power`` and ``bus`` benches with the frame's edges (``benches/frame.sch``),
+       and the two-frame ``hold`` bench, which prints the held level's step as
+       the gate opens: -0.17 to -0.22 mV in the dark and +0.21 to +0.44 mV at
+       the top (ea78256).
+     - covered on the schematic
    * - C-minor
      - The range check used the 30-sample sigma, 18 % under the 300-sample
        figure. With population sigmas 4 sigma at ff_cold is 5.94 mV against
@@ -521,8 +533,18 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - minor
      - The LSB table uses Pelgrom or 300-sample sigmas. A trim sample that
        ends at code 0 or 31 with its error past half an LSB fails the row.
-     - LSB table from population sigmas; the trim bench prints each code.
-     - open: no trim search (``todo:study:trim_calibration``)
+     - ``python -m escra.figures.trim table`` builds the offset before trim from
+       Pelgrom sigmas at each corner's gm/Id and fails a corner whose range
+       holds less than 4 of them: ff_cold holds 5.96 mV against 5.94 mV
+       (``.ci/run`` of 149ea5f). The Pelgrom figures agree with 300-sample runs
+       within 3.1 % (``tests/test_trim.py``,
+       ``tests/cases/trim_population300.csv``). The trim bench prints each
+       sample's code, and a search ending at code 0 or 31 with more than half a
+       step left fails its run, either through its own figure or as an error,
+       and is never dropped (``tests/test_calibration.py``, cases 0.6 steps and
+       0.75 LSB past each end). The calibration summary holds the 30-sample
+       sigma before trim at 0.86 to 0.89 of the population figure.
+     - covered; at ff_cold the range has 0.4 % of margin left
    * - C-minor
      - A layout-only shrink may not free enough area. The 8 um unit columns
        set the length of ``ota_nsink`` and ``ota_pload``.
@@ -621,6 +643,50 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - The plain case is a bench of its own (``plain``, cell ``m_inj``), and
        ``inject`` holds the channel alone.
      - The ``inject`` deck instantiates only ``bdi_channel``.
+     - covered
+   * - T1
+     - The bias drifts over theta by 0.22 to 0.40 mV, six to eight times the 0.05 mV
+       that the LSB table's residual budget assumed, because the OTA needs an
+       input error to ramp its output as ``int`` falls. With the measured drift
+       the budget reaches about 0.94 mV at ss_hot.
+     - serious
+     - The search weighs the drift: where the first window says that the other code of
+       the last pair could stay nearer the target over theta, that code's
+       window is run too, and the better code is kept. The worst at ss_hot fell
+       from 0.708 to 0.535 mV (``signoff sim``, 30 samples, before and after).
+     - Row ``bias_error``, 0.535 mV worst (ss_hot, ``.ci/run`` of 0b96877);
+       ``tests/test_calibration.py`` holds the choice in both orders.
+     - covered for the row; the LSB table still carries the 0.05 mV estimate
+   * - T2
+     - A row of the project's own on a channel bench cannot gate CI before the layout
+       exists: signoff fails every row's extracted item while the channel has
+       no layout, and the pending list takes no row of the project's own.
+     - minor
+     - The rows on the ``hold``, ``frame`` and ``transfer`` benches are stretch rows
+       until the layout exists; signoff prints each against the schematic.
+     - The stretch notes of ``signoff run`` in every ``.ci/run``.
+     - open until the layout (issue 16)
+   * - T3
+     - signoff's faults check gives each fault an equal share of ``-j``. With five
+       faults on eight cores the pair-halved fault ran its 150 trim samples one
+       at a time, 701 s of a 1,418 s ``.ci/run`` (0b96877).
+     - serious: CI over 15 minutes
+     - ``make test`` runs ``signoff run`` with ``-j`` at the cores times the faults,
+       so each fault may run as wide as the machine and the runs share its
+       cores. Each trim run takes its nodesets from a first operating point, so
+       the search's steps converge in about 50 iterations.
+     - ``.ci/run`` of 149ea5f: faults 111 s, CI 846 s on 8 cores.
+     - covered
+   * - T4
+     - ngspice asks "Run Spice anyway? y/n ?" on a numparam error, with no newline,
+       and takes the next command as its answer: a calibration run that read
+       whole lines waited for ever on an undefined parameter (the frame's
+       ``stretch``).
+     - serious: a hang is no failure
+     - The session reads what ngspice writes as it comes and fails on such a question,
+       on an error line, on an unparsed value and on an early end.
+     - ``tests/test_calibration.py`` (question, undefined parameter, garbled output,
+       missing deck, no ngspice).
      - covered
 
 Second review, case R2.1

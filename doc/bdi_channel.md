@@ -9,7 +9,9 @@ the channel is selected. The channel is drawn in xschem from the cells only
 (`schematics/bdi_channel.sch`, symbol `schematics/bdi_channel.sym`), and
 `make` netlists it to `build/spice/bdi_channel.spice`. It has no layout yet,
 so signoff holds its rows on the schematic (the item `ROW/schematic`), and
-the extracted item of each row waits in `signoff/pending`.
+the extracted item of each row waits in `signoff/pending`. Each channel's
+5-bit trim code is found by the calibration code (`escra/calibration.py`),
+which sets the detector bias within the specification's ±1 mV.
 
 ```
  vdet (detector anode) ── iph, rd, cd ── in ── m_inj ── int ──┬── c_int (1 pF)
@@ -72,8 +74,10 @@ two switches closed on `int`, and both hold it at `vrst`.
 One channel's frame lasts 19.055 us. In a tile of 16 channels the other 15
 slots are wait phases, so the frame lasts 79.055 us. The benches drive the
 channel from `benches/frame.sch`, a bench-only subcircuit of pwl sources that
-makes one frame and the start of the next, and they find the phase boundaries
-from the clock edges. `frame.sch` is the one place that holds these times.
+makes two frames and the integration of a third, and they find the phase
+boundaries from the clock edges. The second frame's select slot lasts
+`stretch` slots, a parameter of the frame's symbol that is 1 unless a bench
+sets it. `frame.sch` is the one place that holds these times.
 
 ## Using it
 
@@ -99,6 +103,17 @@ and reads `iph`, `rd`, `cd`, `vbias`, `theta` and `cbus` from signoff.
 | `integ` | `integrator_swing`, `integrator_nonlinearity` | From a dark pass and a 1 iph pass it finds the top of the swing, the multiple of iph (`k_top`) that takes `int` 1.55 V below its dark level. It then sweeps seven equal steps from dark to the top and reads `int` 10 ns before `th` falls against the injected charge. The nonlinearity is the largest deviation from the line through the end points, over the swing. |
 | `power` | `channel_current` | The mean of the vdd and `vrst` currents over each phase, dark, at 1 iph and at the swing's top, at 3.3 V, with the bus started at 1.6 V, above the dark level. Every phase's mean is printed and judged. `ibias` hangs from vdd, so its 0.25 uA is counted. The clock drivers' gate charge is not. |
 | `bus` | `bus_settling` | The bus starts at 1.8 V, above the dark level at every corner, as the channel before left it. `pch` pulls it to vss and `sel` connects the follower. The figure runs from the 50 % point of `sel`'s rising edge until the bus stays within 1 mV of its level 10 ns before `sel` falls, in the dark, at 1 iph and at the swing's top. |
+| `trim` | `bias_error`, `offset_sigma` (stretch) | The calibration code, run by signoff once per corner and mismatch sample (`command =`). It searches the code on the operating point and prints the offset before trim and the bias error over θ with the code it keeps (see Trim calibration below). |
+| `dark` | `dark_spread` (stretch) | The same search, then one frame with iph = 0. It prints the bus 10 ns before `sel` falls, 16 samples at tt. |
+| `hold` | `hold_memory` (stretch) | Two frames back to back, with the photocurrent stepping as `sel` rises in the first slot: 1 iph then dark, and dark then the swing's top. It prints `hold` minus `int` 10 ns before `th` falls at the end of the second frame. |
+| `frame` | `long_slot` (stretch) | Three integrations at 1 iph. The first frame's slot is 4 us and the second's 20 us (`stretch` = 5). It prints `int` at the end of the integration after the long slot, less the same after the short one. |
+| `transfer` | `bus_nonlinearity` (stretch) | Nine frames from dark to the swing's top. It prints the largest distance of the settled bus from the end-point line against the injected charge, over the bus swing. |
+
+The rows on the `hold`, `frame` and `transfer` benches are the project's own.
+They are stretch rows until the channel is laid out, because signoff fails the
+extracted item of every row on the channel while it has no layout, and the
+pending list takes no row of the project's own. Signoff prints each of them
+against the schematic.
 
 ## Results
 
@@ -113,6 +128,20 @@ at the commits named under each table.
 | `integrator_nonlinearity` | at most 0.5 % | 0.0206 | 0.0211 | 0.0325 | 0.0179 | 0.0228 | 0.0325 % at ff_cold, 0.47 points |
 | `channel_current` | at most 4.0 uA | 3.341 | 3.405 | 3.273 | 3.334 | 3.346 | 3.405 uA at ss_hot, 0.595 uA |
 | `bus_settling` | at most 1000 ns | 356.1 | 501.4 | 281.6 | 359.3 | 352.2 | 501.4 ns at ss_hot, 499 ns |
+| `bias_error` (30 samples) | within ±1.0 mV | −0.388 | +0.535 | +0.332 | −0.390 | −0.397 | +0.535 mV at ss_hot, 0.465 mV |
+
+The stretch rows on the channel:
+
+| row | limit | tt | ss_hot | ff_cold | sf | fs | worst |
+|---|---|---|---|---|---|---|---|
+| `offset_sigma` (30 samples) | sigma at most 2.5 mV | 1.357 | 1.397 | 1.314 | 1.350 | 1.364 | 1.357 mV at tt, the row's corner |
+| `dark_spread` (16 samples) | sigma at most 5 mV | 2.742 | | | | | 2.742 mV at tt |
+| `hold_memory` | within ±0.73 mV | 0.198 | 0.392 | 0.117 | 0.206 | 0.191 | 0.392 mV at ss_hot |
+| `long_slot` | within ±0.18 mV | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 mV |
+| `bus_nonlinearity` | at most 0.5 % | 0.809 | 0.922 | 0.739 | 0.832 | 0.788 | 0.922 % at ss_hot, missed |
+
+Every figure of this table and of `bias_error` above is from the `signoff
+run` of the `.ci/run` of 0b96877.
 
 The inject figures are from 3479db8, the integ figures from b05124e, and
 the power and bus figures from a30dd07. At every corner the dark pass gives the
@@ -245,6 +274,214 @@ fast. The drift over the last microsecond before `sel` falls is at most
 | sf | 359.3 ns | 345.0 ns | 333.4 ns | 1.432 V |
 | fs | 352.2 ns | 339.1 ns | 322.8 ns | 1.479 V |
 
+### Trim calibration
+
+The bias error is the OTA's input offset, so each channel has its own code.
+`python -m escra.calibration trim` finds it on one mismatch sample, in one
+ngspice process driven line by line, so the sample keeps its mismatch while
+the code changes (`alter` on the code sources, no reset). The channel sits in
+its frame's preset with the detector at iph.
+
+1. A first process finds the operating point from scratch, with gmin
+   stepping, and its node voltages become nodesets. From them every later
+   operating point converges in about 50 iterations instead of 1,500, and the
+   bias agrees with the run from scratch within 1 uV.
+2. Five successive-approximation steps set the bits from the MSB down. A bit
+   stays set while the bias error at the operating point stays at or below
+   zero, because the bias rises with the code (about 0.5 mV a code at tt).
+3. The last code and the one above it bracket the target. The search keeps
+   the one with the smaller error at the operating point (finding O2), and
+   the mean of codes 15 and 16 is the offset before trim.
+4. The bias drifts up by 0.22 to 0.40 mV over θ, as `int` falls and `M_inj`'s
+   drain conductance makes `og` ramp. One transient over θ at the kept code
+   measures the bias from `rst` falling to `th` falling. Where that drift says
+   that the other code of the pair could stay nearer the target, that code's
+   window is run as well, and the code whose worst error over θ is smaller is
+   kept. About a third of the samples take the second window.
+5. The run prints `offset_pre_mv`, `code`, `error_op_mv` and `bias_error_mv`,
+   the worst bias over θ minus −25 mV, taken as `V(vdet) - V(in)`. It writes
+   its row of the trim table, `trim_table.csv`, in its run folder.
+
+A search fails its sample when the last pair does not bracket the target, or
+when it ends at code 0 or 31 with more than half a step left. A failed sample
+still runs its window and prints its figure. Where that figure lies outside
+the row's limits the row fails on it, and otherwise the run ends in error, so
+the row fails either way and no sample is dropped.
+
+`python -m escra.calibration summary` (step `trim_summary` of `make test`)
+gathers the 150 rows into `build/trim/trim_table.csv` and prints the summary
+below. It fails a corner that lacks a sample, a failed search, or a sigma
+before trim more than 1.5 times off the LSB table's population figure
+(`doc/trim_dac.md`). The 30-sample sigma reads 0.86 to 0.89 of the
+population figure, as the pair's 30-sample sigma does. From the `.ci/run` of
+0b96877:
+
+| corner | codes used | worst bias error over θ | worst at the operating point | sigma before trim | population sigma | drift over θ |
+|---|---|---|---|---|---|---|
+| tt | 8 to 18 (11 codes) | −0.388 mV (sample 13) | 0.388 mV | 1.357 mV | 1.559 mV | 0.27 to 0.31 mV |
+| ss_hot | 10 to 17 (8 codes) | +0.535 mV (sample 21) | 0.530 mV | 1.397 mV | 1.634 mV | 0.36 to 0.40 mV |
+| ff_cold | 6 to 19 (11 codes) | +0.332 mV (sample 26) | 0.314 mV | 1.314 mV | 1.484 mV | 0.22 to 0.26 mV |
+| sf | 8 to 18 (11 codes) | −0.390 mV (sample 13) | 0.390 mV | 1.350 mV | 1.549 mV | 0.27 to 0.31 mV |
+| fs | 8 to 18 (11 codes) | −0.397 mV (sample 1) | 0.397 mV | 1.364 mV | 1.568 mV | 0.27 to 0.32 mV |
+
+The drift is six to eight times the 0.05 mV that the LSB table's residual
+budget assumed. With the measured drift the budget at ss_hot is about
+0.94 mV, over its own 0.8 mV but within the row's 1.0 mV, and the 30 samples
+reach 0.535 mV because the second window takes the drift into account.
+Before that step the worst was 0.708 mV at ss_hot (`signoff sim`, outside
+CI).
+
+`tests/test_calibration.py` holds the search to its cases: an offset of
+(k + 0.9) and (k + 0.1) steps for every k ends at the nearer code, a case
+0.4 steps inside and 0.6 steps past each range end, a DAC that folds back,
+and missing, garbled or questioning ngspice output. On the channel, with the
+nominal models and `vref` moved by a known amount (`tests/cases/trim_forced.toml`):
+
+| case | corner | code | offset before trim | bias error over θ | verdict |
+|---|---|---|---|---|---|
+| `vref` +10 mV | ss_hot | 29 (the LSB table predicts 30) | −10.01 mV | −0.454 mV | pass |
+| `vref` −10 mV | ss_hot | 1 (predicted 1) | +9.99 mV | −0.282 mV | pass |
+| `vref` +7.95 mV | tt | 31 | −7.96 mV | +0.212 mV | pass, inside the range |
+| `vref` +8.25 mV | tt | 31 | −8.26 mV | −0.387 mV | fails: range end, the run ends in error |
+| `vref` −7.95 mV | tt | 0 | +7.94 mV | +0.359 mV | pass, inside the range |
+| `vref` −8.25 mV | tt | 0 | +8.24 mV | +0.657 mV | fails: range end, the run ends in error |
+
+A higher `vref` pulls the bias negative and ends at a higher code, so both
+signs are held (finding O3). At +10 mV the search brackets the target between
+codes 29 and 30, and the window keeps 29, whose bias stays nearer over θ
+(+0.258 mV at the operating point for code 30 drifts to +0.647 mV). The
+figures are from `signoff sim tests/cases/trim_forced.toml` at 149ea5f, and
+the test allows one code either side of the prediction.
+
+The planted fault `input_pair_halved` draws the pair's four A units at 4 um
+instead of 8 um, in the layout and the schematic. Every one of the 150
+samples then ends at code 31 with its offset before trim at −18 to −42 mV,
+and its bias error over θ reads −11.7 mV (ff_cold) to −31.5 mV (ss_hot), so
+`bias_error` fails and signoff's faults check holds that it does (`.ci/run`
+of 0b96877).
+
+### Dark spread
+
+The `dark` bench trims each sample as above, then runs one dark frame and
+reads the bus 10 ns before `sel` falls. Over 16 samples at tt the dark level
+is 1446.64 mV with a sigma of 2.742 mV, against the stretch row's 5 mV. Each
+mV of bias error moves the dark level by θ/(rd·C) ≈ 17 mV on `int`, and the
+follower passes about 0.81 of it, so the trim residual (sigma 0.15 to 0.2 mV
+at tt) accounts for most of the spread. The follower's own mismatch adds the
+rest.
+
+`python -m escra.figures.normality` (step `dark_normality`) reads the 16
+levels and prints sigma (over n − 1), the mean absolute deviation Θ about the
+mean, and Θ/σ. A normal population gives Θ/σ = √(2/π) = 0.798 ("A study of
+the characteristics of a semiconductor photodetector matrix", §2 and §4). A
+set passes when its ratio lies in the central 95 % of the ratio over 20,000
+normal sets of the same size, drawn with a fixed seed: 0.683 to 0.871 for 16
+values. The paper's sets hold 68 to 106 values, so they scatter less. The
+test catches clusters and outliers, but it cannot tell a uniform spread from
+a normal one.
+
+| set | N | Θ/σ, σ over N | Θ/σ, σ over N − 1 | verdict |
+|---|---|---|---|---|
+| paper, Table 1, sample 85 | 90 | 0.833 | 0.838 | |
+| paper, Table 1, sample 30 | 68 | 0.823 | 0.829 | |
+| paper, Table 1, sample 62 | 79 | 0.801 | 0.806 | |
+| paper, Table 1, sample 94 | 90 | 0.747 | 0.751 | |
+| paper, Table 2, −3 V to −15 V | 70 to 106 | 0.642, 0.832, 0.801, 0.821, 0.804, 0.821 | | |
+| the dark bench, tt | 16 | 0.757 | 0.733 | pass |
+| normal quantiles at (i − 0.5)/16 | 16 | 0.815 | 0.789 | pass |
+| two values, 8 and 8 | 16 | 1.000 | 0.968 | fail |
+| quantiles with the top at 10 σ | 16 | 0.538 | 0.521 | fail |
+| uniform quantiles | 16 | 0.868 | 0.840 | pass |
+
+The dark bench's line is from the `.ci/run` of 0b96877, and the test sets'
+lines are from `tests/test_normality.py`.
+
+### Hold memory
+
+The gate tracks `int` through integration. At the end of integration `hold`
+therefore sits above `int` only by the gate's lag, which is the detector
+current times R_on·C_hold/(C_int + C_hold). The lag grows with the
+photocurrent, so it is a gain error that every frame shares. It is largest at
+the top of the swing at ss_hot, where it reaches 0.392 mV. The row allows
+half an LSB of a 10-bit readout of the 1.5 V swing. A hold that sampled `int`
+without tracking would keep C_hold/(C_int + C_hold) of the last frame's step,
+which is 517.5 mV of the dark-to-top step at ss_hot (finding L5).
+`python -m escra.figures.hold` holds the measured memory under 1 % of that
+share at every corner, using the capacitors of the caps bench. The measured
+memory is 2.3·10⁻⁴ to 1.1·10⁻³ of it. As the gate opens, the held level moves
+by −0.17 to −0.22 mV in the dark and by +0.21 to +0.44 mV at the top.
+
+| corner | `k_top` | memory, dark after 1 iph | memory, top after dark | first frame, 1 iph and dark | kick, dark and top | `history_mv` |
+|---|---|---|---|---|---|---|
+| tt | 2.3738 | 0.164 mV | 0.198 mV | 0.186, 0.164 mV | −0.212, +0.283 mV | +0.043 mV |
+| ss_hot | 2.6076 | 0.212 mV | 0.392 mV | 0.547, 0.212 mV | −0.223, +0.215 mV | −0.319 mV |
+| ff_cold | 2.1418 | 0.062 mV | 0.117 mV | 0.091, 0.062 mV | −0.175, +0.442 mV | +0.023 mV |
+| sf | 2.3738 | 0.151 mV | 0.206 mV | 0.194, 0.151 mV | −0.222, +0.284 mV | +0.035 mV |
+| fs | 2.3738 | 0.176 mV | 0.191 mV | 0.178, 0.175 mV | −0.206, +0.306 mV | +0.025 mV |
+
+`history_mv` is the held dark level after a frame at 1 iph less that of a
+first dark frame. At ss_hot it reads −0.319 mV, because `in` still sits
+0.25 mV above its settled level when the next integration starts: after a
+change of photocurrent the injection loop settles slowly. No row judges it.
+The kick and history figures move by about 0.04 mV with the transient's step
+(5 ns against 10 or 20 ns), so the bench keeps its 5 ns step.
+
+### Long select slot
+
+Reset holds `C_int` at `vrst` through the recharge and every slot. The
+integration after a 20 us slot therefore ends where the one after a 4 us slot
+ends, within the 1 uV to which the bench reads a level, at every corner. The
+first integration, which starts from the operating point, ends within 10 uV
+of the second. A copy with reset left open through the second frame's
+recharge and slot was run once with `signoff sim` at ea78256: `int` then
+drains into `in`, the OTA winds up, and the next integration ends 1281 mV
+lower at tt (1377 mV at ss_hot, 1166 mV at ff_cold).
+
+| corner | `int` after the 4 us slot | `long_slot_mv` | held level, same | after the 4 us slot less the first |
+|---|---|---|---|---|
+| tt | 1.741967 V | 0.000 mV | 0.000 mV | +0.007 mV |
+| ss_hot | 1.837933 V | 0.000 mV | 0.000 mV | −0.002 mV |
+| ff_cold | 1.626292 V | 0.000 mV | +0.001 mV | +0.010 mV |
+| sf | 1.741961 V | 0.000 mV | +0.001 mV | +0.003 mV |
+| fs | 1.741957 V | 0.000 mV | 0.000 mV | +0.001 mV |
+
+### Bus transfer
+
+The `transfer` bench sweeps the photocurrent over the integ bench's swing in
+nine frames and reads the bus 10 ns before `sel` falls, after it has settled
+in the select slot. Its figure is the largest distance of a bus level from the
+end-point line against the injected charge, over the bus swing. The
+project's row `bus_nonlinearity` holds it to 0.5 %, as for the integrator
+alone, because the bus is what the column converter reads. The bench also
+prints the integrator's share (`int` against the charge) and the follower's
+(the bus against `hold`), and the same figure for each shortened sweep,
+which gives the lowest usable `int` level.
+
+The row is not met. The follower's body sits at vss, so its gain falls from
+about 0.83 in the dark to about 0.78 at the top of the swing, and the bus
+bows by 0.70 to 1.0 % of its swing. The integrator adds only 0.02 to 0.03 %.
+A doubled sink (0.825 % at tt) or `vrst` at 3.0 V (0.699 %) does not mend it.
+With the follower's body on its source in an isolated p-well the bow falls to
+0.012 to 0.026 % at every corner and crossing, in a study on copies of the
+run netlists that is not kept. That needs the kit's isolation box as a new
+primitive, and it is not built. If you need 0.5 % with this follower, keep
+`int` above the lowest usable level in the table.
+
+| corner | bus nonlinearity | `int` nonlinearity | bus, dark to top | lowest usable `int` |
+|---|---|---|---|---|
+| tt | 0.809 % | 0.020 % | 1.455 to 0.197 V | 1.27 V |
+| ss_hot | 0.922 % | 0.021 % | 1.501 to 0.264 V | 1.39 V |
+| ff_cold | 0.740 % | 0.032 % | 1.432 to 0.160 V | 1.16 V |
+| sf | 0.832 % | 0.020 % | 1.432 to 0.180 V | 1.29 V |
+| fs | 0.788 % | 0.021 % | 1.479 to 0.216 V | 1.25 V |
+
+The lowest usable level is read by hand between sweep points 0.19 V apart.
+The bus slope against the charge at tt, 0.5323 V/pC, lies within 0.2 % of the
+follower's mean gain over C_int + C_hold, 0.5314 V/pC
+(`python -m escra.figures.transfer slope`, step `transfer_slope`). The bench
+steps at 20 ns, which moves its figure by less than 0.001 points against a
+5 ns step (0.80881 against 0.8087 % at tt).
+
 ## Crossings
 
 Each bench was run once outside CI at the crossings of
@@ -265,16 +502,36 @@ Every row holds at every crossing. The efficiency at the crossings comes from
 settling from a30dd07. With the current row at 3.3 V, ff_hot_hv reads as ff_hot; at
 3.6 V it reads 3.399 uA (db948d0, `--at vdd=3.6`, with the top at 2.5 iph).
 
+The trim bench ran at the crossings with its 30 samples each (`signoff sim
+signoff/crossings.toml trim --corner X` at 149ea5f), and the hold, frame and
+transfer benches once each (ea78256 and ef7b38a). `bias_error` holds at every
+crossing. `bus_nonlinearity` misses there as at the corners.
+
+| crossing | bias error, worst of 30 | codes used | hold memory, dark and top | long slot | bus nonlinearity |
+|---|---|---|---|---|---|
+| ss_cold | +0.334 mV | 6 to 19 | 0.159, 0.181 mV | 0.000 mV | 0.810 % |
+| ff_hot | +0.539 mV | 10 to 17 | 0.158, 0.298 mV | 0.000 mV | 0.883 % |
+| ff_hot_hv | −0.547 mV | 10 to 17 | 0.109, 0.234 mV | 0.000 mV | 0.881 % |
+| ss_hot_bcs | −0.540 mV | 10 to 17 | 0.224, 0.319 mV | 0.000 mV | 0.996 % |
+| ff_cold_wcs | +0.325 mV | 6 to 19 | 0.071, 0.139 mV | +0.002 mV | 0.695 % |
+
 ## What is open
 
 - The channel has no layout, so each row's extracted item waits in
   `signoff/pending`, and `channel_width` and `channel_height` are not
   measured.
-- The top of the swing takes `int` to 0.80 to 0.88 V, and the held level
+- The bus bows by 0.74 to 0.92 % over the swing against the 0.5 % of
+  `bus_nonlinearity`, through the follower's body effect (case R2.2). The
+  top of the swing also takes `int` to 0.80 to 0.88 V, and the held level
   with it, below the 0.88 V where the follower rows are taken at every corner
-  but ss_hot. No row holds the bus against the charge yet (the transfer row
-  of case R2.2), nor the frame after a long select slot (case R2.1), nor the
-  two-frame `hold` bench (finding L5).
+  but ss_hot.
+- The rows on the hold, frame and transfer benches are stretch rows until the
+  layout exists, so CI prints them but no regression of theirs fails it.
+- The bias drifts by up to 0.40 mV over θ, against the 0.05 mV that the LSB
+  table's budget assumes.
+- After a change of photocurrent the injection loop settles slowly (the hold
+  bench's `history_mv`, −0.319 mV at ss_hot). A change across the whole swing
+  has not been run.
 - `selb` is a pin of the plan that no device uses.
 
 ## Floorplan
