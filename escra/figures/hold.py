@@ -2,12 +2,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 
 from ..errors import EscraError
-from .measured import log_figure, positive
+from .measured import log_figure, positive, read_log
 
 # A hold that samples int without tracking keeps C_hold / (C_int + C_hold) of
 # the last frame's step, about a third. The tracked hold must keep under 1 %
@@ -24,14 +23,7 @@ def log_series(path, figure, count):
     """Every value of one figure in the order of the log. Stops when the log is
     missing, when a line of that figure is not 'name = number', or when the
     run printed it other than count times."""
-    if not os.path.isfile(path):
-        _fail("log", f"the run log {path} is missing")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
-    except OSError as exc:
-        _fail("log", f"the run log {path} is not readable: {exc}")
-
+    text = read_log(path)
     values = []
     name = re.escape(figure)
     for line in text.splitlines():

@@ -47,17 +47,22 @@ def parse_log(text, where):
     return figures
 
 
-def log_figure(path, figure):
-    """One figure of a bench's run log. Stops when the log is missing or
-    unreadable, when a line of that figure is not 'name = number', or when
-    the run did not print it."""
+def read_log(path):
+    """The text of a run log; stops when it is missing or unreadable."""
     if not os.path.isfile(path):
         _fail("log", f"the run log {path} is missing")
     try:
         with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
+            return fh.read()
     except OSError as exc:
         _fail("log", f"the run log {path} is not readable: {exc}")
+
+
+def log_figure(path, figure):
+    """One figure of a bench's run log. Stops when the log is missing or
+    unreadable, when a line of that figure is not 'name = number', or when
+    the run did not print it."""
+    text = read_log(path)
 
     # parse_log passes over lines it cannot read, so name one of this figure here
     name = re.escape(figure)
