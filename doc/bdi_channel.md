@@ -475,7 +475,7 @@ primitive, and it is not built. If you need 0.5 % with this follower, keep
 | sf | 0.832 % | 0.020 % | 1.432 to 0.180 V | 1.29 V |
 | fs | 0.788 % | 0.021 % | 1.479 to 0.216 V | 1.25 V |
 
-The lowest usable level is read by hand between sweep points 0.19 V apart.
+The lowest usable level is interpolated between sweep points 0.19 V apart, and no step of `make test` computes it.
 The bus slope against the charge at tt, 0.5323 V/pC, lies within 0.2 % of the
 follower's mean gain over C_int + C_hold, 0.5314 V/pC
 (`python -m escra.figures.transfer slope`, step `transfer_slope`). The bench
