@@ -191,8 +191,15 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
        With the channel's schematic, its five benches and their hand
        comparisons, a clean clone took 687 s on 8 cores (80661ac: spec
        245 s, faults 109 s with the overlap fault, pytest 147 s).
-     - open in part: timed up to the channel's schematic, the trim searches
-       that carry the budget are not built
+       With the 150 trim samples, the 16 dark samples, the hold, frame and
+       transfer benches and the pair-halved fault's 150 runs, a clean clone
+       took 846 s on 8 cores (149ea5f: signoff 516 s with spec 404 s and faults
+       111 s, pytest 161 s) and 2428 s under ``taskset -c 0,1`` (149ea5f:
+       signoff 1962 s with spec 1503 s and faults 459 s). That needs ``-j`` at
+       the cores times the faults and the nodesets of the trim runs (finding
+       T3); before them the 8-core run took 1418 s (0b96877).
+     - covered: 846 s of the 900 s on 8 cores; the 2-core run is over
+       15 minutes, which only the 8-core budget bounds
    * - B4
      - Detector resistor noise exceeds the noise row. The 400 kΩ rd alone is
        above the row at every corner, and the OTA's noise through rd adds to
