@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ..errors import EscraError
 from ..kit import KIT_NAME
@@ -276,8 +277,12 @@ def main(argv=None):
             unit_na = unit_current_na(args.cell)
             cells = load_cells(args.kit)
             rows = []
+            # every corner's nominal runs at once, each in a folder of its own
+            jobs = [(b, c) for c in CORNERS for b in BENCHES]
+            with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+                done = dict(zip(jobs, pool.map(lambda job: simulate(job[0], job[1], args.config), jobs)))
             for corner in CORNERS:
-                sims = {b: simulate(b, corner, args.config) for b in BENCHES}
+                sims = {b: done[(b, corner)] for b in BENCHES}
                 gmids = {b: need(sims[b], ("gm_over_id",), f"{b} at {corner}")[0] for b in ("pair", "nsink", "pload")}
                 population = population_sigmas(args.kit, cells, gmids)
                 print(f"trim: {corner} population sigmas at gm/Id {gmids['pair']:.2f}, {gmids['nsink']:.2f} and "
