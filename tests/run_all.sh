@@ -30,8 +30,10 @@ PLOAD="cells/ota_pload.toml --corner tt --gm-over-id 10.05"
 # bench: 25.19 /V at tt, 17.75 at ss_hot).
 DAC="cells/trim_dac.toml --gm-over-id"
 
-# run the tests, the checks and the sign-off
-step pytest "$PY" -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml tests
+# Run the tests beside the checks and the sign-off: they read only the built
+# views and write in temporary folders, and mostly keep one core busy.
+step pytest "$PY" -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml tests > build/pytest.log 2>&1 &
+tests_pid=$!
 step check make --no-print-directory check
 # signoff's faults check gives each fault an equal share of -j, so with five
 # faults on eight cores every fault would run its simulations one at a time,
@@ -40,6 +42,8 @@ step check make --no-print-directory check
 # as the machine, and the runs share its cores.
 FAULTS=$(grep -c '^\[\[fault\]\]' signoff/escra.toml)
 step signoff signoff run signoff/escra.toml -j $(( $(nproc) * FAULTS ))
+wait $tests_pid
+cat build/pytest.log
 
 # hold the measured sigmas against the hand figures
 step pelgrom30 "$PY" -m escra.figures.sizing compare-values $VALUES cells/ota_inpair.toml --tol 0.25
