@@ -199,7 +199,7 @@ def test_missing_log_fails(tmp_path, capsys):
     paths = write_logs(tmp_path, levels(QUANTILES))
     os.remove(paths[6])
     rc, _, err = run(capsys, *paths)
-    assert rc == 2 and "no log at" in err
+    assert rc == 2 and f"{paths[6]} is missing" in err
 
 
 def test_unmatched_glob_fails(tmp_path, capsys):

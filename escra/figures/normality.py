@@ -8,6 +8,7 @@ import re
 import sys
 
 from ..errors import EscraError
+from .measured import read_log
 
 FIGURE = "level_mv"
 COUNT = 16
@@ -34,13 +35,7 @@ def _fail(param, message):
 
 def read_level(path):
     """The one level_mv of a sample's log; none, two or a garbled one stops."""
-    if not os.path.isfile(path):
-        _fail("log", f"no log at {path}")
-    try:
-        with open(path, encoding="utf-8", errors="replace") as fh:
-            text = fh.read()
-    except OSError as exc:
-        _fail("log", f"{path} is not readable: {exc}")
+    text = read_log(path)
     found = []
     for line in text.splitlines():
         words = line.strip()
