@@ -9,7 +9,7 @@ channel's capacitors, switches and floorplan (issue 8, ids S1 to S5), of the
 review of the channel plan before the OTA step (ids C1 to C5 and the
 C-minor rows), of the OTA step itself (ids A1 to A4), of the channel's
 schematic step (ids K1 to K3) and of the trim calibration step (ids T1 to
-T4), each
+T5), each
 with the test or run that shows the fault absent. A finding is covered when that test or run exists in this project and
 passes in CI, and open while its part is not built, in which case the status
 names the row of ``signoff/pending`` that holds it. The rules the channel
@@ -695,6 +695,13 @@ must keep beyond the plan are given in ``doc/bdi_channel.md``.
      - ``tests/test_calibration.py`` (question, undefined parameter, garbled output,
        missing deck, no ngspice).
      - covered
+   * - T5
+     - A code trimmed at 27 °C misses ±1 mV hot. A whole-swing light step
+       misses the efficiency. The cells overfill the outline.
+     - serious
+     - Stated in ``doc/bdi_channel.md``.
+     - Issue 27's runs only.
+     - open (``escra:spec:channel_width*``, others unlisted)
 
 Second review, case R2.1
 ------------------------

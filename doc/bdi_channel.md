@@ -11,7 +11,8 @@ the channel is selected. The channel is drawn in xschem from the cells only
 so signoff holds its rows on the schematic (the item `ROW/schematic`), and
 the extracted item of each row waits in `signoff/pending`. Each channel's
 5-bit trim code is found by the calibration code (`escra/calibration.py`),
-which sets the detector bias within the specification's ±1 mV.
+which sets the detector bias within the specification's ±1 mV at the
+temperature and supply at which the code was found.
 
 ```
  vdet (detector anode) ── iph, rd, cd ── in ── m_inj ── int ──┬── c_int (1 pF)
@@ -98,7 +99,7 @@ and reads `iph`, `rd`, `cd`, `vbias`, `theta` and `cbus` from signoff.
 
 | bench | row | what it does |
 |---|---|---|
-| `inject` | `injection_efficiency` | A 0 V source between the detector and `in` measures the current into `M_inj`, the only path into `in`. Its integral over the window (from `rst` falling to `th` falling), lit minus dark, over iph·θ is the efficiency. An ac run gives the loop's conductance at `in` for the hand figure. |
+| `inject` | `injection_efficiency` | The photocurrent is held steady. A 0 V source between the detector and `in` measures the current into `M_inj`, the only path into `in`. Its integral over the window (from `rst` falling to `th` falling), lit minus dark, over iph·θ is the efficiency. An ac run gives the loop's conductance at `in` for the hand figure. |
 | `plain` | none | `M_inj` alone on the detector, with its drain at 1.6 V and its gate fixed where the dark bias is vbias (62.5 nA through rd). It prints the plain direct-injection efficiency from two operating points. |
 | `integ` | `integrator_swing`, `integrator_nonlinearity` | From a dark pass and a 1 iph pass it finds the top of the swing, the multiple of iph (`k_top`) that takes `int` 1.55 V below its dark level. It then sweeps seven equal steps from dark to the top and reads `int` 10 ns before `th` falls against the injected charge. The nonlinearity is the largest deviation from the line through the end points, over the swing. |
 | `power` | `channel_current` | The mean of the vdd and `vrst` currents over each phase, dark, at 1 iph and at the swing's top, at 3.3 V, with the bus started at 1.6 V, above the dark level. Every phase's mean is printed and judged. `ibias` hangs from vdd, so its 0.25 uA is counted. The clock drivers' gate charge is not. |
@@ -331,6 +332,17 @@ reach 0.535 mV because the second window takes the drift into account.
 Before that step the worst was 0.708 mV at ss_hot (`signoff sim`, outside
 CI).
 
+A code is known to hold the row only at the temperature and supply at
+which it was found. The DAC's current is a fixed ratio of `ibias`, while the pair's gm/Id
+falls as the temperature rises (23.75 /V at tt, 17.29 /V at ss_hot), so the
+LSB in millivolts grows from 0.497 mV to 0.692 mV (the LSB table in
+`doc/trim_dac.md`, `.ci/run` of 149ea5f). The pair's threshold offset does
+not grow with it, so a code found at tt and kept at ss_hot overcorrects by
+up to 0.195 mV for each step it lies from mid-scale. A code found at 27 °C and
+3.3 V and kept at 125 °C and 3.0 V fails ±1 mV on slow samples with a large
+offset. Find the code under the conditions of use. The trim bench searches
+it anew at every corner, and its figures hold only for codes found there.
+
 `tests/test_calibration.py` holds the search to its cases: an offset of
 (k + 0.9) and (k + 0.1) steps for every k ends at the nearer code, a case
 0.4 steps inside and 0.6 steps past each range end, a DAC that folds back,
@@ -518,8 +530,10 @@ crossing. `bus_nonlinearity` misses there as at the corners.
 ## What is open
 
 - The channel has no layout, so each row's extracted item waits in
-  `signoff/pending`, and `channel_width` and `channel_height` are not
-  measured.
+  `signoff/pending`. The `channel_width` and `channel_height` rows are
+  missed already, because the cells' LEF boxes take 15,621 um² at the
+  transistor level against the outline's 12,500 um² (see Floorplan, LEF
+  views of 5bfa45f). The cells must shrink first.
 - The bus bows by 0.74 to 0.92 % over the swing against the 0.5 % of
   `bus_nonlinearity`, through the follower's body effect (case R2.2). The
   top of the swing also takes `int` to 0.80 to 0.88 V, and the held level
@@ -530,8 +544,11 @@ crossing. `bus_nonlinearity` misses there as at the corners.
 - The bias drifts by up to 0.40 mV over θ, against the 0.05 mV that the LSB
   table's budget assumes.
 - After a change of photocurrent the injection loop settles slowly (the hold
-  bench's `history_mv`, −0.319 mV at ss_hot). A change across the whole swing
-  has not been run.
+  bench's `history_mv`, −0.319 mV at ss_hot). The efficiency row holds for
+  steady light. A change of photocurrent across the whole swing just before
+  an integration leaves that frame more than 2 % short (or long) at ss_hot,
+  because the OTA slews `og` through `C_comp` while `in` moves off its bias.
+  No row judges this image lag.
 - `selb` is a pin of the plan that no device uses.
 
 ## Floorplan
