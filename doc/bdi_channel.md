@@ -332,16 +332,17 @@ reach 0.535 mV because the second window takes the drift into account.
 Before that step the worst was 0.708 mV at ss_hot (`signoff sim`, outside
 CI).
 
-A code is known to hold the row only at the temperature and supply at
-which it was found. The DAC's current is a fixed ratio of `ibias`, while the pair's gm/Id
-falls as the temperature rises (23.75 /V at tt, 17.29 /V at ss_hot), so the
-LSB in millivolts grows from 0.497 mV to 0.692 mV (the LSB table in
-`doc/trim_dac.md`, `.ci/run` of 149ea5f). The pair's threshold offset does
-not grow with it, so a code found at tt and kept at ss_hot overcorrects by
-up to 0.195 mV for each step it lies from mid-scale. A code found at 27 °C and
-3.3 V and kept at 125 °C and 3.0 V fails ±1 mV on slow samples with a large
-offset. Find the code under the conditions of use. The trim bench searches
-it anew at every corner, and its figures hold only for codes found there.
+A code is known to hold the row only at the temperature and supply at which
+it was found. The DAC's current is a fixed ratio of `ibias`, while the
+pair's gm/Id falls as the temperature rises (23.75 /V at tt, 17.29 /V at
+ss_hot), so the LSB in millivolts grows from 0.497 mV to 0.692 mV (the LSB
+table in `doc/trim_dac.md`, `.ci/run` of 149ea5f). The pair's threshold
+offset does not grow with it, so a code found at tt and kept at ss_hot
+overcorrects by up to 0.195 mV for each step it lies from mid-scale. A code
+found at 27 °C and 3.3 V and kept at 125 °C and 3.0 V fails ±1 mV on slow
+samples with a large offset. Find the code under the conditions of use. The
+trim bench searches it anew at every corner, and its figures hold only for
+codes found there.
 
 `tests/test_calibration.py` holds the search to its cases: an offset of
 (k + 0.9) and (k + 0.1) steps for every k ends at the nearer code, a case
